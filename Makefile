@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem --rcfile $(KIT)/libs.tech/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1'
+
+CELLS := gain_cell spiral_full
+VIEWS := $(CELLS:%=xschem/%.sch)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+EXTRACTED := $(CELLS:%=build/extract/%.spice)
+
+.PHONY: all views layout gds netlists extract test signoff clean
+all: signoff
+
+# generated views land in build/views and are compared with the committed ones by signoff
+views: build/sizes.tcl
+build/sizes.tcl: hoads lib/hoads/*.tcl layout/sizes.tcl
+	tclsh hoads views
+
+layout gds: $(GDS)
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
+	@mkdir -p build/gds build/log
+	echo 'if {[catch {source build/sizes.tcl; source $<} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \
+	    | $(MAGIC) > build/log/$*.layout.log 2>&1 || (tail -20 build/log/$*.layout.log; exit 1)
+	@test -s $@ || (echo "no GDS written for $*"; tail -20 build/log/$*.layout.log; exit 1)
+
+netlists: $(NETLISTS)
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	$(XSCHEM) -o build/netlists -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no .subckt $* in $@"; exit 1)
+
+extract: $(EXTRACTED)
+build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl hoads lib/hoads/extract.tcl
+	@mkdir -p build/extract build/log
+	rm -f build/extract/$*/magic.spice
+	echo 'set cell $*; if {[catch {source layout/extract.tcl} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \
+	    | $(MAGIC) > build/log/$*.extract.log 2>&1 || (tail -20 build/log/$*.extract.log; exit 1)
+	tclsh hoads extract $*
+
+test: views extract netlists
+	tclsh tests/all.tcl
+
+signoff: extract netlists views
+	signoff run signoff/distributed_lna.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+# shared procedures for the Magic layout generators
+
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+file mkdir build/pcells build/gds build/record
+
+proc um {value} { return "${value}um" }
+
+# kit devices come from the KLayout PCells, written to build/pcells and read as they are
+proc pcells {cell devices} {
+    global kit
+    set list build/pcells/$cell.list
+    set out build/pcells/$cell.gds
+    set handle [open $list w]
+    foreach {name pcell params} $devices {
+        puts $handle [concat $name $pcell $params]
+    }
+    close $handle
+    set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
+    exec klayout -zz -r layout/pcells.py -rd list=$list -rd out=$out >@ stdout 2>@ stderr
+    gds readonly true
+    gds read $out
+}
+
+# a pin box of a PCell as the generator wrote it, moved to where the PCell is placed
+proc pcell_pin {cell child name layer x y} {
+    set handle [open build/pcells/$cell.pins]
+    set found {}
+    foreach line [split [read $handle] \n] {
+        lassign $line owner text shape x1 y1 x2 y2
+        if {$owner eq $child && $text eq $name && $shape eq "$layer.pin"} {
+            set found [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+            break
+        }
+    }
+    close $handle
+    if {$found eq {}} {
+        error "no pin $name on $layer in $child"
+    }
+    return $found
+}
+
+proc start {cell} {
+    global record
+    load $cell -silent
+    units microns
+    set record [open build/record/$cell.record w]
+}
+
+# the PCell origin goes to x y
+proc place {instance child x y {orientation 0}} {
+    box 0 0 0 0
+    if {$orientation eq "0"} {
+        getcell $child child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $child $orientation child 0 0 parent [um $x] [um $y]
+    }
+    identify $instance
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# an inner net named in the layout, so that the record and the extraction agree on it
+proc net {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# the generator's record: one line for each device as the schematic writes it
+proc device {args} {
+    global record
+    puts $record [join $args]
+}
+
+proc finish {cell} {
+    global record
+    close $record
+    select top cell
+    gds write build/gds/$cell.gds
+}

@@ -1,0 +1,248 @@
+# own extracted netlist: magic's wiring capacitance around devices written from the generator's record
+
+namespace eval hoads::extract {}
+
+proc hoads::extract::fail {message} {
+    return -code error -errorcode {HOADS EXTRACT} "extract: $message"
+}
+
+proc hoads::extract::read_lines {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [split $text \n]
+}
+
+# ports of the schematic's .subckt line, continuation lines included
+proc hoads::extract::schematic_ports {path cell} {
+    set lines [read_lines $path]
+    set joined {}
+    foreach line $lines {
+        if {[string match +* $line]} {
+            append joined " [string range $line 1 end]"
+        } else {
+            append joined \n$line
+        }
+    }
+    foreach line [split $joined \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    fail "$path has no .subckt $cell"
+}
+
+# elements of magic's flat netlist: {kind name nodes model value}
+proc hoads::extract::magic_elements {path cell} {
+    set elements {}
+    set ports {}
+    set inside 0
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        set line [string trim [regsub {\$.*$|\*\*FLOATING.*$} $line {}]]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        switch -glob -- $first {
+            .subckt {
+                set ports [lrange $words 2 end]
+                set inside 1
+            }
+            .ends {
+                set inside 0
+            }
+            c* {
+                if {[llength $words] != 4 || ![string is double -strict [value [lindex $words 3]]]} {
+                    fail "$path:$number: capacitor line not understood: $line"
+                }
+                lappend elements [list C [lindex $words 0] [lrange $words 1 2] {} [value [lindex $words 3]]]
+            }
+            x* {
+                set model [lindex $words end]
+                set nodes [lrange $words 1 end-1]
+                foreach word [lrange $words 1 end] {
+                    if {[string match *=* $word]} {
+                        set at [lsearch -exact $words $word]
+                        set model [lindex $words [expr {$at - 1}]]
+                        set nodes [lrange $words 1 [expr {$at - 2}]]
+                        break
+                    }
+                }
+                lappend elements [list X [lindex $words 0] $nodes $model $line]
+            }
+            r* - d* - m* - q* {
+                lappend elements [list [string toupper [string index $first 0]] [lindex $words 0] {} {} $line]
+            }
+            default {
+                fail "$path:$number: line not understood: $line"
+            }
+        }
+    }
+    if {$inside || $ports eq {}} {
+        fail "$path holds no complete .subckt"
+    }
+    return [list $ports $elements]
+}
+
+# spice number with magic's suffixes
+proc hoads::extract::value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp {^([-+0-9.eE]+)([fpnumk]?)$} $text -> number suffix] && [string is double -strict $number]} {
+        if {$suffix eq ""} {
+            return $number
+        }
+        return [expr {$number * [dict get $scale $suffix]}]
+    }
+    return $text
+}
+
+proc hoads::extract::record {path} {
+    set devices {}
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set model {}
+        foreach word $words {
+            if {[string match *=* $word]} {
+                break
+            }
+            set model $word
+        }
+        set at [lsearch -exact $words $model]
+        if {$at < 2} {
+            fail "$path:$number: record line not understood: $line"
+        }
+        set params {}
+        foreach word [lrange $words [expr {$at + 1}] end] {
+            if {![regexp {^(\w+)=(\S+)$} $word -> key setting]} {
+                fail "$path:$number: parameter not understood: $word"
+            }
+            dict set params $key $setting
+        }
+        set nodes [lrange $words 1 [expr {$at - 1}]]
+        switch -- $model {
+            npn13G2 {
+                set wanted {Nx le we}
+                set count 4
+            }
+            inductor2 {
+                set wanted {w s d nr_r}
+                set count 3
+            }
+            default {
+                fail "$path:$number: model $model is not one that the record carries"
+            }
+        }
+        if {[llength $nodes] != $count} {
+            fail "$path:$number: $model needs $count nodes: $line"
+        }
+        foreach key $wanted {
+            if {![dict exists $params $key]} {
+                fail "$path:$number: $model has no $key: $line"
+            }
+        }
+        lappend devices [dict create name [lindex $words 0] nodes $nodes model $model params $params]
+    }
+    return $devices
+}
+
+proc hoads::extract::micron {text} {
+    if {![regexp {^([0-9.eE+-]+)u$} $text -> number] || ![string is double -strict $number]} {
+        fail "length not understood: $text"
+    }
+    return $number
+}
+
+proc hoads::extract::netlist {cell schematic magic record_path} {
+    set ports [schematic_ports $schematic $cell]
+    lassign [magic_elements $magic ${cell}_flat] magic_ports elements
+    set devices [record $record_path]
+
+    set nets [dict create]
+    foreach port $magic_ports {
+        dict set nets $port 1
+    }
+    foreach element $elements {
+        foreach node [lindex $element 2] {
+            dict set nets $node 1
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            fail "port $port of the schematic is not in magic's netlist of $cell"
+        }
+    }
+
+    set lines {}
+    set kept 0
+    set npn_magic 0
+    foreach element $elements {
+        lassign $element kind name nodes model text
+        if {$kind eq "X" && [string match -nocase npn13g2* $model]} {
+            incr npn_magic
+            continue
+        }
+        if {$kind eq "C"} {
+            lassign $nodes a b
+            if {$a ne $b} {
+                lappend lines [format "C%s %s %s %.6g" $kept $a $b $text]
+                incr kept
+            }
+            continue
+        }
+        lappend lines $text
+    }
+
+    set npn_record 0
+    foreach device $devices {
+        set model [dict get $device model]
+        set nodes [dict get $device nodes]
+        foreach node $nodes {
+            if {![dict exists $nets $node]} {
+                fail "record net $node of [dict get $device name] is not in magic's netlist of $cell"
+            }
+        }
+        set params [dict get $device params]
+        switch -- $model {
+            npn13G2 {
+                set emitters [dict get $params Nx]
+                if {![string is integer -strict $emitters] || $emitters < 1} {
+                    fail "emitter count Nx=$emitters of [dict get $device name] is not a positive whole number"
+                }
+                incr npn_record
+                lappend lines "[dict get $device name] [join $nodes] npn13G2 [join [lmap {key setting} $params {string cat $key = $setting}]]"
+            }
+            inductor2 {
+                lassign $nodes la lb sub
+                lappend lines "[dict get $device name] $la $lb $sub inductor2 [join [lmap {key setting} $params {string cat $key = $setting}]] shunt=0"
+                set shunt [hoads::spiral::shunt \
+                    [micron [dict get $params w]] [micron [dict get $params s]] [micron [dict get $params d]] [dict get $params nr_r]]
+                foreach end [list $la $lb] {
+                    set inner [dict get $device name]_${end}_sub
+                    lappend lines [format "C%s_ox %s %s %.6g" $inner $end $inner [dict get $shunt oxide]]
+                    lappend lines [format "R%s %s %s %.6g" $inner $inner $sub [dict get $shunt substrate_r]]
+                    lappend lines [format "C%s %s %s %.6g" $inner $inner $sub [dict get $shunt substrate_c]]
+                }
+            }
+        }
+    }
+    if {$npn_magic != $npn_record} {
+        fail "magic finds $npn_magic npn13G2 in $cell and the record holds $npn_record"
+    }
+
+    return [join [list \
+        "* $cell, own extraction: magic wiring capacitance, devices from the generator's record" \
+        ".subckt $cell [join $ports]" \
+        {*}$lines \
+        ".ends $cell" ""] \n]
+}

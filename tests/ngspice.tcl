@@ -1,0 +1,108 @@
+# ngspice runs shared by the test files
+
+# ngspice output
+# Rows of wrdata must hold exactly the expected number of plain numbers, so an
+# empty, short, nan or garbled file is an error and never a zero.
+proc read_table {path columns} {
+    if {![file exists $path]} {
+        error "ngspice output $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != $columns} {
+            error "ngspice output $path: expected $columns columns in \"$line\""
+        }
+        foreach value $line {
+            if {![regexp $pattern $value]} {
+                error "ngspice output $path: \"$value\" is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "ngspice output $path holds no data"
+    }
+    return $rows
+}
+
+proc run_deck {name text} {
+    global rundir
+    set deck [file join $rundir $name.cir]
+    set log [file join $rundir $name.log]
+    set output [file join $rundir $name.txt]
+    file delete -force $output
+    set channel [open $deck w]
+    puts $channel [string map [list @OUTPUT@ $output] $text]
+    close $channel
+    if {[catch {exec -ignorestderr -- ngspice -b -o $log $deck} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    return $output
+}
+
+proc sparameters {form body} {
+    global library
+    set output [run_deck sp_$form [format {* spiral two-port, %s form
+.include %s
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 1 portnum 2 z0 50
+%s
+.control
+set wr_singlescale
+sp lin 12 1g 12g
+wrdata @OUTPUT@ s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end} $form $library $body]]
+    read_table $output 9
+}
+
+proc output_noise {form body temperature} {
+    global library
+    set output [run_deck noise_${form}_$temperature [format {* spiral output noise, %s form
+.include %s
+.temp %s
+V1 source 0 dc 0 ac 1
+RS source p1 50
+%s
+GL p2 0 p2 0 20m
+.control
+set wr_singlescale
+noise v(p2) V1 lin 12 1g 12g
+setplot noise1
+wrdata @OUTPUT@ onoise_spectrum
+.endc
+.end} $form $library $temperature $body]]
+    read_table $output 2
+}
+
+# largest differences in dB and degrees over all S-parameters
+proc sparameter_difference {first second} {
+    set decibels 0.0
+    set degrees 0.0
+    foreach row $first other $second {
+        foreach {re im} [lrange $row 1 end] {re2 im2} [lrange $other 1 end] {
+            set magnitude [expr {hypot($re, $im)}]
+            set magnitude2 [expr {hypot($re2, $im2)}]
+            set decibels [expr {max($decibels, abs(20.0 * log10($magnitude / $magnitude2)))}]
+            set angle [expr {atan2($im * $re2 - $re * $im2, $re * $re2 + $im * $im2)}]
+            set degrees [expr {max($degrees, abs($angle) * 180.0 / acos(-1))}]
+        }
+    }
+    list $decibels $degrees
+}
+
+proc noise_difference {first second} {
+    set decibels 0.0
+    foreach row $first other $second {
+        set decibels [expr {max($decibels, abs(20.0 * log10([lindex $row 1] / [lindex $other 1])))}]
+    }
+    return $decibels
+}
+
