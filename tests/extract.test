@@ -113,6 +113,27 @@ test extract-missing-port {a schematic port that the layout lacks is an error} -
     gain_netlist gain_cell.magic.spice gain_cell.record extra_port.schematic.spice
 } -returnCodes error -match glob -result {*port vcc of the schematic*}
 
+# worst differences, with the worst point first and last
+test worst-noise-first {the largest noise difference is found at the first point} -body {
+    format %.3f [noise_difference {{1e9 2.0} {2e9 1.0}} {{1e9 1.0} {2e9 1.0}}]
+} -result 6.021
+
+test worst-noise-last {the largest noise difference is found at the last point, either sign} -body {
+    format %.3f [noise_difference {{1e9 1.0} {2e9 1.0}} {{1e9 1.0} {2e9 2.0}}]
+} -result 6.021
+
+test worst-sparameter-first {the largest S-parameter difference is found at the first point} -body {
+    lassign [sparameter_difference {{1e9 0.5 0 1 0 0 1 1 0} {2e9 1 0 1 0 0 1 1 0}} \
+        {{1e9 1 0 1 0 0 1 1 0} {2e9 1 0 1 0 0 1 1 0}}] decibels degrees
+    list [format %.3f $decibels] [format %.1f $degrees]
+} -result {6.021 0.0}
+
+test worst-sparameter-last {the largest S-parameter phase difference is found at the last point} -body {
+    lassign [sparameter_difference {{1e9 1 0 1 0 0 1 1 0} {2e9 1 0 1 0 0 1 1 0}} \
+        {{1e9 1 0 1 0 0 1 1 0} {2e9 1 0 0 1 0 1 1 0}}] decibels degrees
+    list [format %.3f $decibels] [format %.1f $degrees]
+} -result {0.000 90.0}
+
 # the built spiral cell against its schematic form
 
 set built [file join $root build extract spiral_full.spice]

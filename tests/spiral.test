@@ -183,6 +183,24 @@ test limit-option {an unknown solve option} -body {
     failure {solve 1.6e-9 -turns 3}
 } -match glob -result {{HOADS SPIRAL OPTION} *unknown option*}
 
+# least outer diameter
+test least-outer-later {the least outer diameter wins when it comes last} -body {
+    dict get [hoads::spiral::least_outer [list {nr_r 1 outer 198.1} {nr_r 2 outer 83.1}]] nr_r
+} -result 2
+
+test least-outer-first {the least outer diameter wins when it comes first} -body {
+    dict get [hoads::spiral::least_outer [list {nr_r 2 outer 83.1} {nr_r 1 outer 198.1}]] nr_r
+} -result 2
+
+test solve-fewest-outer {0.8 nH takes two turns, whose outer diameter is smaller than one turn's} -body {
+    dict get [solve 0.8e-9] nr_r
+} -result 2
+
+test inside-diameter-minimum {two turns exactly at the PCell minimum diameter, which lies between snapped values} -body {
+    set dmin [minimum_diameter 5 2.1 2]
+    list $dmin [outer_diameter 5 2.1 $dmin 2]
+} -result {50.585 74.805}
+
 # just inside the limits
 test inside-width {width exactly at the kit minimum} -body {
     list [expr {[wheeler 2 2.1 100 2] > 0}] [dict get [solve 1.6e-9 -width 2] w]

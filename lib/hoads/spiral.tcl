@@ -114,11 +114,16 @@ proc hoads::spiral::geometry {w s d turns} {
     if {$d <= 0} {
         fail DIAMETER "diameter $d um must be positive"
     }
+    set given $d
     set d [expr {2.0 * [gridfix [expr {0.5 * $d}]]}]
 
     # The PCell silently draws its minimum when d is smaller, so the formulas
-    # would describe a spiral that is never built.
+    # would describe a spiral that is never built. The minimum itself can lie
+    # between two snapped values, and the PCell then draws the minimum.
     set dmin [pcell_minimum $w $s $turns]
+    if {$d < $dmin && $given >= $dmin - 1e-9} {
+        set d $dmin
+    }
     if {$d < $dmin - 1e-9} {
         fail DIAMETER "diameter $d um is below the PCell minimum $dmin um\
             for w $w um, s $s um and $turns turns"
@@ -188,6 +193,17 @@ proc hoads::spiral::current_sheet {args} {
 # largest d that keeps the outer diameter within -maxdiameter. The nearest grid
 # point to the target is kept if it is within 0.5 %. Of the turn counts that
 # succeed, the smallest outer diameter wins and a tie goes to fewer turns.
+# the candidate with the least outer diameter, the first of equals
+proc hoads::spiral::least_outer {candidates} {
+    set best {}
+    foreach candidate $candidates {
+        if {$best eq {} || [dict get $candidate outer] < [dict get $best outer] - 1e-9} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
 proc hoads::spiral::solve {args} {
     variable tolerance
     if {[llength $args] < 1} {
@@ -218,7 +234,7 @@ proc hoads::spiral::solve {args} {
         fail DIAMETER "-maxdiameter $maxdiameter um must be positive"
     }
 
-    set best {}
+    set candidates {}
     set smallest {}
     for {set turns 1} {$turns <= $maxturns} {incr turns} {
         # diameter in hundredths of a micrometre
@@ -254,11 +270,9 @@ proc hoads::spiral::solve {args} {
             continue
         }
         lassign $found d value
-        set outer [outer_of $w $s $d $turns]
-        if {$best eq {} || $outer < [dict get $best outer] - 1e-9} {
-            set best [dict create w $w s $s d $d nr_r $turns L $value outer $outer]
-        }
+        lappend candidates [dict create w $w s $s d $d nr_r $turns L $value outer [outer_of $w $s $d $turns]]
     }
+    set best [least_outer $candidates]
 
     if {$best eq {}} {
         if {$smallest ne {} && $target < $smallest * (1.0 - $tolerance)} {
