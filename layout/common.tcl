@@ -40,10 +40,11 @@ proc pcell_pin {cell child name layer x y} {
 }
 
 proc start {cell} {
-    global record
+    global record taps
     load $cell -silent
     units microns
     set record [open build/record/$cell.record w]
+    set taps [open build/record/$cell.taps w]
 }
 
 # the PCell origin goes to x y
@@ -55,6 +56,7 @@ proc place {instance child x y {orientation 0}} {
         getcell $child $orientation child 0 0 parent [um $x] [um $y]
     }
     identify $instance
+    set ::origin($instance) [list $child $x $y $orientation]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -80,9 +82,24 @@ proc device {args} {
     puts $record [join $args]
 }
 
+# where the extraction must find each terminal of a device: the middle of the PCell's pin
+proc taps {device instance terminals} {
+    global taps cell
+    lassign $::origin($instance) child x y orientation
+    if {$orientation ne "0"} {
+        error "taps of $instance: only unturned PCells are supported"
+    }
+    foreach {terminal layer magic_layer} $terminals {
+        lassign [pcell_pin $cell $child $terminal $layer $x $y] x1 y1 x2 y2
+        puts $taps [format "%s %s %s %.3f %.3f" $device $terminal $magic_layer \
+            [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+}
+
 proc finish {cell} {
-    global record
+    global record taps
     close $record
+    close $taps
     select top cell
     gds write build/gds/$cell.gds
 }

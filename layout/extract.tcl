@@ -1,7 +1,12 @@
-# magic part of the own extraction: wiring capacitance of a cell with every spiral reduced to its ports
+# magic part of the own extraction: wiring capacitance of a cell with every spiral reduced to its ports,
+# and wiring resistance up to every device terminal that the generator recorded
 # run with the cell name in $cell, from the project root
 
-file mkdir build/extract/$cell
+set root [pwd]
+set folder [file join $root build extract $cell]
+file mkdir $folder
+units microns
+
 # not read-only: a flattened read-only cell comes out with its capacitance scaled wrong
 gds read build/gds/$cell.gds
 load $cell -silent
@@ -17,15 +22,73 @@ foreach instance [instance list children] {
     }
     select clear
 }
+puts "spiral cells reduced to their ports: $spirals"
+
+# capacitance
 select top cell
 flatten ${cell}_flat
 load ${cell}_flat -silent
-
-cd build/extract/$cell
+cd $folder
 extract do local
 extract all
 ext2spice hierarchy off
 ext2spice cthresh 0
 ext2spice subcircuit top on
 ext2spice -o magic.spice ${cell}_flat
-puts "spiral cells reduced to their ports: $spirals"
+cd $root
+
+set handle [open build/record/$cell.taps]
+set taps [split [string trim [read $handle]] \n]
+close $handle
+if {$taps eq {}} {
+    return
+}
+
+# resistance, on a copy reduced to metal and vias
+# Magic finds one unconnected emitter in an npn13G2, so its devices are erased and the contacts left
+# as metal1. Each terminal gets a label at the middle of its pin, which extresist makes a node.
+load $cell -silent
+select top cell
+flatten ${cell}_wires
+load ${cell}_wires -silent
+select top cell
+box values {*}[box values]
+erase pwell,pbase,ndiff,nemitter,gec,psd,ptap
+foreach tap $taps {
+    lassign $tap device terminal layer x y
+    box ${x}um ${y}um ${x}um ${y}um
+    label ${device}_$terminal c $layer
+}
+
+proc ext_records {path kind} {
+    set handle [open $path]
+    set found {}
+    foreach line [split [read $handle] \n] {
+        if {[lindex $line 0] eq $kind} {
+            lappend found $line
+        }
+    }
+    close $handle
+    return $found
+}
+
+cd $folder
+extract do local
+extract all
+
+# extresist leaves out a net without a port, so every named inner net gets one at magic's node for it.
+# The port takes another name, because extresist writes two nodes of one name where the net label stays.
+set scale [expr {[lindex [lindex [ext_records ${cell}_wires.ext scale] 0] 3] / 100.0}]
+set ports [lmap record [ext_records ${cell}_wires.ext port] {lindex $record 1}]
+foreach record [ext_records ${cell}_wires.ext node] {
+    lassign $record - name - - node_x node_y type
+    if {[string match a_*# $name] || $name in $ports || [regexp {_[CBE]$} $name]} {
+        continue
+    }
+    box [expr {$node_x * $scale}]um [expr {$node_y * $scale}]um [expr {$node_x * $scale}]um [expr {$node_y * $scale}]um
+    label ${name}_tap c $type
+    port make
+}
+extract all
+extresist all
+cd $root

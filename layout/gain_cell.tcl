@@ -44,5 +44,7 @@ pin out metal1 -0.925 [expr {$pitch + 4.5}] $right [expr {$pitch + 5.0}]
 
 device XQ1 mid in vss vss npn13G2 Nx=$nx le=0.9u we=0.07u
 device XQ2 out casc mid vss npn13G2 Nx=$nx le=0.9u we=0.07u
+taps XQ1 qce {C Metal1 metal1 B Metal1 metal1 E Metal2 metal2}
+taps XQ2 qcb {C Metal1 metal1 B Metal1 metal1 E Metal2 metal2}
 
 finish $cell

@@ -8,6 +8,7 @@ if pya.Library.library_by_name("SG13_dev") is None:
     raise SystemExit("pcells: library SG13_dev not found, check KLAYOUT_PATH")
 
 top = layout.create_cell("pcells")
+pcell_names = {}
 with open(list) as devices:
     for number, line in enumerate(devices, 1):
         words = line.split()
@@ -24,6 +25,7 @@ with open(list) as devices:
         if cell is None:
             raise SystemExit(f"pcells: {list}:{number}: no PCell {pcell} in SG13_dev")
         cell.name = name
+        pcell_names[name] = pcell
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
 
 # pin shapes with the text that names them, for the Magic generators
@@ -41,7 +43,8 @@ with open(out.replace(".gds", ".pins"), "w") as pins:
                 continue
             for shape in cell.shapes(index).each(pya.Shapes.SBoxes | pya.Shapes.SPolygons | pya.Shapes.SPaths):
                 box = shape.bbox()
-                names = [text for x, y, text in texts if box.contains(pya.Point(x, y))]
+                # the PCell also writes its own name over its emitters, which is no terminal
+                names = [text for x, y, text in texts if box.contains(pya.Point(x, y)) and text != pcell_names[cell.name]]
                 if names:
                     pins.write(f"{cell.name} {names[0]} {info.name or info.layer} {box.left * layout.dbu:.3f} {box.bottom * layout.dbu:.3f} {box.right * layout.dbu:.3f} {box.top * layout.dbu:.3f}\n")
 

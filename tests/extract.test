@@ -113,6 +113,136 @@ test extract-missing-port {a schematic port that the layout lacks is an error} -
     gain_netlist gain_cell.magic.spice gain_cell.record extra_port.schematic.spice
 } -returnCodes error -match glob -result {*port vcc of the schematic*}
 
+# wiring resistance up to the HBT terminals
+
+proc wired_netlist {{taps gain_cell.taps} {resist gain_cell.resist} {wires gain_cell.wires}} {
+    hoads::extract::netlist gain_cell [case gain_cell.schematic.spice] [case gain_cell.magic.spice] \
+        [case gain_cell.record] [case $taps] [case $resist] [case $wires]
+}
+
+test wired-terminals {every HBT terminal sits on its own network node, the substrate on its net} -body {
+    element_lines [wired_netlist] XQ
+} -result {{XQ1 XQ1_C XQ1_B XQ1_E vss npn13G2 Nx=4 le=0.9u we=0.07u} {XQ2 XQ2_C XQ2_B XQ2_E vss npn13G2 Nx=4 le=0.9u we=0.07u}}
+
+test wired-resistors {every resistor of the network is written} -body {
+    lmap line [element_lines [wired_netlist] Rw] {lrange $line 1 3}
+} -result {{XQ2_B casc 3.87017} {XQ1_B in 0.115223} {XQ2_C out 0.102261} {XQ2_E mid 0.0617837} {XQ1_C mid_tap 0.104897} {XQ1_C XQ2_E 0.265156} {XQ1_E vss 0.496592}}
+
+test wired-wrong-net {a terminal point on another net than the record's is an error} -body {
+    wired_netlist gain_cell.taps gain_cell.resist wrong_net.wires
+} -returnCodes error -match glob -result {*terminal XQ1_E of XQ1 lies on net in, not on vss*}
+
+test wired-garbled-resistor {a resistor value that is no number is an error} -body {
+    wired_netlist gain_cell.taps garbled.resist
+} -returnCodes error -match glob -result {*resistor not understood*}
+
+test wired-empty-network {a network without resistors is an error} -body {
+    wired_netlist gain_cell.taps empty.resist
+} -returnCodes error -match glob -result {*holds no resistor*}
+
+test wired-floating-capacitor {a capacitor on a net with no network node is an error} -body {
+    wired_netlist gain_cell.taps no_mid_node.resist
+} -returnCodes error -match glob -result {*capacitor node mid of gain_cell is no node*}
+
+test wired-missing-terminal {an HBT without a point for each terminal is an error} -body {
+    wired_netlist no_terminal.taps
+} -returnCodes error -match glob -result {*XQ2 has no terminal point for B*}
+
+test wired-garbled-terminal {a terminal point without its coordinates is an error} -body {
+    wired_netlist garbled.taps
+} -returnCodes error -match glob -result {*terminal point not understood*}
+
+test wired-missing-network {a missing network file is an error} -body {
+    wired_netlist gain_cell.taps no_such.resist
+} -returnCodes error -match glob -result {*cannot read*}
+
+# second review case 4 on the built gain cell: Metal2 at 88 mohm/sq (Magic's resistance class for
+# metal2) from the vss port edge at x = -6.0 um to the emitter point at x = 2.775 um, 1.555 um wide
+set gain_built [file join $root build extract gain_cell.spice]
+
+proc built_text {} {
+    global gain_built
+    if {![file exists $gain_built]} {
+        error "$gain_built is missing: run make extract first"
+    }
+    set channel [open $gain_built]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test built-emitter-resistance {the built gain cell holds its emitter wire within 10 % of the hand figure} -body {
+    set resistors [join [element_lines [built_text] Rw] \n]
+    set output [run_deck emitter_ohms [format {* resistance from the vss port to the emitter of XQ1
+%s
+Iforce 0 XQ1_E dc 1
+Rground vss 0 1e-9
+.control
+op
+echo "ohms = $&v(XQ1_E)" > @OUTPUT@
+.endc
+.end} $resistors]]
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    if {![regexp {ohms = (\S+)} $text -> ohms] || ![string is double -strict $ohms]} {
+        error "no resistance in $output"
+    }
+    set hand [expr {0.088 * (2.775 + 6.0) / 1.555}]
+    puts [format "XQ1 emitter wire: %.4f ohm extracted, %.4f ohm by hand" $ohms $hand]
+    expr {abs($ohms / $hand - 1.0) <= 0.1}
+} -result 1
+
+# The drop is held between a tenth of a decibel and the bound 20 log(1 + gm R) of an ideal
+# device with the whole wire in its emitter, gm from the simulated collector current.
+test built-emitter-gain {the gain of the built gain cell shows its emitter wire} -body {
+    global env
+    set text [built_text]
+    set shorted [regsub -all -line {^(Rw\d+ \S+ \S+) \S+$} $text {\1 1e-6}]
+    set shorted [string map {".subckt gain_cell " ".subckt gain_shorted " ".ends gain_cell" ".ends gain_shorted"} $shorted]
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerHBT.lib]
+    set output [run_deck emitter_gain [format {* gain cell transconductance with and without its wiring resistance
+.lib %s hbt_typ
+%s
+%s
+Vsignal signal 0 dc 0 ac 1
+Ibase_w 0 in_w dc 9.5u
+Cin_w signal in_w 1
+Vcasc_w casc_w 0 1.2
+Vout_w out_w 0 2.0
+Xwired in_w out_w casc_w 0 gain_cell
+Ibase_s 0 in_s dc 9.5u
+Cin_s signal in_s 1
+Vcasc_s casc_s 0 1.2
+Vout_s out_s 0 2.0
+Xshorted in_s out_s casc_s 0 gain_shorted
+.control
+op
+let current = -i(Vout_w)
+let emitter = v(xwired.XQ1_E)
+echo "current = $&current" > @OUTPUT@
+echo "emitter = $&emitter" >> @OUTPUT@
+ac lin 1 1e9 1e9
+let drop = db(mag(i(Vout_s)) / mag(i(Vout_w)))
+echo "drop = $&drop" >> @OUTPUT@
+.endc
+.end} $models $text $shorted]]
+    set channel [open $output]
+    set values [read $channel]
+    close $channel
+    foreach name {current emitter drop} {
+        if {![regexp "$name = (\\S+)" $values -> value] || ![string is double -strict $value]} {
+            error "no $name in $output"
+        }
+        set $name $value
+    }
+    set ohms [expr {$emitter / $current}]
+    set bound [expr {20.0 * log10(1.0 + $current / 0.025852 * $ohms)}]
+    puts [format "gain cell at %.2f mA: %.3f dB lost to wiring, %.3f dB bound for %.3f ohm" \
+        [expr {$current * 1e3}] $drop $bound $ohms]
+    list [expr {$drop >= 0.1}] [expr {$drop <= $bound}]
+} -result {1 1}
+
 # worst differences, with the worst point first and last
 test worst-noise-first {the largest noise difference is found at the first point} -body {
     format %.3f [noise_difference {{1e9 2.0} {2e9 1.0}} {{1e9 1.0} {2e9 1.0}}]

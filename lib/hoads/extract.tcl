@@ -163,7 +163,69 @@ proc hoads::extract::micron {text} {
     return $number
 }
 
-proc hoads::extract::netlist {cell schematic magic record_path} {
+# terminal points of the generator: {device terminal layer x y}
+proc hoads::extract::taps {path} {
+    set taps {}
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 5 || ![string is double -strict [lindex $line 3]] || ![string is double -strict [lindex $line 4]]} {
+            fail "$path:$number: terminal point not understood: $line"
+        }
+        lappend taps $line
+    }
+    return $taps
+}
+
+# magic's resistance network: its nodes, its resistors, and the net of every name on the copy
+proc hoads::extract::network {resist_path wires_path} {
+    set nodes [dict create]
+    set resistors {}
+    set number 0
+    foreach line [read_lines $resist_path] {
+        incr number
+        switch -- [lindex $line 0] {
+            rnode {
+                dict set nodes [lindex $line 1] 1
+            }
+            resist {
+                lassign $line - a b ohms
+                if {[llength $line] != 4 || ![string is double -strict $ohms] || $ohms < 0} {
+                    fail "$resist_path:$number: resistor not understood: $line"
+                }
+                lappend resistors [list $a $b $ohms]
+            }
+            scale - "" {}
+            default {
+                fail "$resist_path:$number: line not understood: $line"
+            }
+        }
+    }
+    if {$resistors eq {}} {
+        fail "$resist_path holds no resistor"
+    }
+    set joined [dict create]
+    foreach line [read_lines $wires_path] {
+        if {[lindex $line 0] eq "equiv"} {
+            dict set joined [lindex $line 2] [lindex $line 1]
+        }
+    }
+    return [list $nodes $resistors $joined]
+}
+
+proc hoads::extract::net_of {joined name} {
+    set seen {}
+    while {[dict exists $joined $name] && $name ni $seen} {
+        lappend seen $name
+        set name [dict get $joined $name]
+    }
+    return $name
+}
+
+proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {resist_path {}} {wires_path {}}} {
     set ports [schematic_ports $schematic $cell]
     lassign [magic_elements $magic ${cell}_flat] magic_ports elements
     set devices [record $record_path]
@@ -183,6 +245,21 @@ proc hoads::extract::netlist {cell schematic magic record_path} {
         }
     }
 
+    # with terminal points, every HBT terminal sits on a node of magic's resistance network
+    set points [dict create]
+    if {$taps_path ne {}} {
+        foreach tap [taps $taps_path] {
+            dict set points [lindex $tap 0] [lindex $tap 1] [lindex $tap 0]_[lindex $tap 1]
+        }
+    }
+    set resistors {}
+    if {[dict size $points]} {
+        lassign [network $resist_path $wires_path] rnodes resistors joined
+        foreach port $ports {
+            dict set rnodes $port 1
+        }
+    }
+
     set lines {}
     set kept 0
     set npn_magic 0
@@ -195,6 +272,13 @@ proc hoads::extract::netlist {cell schematic magic record_path} {
         if {$kind eq "C"} {
             lassign $nodes a b
             if {$a ne $b} {
+                if {[dict size $points]} {
+                    foreach node $nodes {
+                        if {![dict exists $rnodes $node]} {
+                            fail "capacitor node $node of $cell is no node of the resistance network"
+                        }
+                    }
+                }
                 lappend lines [format "C%s %s %s %.6g" $kept $a $b $text]
                 incr kept
             }
@@ -220,7 +304,25 @@ proc hoads::extract::netlist {cell schematic magic record_path} {
                     fail "emitter count Nx=$emitters of [dict get $device name] is not a positive whole number"
                 }
                 incr npn_record
-                lappend lines "[dict get $device name] [join $nodes] npn13G2 [join [lmap {key setting} $params {string cat $key = $setting}]]"
+                set name [dict get $device name]
+                if {[dict size $points]} {
+                    set terminals {}
+                    foreach terminal {C B E} net [lrange $nodes 0 2] {
+                        if {![dict exists $points $name $terminal]} {
+                            fail "$name has no terminal point for $terminal"
+                        }
+                        set node [dict get $points $name $terminal]
+                        if {![dict exists $rnodes $node]} {
+                            fail "terminal $node of $name is no node of the resistance network"
+                        }
+                        if {[net_of $joined $node] ne [net_of $joined $net]} {
+                            fail "terminal $node of $name lies on net [net_of $joined $node], not on $net"
+                        }
+                        lappend terminals $node
+                    }
+                    set nodes [list {*}$terminals [lindex $nodes 3]]
+                }
+                lappend lines "$name [join $nodes] npn13G2 [join [lmap {key setting} $params {string cat $key = $setting}]]"
             }
             inductor2 {
                 lassign $nodes la lb sub
@@ -236,12 +338,18 @@ proc hoads::extract::netlist {cell schematic magic record_path} {
             }
         }
     }
+    set number 0
+    foreach resistor $resistors {
+        lassign $resistor a b ohms
+        lappend lines [format "Rw%d %s %s %.6g" $number $a $b [expr {max($ohms, 1e-3)}]]
+        incr number
+    }
     if {$npn_magic != $npn_record} {
         fail "magic finds $npn_magic npn13G2 in $cell and the record holds $npn_record"
     }
 
     return [join [list \
-        "* $cell, own extraction: magic wiring capacitance, devices from the generator's record" \
+        "* $cell, own extraction: magic wiring capacitance and resistance, devices from the generator's record" \
         ".subckt $cell [join $ports]" \
         {*}$lines \
         ".ends $cell" ""] \n]
