@@ -43,7 +43,8 @@ Each generator also writes a record of its devices (build/record/), which the ow
 
 Magic can't extract an `inductor2`, and it finds one unconnected emitter in an npn13G2, so the netlist that is signed off is the project's own (`make extract`, build/extract/CELL.spice).
 Magic extracts the wiring capacitance of the cell with every spiral reduced to its TopMetal1 ports.
-Each npn13G2 is then written from the record with its nets and emitter count, and each spiral as a three-terminal `inductor2` (models/spiral.lib) with its shunt capacitance switched off by `shunt=0`.
+Each npn13G2 is then written from the record with its emitter count, and each spiral as a three-terminal `inductor2` (models/spiral.lib) with its shunt capacitance switched off by `shunt=0`.
+The generator also records a point at the middle of each HBT terminal's pin (build/record/CELL.taps). Magic's resistance extraction runs on a copy of the cell with those points labelled, and every HBT terminal is connected to the network node at its point, so the wiring resistance between the ports and the devices stays in the netlist.
 The shunt capacitance of each spiral end is written as a plain capacitor to an inner node, which reaches the substrate through the model's substrate resistance and capacitance, so that the substrate loss and its noise stay in the netlist.
 
 ## Specification

@@ -7,7 +7,7 @@ A sign-off run named here is `signoff run signoff/distributed_lna.toml` as run b
 
 | finding | fix | shown by |
 | --- | --- | --- |
-| DR1 own extraction breaks every HBT and miscounts the spiral's pins | every npn13G2 is written from the generator's record and every spiral as a three-terminal `inductor2` | extract.test: extract-gain-devices, extract-spiral-line, extract-device-count, extract-foreign-net; sign-off run of the first cells: lvs and pex of `gain_cell` and `spiral_full` pass on the own netlists. The block itself is not laid out yet. |
+| DR1 own extraction breaks every HBT and miscounts the spiral's pins | every npn13G2 is written from the generator's record, on the wiring nodes at its terminals, and every spiral as a three-terminal `inductor2` | extract.test: extract-gain-devices, extract-spiral-line, extract-device-count, extract-foreign-net, wired-terminals, wired-wrong-net; sign-off run of the first cells: lvs and pex of `gain_cell` and `spiral_full` pass on the own netlists. The block itself is not laid out yet. |
 | DR2 the device rule of the reference design breaks the power row | cell current from the power row, padding with `cap_cmim` | not built: `hoads size` |
 | DR3 the noise budget at 125 C | sizing at 125 C, TopMetal2 coefficient in the spiral resistance | spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. The sizing at 125 C is not built. |
 | DR4 the bandwidth fault reaches no bench | `bandedge` bench and the own row `band_edge` | not built: the sizing code and the benches |
@@ -54,5 +54,15 @@ Five cases were raised by a second reading of the plan. Each is listed with what
 | 1 thin-oxide MOS devices in the bias see up to 2.2 V | not built yet | The bias is not drawn. Its rule: every bias device that can see `vcc` must be a thick-oxide device (`sg13_hv_nmos`, `sg13_hv_pmos`), and an own binding row must hold the largest MOS terminal voltage to the kit's rating at 2.2 V and during power-up. The case stands with `unbuilt:cell:bias` in signoff/pending. |
 | 2 the self-biased reference has no start-up branch | not built yet | The bias is not drawn. Its rule: a start-up branch that releases once the reference runs, and an own binding row from a `vcc` ramp that starts with every capacitor discharged, fast and slow, at every corner and temperature, checking the final supply current. The case stands with `unbuilt:cell:bias`. |
 | 3 nothing checks stability | not built yet | The block and its benches are not built. Its rule: own binding rows on the extracted netlist for the stability factor above 1 from 1 MHz to fT and for a disturbed transient that decays, with estimated lead inductance in the cascode base, emitter and supply. The case stands with `unbuilt:view:pre_extraction`. |
-| 4 HBTs written from the record bypass the extracted wiring resistance | still open | The extraction of both cells is capacitance only, so no wiring resistance reaches the HBTs at all. This is described below. The case stands as a listed miss. |
+| 4 HBTs written from the record bypass the extracted wiring resistance | fixed | The generator records a point at the middle of every HBT terminal's pin. The own extraction labels each point on a copy of the cell reduced to metal and vias, so that Magic's resistance extraction puts a node there, and writes the HBT on those nodes with the resistor network between them and the ports. extract.test holds the built gain cell's emitter wire to the hand figure (built-emitter-resistance) and requires the simulated gain to fall by it (built-emitter-gain). The fault `emitter_wiring_dropped` plants the old form and must be caught by these tests. |
 | 5 the extracted netlist drops the spirals' substrate loss and noise | fixed | The own extraction writes each end's oxide capacitor to an inner node followed by the substrate resistor and capacitor. extract.test compares the built extraction with the schematic form in two-port parameters and noise, and spiral_model.test shows that plain capacitors to the substrate fail the same comparison. The fault `spiral_substrate_dropped` plants the old form and must be caught by these tests. |
+
+## Wiring resistance of the gain cell
+
+In the CI run of the wired extraction, the built gain cell held 0.4966 ohm from the `vss` port to the emitter point of XQ1, against 0.4966 ohm by hand (Metal2 at 88 mohm/sq over 8.775 um of a 1.555 um wide plate).
+The same run gave a transconductance 0.372 dB lower than with every wire shorted, at 5.52 mA and 1 GHz with the typical HBT models, inside the bound of 0.879 dB for an ideal device with the whole wire in its emitter.
+
+The point sits at the middle of the emitter plate, so the whole plate current is taken to flow from there.
+With equal current in the four emitters along the plate, the effective resistance is lower, about 0.43 ohm by an estimate that was not simulated, so the extraction overstates the loss slightly.
+The cascode base of XQ2 is fed through 3.87 ohm of narrow Metal1, which the block's layout can widen.
+Only cells with HBTs get a resistance network. The copy for it has the HBT, tie and diffusion layers erased, which would also cut MOS and resistor devices, so cells that hold those need their own terminal points before the same method serves them.
