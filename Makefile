@@ -49,3 +49,11 @@ signoff: extract netlists views
 
 clean:
 	rm -rf build
+
+# second review case 3: the common-base input resistance with inductance in the cascode base lead
+.PHONY: probe-cascode
+probe-cascode:
+	@mkdir -p build/probe
+	ln -sfn $(KIT)/libs.tech/ngspice/models build/probe/models
+	cp benches/cascode_base_probe.sp build/probe/
+	cd build/probe && ngspice -b cascode_base_probe.sp

@@ -53,7 +53,7 @@ Five cases were raised by a second reading of the plan. Each is listed with what
 | --- | --- | --- |
 | 1 thin-oxide MOS devices in the bias see up to 2.2 V | not built yet | The bias is not drawn. Its rule: every bias device that can see `vcc` must be a thick-oxide device (`sg13_hv_nmos`, `sg13_hv_pmos`), and an own binding row must hold the largest MOS terminal voltage to the kit's rating at 2.2 V and during power-up. The case stands with `unbuilt:cell:bias` in signoff/pending. |
 | 2 the self-biased reference has no start-up branch | not built yet | The bias is not drawn. Its rule: a start-up branch that releases once the reference runs, and an own binding row from a `vcc` ramp that starts with every capacitor discharged, fast and slow, at every corner and temperature, checking the final supply current. The case stands with `unbuilt:cell:bias`. |
-| 3 nothing checks stability | not built yet | The block and its benches are not built. Its rule: own binding rows on the extracted netlist for the stability factor above 1 from 1 MHz to fT and for a disturbed transient that decays, with estimated lead inductance in the cascode base, emitter and supply. The case stands with `unbuilt:view:pre_extraction`. |
+| 3 nothing checks stability | not built yet | The block and its benches are not built. Its rule: own binding rows on the extracted netlist for the stability factor above 1 from 1 MHz to fT and for a disturbed transient that decays, with estimated lead inductance in the cascode base, emitter and supply. The case stands with `unbuilt:view:pre_extraction`. The mechanism was probed on the gain cell alone, as described below. |
 | 4 HBTs written from the record bypass the extracted wiring resistance | fixed | The generator records a point at the middle of every HBT terminal's pin. The own extraction labels each point on a copy of the cell reduced to metal and vias, so that Magic's resistance extraction puts a node there, and writes the HBT on those nodes with the resistor network between them and the ports. extract.test holds the built gain cell's emitter wire to the hand figure (built-emitter-resistance) and requires the simulated gain to fall by it (built-emitter-gain). The fault `emitter_wiring_dropped` plants the old form and must be caught by these tests. |
 | 5 the extracted netlist drops the spirals' substrate loss and noise | fixed | The own extraction writes each end's oxide capacitor to an inner node followed by the substrate resistor and capacitor. extract.test compares the built extraction with the schematic form in two-port parameters and noise, and spiral_model.test shows that plain capacitors to the substrate fail the same comparison. The fault `spiral_substrate_dropped` plants the old form and must be caught by these tests. |
 
@@ -66,3 +66,17 @@ The point sits at the middle of the emitter plate, so the whole plate current is
 With equal current in the four emitters along the plate, the effective resistance is lower, about 0.43 ohm by an estimate that was not simulated, so the extraction overstates the loss slightly.
 The cascode base of XQ2 is fed through 3.87 ohm of narrow Metal1, which the block's layout can widen.
 Only cells with HBTs get a resistance network. The copy for it has the HBT, tie and diffusion layers erased, which would also cut MOS and resistor devices, so cells that hold those need their own terminal points before the same method serves them.
+
+## Cascode base inductance
+
+`make probe-cascode` runs benches/cascode_base_probe.sp, which drives a current into the node between the two HBTs of a gain cell (schematic devices, Nx = 4, typical HBT models, 27 C, 5.52 mA) and reads the real part of the impedance there from 1 to 300 GHz, with an inductance between the cascode base and an ideal ground.
+Its run on the commit that added it gave these figures:
+
+| base lead inductance | least resistance | where it is negative |
+| --- | --- | --- |
+| 1 fF (none) | 11.0 ohm at 8.1 GHz | nowhere |
+| 50 pH | 3.33 ohm at 118 GHz | nowhere |
+| 200 pH | -13.7 ohm at 74 GHz | from 48.5 GHz up |
+
+The 50 pH of the case leaves the resistance positive in this probe, but a longer lead turns it negative well inside the devices' gain, so the case holds in kind.
+The block's stability rows must therefore include the inductance of the cascode base lead and its decoupling.
