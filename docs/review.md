@@ -74,7 +74,7 @@ Its run on the commit that added it gave these figures:
 
 | base lead inductance | least resistance | where it is negative |
 | --- | --- | --- |
-| 1 fF (none) | 11.0 ohm at 8.1 GHz | nowhere |
+| 1 fH (none) | 11.0 ohm at 8.1 GHz | nowhere |
 | 50 pH | 3.33 ohm at 118 GHz | nowhere |
 | 200 pH | -13.7 ohm at 74 GHz | from 48.5 GHz up |
 
