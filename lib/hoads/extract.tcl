@@ -338,6 +338,7 @@ proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {r
             }
         }
     }
+    # ngspice refuses a zero resistor, so the shortest pieces are written as 1 mohm
     set number 0
     foreach resistor $resistors {
         lassign $resistor a b ohms
