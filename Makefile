@@ -20,6 +20,11 @@ views: build/sizes.tcl
 build/sizes.tcl: hoads lib/hoads/*.tcl layout/sizes.tcl
 	tclsh hoads views
 
+# after a change of the sizes: take the generated schematics into xschem/
+.PHONY: update-views
+update-views: views
+	cp $(CELLS:%=build/views/%.sch) xschem/
+
 layout gds: $(GDS)
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
 	@mkdir -p build/gds build/log
