@@ -54,10 +54,12 @@ load ${cell}_wires -silent
 select top cell
 box values {*}[box values]
 erase pwell,pbase,ndiff,nemitter,gec,psd,ptap
+set tap_names {}
 foreach tap $taps {
     lassign $tap device terminal layer x y
     box ${x}um ${y}um ${x}um ${y}um
     label ${device}_$terminal c $layer
+    lappend tap_names ${device}_$terminal
 }
 
 proc ext_records {path kind} {
@@ -82,7 +84,7 @@ set scale [expr {[lindex [lindex [ext_records ${cell}_wires.ext scale] 0] 3] / 1
 set ports [lmap record [ext_records ${cell}_wires.ext port] {lindex $record 1}]
 foreach record [ext_records ${cell}_wires.ext node] {
     lassign $record - name - - node_x node_y type
-    if {[string match a_*# $name] || $name in $ports || [regexp {_[CBE]$} $name]} {
+    if {[string match a_*# $name] || $name in $ports || $name in $tap_names} {
         continue
     }
     box [expr {$node_x * $scale}]um [expr {$node_y * $scale}]um [expr {$node_x * $scale}]um [expr {$node_y * $scale}]um

@@ -188,11 +188,6 @@ proc hoads::spiral::current_sheet {args} {
     return [sheet_of {*}[geometry $w $s $d $turns]]
 }
 
-# Width and spacing stay fixed. For every turn count from 1 to -maxturns the
-# diameter is bisected in 0.01 um steps between the PCell minimum and the
-# largest d that keeps the outer diameter within -maxdiameter. The nearest grid
-# point to the target is kept if it is within 0.5 %. Of the turn counts that
-# succeed, the smallest outer diameter wins and a tie goes to fewer turns.
 # the candidate with the least outer diameter, the first of equals
 proc hoads::spiral::least_outer {candidates} {
     set best {}
@@ -204,6 +199,11 @@ proc hoads::spiral::least_outer {candidates} {
     return $best
 }
 
+# Width and spacing stay fixed. For every turn count from 1 to -maxturns the
+# diameter is bisected in 0.01 um steps between the PCell minimum and the
+# largest d that keeps the outer diameter within -maxdiameter. The nearest grid
+# point to the target is kept if it is within 0.5 %. Of the turn counts that
+# succeed, the smallest outer diameter wins and a tie goes to fewer turns.
 proc hoads::spiral::solve {args} {
     variable tolerance
     if {[llength $args] < 1} {
