@@ -62,3 +62,17 @@ probe-cascode:
 	ln -sfn $(KIT)/libs.tech/ngspice/models build/probe/models
 	cp benches/cascode_base_probe.sp build/probe/
 	cd build/probe && ngspice -b cascode_base_probe.sp
+
+# spiral capacitance in magic with and without the PCell's TopMetal2.nofill layer
+.PHONY: probe-nofill
+probe-nofill: build/gds/spiral_full.gds
+	@mkdir -p build/probe/nofill
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/strip_nofill.py \
+	    -rd source=build/gds/spiral_full.gds -rd target=build/probe/nofill/stripped.gds
+	for run in drawn stripped; do \
+	    gds=build/gds/spiral_full.gds; [ $$run = drawn ] || gds=build/probe/nofill/stripped.gds; \
+	    echo "set gds $$gds; set cell spiral_full; set folder build/probe/nofill/$$run; \
+	        if {[catch {source layout/probe_capacitance.tcl} message]} { puts stderr \"magic: \$$message\"; exit 1 }; quit -noprompt" \
+	        | $(MAGIC) > build/probe/nofill/$$run.log 2>&1 || { tail -20 build/probe/nofill/$$run.log; exit 1; }; \
+	    awk -v run=$$run -f layout/capacitance.awk build/probe/nofill/$$run/probe.spice || exit 1; \
+	done

@@ -34,11 +34,13 @@ rect via1 -0.7 4.1 [expr {$right - 0.2}] 4.8
 rect metal2 -0.925 4.0 $right [expr {$pitch - 0.7}]
 net mid metal2 -0.925 4.0 $right 4.9
 
-# common base: base out to the right, collector up to the output
-set base_y [expr {$pitch - 1.26}]
-rect metal1 [expr {$right + 0.05}] $base_y [expr {$right + 5.0}] [expr {$pitch - 1.02}]
-rect metal1 [expr {$right + 4.4}] [expr {$pitch - 2.0}] [expr {$right + 5.0}] [expr {$pitch}]
-pin casc metal1 [expr {$right + 4.4}] [expr {$pitch - 2.0}] [expr {$right + 5.0}] [expr {$pitch}]
+# common base: base plate under the whole base strip, out to the right
+# Resistance in the common-base device's base turns its emitter impedance
+# inductive and works against stability, so the plate is kept wide.
+set base_bottom 5.2
+set base_top [expr {$pitch - 1.02}]
+rect metal1 -0.975 $base_bottom [expr {$right + 5.0}] $base_top
+pin casc metal1 [expr {$right + 4.4}] $base_bottom [expr {$right + 5.0}] $base_top
 rect metal1 -0.925 [expr {$pitch + 1.02}] $right [expr {$pitch + 5.0}]
 pin out metal1 -0.925 [expr {$pitch + 4.5}] $right [expr {$pitch + 5.0}]
 

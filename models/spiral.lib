@@ -56,17 +56,24 @@ XB LB sub spiral_shunt w={w} s={s} d={d} nr_r={nr_r} shunt={shunt}
 * one end's shunt branch: half the oxide capacitance to an internal node, then
 * the substrate as R parallel C to sub
 *
-* Every track edge is given the full fringe, which errs high where turns
-* shield each other. The wafer is thick compared with the spiral, so the
-* substrate is taken as a half-space under a disk of diameter outer, with
-* spreading resistance rho/(2 outer) and capacitance 2 eps outer, half of the
-* conductance and of the capacitance at each end. The 3.75 um epitaxial layer
-* is neglected, and the substrate resistance has no temperature coefficient.
+* The oxide capacitance is that of a solid octagonal annulus from d to outer,
+* with the perimeter coefficient on its outer and inner rims only. The 2.1 um
+* gaps are narrow against the oxide under TopMetal2 (about 10.7 um from the
+* area coefficient), so the fringe of the inner edges ends on the next turn
+* and the substrate sees the annulus. An octagon of width D across flats has
+* area 2(sqrt 2 - 1) D^2 and perimeter 8(sqrt 2 - 1) D.
+*
+* The wafer is thick compared with the spiral, so the substrate is taken as a
+* half-space under a disk of diameter outer, with spreading resistance
+* rho/(2 outer) and capacitance 2 eps outer, half of the conductance and of the
+* capacitance at each end. The 3.75 um epitaxial layer is neglected, and the
+* substrate resistance has no temperature coefficient.
 .subckt spiral_shunt a sub w=5u s=2.1u d=60u nr_r=2 shunt=1
 .param pitch = {2*(s + w + 10n)}
 .param outer = {d + 2*w + (nr_r - 1)*pitch}
-.param track = {3.3137085*(nr_r*(d + w) + pitch*nr_r*(nr_r - 1)/2)}
-.param coxide = {shunt*(3.233e-6*w*track + 31.175e-12*2*track)/2}
+.param annulus = {0.82842712*(outer*outer - d*d)}
+.param rims = {3.3137085*(outer + d)}
+.param coxide = {shunt*(3.233e-6*annulus + 31.175e-12*rims)/2}
 .param rsubstrate = {0.5/outer}
 .param csubstrate = {11.9*8.8541878e-12*outer}
 

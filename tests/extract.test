@@ -156,6 +156,46 @@ test wired-missing-network {a missing network file is an error} -body {
     wired_netlist gain_cell.taps no_such.resist
 } -returnCodes error -match glob -result {*cannot read*}
 
+# net names resolved from magic's equiv lines
+# Each resolution runs in a child interpreter under a command count, so a resolver that loops
+# fails the case instead of hanging the suite.
+proc limited {script} {
+    global root
+    set child [interp create]
+    try {
+        $child eval [list source [file join $root lib hoads extract.tcl]]
+        interp limit $child command -value [expr {[$child eval info cmdcount] + 20000}]
+        $child eval $script
+    } finally {
+        interp delete $child
+    }
+}
+
+proc resolved {wires names} {
+    limited [list apply {{resist wires names} {
+        lassign [hoads::extract::network $resist $wires] nodes resistors joined
+        lmap name $names {hoads::extract::net_of $joined $name}
+    }} [case gain_cell.resist] [case $wires] $names]
+}
+
+test equiv-self {an equiv line that names its own net resolves to that net} -body {
+    resolved self.wires {vss XQ1_E}
+} -result {vss vss}
+
+test equiv-cycle {two nets that name each other resolve to one net, whichever is asked} -body {
+    set names [resolved cycle.wires {mid mid_tap XQ1_C}]
+    llength [lsort -unique $names]
+} -result 1
+
+test equiv-loop-refused {a table of names that loops is refused, never followed for ever} -body {
+    limited {hoads::extract::net_of {mid mid_tap mid_tap mid} mid}
+} -returnCodes error -match glob -result {*net names loop*}
+
+test equiv-shared-alias {a name joined to two nets joins all three} -body {
+    set names [resolved shared_alias.wires {mid mid_tap XQ1_C}]
+    llength [lsort -unique $names]
+} -result 1
+
 # second review case 4 on the built gain cell: Metal2 at 88 mohm/sq (Magic's resistance class for
 # metal2) from the vss port edge at x = -6.0 um to the emitter point at x = 2.775 um, 1.555 um wide
 set gain_built [file join $root build extract gain_cell.spice]
@@ -171,27 +211,42 @@ proc built_text {} {
     return $text
 }
 
-test built-emitter-resistance {the built gain cell holds its emitter wire within 10 % of the hand figure} -body {
+# resistance of the built wiring from a port to a device terminal, by a 1 A source
+proc terminal_ohms {name terminal port} {
     set resistors [join [element_lines [built_text] Rw] \n]
-    set output [run_deck emitter_ohms [format {* resistance from the vss port to the emitter of XQ1
+    set output [run_deck $name [format {* resistance from port %s to %s
 %s
-Iforce 0 XQ1_E dc 1
-Rground vss 0 1e-9
+Iforce 0 %s dc 1
+Rground %s 0 1e-9
 .control
 op
-echo "ohms = $&v(XQ1_E)" > @OUTPUT@
+echo "ohms = $&v(%s)" > @OUTPUT@
 .endc
-.end} $resistors]]
+.end} $port $terminal $resistors $terminal $port $terminal]]
     set channel [open $output]
     set text [read $channel]
     close $channel
     if {![regexp {ohms = (\S+)} $text -> ohms] || ![string is double -strict $ohms]} {
         error "no resistance in $output"
     }
+    return $ohms
+}
+
+test built-emitter-resistance {the built gain cell holds its emitter wire within 10 % of the hand figure} -body {
+    set ohms [terminal_ohms emitter_ohms XQ1_E vss]
     set hand [expr {0.088 * (2.775 + 6.0) / 1.555}]
     puts [format "XQ1 emitter wire: %.4f ohm extracted, %.4f ohm by hand" $ohms $hand]
     expr {abs($ohms / $hand - 1.0) <= 0.1}
 } -result 1
+
+# Metal1 at 110 mohm/sq from the base point of XQ2 at x = 2.775 um to the casc pin at
+# x = 10.875 um, along a plate 2.28 um wide (y = 5.2 to 7.48 um)
+test built-cascode-base-resistance {the cascode base of the built gain cell is fed through under 1 ohm} -body {
+    set ohms [terminal_ohms base_ohms XQ2_B casc]
+    set hand [expr {0.110 * (10.875 - 2.775) / 2.28}]
+    puts [format "XQ2 cascode base wire: %.4f ohm extracted, %.4f ohm by hand" $ohms $hand]
+    list [expr {abs($ohms / $hand - 1.0) <= 0.1}] [expr {$ohms < 1.0}]
+} -result {1 1}
 
 # The drop is held between a tenth of a decibel and the bound 20 log(1 + gm R) of an ideal
 # device with the whole wire in its emitter, gm from the simulated collector current.
@@ -293,13 +348,14 @@ test extract-built-sparameters {built extraction of the spiral matches its schem
     list [expr {$decibels <= 0.1}] [expr {$degrees <= 1.0}]
 } -result {1 1}
 
-test extract-built-noise {built extraction of the spiral keeps the substrate noise within 0.1 dB} -body {
+test extract-built-noise {built extraction of the spiral keeps the substrate noise within the noise bound} -body {
+    global noise_bound
     set result {}
     foreach temperature {27 125} {
         set decibels [noise_difference [output_noise schematic [schematic_form] $temperature] \
             [output_noise built [built_form] $temperature]]
         puts [format "spiral_full output noise at %s C: %.4f dB apart at most" $temperature $decibels]
-        lappend result [expr {$decibels <= 0.1}]
+        lappend result [expr {$decibels <= $noise_bound}]
     }
     return $result
 } -result {1 1}

@@ -98,6 +98,10 @@ proc sparameter_difference {first second} {
     list $decibels $degrees
 }
 
+# Plain capacitors to the substrate sit 0.09 dB from the schematic form of the
+# 1.6 nH spiral in output noise, so the noise comparisons hold 0.05 dB.
+set noise_bound 0.05
+
 proc noise_difference {first second} {
     set decibels 0.0
     foreach row $first other $second {

@@ -37,6 +37,12 @@ test hand-wheeler {Wheeler inductance of the hand geometry within 0.5 %} -body {
     within [wheeler 5 2.1 60 2] 5.10936e-10 0.005
 } -result 1
 
+# centre lines of the two turns, D = 65 um and 79.22 um
+#   track = 8 tan(22.5 deg) * (65 + 79.22) = 3.31371 * 144.22 = 477.90 um
+test hand-track-length {track length of the hand geometry within 0.1 %} -body {
+    within [track_length 5 2.1 60 2] 477.90 0.001
+} -result 1
+
 # solved geometry for 1.6 nH
 set solution [solve 1.6e-9]
 dict with solution {}

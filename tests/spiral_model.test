@@ -29,11 +29,13 @@ proc shunt_branch {name node geometry} {
     format "%s %s 0 spiral_shunt w=%.2fu s=%.3fu d=%.2fu nr_r=%d" $name $node $w $s $d $nr_r
 }
 
-# half the oxide capacitance from the Magic metal7 coefficients, in farads
+# half the oxide capacitance of the annulus with rim fringe, in farads
 proc oxide_end {geometry} {
     dict with geometry {}
-    set track [track_length $w $s $d $nr_r]
-    expr {(3.233 * $w * $track + 31.175 * 2.0 * $track) / 2.0 * 1e-18}
+    set outer [outer_diameter $w $s $d $nr_r]
+    set area [expr {2.0 * (sqrt(2.0) - 1.0) * ($outer * $outer - $d * $d)}]
+    set rims [expr {8.0 * (sqrt(2.0) - 1.0) * ($outer + $d)}]
+    expr {(3.233 * $area + 31.175 * $rims) / 2.0 * 1e-18}
 }
 
 # spiral forms
@@ -99,17 +101,12 @@ wrdata @OUTPUT@ v(p1)
     list [expr {$cold > 0}] [expr {abs($coefficient / 3800e-6 - 1.0) <= 0.02}]
 } -result {1 1}
 
-# hand calculation, w 5 um, s 2.1 um, d 60 um, 2 turns
-#   octagon perimeter = 8 tan(22.5 deg) D = 3.31371 D
-#   turn centre lines D = 65 um and 65 + 2*(2.1 + 5 + 0.01) = 79.22 um
-#   track     = 3.31371 * 144.22 = 477.90 um
-#   area      = 5 * 477.90 = 2389.5 um^2, times 3.233 aF/um^2 = 7725 aF
-#   perimeter = 2 * 477.90 = 955.8 um, times 31.175 aF/um = 29797 aF
-#   shunt C   = 37522 aF = 37.52 fF, half at each end
-test model-shunt-capacitance {shunt capacitance matches the Magic coefficients within 5 %} -body {
+# shunt capacitance between the model with its branches on and off, at 10 MHz
+proc shunt_capacitance {name geometry} {
+    global library pi
     set values {}
     foreach shunt {1 0} {
-        set output [run_deck shunt_$shunt [format {* spiral shunt capacitance at 10 MHz
+        set output [run_deck ${name}_$shunt [format {* spiral shunt capacitance at 10 MHz
 .include %s
 V1 p1 0 dc 0 ac 1
 %s
@@ -118,12 +115,38 @@ set wr_singlescale
 ac lin 1 10meg 10meg
 wrdata @OUTPUT@ i(V1)
 .endc
-.end} $library [instance X1 p1 p2 $hand $shunt]]]
+.end} $library [instance X1 p1 p2 $geometry $shunt]]]
         lassign [lindex [read_table $output 3] 0] frequency re im
         lappend values [expr {-$im / (2.0 * $pi * $frequency)}]
     }
     lassign $values with without
-    expr {abs(($with - $without) / 37.52e-15 - 1.0) <= 0.05}
+    expr {$with - $without}
+}
+
+# hand calculation, w 5 um, s 2.1 um, d 60 um, 2 turns
+#   outer   = 84.22 um
+#   annulus = 2(sqrt 2 - 1)(84.22^2 - 60^2) = 0.828427 * 3493.01 = 2893.71 um^2
+#             times 3.233 aF/um^2 = 9355 aF
+#   rims    = 8(sqrt 2 - 1)(84.22 + 60) = 3.31371 * 144.22 = 477.90 um
+#             times 31.175 aF/um = 14899 aF
+#   shunt C = 24254 aF = 24.25 fF, half at each end
+test model-shunt-capacitance {shunt capacitance of the hand geometry within 2 % of the annulus} -body {
+    set farads [shunt_capacitance shunt_hand $hand]
+    puts [format "spiral w 5 um s 2.1 um d 60 um nr_r 2 shunt: model %.2f fF, annulus by hand 24.25 fF" \
+        [expr {$farads * 1e15}]]
+    expr {abs($farads / 24.25e-15 - 1.0) <= 0.02}
+} -result 1
+
+# hand calculation, spiral_full, w 5 um, s 2.1 um, d 84.87 um, 3 turns
+#   outer   = 84.87 + 10 + 2 * 14.22 = 123.31 um
+#   annulus = 0.828427 * (123.31^2 - 84.87^2) = 0.828427 * 8002.44 = 6629.4 um^2
+#             times 3.233 aF/um^2 = 21433 aF
+#   rims    = 3.31371 * (123.31 + 84.87) = 689.85 um, times 31.175 aF/um = 21506 aF
+#   shunt C = 42939 aF = 42.94 fF, against 81.3 fF with full fringe on every track edge
+test model-shunt-spiral-full {shunt capacitance of spiral_full within 2 % of the annulus} -body {
+    set farads [shunt_capacitance shunt_full {w 5.0 s 2.1 d 84.87 nr_r 3}]
+    puts [format "spiral_full shunt: model %.2f fF, annulus by hand 42.94 fF" [expr {$farads * 1e15}]]
+    expr {abs($farads / 42.94e-15 - 1.0) <= 0.02}
 } -result 1
 
 test model-extracted-sparameters {extracted form matches the schematic within 0.1 dB and 1 degree} -body {
@@ -132,21 +155,25 @@ test model-extracted-sparameters {extracted form matches the schematic within 0.
     list [expr {$decibels <= 0.1}] [expr {$degrees <= 1.0}]
 } -result {1 1}
 
-test model-extracted-noise {extracted form matches the schematic noise within 0.1 dB} -body {
+test model-extracted-noise {extracted form matches the schematic noise within the noise bound} -body {
+    global noise_bound
     set result {}
     foreach temperature {27 125} {
         lappend result [expr {[noise_difference [output_noise schematic [spiral_form schematic $geometry] $temperature] \
-            [output_noise extracted [spiral_form extracted $geometry] $temperature]] <= 0.1}]
+            [output_noise extracted [spiral_form extracted $geometry] $temperature]] <= $noise_bound}]
     }
     return $result
 } -result {1 1}
 
 test model-plain-caught {plain capacitors to substrate fail the same comparisons} -body {
+    global noise_bound
     lassign [sparameter_difference [sparameters schematic [spiral_form schematic $geometry]] \
         [sparameters plain [spiral_form plain $geometry]]] decibels degrees
     set noise [noise_difference [output_noise schematic [spiral_form schematic $geometry] 27] \
         [output_noise plain [spiral_form plain $geometry] 27]]
-    list [expr {$decibels > 0.1 || $degrees > 1.0}] [expr {$noise > 0.1}]
+    puts [format "plain capacitors against the schematic form: %.3f dB, %.2f degrees, %.3f dB in noise" \
+        $decibels $degrees $noise]
+    list [expr {$decibels > 0.1 || $degrees > 1.0}] [expr {$noise > $noise_bound}]
 } -result {1 1}
 
 test parser-empty {an empty ngspice output is an error} -body {

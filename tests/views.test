@@ -43,6 +43,15 @@ test views-spiral {the spiral schematic and the sizes for the layout carry one g
         [regexp {w=5.0u\ns=2.1u\nd=84.87u\nnr_r=3\n} $schematic]
 } -result {1 1}
 
+test views-one-emitter {one emitter is a legal size for both devices} -body {
+    set scratch [views_from one_emitter]
+    regexp -all {Nx=1\n} [contents [file join $scratch build views gain_cell.sch]]
+} -result 2
+
+test views-zero-emitters {no emitter at all is an error} -body {
+    views_from zero_emitters
+} -returnCodes error -match glob -result {*nx "0" is not a positive whole number}
+
 test views-missing {a missing sizes file is an error} -body {
     views_from missing
 } -returnCodes error -match glob -result {cannot read*}

@@ -207,19 +207,37 @@ proc hoads::extract::network {resist_path wires_path} {
     if {$resistors eq {}} {
         fail "$resist_path holds no resistor"
     }
+    # Each net is named by its name that magic wrote first, and every name points at one
+    # written earlier, so chains cannot loop and a name in several equiv lines joins them all.
     set joined [dict create]
+    set order [dict create]
     foreach line [read_lines $wires_path] {
-        if {[lindex $line 0] eq "equiv"} {
-            dict set joined [lindex $line 2] [lindex $line 1]
+        if {[lindex $line 0] ne "equiv"} {
+            continue
+        }
+        set roots {}
+        foreach name [lrange $line 1 2] {
+            if {![dict exists $order $name]} {
+                dict set order $name [dict size $order]
+            }
+            lappend roots [net_of $joined $name]
+        }
+        lassign $roots first second
+        if {[dict get $order $first] < [dict get $order $second]} {
+            dict set joined $second $first
+        } elseif {$first ne $second} {
+            dict set joined $first $second
         }
     }
     return [list $nodes $resistors $joined]
 }
 
 proc hoads::extract::net_of {joined name} {
-    set seen {}
-    while {[dict exists $joined $name] && $name ni $seen} {
-        lappend seen $name
+    set steps 0
+    while {[dict exists $joined $name]} {
+        if {[incr steps] > [dict size $joined]} {
+            fail "net names loop through $name"
+        }
         set name [dict get $joined $name]
     }
     return $name

@@ -289,13 +289,17 @@ proc hoads::spiral::solve {args} {
 # one end's shunt branch as spiral_shunt in models/spiral.lib draws it, for an
 # extracted netlist that writes the branch as plain elements
 proc hoads::spiral::shunt {args} {
+    variable side_ratio
     lassign [arguments shunt {w s d turns} $args] w s d turns
     lassign [geometry $w $s $d $turns] w s d turns
-    set track [expr {[track_length $w $s $d $turns] * 1e-6}]
     set outer [expr {[outer_of $w $s $d $turns] * 1e-6}]
-    set width [expr {$w * 1e-6}]
+    set inner [expr {$d * 1e-6}]
+
+    # solid annulus under the turns, fringe on its two rims
+    set annulus [expr {2.0 * $side_ratio * ($outer * $outer - $inner * $inner)}]
+    set rims [expr {8.0 * $side_ratio * ($outer + $inner)}]
     return [dict create \
-        oxide [expr {(3.233e-6 * $width * $track + 31.175e-12 * 2.0 * $track) / 2.0}] \
+        oxide [expr {(3.233e-6 * $annulus + 31.175e-12 * $rims) / 2.0}] \
         substrate_r [expr {0.5 / $outer}] \
         substrate_c [expr {11.9 * 8.8541878e-12 * $outer}]]
 }

@@ -1,0 +1,210 @@
+Design review table
+===================
+
+The findings of the reviews of the plan and of the first cells are listed below with the test or run that shows each fix.
+Where the part that will show a fix is not built yet, the row names that part, and the matching row of signoff/pending stays open until it is built.
+Test names are tcltest cases run by ``make test`` (file and case).
+A sign-off run named here is ``signoff run signoff/distributed_lna.toml`` as run by .ci/run on a clean clone of the commit that added the row.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - finding
+     - fix
+     - shown by
+   * - DR1 own extraction breaks every HBT and miscounts the spiral's pins
+     - every npn13G2 is written from the generator's record, on the wiring nodes at its terminals, and every spiral as a three-terminal ``inductor2``
+     - extract.test: extract-gain-devices, extract-spiral-line, extract-device-count, extract-foreign-net, wired-terminals, wired-wrong-net. Sign-off run of the first cells: lvs and pex of ``gain_cell`` and ``spiral_full`` pass on the own netlists. The block itself is not laid out yet.
+   * - DR2 the device rule of the reference design breaks the power row
+     - cell current from the power row, padding with ``cap_cmim``
+     - not built: ``hoads size``
+   * - DR3 the noise budget at 125 C
+     - sizing at 125 C, TopMetal2 coefficient in the spiral resistance
+     - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. The sizing at 125 C is not built.
+   * - DR4 the bandwidth fault reaches no bench
+     - ``bandedge`` bench and the own row ``band_edge``
+     - not built: the sizing code and the benches. The row ``band_edge`` is written with its bounds once the sizing gives the line cutoff.
+   * - DR5 halving the emitter length changes nothing the model sees
+     - the fault halves Nx in both generators
+     - not built: the block's schematic and benches. The gain cell's generators take Nx from one sizes file, and views.test: views-emitters and views-one-emitter show it reaching both devices.
+   * - DR6 the noise bench reads low
+     - noiseless source and load, NF from the input noise
+     - not built: the noise bench
+   * - DR7 the locked pending list could not carry the layout phase
+     - the lock holds every unbuilt row
+     - ``signoff lock`` passes in every sign-off run. The block's drc, lvs, pex and lef rows are on the locked list but not in signoff/pending, because nothing fails under them while the block has no layout. They come back when the block is first laid out, if anything fails under them then.
+   * - DR8 S11 and ripple sized at one point
+     - 20 corner runs before a sizing is accepted
+     - not built: ``hoads size``
+   * - DR9 spiral capacitance under-counted
+     - Magic's TopMetal2 coefficients in the model, capacitance counted once
+     - spiral_model.test: model-shunt-capacitance, model-shunt-spiral-full. extract.test: extract-spiral-shunt, extract-built-sparameters, extract-built-noise. Sign-off run of the review repairs, described under Spiral capacitance.
+   * - DR10 the compression bench could take half of CI
+     - one transient per corner, at most 8 steps
+     - not built: the compression bench and the time table
+
+Review of the first cells
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - finding
+     - fix
+     - shown by
+   * - RV1 the spiral model counts twice the shunt capacitance that the substrate sees
+     - the oxide capacitance of ``spiral_shunt`` and ``hoads::spiral::shunt`` is the solid octagonal annulus under the turns with the perimeter coefficient on its two rims
+     - spiral_model.test: model-shunt-spiral-full holds ``spiral_full`` at 42.94 fF against 42.94 fF by hand, within 2 %, and model-shunt-capacitance holds the two-turn hand geometry at 24.25 fF. extract.test: extract-built-sparameters and extract-built-noise compare the built extraction with the schematic form. ``make probe-nofill`` shows the cause of Magic's figure.
+   * - RV2 the bias rule drops the devices that the request names
+     - ``sg13_lv_nmos`` and ``sg13_lv_pmos`` mirrors, each within 1.5 V between any two terminals at 2.2 V and during the supply ramp, hv devices only where that can't hold, named in the sizing report
+     - the own rows ``mos_vmax_lv`` (1.5 V), ``mos_vmax_hv`` (3.3 V) and ``startup`` are written in signoff/distributed_lna.toml and stand in signoff/pending. Not built: the bias and its ``startup`` bench.
+   * - RV3 three code changes pass every test
+     - a hand figure for the track length, cases for one and zero emitters, net names resolved within a count of steps
+     - spiral.test: hand-track-length. views.test: views-one-emitter, views-zero-emitters. extract.test: equiv-self, equiv-cycle, equiv-shared-alias, equiv-loop-refused.
+   * - RV4 a pending row for the block could hide a regression of a signed-off cell
+     - the lock holds layout-phase rows for the block's own items only
+     - ``signoff lock`` passes against the new lock in the sign-off run of the review repairs. ``gain_cell`` and ``spiral_full`` stand in the configuration with no pending row, and their drc, lvs and pex pass.
+
+Before the repairs of RV3, equiv-cycle failed, because the two names of a cycle resolved to two different nets.
+equiv-shared-alias, added with them, failed too, because a name written in two equiv lines kept only the last.
+The other new cases passed before the change.
+Net names are now joined as a forest in which every name points at one that Magic wrote earlier, and a table that loops is refused after as many steps as it has entries.
+
+Spiral capacitance
+------------------
+
+The spiral's shunt capacitance is counted once in each netlist.
+The schematic uses ``inductor2`` from models/spiral.lib with ``shunt=1``, so the model holds the oxide capacitance of both ends and their substrate branches.
+The own extraction deletes the PCell before Magic extracts the cell, so Magic sees only the drawn TopMetal1 leads.
+It writes the spiral as ``inductor2`` with ``shunt=0``, and writes each end's branch as plain elements: the oxide capacitor from the port to an inner node, then the substrate resistor and capacitor from that node to ``sub``.
+The values come from ``hoads::spiral::shunt``, which follows ``spiral_shunt`` in the model.
+
+The oxide capacitance is that of a solid octagonal annulus from the inner diameter to the outer one, 3.233 aF/um² over its area and 31.175 aF/um on its outer and inner rims.
+The gaps between turns (2.1 um) are narrow against the oxide under TopMetal2 (about 10.7 um), so the fringe of the inner edges ends on the next turn and the substrate sees the annulus.
+For ``spiral_full`` (w 5 um, s 2.1 um, d 84.87 um, 3 turns) the figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - total
+     - run
+   * - model before RV1, full fringe on every track edge
+     - 81.3 fF
+     - review of the first cells
+   * - annulus with rim fringe, by hand and in the model
+     - 42.94 fF
+     - spiral_model.test: model-shunt-spiral-full
+   * - Magic, the PCell as drawn
+     - 20.90 fF
+     - ``make probe-nofill``
+   * - Magic, the PCell with TopMetal2.nofill (134/23) removed
+     - 66.38 fF
+     - ``make probe-nofill``
+
+Magic's figure has no TopMetal2 fringe, because of the PCell's TopMetal2.nofill layer.
+The kit's Magic technology reads 134/23 as ``obsm7`` wherever there is no TopMetal2, and ``obsm7`` is an obstruction of the TopMetal2 plane, so every track edge borders ``obsm7`` instead of empty space and none gets perimeter capacitance.
+The tracks themselves stay ``metal7`` with their full area.
+The 20.90 fF is area capacitance only: the TopMetal2 not over TopMetal1 (4671 um², 15.10 fF), the TopMetal1 underpass and leads (811 um², 4.58 fF) and about 1.2 fF of fringe on the lead stubs.
+Its nearness to the annulus area term (21.43 fF) is a coincidence.
+With 134/23 removed Magic gives 45.5 fF more, which is fringe on edges partly shielded by the next turn.
+These figures come from ``make probe-nofill`` on the commit that added RV1, with the areas measured in KLayout in the same probe.
+
+In that commit's ``make test`` run the own netlist of ``spiral_full`` holds 71.3 fF: 2 x 1.20 fF of Magic's leads, 2 x 21.47 fF of oxide and 2 x 12.99 fF of substrate.
+The pex item passes, because that is more than half of Magic's 21.03 fF for the whole cell.
+The substrate capacitance is in series with the oxide capacitance, so the total overstates what the spiral loads the line with.
+The pex bar therefore checks little for a spiral cell, and the model's capacitance stands on the hand figure of the annulus.
+
+The built extraction of ``spiral_full`` is simulated against its schematic form in extract.test.
+In the same run the two-port parameters differed by at most 0.0297 dB and 0.435 degrees from 1 to 12 GHz, and the output noise by at most 0.0162 dB at 27 C and 0.0159 dB at 125 C.
+Plain capacitors to the substrate, the form that the second review rejected, differ from the schematic form by 0.238 dB, 4.93 degrees and 0.093 dB in noise (spiral_model.test: model-plain-caught).
+The noise comparisons hold 0.05 dB, half of that last figure, so that the fault ``spiral_substrate_dropped`` stays visible with the smaller shunt.
+
+Second review of the plan
+-------------------------
+
+Five cases were raised by a second reading of the plan. Each is listed with what was done here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - case
+     - verdict
+     - what was done
+   * - 1 MOS devices in the bias see up to 2.2 V
+     - not built yet
+     - The bias is not drawn. Its rule, after RV2: the mirrors are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` as requested, each held within 1.5 V between any two terminals at 2.2 V and while the supply ramps (the largest drain-source voltage in the kit's cornerMOSlv library), by a cascode device or a resistor that takes up the rest. An ``sg13_hv`` device (3.3 V, cornerMOShv) is used only where an lv one can't be held within its rating, and the sizing report names each such place. The own rows ``mos_vmax_lv`` and ``mos_vmax_hv`` hold the largest terminal voltage, ramp included. The case stands with ``unbuilt:cell:bias`` in signoff/pending.
+   * - 2 the self-biased reference has no start-up branch
+     - not built yet
+     - The bias is not drawn. Its rule: a start-up branch that releases once the reference runs, and the own row ``startup`` from a ``vcc`` ramp that starts with every capacitor discharged, fast and slow, at every corner and temperature, checking the final supply current. The case stands with ``unbuilt:cell:bias``.
+   * - 3 nothing checks stability
+     - not built yet
+     - The block and its benches are not built. The own rows ``stability`` (least mu factor above 1 from 1 MHz to 300 GHz) and ``ring_decay`` (40 dB down 2 ns after a step) are written, with estimated lead inductance in the cascode base, emitter and supply to come in the bench. They stand in signoff/pending. The mechanism was probed on the gain cell alone, as described below.
+   * - 4 HBTs written from the record bypass the extracted wiring resistance
+     - fixed
+     - The generator records a point at the middle of every HBT terminal's pin. The own extraction labels each point on a copy of the cell reduced to metal and vias, so that Magic's resistance extraction puts a node there, and writes the HBT on those nodes with the resistor network between them and the ports. extract.test holds the built gain cell's emitter wire (built-emitter-resistance) and cascode base wire (built-cascode-base-resistance) to hand figures and requires the simulated gain to fall by the emitter wire (built-emitter-gain). The fault ``emitter_wiring_dropped`` plants the old form and must be caught by these tests.
+   * - 5 the extracted netlist drops the spirals' substrate loss and noise
+     - fixed
+     - The own extraction writes each end's oxide capacitor to an inner node followed by the substrate resistor and capacitor. extract.test compares the built extraction with the schematic form in two-port parameters and noise, and spiral_model.test shows that plain capacitors to the substrate fail the same comparison. The fault ``spiral_substrate_dropped`` plants the old form and must be caught by these tests.
+
+Wiring resistance of the gain cell
+----------------------------------
+
+The figures below come from the ``make test`` run of the commit that widened the cascode base feed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire
+     - extracted
+     - by hand
+     - hand figure
+   * - ``vss`` port to the emitter point of XQ1
+     - 0.4966 ohm
+     - 0.4966 ohm
+     - Metal2 at 88 mohm/sq over 8.775 um of a 1.555 um wide plate
+   * - ``casc`` port to the base point of XQ2
+     - 0.3908 ohm
+     - 0.3908 ohm
+     - Metal1 at 110 mohm/sq over 8.1 um of a 2.28 um wide plate
+
+The cascode base was fed through 3.87 ohm of Metal1 0.24 um wide before.
+Base resistance in the common-base device moves its emitter impedance toward the inductive side, which works against stability, so the feed is now a plate under the whole base strip of XQ2, between the collector metal of XQ1 and the strip.
+The plate lies under the Metal2 of the ``mid`` net and adds about 1.7 fF between ``casc`` and ``mid``.
+
+The same run gave a transconductance 0.371 dB lower than with every wire shorted, at 5.52 mA and 1 GHz with the typical HBT models, inside the bound of 0.879 dB for an ideal device with the whole emitter wire in its emitter.
+The emitter point sits at the middle of the emitter plate, so the whole plate current is taken to flow from there.
+With equal current in the four emitters along the plate, the effective resistance is lower, about 0.43 ohm by an estimate that was not simulated, so the extraction overstates the loss slightly.
+Only cells with HBTs get a resistance network. The copy for it has the HBT, tie and diffusion layers erased, which would also cut MOS and resistor devices, so cells that hold those need their own terminal points before the same method serves them.
+
+Cascode base inductance
+-----------------------
+
+``make probe-cascode`` runs benches/cascode_base_probe.sp, which drives a current into the node between the two HBTs of a gain cell (schematic devices, Nx = 4, typical HBT models, 27 C, 5.52 mA) and reads the real part of the impedance there from 1 to 300 GHz, with an inductance between the cascode base and an ideal ground.
+Its run on the commit that added it gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - base lead inductance
+     - least resistance
+     - where it is negative
+   * - 1 fH (none)
+     - 11.0 ohm at 8.1 GHz
+     - nowhere
+   * - 50 pH
+     - 3.33 ohm at 118 GHz
+     - nowhere
+   * - 200 pH
+     - -13.7 ohm at 74 GHz
+     - from 48.5 GHz up
+
+The 50 pH of the case leaves the resistance positive in this probe, but a longer lead turns it negative well inside the devices' gain, so the case holds in kind.
+The block's stability rows must therefore include the inductance of the cascode base lead and its decoupling.
+The probe uses the schematic devices alone, so the change of the cascode base feed does not move these figures.

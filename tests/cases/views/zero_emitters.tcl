@@ -1,0 +1,2 @@
+set nx 0
+set spiral_full_henry 1.6e-9
