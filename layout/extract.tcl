@@ -25,17 +25,8 @@ foreach instance [instance list children] {
 puts "spiral cells reduced to their ports: $spirals"
 
 # capacitance
-select top cell
-flatten ${cell}_flat
-load ${cell}_flat -silent
-cd $folder
-extract do local
-extract all
-ext2spice hierarchy off
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o magic.spice ${cell}_flat
-cd $root
+source layout/flat_capacitance.tcl
+flat_capacitance $cell $folder magic.spice
 
 set handle [open build/record/$cell.taps]
 set taps [split [string trim [read $handle]] \n]
