@@ -1,0 +1,18 @@
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typical"
+process = "tt"
+hbt = "typ"
+res = "typ"
+cap = "typ"
+vdd = 2.0
+temp = 27
+
+[[corner]]
+name = "slow"
+process = "ss"
+hbt = "wcs"
+res = "wcs"
+cap = "wcs"
+vdd = 1.8

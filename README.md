@@ -54,6 +54,61 @@ The shunt capacitance of each spiral end is written as a plain capacitor to an i
 signoff/distributed_lna.limits.toml is a copy of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .`.
 signoff/pending lists every row, cell, view and fault not met or not built yet, and the own test cases that fail (`miss:FILE:CASE`).
 
+## Spec files
+
+A spec file describes the amplifier that `hoads size` sizes. It is an INI file of five sections, and each section holds exactly the keys below. specs/uwb.spec is the default spec of the 3.1 to 10.6 GHz UWB receiver.
+
+| section | key | unit | meaning | specs/uwb.spec |
+| --- | --- | --- | --- | --- |
+| `band` | `low_ghz` | GHz | lower band edge | 3.1 |
+| `band` | `high_ghz` | GHz | upper band edge | 10.6 |
+| `ports` | `source_ohm` | ohm | source impedance at the input | 50 |
+| `ports` | `load_ohm` | ohm | load impedance at the output | 50 |
+| `line` | `sections` | | number of line sections | 2 |
+| `supply` | `nominal_v` | V | nominal supply voltage | 2.0 |
+| `supply` | `tolerance_pct` | % | supply tolerance either side of nominal | 10 |
+| `temperature` | `low_c` | °C | lowest operating temperature | -40 |
+| `temperature` | `high_c` | °C | highest operating temperature | 125 |
+
+Every value is a plain decimal number without unit, with an optional sign and exponent (`-40`, `2.0`, `1e1`). The supply range is the nominal voltage lowered and raised by the tolerance, 1.8 V to 2.2 V for the default spec.
+A comment takes a whole line and starts with `;` or `#`. Blank lines and blanks around `=` are allowed.
+
+A spec file is refused when
+
+- it does not exist or can't be read,
+- a section or key is missing, unknown or given twice,
+- a line is neither a section header, `key = value`, a comment nor blank, or a key stands above the first section,
+- a value is not a plain decimal number (`3.1GHz`, `abc`, an empty value, `nan`, `inf`) or exceeds 1e300 in magnitude (`1e400`),
+- `low_ghz` is not positive or is not below `high_ghz`,
+- `source_ohm` or `load_ohm` is not positive,
+- `sections` is not a whole number of at least 1,
+- `nominal_v` is not positive,
+- `tolerance_pct` is negative or 50 or more,
+- `low_c` is not below `high_c`.
+
+Every message about the contents of a file starts with the file and the line (`specs/uwb.spec:12:`). A missing key is reported on the line of its section header, and a missing section on the last line of the file.
+The equations accept any section count, but the generators build two sections only and refuse any other count on the line of `sections`.
+
+The corners are the `[[corner]]` tables of signoff/distributed_lna.limits.toml, with the keys `name`, `process`, `hbt`, `res`, `cap`, `vdd` and `temp`. Strings must be in double quotes and numbers plain, and a table that lacks a key or holds a garbled value is refused with its file and line. Only values that fit on one line are read.
+`--corners` takes corner names separated by commas or blanks and runs them in the order given. Without it every corner runs. A name given twice is refused, and so is an unknown name, whose message lists the known corners.
+`--kit` names the kit folder, which must contain libs.tech/ngspice/models/cornerHBT.lib.
+
+Each error is raised with the error code `HOADS SPEC` and one of these kinds:
+
+| kind | cause |
+| --- | --- |
+| `FILE` | a spec or limits file that can't be read |
+| `MISSING` | a missing section, key or table |
+| `UNKNOWN` | an unknown section or key |
+| `DUPLICATE` | a section, key, corner or row given twice |
+| `SYNTAX` | a line that is not understood |
+| `NUMBER` | a garbled number |
+| `VALUE` | a string of the limits file without double quotes |
+| `BAND`, `IMPEDANCE`, `SECTIONS`, `SUPPLY`, `TOLERANCE`, `TEMPERATURE` | a value out of range |
+| `UNSUPPORTED` | a section count that the generators can't build |
+| `CORNER` | an unknown or repeated name in `--corners` |
+| `KIT` | a kit folder that does not exist or lacks the models |
+
 ## Documents
 
 doc/design_review.rst is the review table. It lists each finding of the reviews of the plan and of the first cells with the test or run that shows its fix, and the figures behind the spiral capacitance and the wiring resistance of the gain cell.
