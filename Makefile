@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export OMP_NUM_THREADS := 1
+export OMP_WAIT_POLICY := PASSIVE
 
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem --rcfile $(KIT)/libs.tech/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1'
@@ -12,8 +13,12 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 EXTRACTED := $(CELLS:%=build/extract/%.spice)
 
-.PHONY: all views layout gds netlists extract test signoff clean
+.PHONY: all views layout gds netlists extract test signoff clean size
 all: signoff
+
+# the sizing report, from the default spec; a sizing that misses a step 8 target exits 1
+size:
+	tclsh hoads size
 
 # generated views land in build/views and are compared with the committed ones by signoff
 views: build/sizes.tcl
@@ -75,4 +80,13 @@ probe-nofill: build/gds/spiral_full.gds
 	        if {[catch {source layout/probe_capacitance.tcl} message]} { puts stderr \"magic: \$$message\"; exit 1 }; quit -noprompt" \
 	        | $(MAGIC) > build/probe/nofill/$$run.log 2>&1 || { tail -20 build/probe/nofill/$$run.log; exit 1; }; \
 	    awk -v run=$$run -f layout/capacitance.awk build/probe/nofill/$$run/probe.spice || exit 1; \
+	done
+
+# wall time of the sizing on the default spec, three runs, report to a scratch file
+.PHONY: benchmark-size
+benchmark-size:
+	@mkdir -p build/benchmark
+	for run in 1 2 3; do \
+	    start=$$(date +%s.%N); tclsh hoads size --report build/benchmark/sizing.md > /dev/null || exit 1; \
+	    end=$$(date +%s.%N); echo "hoads size run $$run: $$(echo "$$end - $$start" | bc) s on $$(env -u OMP_NUM_THREADS nproc) cores"; \
 	done

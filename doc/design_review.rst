@@ -21,25 +21,25 @@ Review of the plan
      - extract.test: extract-gain-devices, extract-spiral-line, extract-device-count, extract-foreign-net, wired-terminals, wired-wrong-net. Sign-off run of the first cells: lvs and pex of ``gain_cell`` and ``spiral_full`` pass on the own netlists. The block itself is not laid out yet.
    * - DR2 the device rule of the reference design breaks the power row
      - cell current from the power row, padding with ``cap_cmim``
-     - not built: ``hoads size``
+     - size.test: sizing-power-row holds the cells and the bias within 0.9 of the power row at 2.2 V and 125 C and both paddings positive. doc/sizing.md gives 25.94 mW predicted and 24.04 mW at the worst acceptance run, with a cell input capacitance of 157 fF against a section of 500 fF.
    * - DR3 the noise budget at 125 C
      - sizing at 125 C, TopMetal2 coefficient in the spiral resistance
-     - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. The sizing at 125 C is not built.
+     - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. size.test: sizing-hot-search shows that the gate termination is chosen by its noise at the slow corner, 125 C and 1.8 V. doc/sizing.md prints equation 3 term by term at 27 and 125 C.
    * - DR4 the bandwidth fault reaches no bench
      - ``bandedge`` bench and the own row ``band_edge``
-     - not built: the sizing code and the benches. The row ``band_edge`` is written with its bounds once the sizing gives the line cutoff.
+     - not built: the benches. The row ``band_edge`` is written with its bounds from the sized line cutoff of 12.72 GHz and stands in signoff/pending.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - not built: the block's schematic and benches. The gain cell's generators take Nx from one sizes file, and views.test: views-emitters and views-one-emitter show it reaching both devices.
+     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. doc/sizing.md prints 2.00 dB beside the worst S21 margin of 5.14 dB, so the row s21_avg alone will not catch the fault. The fault itself is not built. The gain cell's generators take Nx from one sizes file, and views.test: views-emitters and views-one-emitter show it reaching both devices.
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
-     - not built: the noise bench
+     - size.test: deck-pad runs the sizing deck on a matched 6.02 dB pad and reads its noise figure as the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. The noise bench of sign-off is not built.
    * - DR7 the locked pending list could not carry the layout phase
      - the lock holds every unbuilt row
      - ``signoff lock`` passes in every sign-off run. The block's drc, lvs, pex and lef rows are on the locked list but not in signoff/pending, because nothing fails under them while the block has no layout. They come back when the block is first laid out, if anything fails under them then.
    * - DR8 S11 and ripple sized at one point
      - 20 corner runs before a sizing is accepted
-     - not built: ``hoads size``
+     - size.test: sizing-accepted shows the 20 runs and their verdict, and target-just-inside and target-just-past hold each target at its bound. doc/sizing.md lists every run.
    * - DR9 spiral capacitance under-counted
      - Magic's TopMetal2 coefficients in the model, capacitance counted once
      - spiral_model.test: model-shunt-capacitance, model-shunt-spiral-full. extract.test: extract-spiral-shunt, extract-built-sparameters, extract-built-noise. Sign-off run of the review repairs, described under Spiral capacitance.

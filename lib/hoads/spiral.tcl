@@ -7,7 +7,7 @@ package provide hoads::spiral 0.1
 
 namespace eval hoads::spiral {
     namespace export outer_diameter minimum_diameter track_length wheeler \
-        current_sheet solve shunt
+        current_sheet solve shunt series_resistance
 
     variable mu0 [expr {4e-7 * acos(-1)}]
 
@@ -302,4 +302,15 @@ proc hoads::spiral::shunt {args} {
         oxide [expr {(3.233e-6 * $annulus + 31.175e-12 * $rims) / 2.0}] \
         substrate_r [expr {0.5 / $outer}] \
         substrate_c [expr {11.9 * 8.8541878e-12 * $outer}]]
+}
+
+# series resistance as the model's R1 draws it: TopMetal2 at 11 mohm/sq, 3 um thick,
+# with the skin factor at 6 GHz, at 27 C
+proc hoads::spiral::series_resistance {args} {
+    variable mu0
+    lassign [arguments series_resistance {w s d turns} $args] w s d turns
+    lassign [geometry $w $s $d $turns] w s d turns
+    set depth [expr {sqrt(11e-3 * 3e-6 / (acos(-1) * 6e9 * $mu0))}]
+    set skin [expr {3e-6 / ($depth * (1.0 - exp(-3e-6 / $depth)))}]
+    return [expr {11e-3 * [track_length $w $s $d $turns] / $w * $skin}]
 }

@@ -1,0 +1,160 @@
+package require Tcl 8.6
+package provide hoads::measure 0.1
+
+# figures of the sizing runs, read from ngspice wrdata files
+
+namespace eval hoads::measure {
+    variable boltzmann 1.380649e-23
+    variable least_points 50
+}
+
+proc hoads::measure::fail {message} {
+    return -level 2 -code error -errorcode {HOADS MEASURE} "measure: $message"
+}
+
+# Rows must hold exactly the expected number of plain numbers, so an empty,
+# short, nan or garbled file is an error and never a zero.
+proc hoads::measure::table {path columns} {
+    if {![file exists $path]} {
+        fail "ngspice output $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $columns} {
+            fail "$path:$number: expected $columns columns in \"$line\""
+        }
+        foreach value $words {
+            if {![regexp $pattern $value]} {
+                fail "$path:$number: \"$value\" is not a number"
+            }
+        }
+        lappend rows $words
+    }
+    if {$rows eq {}} {
+        fail "ngspice output $path holds no data"
+    }
+    return $rows
+}
+
+# "name = value" lines that a deck echoes
+proc hoads::measure::values {path names} {
+    if {![file exists $path]} {
+        fail "ngspice output $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                fail "$path: $name = $value is not a number"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "$path holds no value for $name"
+        }
+    }
+    return $found
+}
+
+# one column over a band, on a uniform grid of at least least_points points
+proc hoads::measure::band {rows column low high} {
+    variable least_points
+    set values {}
+    set frequencies {}
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)} {
+            lappend frequencies $frequency
+            lappend values [lindex $row $column]
+        }
+    }
+    if {[llength $values] < $least_points} {
+        fail "[llength $values] points from [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz,\
+            fewer than $least_points"
+    }
+    set step [expr {([lindex $frequencies end] - [lindex $frequencies 0]) / ([llength $frequencies] - 1)}]
+    foreach previous [lrange $frequencies 0 end-1] next [lrange $frequencies 1 end] {
+        if {abs($next - $previous - $step) > 1e-6 * $step} {
+            fail "the grid from [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz is not uniform"
+        }
+    }
+    if {abs([lindex $frequencies 0] - $low) > $step || abs([lindex $frequencies end] - $high) > $step} {
+        fail "the grid does not reach both edges of [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz"
+    }
+    return $values
+}
+
+proc hoads::measure::mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc hoads::measure::average {rows column low high} {
+    mean [band $rows $column $low $high]
+}
+
+# largest deviation from the band mean
+proc hoads::measure::ripple {rows column low high} {
+    set values [band $rows $column $low $high]
+    set middle [mean $values]
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value - $middle))}]
+    }
+    return $largest
+}
+
+proc hoads::measure::maximum {rows column low high} {
+    tcl::mathfunc::max {*}[band $rows $column $low $high]
+}
+
+# noise figure in dB of a 50 ohm source at 290 K from the input-referred noise
+proc hoads::measure::noise_figure {inoise {source 50.0}} {
+    variable boltzmann
+    expr {10.0 * log10(1.0 + $inoise * $inoise / (4.0 * $boltzmann * 290.0 * $source))}
+}
+
+proc hoads::measure::nf_average {rows low high} {
+    mean [lmap inoise [band $rows 1 $low $high] {noise_figure $inoise}]
+}
+
+# the run with the worst value of a figure: sense max means that larger is worse
+proc hoads::measure::worst {runs figure sense} {
+    set found {}
+    foreach run $runs {
+        set value [dict get $run figures $figure]
+        if {$found eq {}
+                || ($sense eq "max" && $value > [lindex $found 1])
+                || ($sense eq "min" && $value < [lindex $found 1])} {
+            set found [list [dict get $run name] $value]
+        }
+    }
+    if {$found eq {}} {
+        fail "no run measured $figure"
+    }
+    return $found
+}
+
+# room to a bound, positive when met
+proc hoads::measure::margin {value bound sense} {
+    switch -- $sense {
+        max {expr {$bound - $value}}
+        min {expr {$value - $bound}}
+        default {fail "sense $sense is neither max nor min"}
+    }
+}

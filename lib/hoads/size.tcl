@@ -1,0 +1,765 @@
+package require Tcl 8.6
+package provide hoads::size 0.1
+
+# The sizing method of the reference design, Section V, with HBT cells: line, current, emitters,
+# padding, gate termination, spirals, and acceptance by short corner runs of the sized block.
+
+namespace eval hoads::size {
+    # Attempts on the first sizings chose these. With the cutoff 5 % above the band the
+    # collector line's impedance rise peaked the gain at 8 GHz and the typical ripple was
+    # 1.6 dB; at 25 % the noise at 125 C rose by 0.2 dB through the gate termination term.
+    variable cutoff_ratio 1.2
+
+    # share of the DC power row that the cells and the bias may draw at its worst point,
+    # leaving room for the corner spread of the bias that replaces the stand-in
+    variable power_share 0.9
+
+    # divider and reference core of the bias, which is not designed yet
+    variable bias_allowance 0.5e-3
+
+    # least collector-emitter voltage of each HBT at the lowest supply
+    variable vce_floor 0.6
+
+    # current per emitter as a share of the model's high-injection knee (ikf)
+    variable knee_share 0.5
+
+    variable nx_max 10
+    variable devices_max 3
+    variable spiral_widths {5 8 10 12 15}
+
+    # a wider track lowers the series resistance but grows the spiral, so the outer diameter is capped
+    variable spiral_outer_max 200.0
+    variable resistor_width 10
+
+    # DC blocks: reactance at the lower band edge over the port impedance;
+    # decoupling: reactance at the lower band edge over the least Rg2 of the search
+    variable block_reactance 0.1
+    variable decouple_reactance 0.1
+
+    # step 8 targets, tighter than the limits so that extraction has room
+    variable targets {s11_max_db -9.5 s21_ripple_db 0.6 nf_avg_db 4.2}
+
+    # the gate termination search holds S11 and ripple this far inside their targets
+    variable search_margin {s11_max_db 1.5 s21_ripple_db 0.15}
+    variable termination_grid {
+        rg1 {40 50 60 70}
+        rg2 {15 20 25 30}
+        lg1 {1.5e-9 2.0e-9 2.5e-9 3.0e-9}
+    }
+
+    variable reference_kelvin 398.15
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+
+    # figures of a run: name, sense, band low and high in Hz
+    variable figures {
+        s21_avg_db    min 3.1e9 8e9
+        s21_ripple_db max 3.1e9 8e9
+        s11_max_db    max 3.5e9 8e9
+        s22_max_db    max 3.1e9 8e9
+        s12_max_db    max 3.1e9 8e9
+        nf_avg_db     max 3.1e9 8e9
+        pdc_mw        max {} {}
+        vce_max_v     max {} {}
+    }
+}
+
+proc hoads::size::fail {message} {
+    return -level 2 -code error -errorcode {HOADS SIZE} "size: $message"
+}
+
+proc hoads::size::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.new w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.new $path
+}
+
+# kit model values
+
+# one corner's multipliers of the HBT model, from cornerHBT.lib
+proc hoads::size::hbt_corner {kit corner} {
+    set path [file join $kit libs.tech ngspice models cornerHBT.lib]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase "\\.LIB hbt_$corner\\n(.*?)\\.ENDL hbt_$corner" $text -> body]} {
+        fail "$path has no library hbt_$corner"
+    }
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {^\.param\s+(\w+)\s*=\s*(\S+)} $body] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# a parameter of the npn13G2 model at Nx emitters, evaluated from its expression
+proc hoads::size::hbt_parameter {kit name nx multipliers} {
+    set path [file join $kit libs.tech ngspice models sg13g2_hbt_mod.lib]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\+\\s*$name\\s*=\\s*'(\[^'\]+)'" $text -> expression]} {
+        fail "$path has no expression for $name"
+    }
+    set mapped [string map [list Nx double($nx)] $expression]
+    dict for {key value} $multipliers {
+        set mapped [regsub -all "\\m$key\\M" $mapped $value]
+    }
+    if {[regexp {[A-Za-z_]\w*} [regsub -all {double|[eE][-+]?\d} $mapped {}] unknown]} {
+        fail "$name = '$expression' names $unknown, which is not known here"
+    }
+    return [expr $mapped]
+}
+
+# series input resistance of one device: base resistances and the emitter resistance
+proc hoads::size::input_resistance {kit nx corner} {
+    set multipliers [hbt_corner $kit $corner]
+    set total 0.0
+    foreach name {rbx rbi rbp re} {
+        set total [expr {$total + [hbt_parameter $kit $name $nx $multipliers]}]
+    }
+    return $total
+}
+
+# ngspice helpers
+
+proc hoads::size::simulate {kit folders} {
+    set errors [hoads::simulate::run $kit $folders]
+    dict for {folder error} $errors {
+        if {$error ne ""} {
+            fail "[file tail $folder]: $error (log in $folder/run.log)"
+        }
+    }
+}
+
+proc hoads::size::deck_folder {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder deck.sp] $text
+    return $folder
+}
+
+# resistance of the collector termination at the given corner and temperature
+proc hoads::size::rppd_resistance {kit folder resistance width corner temperature} {
+    set models [file join $kit libs.tech ngspice models]
+    lassign [hoads::netlist::rppd_size $resistance $width] width length
+    deck_folder $folder [join [list \
+        "* rppd at res_$corner and $temperature C" \
+        ".lib [file join $models cornerRES.lib] res_$corner" \
+        ".temp $temperature" \
+        "V1 a 0 1" \
+        "X1 a 0 0 rppd w=${width}u l=${length}u b=0 m=1" \
+        ".control" \
+        "op" \
+        "let ohms = -1 / i(V1)" \
+        "echo \"ohms = \$&ohms\" > op.txt" \
+        ".endc" ".end" ""] \n]
+    simulate $kit [list $folder]
+    dict get [hoads::measure::values [file join $folder op.txt] ohms] ohms
+}
+
+# input and output capacitance and transconductance of a cell at a collector current
+proc hoads::size::characterize {kit folder nx devices current temperature} {
+    set models [file join $kit libs.tech ngspice models]
+    set lines [list \
+        "* cascode cell at [format %.3f [expr {$current * 1e3}]] mA and $temperature C" \
+        ".lib [file join $models cornerHBT.lib] hbt_typ" \
+        ".temp $temperature" \
+        "Vb b 0 dc 0.8 ac 1" \
+        "Vcasc casc 0 1.6" \
+        "Vc c 0 dc 1.9 ac 0"]
+    for {set device 1} {$device <= $devices} {incr device} {
+        lappend lines \
+            "Xce$device mid b 0 0 npn13G2 Nx=$nx le=0.9u we=0.07u" \
+            "Xcb$device c casc mid 0 npn13G2 Nx=$nx le=0.9u we=0.07u"
+    }
+    lappend lines \
+        ".control" \
+        "dc Vb 0.5 1.1 0.0005" \
+        "let ic = -i(Vc)" \
+        "meas dc vbe when ic=$current" \
+        "alter Vb dc = \$&vbe" \
+        "op" \
+        "let hfe = i(Vc) / i(Vb)" \
+        "echo \"hfe = \$&hfe\" > cell.txt" \
+        "ac lin 1 1g 1g" \
+        "let gm = mag(i(Vc))" \
+        "echo \"gm = \$&gm\" >> cell.txt" \
+        "ac lin 1 6g 6g" \
+        "let cin = -imag(i(Vb)) / (2 * pi * 6e9)" \
+        "echo \"cin = \$&cin\" >> cell.txt" \
+        "alter Vb ac = 0" \
+        "alter Vc ac = 1" \
+        "ac lin 1 6g 6g" \
+        "let cout = -imag(i(Vc)) / (2 * pi * 6e9)" \
+        "echo \"cout = \$&cout\" >> cell.txt" \
+        ".endc" ".end" ""
+    deck_folder $folder [join $lines \n]
+    simulate $kit [list $folder]
+    hoads::measure::values [file join $folder cell.txt] {hfe gm cin cout}
+}
+
+# figures of one sizing run from its op.txt, sp.txt and noise.txt
+proc hoads::size::run_figures {folder} {
+    set sp [hoads::measure::table [file join $folder sp.txt] 5]
+    set noise [hoads::measure::table [file join $folder noise.txt] 2]
+    set op [hoads::measure::values [file join $folder op.txt] {pdc vce1 vce2 vce3 vce4}]
+    dict create \
+        s21_avg_db [hoads::measure::average $sp 2 3.1e9 8e9] \
+        s21_ripple_db [hoads::measure::ripple $sp 2 3.1e9 8e9] \
+        s11_max_db [hoads::measure::maximum $sp 1 3.5e9 8e9] \
+        s12_max_db [hoads::measure::maximum $sp 3 3.1e9 8e9] \
+        s22_max_db [hoads::measure::maximum $sp 4 3.1e9 8e9] \
+        nf_avg_db [hoads::measure::nf_average $noise 3.1e9 8e9] \
+        pdc_mw [dict get $op pdc] \
+        vce_max_v [tcl::mathfunc::max {*}[lmap name {vce1 vce2 vce3 vce4} {dict get $op $name}]] \
+        vce_min_v [tcl::mathfunc::min {*}[lmap name {vce1 vce2 vce3 vce4} {dict get $op $name}]]
+}
+
+# runs of one netlist: each point is {name corner temperature supply}
+proc hoads::size::runs {kit model folder netlist points} {
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder distributed_lna.spice]
+    write_file $path $netlist
+    set folders {}
+    foreach point $points {
+        lassign $point name corner temperature supply
+        lappend folders [deck_folder [file join $folder $name] \
+            [hoads::simulate::deck $kit $path $model $corner $temperature $supply]]
+    }
+    simulate $kit $folders
+    set results {}
+    foreach point $points folder $folders {
+        lassign $point name corner temperature supply
+        lappend results [dict create name $name corner [dict get $corner name] \
+            temperature $temperature supply $supply figures [run_figures $folder]]
+    }
+    return $results
+}
+
+proc hoads::size::corner_named {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    fail "the limits file defines no corner $name"
+}
+
+# acceptance: every corner at both temperature extremes and both supply extremes
+proc hoads::size::acceptance_points {spec corners} {
+    set points {}
+    foreach corner $corners {
+        foreach temperature [list [dict get $spec temp_low] [dict get $spec temp_high]] {
+            foreach supply [list [dict get $spec vdd_low] [dict get $spec vdd_high]] {
+                lappend points [list [format "%s_%g_%g" [dict get $corner name] $temperature $supply] \
+                    $corner [format %g $temperature] [format %g $supply]]
+            }
+        }
+    }
+    return $points
+}
+
+# Step 8 targets: S11 and ripple on the typical corner's runs, noise on the slow corner at the
+# highest temperature and lowest supply. Each checked figure gives {target run value bound margin}.
+proc hoads::size::target_checks {results spec} {
+    variable targets
+    set checks {}
+    foreach result $results {
+        set run [dict get $result name]
+        set figures [dict get $result figures]
+        set names {}
+        if {[dict get $result corner] eq "typical"} {
+            lappend names s11_max_db s21_ripple_db
+        }
+        if {[dict get $result corner] eq "slow" && [dict get $result temperature] == [dict get $spec temp_high]
+                && [dict get $result supply] == [dict get $spec vdd_low]} {
+            lappend names nf_avg_db
+        }
+        foreach name $names {
+            set value [dict get $figures $name]
+            set bound [dict get $targets $name]
+            lappend checks [list $name $run $value $bound [hoads::measure::margin $value $bound max]]
+        }
+    }
+    foreach name [dict keys $targets] {
+        if {[lsearch -index 0 $checks $name] < 0} {
+            fail "no run checks the target $name"
+        }
+    }
+    return $checks
+}
+
+# the least margin of each target, with its run
+proc hoads::size::worst_checks {checks} {
+    set worst [dict create]
+    foreach check $checks {
+        set name [lindex $check 0]
+        if {![dict exists $worst $name] || [lindex $check 4] < [lindex [dict get $worst $name] 4]} {
+            dict set worst $name $check
+        }
+    }
+    return $worst
+}
+
+# spiral of an inductance: of the widths that reach it, the one with the least series resistance
+proc hoads::size::spiral {inductance} {
+    variable spiral_widths
+    variable spiral_outer_max
+    set best {}
+    foreach width $spiral_widths {
+        if {[catch {hoads::spiral::solve $inductance -width $width -maxdiameter $spiral_outer_max} solved]} {
+            continue
+        }
+        set geometry [list [dict get $solved w] [dict get $solved s] [dict get $solved d] [dict get $solved nr_r]]
+        set resistance [hoads::spiral::series_resistance {*}$geometry]
+        if {$best eq {} || $resistance < [dict get $best resistance] - 1e-9} {
+            set best [dict create geometry $geometry resistance $resistance henry [dict get $solved L]]
+        }
+    }
+    if {$best eq {}} {
+        fail "no spiral of widths [join $spiral_widths {, }] um within $spiral_outer_max um reaches\
+            [format %.3g $inductance] H"
+    }
+    return $best
+}
+
+proc hoads::size::band_grid {low high} {
+    set points {}
+    for {set index 0} {$index < 99} {incr index} {
+        lappend points [expr {$low + ($high - $low) * $index / 98.0}]
+    }
+    return $points
+}
+
+# equation 3 with the HBT mapping, each term and the noise figure averaged over the band
+proc hoads::size::nf_prediction {spec fc gm rb hfe temperature} {
+    set sums [dict create]
+    set decibels 0.0
+    set grid [band_grid [dict get $spec band_low_hz] 8e9]
+    foreach frequency $grid {
+        set terms [hoads::eq::nf_terms [dict create sections [dict get $spec sections] gm $gm \
+            rg [dict get $spec source_ohm] rd [dict get $spec load_ohm] \
+            phase [hoads::eq::section_phase $frequency $fc] hfe $hfe rb $rb temperature $temperature]]
+        dict for {name value} $terms {
+            if {![dict exists $sums $name]} {
+                dict set sums $name 0.0
+            }
+            dict set sums $name [expr {[dict get $sums $name] + $value}]
+        }
+    }
+    dict map {name value} $sums {expr {$value / [llength $grid]}}
+}
+
+# candidate cells, fewest emitters first: one device of 1 to nx_max emitters, then nx_max in parallel
+proc hoads::size::cell_candidates {} {
+    variable nx_max
+    variable devices_max
+    set candidates {}
+    for {set nx 1} {$nx <= $nx_max} {incr nx} {
+        lappend candidates [list $nx 1]
+    }
+    for {set devices 2} {$devices <= $devices_max} {incr devices} {
+        lappend candidates [list $nx_max $devices]
+    }
+    return $candidates
+}
+
+proc hoads::size::block_sizes {common termination} {
+    dict merge $common $termination
+}
+
+proc hoads::size::size {root spec_path kit_path corner_names report_path command} {
+    variable cutoff_ratio
+    variable power_share
+    variable bias_allowance
+    variable vce_floor
+    variable knee_share
+    variable resistor_width
+    variable block_reactance
+    variable decouple_reactance
+    variable targets
+    variable search_margin
+    variable termination_grid
+    variable reference_kelvin
+    variable boltzmann
+    variable charge
+
+    # inputs
+    set spec [hoads::spec::read $spec_path]
+    hoads::spec::require_sections $spec 2
+    set kit [hoads::spec::kit $kit_path]
+    set limits [file join $root signoff distributed_lna.limits.toml]
+    set corners [hoads::spec::pick_corners [hoads::spec::corners $limits] $corner_names]
+    set rows [hoads::spec::rows $limits]
+    set build [file join $root build size]
+    set model [file join $root models spiral.lib]
+    file mkdir $build
+    set pi [expr {acos(-1)}]
+    set hot [expr {[dict get $spec temp_high] + 273.15}]
+    set room 300.15
+    set rs [dict get $spec source_ohm]
+    set rl [dict get $spec load_ohm]
+    foreach name {typical slow} {
+        corner_named $corners $name
+    }
+
+    # step 1: line sections for a cutoff above the upper band edge
+    set fc [expr {$cutoff_ratio * [dict get $spec band_high_hz]}]
+    set gate_line [hoads::eq::line_section $fc $rs]
+    set collector_line [hoads::eq::line_section $fc $rl]
+    set written [hoads::eq::line_section_as_written $fc $rs]
+    set inductance [dict get $gate_line inductance]
+    set capacitance [dict get $gate_line capacitance]
+    if {abs($rs - $rl) > 1e-9} {
+        fail "source $rs ohm and load $rl ohm differ, and the generators draw both lines alike"
+    }
+
+    # step 2: current from the power row at its worst point, feed and emitters
+    if {![dict exists $rows pdc max]} {
+        fail "$limits has no maximum for the row pdc"
+    }
+    set pdc_max [expr {[dict get $rows pdc max] * 1e-3}]
+    set power_current [expr {$power_share * $pdc_max / [dict get $spec vdd_high]}]
+    set rd_worst [rppd_resistance $kit [file join $build rd_worst] $rl $resistor_width wcs [dict get $spec temp_high]]
+    set headroom_current [expr {([dict get $spec vdd_low] - 2.0 * $vce_floor) / $rd_worst}]
+    set knee [hbt_parameter $kit ikf 1 [hbt_corner $kit typ]]
+    set thermal [expr {$boltzmann * $hot / $charge}]
+    set nf_target [dict get $targets nf_avg_db]
+    set chosen {}
+    set tried {}
+    foreach candidate [cell_candidates] {
+        lassign $candidate nx devices
+        set emitters [expr {$nx * $devices}]
+        set cells_current [expr {min(($power_current - $bias_allowance) / (1.0 + 0.5 / $emitters), $headroom_current)}]
+        set current [expr {$cells_current / 2.0}]
+        set density [expr {$current / $emitters}]
+        set rb [expr {[input_resistance $kit $nx wcs] / $devices}]
+        set cell [characterize $kit [file join $build cell_$emitters] $nx $devices \
+            [expr {$current * $room / $reference_kelvin}] 27]
+        set prediction [nf_prediction $spec $fc [expr {$current / $thermal}] $rb [dict get $cell hfe] $hot]
+        set row [dict create nx $nx devices $devices emitters $emitters current $current density $density \
+            rb $rb nf_db [dict get $prediction nf_db] cin [dict get $cell cin]]
+        lappend tried $row
+        if {$density <= $knee_share * $knee && [dict get $prediction nf_db] <= $nf_target
+                && [dict get $cell cin] < $capacitance / 2.0} {
+            set chosen $row
+            break
+        }
+    }
+    if {$chosen eq {}} {
+        fail "no cell of up to [lindex [cell_candidates] end 1] devices keeps the predicted noise\
+            figure at [dict get $spec temp_high] C within $nf_target dB"
+    }
+    dict with chosen {}
+    set reference_current [expr {$current / $emitters}]
+    set total_current [expr {2.0 * $current + $reference_current + $bias_allowance}]
+
+    # step 3: the cell at room temperature and the padding of each section
+    set room_current [expr {$current * $room / $reference_kelvin}]
+    set cell [characterize $kit [file join $build cell] $nx $devices $room_current 27]
+    set hot_cell [characterize $kit [file join $build cell_hot] $nx $devices $current [dict get $spec temp_high]]
+    set full [spiral $inductance]
+    set half [spiral [expr {$inductance / 2.0}]]
+    set ends [expr {[dict get [hoads::spiral::shunt {*}[dict get $full geometry]] oxide]
+        + [dict get [hoads::spiral::shunt {*}[dict get $half geometry]] oxide]}]
+    set pad_base [expr {$capacitance - [dict get $cell cin] - $ends}]
+    set pad_collector [expr {$capacitance - [dict get $cell cout] - $ends}]
+    if {$pad_base <= 0 || $pad_collector <= 0} {
+        fail "the cell and spirals exceed the section capacitance of [format %.1f [expr {$capacitance * 1e15}]] fF"
+    }
+
+    # step 4: gain by equation 7 with the cell's own transconductance
+    set gain_room [hoads::eq::gain_db [dict get $cell gm] 2 $rl $rs]
+    set gain_hot [hoads::eq::gain_db [dict get $hot_cell gm] 2 $rl $rs]
+
+    # blocks and decoupling
+    set low [dict get $spec band_low_hz]
+    set block [expr {1.0 / (2.0 * $pi * $low * $block_reactance * $rs)}]
+    set least_rg2 [tcl::mathfunc::min {*}[dict get $termination_grid rg2]]
+    set decouple [expr {1.0 / (2.0 * $pi * $low * $decouple_reactance * $least_rg2)}]
+    set common [dict create sections 2 nx $nx devices $devices nx_ref 1 \
+        half [dict get $half geometry] full [dict get $full geometry] \
+        block_in $block block_out $block pad_base $pad_base pad_collector $pad_collector \
+        rd $rl resistor_width $resistor_width decouple $decouple \
+        reference_current $reference_current reference_kelvin $reference_kelvin]
+
+    # step 5: gate termination for the least noise at the hottest point, S11 and ripple held with margin
+    set slow [corner_named $corners slow]
+    set typical [corner_named $corners typical]
+    set search_points [list \
+        [list noise $slow [format %g [dict get $spec temp_high]] [format %g [dict get $spec vdd_low]]] \
+        [list cold $typical [format %g [dict get $spec temp_low]] [format %g [dict get $spec vdd_high]]] \
+        [list hot $typical [format %g [dict get $spec temp_high]] [format %g [dict get $spec vdd_low]]]]
+    set candidates {}
+    set index 0
+    foreach rg1 [dict get $termination_grid rg1] {
+        foreach rg2 [dict get $termination_grid rg2] {
+            foreach lg1 [dict get $termination_grid lg1] {
+                set termination [dict create rg1 $rg1 rg2 $rg2 lg1 [dict get [spiral $lg1] geometry] lg1_henry $lg1]
+                lappend candidates [list [incr index] $termination]
+            }
+        }
+    }
+    set searched [search $kit $model [file join $build search] $common $candidates $search_points]
+    set best [pick_termination $searched]
+    set termination [dict get $best termination]
+    set sizes [block_sizes $common $termination]
+
+    # step 6: equation 3 term by term at room and hot temperature, and the model with the termination
+    set noise_terms [dict create]
+    foreach label {room hot} kelvin [list $room $hot] chip [list $cell $hot_cell] {
+        set prediction_current [expr {$current * $kelvin / $reference_kelvin}]
+        dict set noise_terms $label [nf_prediction $spec $fc [expr {$prediction_current / ($boltzmann * $kelvin / $charge)}] \
+            [expr {[input_resistance $kit $nx typ] / $devices}] [dict get $chip hfe] $kelvin]
+    }
+
+    # step 8: acceptance
+    set netlist [hoads::netlist::block $sizes]
+    set acceptance [runs $kit $model [file join $build acceptance] $netlist [acceptance_points $spec $corners]]
+    set checks [target_checks $acceptance $spec]
+    set worst [worst_checks $checks]
+    set accepted 1
+    dict for {name check} $worst {
+        if {[lindex $check 4] < 0} {
+            set accepted 0
+        }
+    }
+
+    # the emitter-halved cell beside the worst S21 margin
+    set point [list [list typical_27 $typical 27 [format %g [dict get $spec vdd_nominal]]]]
+    set clean [lindex [runs $kit $model [file join $build clean] $netlist $point] 0]
+    set halved_sizes $sizes
+    dict set halved_sizes nx_first [expr {max(1, $nx / 2)}]
+    set halved [lindex [runs $kit $model [file join $build halved] [hoads::netlist::block $halved_sizes] $point] 0]
+    set drop [expr {[dict get $clean figures s21_avg_db] - [dict get $halved figures s21_avg_db]}]
+
+    write_file [file join $build distributed_lna.spice] $netlist
+    set facts [dict create spec $spec spec_path $spec_path command $command rows $rows corners $corners \
+        fc $fc gate_line $gate_line written $written power_current $power_current rd_worst $rd_worst \
+        headroom_current $headroom_current knee $knee tried $tried chosen $chosen total_current $total_current \
+        reference_current $reference_current cell $cell hot_cell $hot_cell full_spiral $full half_spiral $half \
+        ends $ends sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
+        noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted \
+        clean $clean halved $halved drop $drop search_points $search_points]
+    write_file $report_path [report $facts]
+    return $facts
+}
+
+# every candidate termination simulated at the search points
+proc hoads::size::search {kit model folder common candidates points} {
+    file delete -force $folder
+    file mkdir $folder
+    set folders {}
+    foreach candidate $candidates {
+        lassign $candidate index termination
+        set netlist_path [file join $folder candidate_$index.spice]
+        write_file $netlist_path [hoads::netlist::block [block_sizes $common $termination]]
+        foreach point $points {
+            lassign $point name corner temperature supply
+            lappend folders [deck_folder [file join $folder ${index}_$name] \
+                [hoads::simulate::deck $kit $netlist_path $model $corner $temperature $supply]]
+        }
+    }
+    simulate $kit $folders
+    set searched {}
+    foreach candidate $candidates {
+        lassign $candidate index termination
+        set figures [dict create]
+        foreach point $points {
+            dict set figures [lindex $point 0] [run_figures [file join $folder ${index}_[lindex $point 0]]]
+        }
+        lappend searched [dict create index $index termination $termination figures $figures]
+    }
+    return $searched
+}
+
+# least noise among the candidates that hold S11 and ripple with margin; the first of equals
+proc hoads::size::pick_termination {searched} {
+    variable targets
+    variable search_margin
+    set s11_bound [expr {[dict get $targets s11_max_db] - [dict get $search_margin s11_max_db]}]
+    set ripple_bound [expr {[dict get $targets s21_ripple_db] - [dict get $search_margin s21_ripple_db]}]
+    set best {}
+    foreach candidate $searched {
+        set figures [dict get $candidate figures]
+        set s11 [tcl::mathfunc::max [dict get $figures cold s11_max_db] [dict get $figures hot s11_max_db]]
+        set ripple [tcl::mathfunc::max [dict get $figures cold s21_ripple_db] [dict get $figures hot s21_ripple_db]]
+        if {$s11 > $s11_bound + 1e-9 || $ripple > $ripple_bound + 1e-9} {
+            continue
+        }
+        set noise [dict get $figures noise nf_avg_db]
+        if {$best eq {} || $noise < [dict get $best noise] - 1e-9} {
+            set best [dict create index [dict get $candidate index] termination [dict get $candidate termination] \
+                noise $noise s11 $s11 ripple $ripple]
+        }
+    }
+    if {$best eq {}} {
+        fail "no gate termination of the search holds S11 at [format %.2f $s11_bound] dB and ripple at [format %.2f $ripple_bound] dB\
+            on the typical corner"
+    }
+    return $best
+}
+
+proc hoads::size::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat { --- |} [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    join $lines \n
+}
+
+proc hoads::size::milli {value} { format %.3f [expr {$value * 1e3}] }
+proc hoads::size::femto {value} { format %.1f [expr {$value * 1e15}] }
+proc hoads::size::pico {value} { format %.3f [expr {$value * 1e12}] }
+proc hoads::size::nano {value} { format %.3f [expr {$value * 1e9}] }
+proc hoads::size::giga {value} { format %.2f [expr {$value * 1e-9}] }
+proc hoads::size::two {value} { format %.2f $value }
+proc hoads::size::plain {value} { format %g $value }
+
+proc hoads::size::geometry_text {geometry} {
+    lassign $geometry w s d turns
+    format "w %s um, s %s um, d %s um, %d turns" $w $s $d $turns
+}
+
+proc hoads::size::report {facts} {
+    variable cutoff_ratio
+    variable power_share
+    variable bias_allowance
+    variable vce_floor
+    variable knee_share
+    variable targets
+    variable search_margin
+    dict with facts {}
+    dict with sizes {}
+    set out {}
+    set by "`$command`"
+
+    lappend out "# Sizing of distributed_lna" ""
+    lappend out "Generated by $by from the spec file, the kit's models and the limits file, with lib/hoads/size.tcl. Do not edit: run the command again." ""
+    lappend out "Every figure below was made by $by. Figures of a simulation come from its ngspice run under build/size/, named beside each table." ""
+
+    lappend out "## Specification" ""
+    lappend out [table {item value} [list \
+        [list band "[giga [dict get $spec band_low_hz]] to [giga [dict get $spec band_high_hz]] GHz"] \
+        [list "source and load" "[plain [dict get $spec source_ohm]] ohm, [plain [dict get $spec load_ohm]] ohm"] \
+        [list sections [dict get $spec sections]] \
+        [list supply "[plain [dict get $spec vdd_low]] to [plain [dict get $spec vdd_high]] V"] \
+        [list temperature "[plain [dict get $spec temp_low]] to [plain [dict get $spec temp_high]] C"] \
+        [list "DC power row" "at most [plain [dict get $rows pdc max]] mW"] \
+        [list corners [join [lmap corner $corners {dict get $corner name}] {, }]]]] ""
+
+    lappend out "## Line sections" ""
+    lappend out "The line cutoff is placed at $cutoff_ratio times the upper band edge. Each section is sized by equations 5 and 6 with the cutoff of an artificial line, 1/(pi sqrt(LC))." ""
+    lappend out [table {figure value} [list \
+        [list "line cutoff" "[giga $fc] GHz"] \
+        [list "section inductance" "[nano [dict get $gate_line inductance]] nH"] \
+        [list "section capacitance" "[femto [dict get $gate_line capacitance]] fF"] \
+        [list "inductance from equation 5 as printed" "[nano [dict get $written inductance]] nH, a factor [format %.3f [expr {[dict get $gate_line inductance] / [dict get $written inductance]}]] below"]]] ""
+
+    lappend out "## Current, feed and cell" ""
+    lappend out "The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The current is the smaller of the share $power_share of the DC power row at [plain [dict get $spec vdd_high]] V and [plain [dict get $spec temp_high]] C, with the reference and an allowance of [milli $bias_allowance] mA for the bias, and the current that leaves $vce_floor V for each HBT at [plain [dict get $spec vdd_low]] V across Rd at its worst corner." ""
+    lappend out [table {figure value} [list \
+        [list "current within the power row, both cells" "[milli [expr {($power_current - $bias_allowance) / (1.0 + 0.5 / [dict get $chosen emitters])}]] mA"] \
+        [list "Rd at res wcs and [plain [dict get $spec temp_high]] C (build/size/rd_worst)" "[two $rd_worst] ohm"] \
+        [list "current within the headroom, both cells" "[milli $headroom_current] mA"] \
+        [list "cell current at [plain [dict get $spec temp_high]] C" "[milli [dict get $chosen current]] mA"] \
+        [list "reference current at [plain [dict get $spec temp_high]] C" "[milli $reference_current] mA"] \
+        [list "predicted DC power at [plain [dict get $spec vdd_high]] V and [plain [dict get $spec temp_high]] C" "[two [expr {$total_current * [plain [dict get $spec vdd_high]] * 1e3}]] mW"] \
+        [list "high-injection knee (ikf) of one emitter" "[milli $knee] mA"]]] ""
+    lappend out "The emitter count is the least of the candidates whose current per emitter stays below $knee_share of the knee and whose noise figure at [plain [dict get $spec temp_high]] C by equation 3 (matched termination, base and emitter resistance of the wcs model) is within [dict get $targets nf_avg_db] dB. Cells of more than 10 emitters are devices of 10 in parallel, the most that the npn13G2 device takes. Currents rise with absolute temperature from the values at [plain [dict get $spec temp_high]] C." ""
+    set tried_rows {}
+    foreach row $tried {
+        lappend tried_rows [list [dict get $row nx] [dict get $row devices] [milli [dict get $row current]] \
+            [milli [dict get $row density]] [two [dict get $row rb]] [femto [dict get $row cin]] [two [dict get $row nf_db]]]
+    }
+    lappend out [table {Nx devices "cell current (mA)" "mA per emitter" "rb + re (ohm)" "Cin at 27 C (fF)" "NF by equation 3 (dB)"} $tried_rows] ""
+    lappend out "The cell at 27 C and [plain [dict get $spec temp_high]] C, from the runs build/size/cell and build/size/cell_hot:" ""
+    lappend out [table [list figure "27 C" "[plain [dict get $spec temp_high]] C"] [list \
+        [list "transconductance at 1 GHz (mS)" [format %.1f [expr {[dict get $cell gm] * 1e3}]] [format %.1f [expr {[dict get $hot_cell gm] * 1e3}]]] \
+        [list "input capacitance at 6 GHz (fF)" [femto [dict get $cell cin]] [femto [dict get $hot_cell cin]]] \
+        [list "output capacitance at 6 GHz (fF)" [femto [dict get $cell cout]] [femto [dict get $hot_cell cout]]] \
+        [list "current gain" [format %.0f [dict get $cell hfe]] [format %.0f [dict get $hot_cell hfe]]]]] ""
+
+    lappend out "## Sizes" ""
+    lassign [hoads::netlist::mim $pad_base] side_base units_base
+    lassign [hoads::netlist::mim $pad_collector] side_collector units_collector
+    lappend out [table {element value} [list \
+        [list "gain cells" "$devices x npn13G2 Nx=$nx common emitter and the same common base, twice"] \
+        [list "full spiral" "[nano [dict get $full_spiral henry]] nH, [geometry_text $full], [two [dict get $full_spiral resistance]] ohm at 6 GHz"] \
+        [list "half spiral" "[nano [dict get $half_spiral henry]] nH, [geometry_text $half], [two [dict get $half_spiral resistance]] ohm at 6 GHz"] \
+        [list "Lg1" "[nano [dict get $best termination lg1_henry]] nH, [geometry_text $lg1]"] \
+        [list "Rg1, Rg2, Rd" "[plain $rg1] ohm, [plain $rg2] ohm, [plain $rd] ohm (rppd, $resistor_width um wide or wider)"] \
+        [list "base padding" "[femto $pad_base] fF (cap_cmim $units_base x $side_base um square)"] \
+        [list "collector padding" "[femto $pad_collector] fF (cap_cmim $units_collector x $side_collector um square)"] \
+        [list "spiral ends at each node" "[femto $ends] fF"] \
+        [list "DC blocks" "[pico $block_in] pF"] \
+        [list "decoupling" "[pico $decouple] pF"] \
+        [list "reference" "npn13G2 Nx=$nx_ref, mirror ratio [expr {$nx * $devices}]"]]] ""
+    lappend out "The bias in the sized netlist build/size/distributed_lna.spice is a stand-in until the bias cell is designed: an ideal current that rises with absolute temperature feeds the reference, and a behavioral source holds the cascode base half the collector line voltage above the reference's base-emitter voltage. No MOS device is in the sized netlist, so the MOS process of a corner has no effect here." ""
+
+    lappend out "## Gain" ""
+    lappend out "Equation 7 with the cell's transconductance at 1 GHz gives [two $gain_room] dB at 27 C and [two $gain_hot] dB at [plain [dict get $spec temp_high]] C for matched, lossless lines." ""
+
+    lappend out "## Noise by equation 3" ""
+    lappend out "Each term is the band average from [giga [dict get $spec band_low_hz]] to 8 GHz of the terms of equation 3 with the HBT mapping: collector shot noise for the channel term, base shot noise and the base and emitter resistance for the gate-induced term. The gate termination is taken as matched here. The sources other than the input scale with the physical temperature." ""
+    set term_rows {}
+    foreach name {gate_termination drain_termination collector_shot base_shot base_resistance total nf_db} {
+        lappend term_rows [list $name [format %.3f [dict get $noise_terms room $name]] [format %.3f [dict get $noise_terms hot $name]]]
+    }
+    lappend out [table [list term "27 C" "[plain [dict get $spec temp_high]] C"] $term_rows] ""
+
+    lappend out "## Gate termination" ""
+    lappend out "The gate termination was searched over Rg1, Rg2 and Lg1 ([llength $searched] candidates, runs under build/size/search). The one with the least noise at the slow corner, [plain [dict get $spec temp_high]] C and [plain [dict get $spec vdd_low]] V was taken among those holding S11 at [two [expr {[dict get $targets s11_max_db] - [dict get $search_margin s11_max_db]}]] dB and ripple at [two [expr {[dict get $targets s21_ripple_db] - [dict get $search_margin s21_ripple_db]}]] dB on the typical corner at both extremes." ""
+    lappend out [table {Rg1 Rg2 Lg1 "NF (dB)" "S11 (dB)" "ripple (dB)"} [list [list \
+        "$rg1 ohm" "$rg2 ohm" "[nano [dict get $best termination lg1_henry]] nH" \
+        [two [dict get $best noise]] [two [dict get $best s11]] [two [dict get $best ripple]]]]] ""
+
+    lappend out "## Acceptance runs" ""
+    lappend out "The sized netlist with the spiral model and the kit's corner models, at every corner at both temperature and supply extremes (runs under build/size/acceptance)." ""
+    set run_rows {}
+    foreach result $acceptance {
+        set figures [dict get $result figures]
+        lappend run_rows [list [dict get $result corner] [dict get $result temperature] [dict get $result supply] \
+            [two [dict get $figures s21_avg_db]] [two [dict get $figures s21_ripple_db]] [two [dict get $figures s11_max_db]] \
+            [two [dict get $figures s22_max_db]] [two [dict get $figures nf_avg_db]] [two [dict get $figures pdc_mw]] \
+            [format %.3f [dict get $figures vce_max_v]] [format %.3f [dict get $figures vce_min_v]]]
+    }
+    lappend out [table {corner "T (C)" "vcc (V)" "S21 (dB)" "ripple (dB)" "S11 (dB)" "S22 (dB)" "NF (dB)" "Pdc (mW)" "VCE max (V)" "VCE min (V)"} $run_rows] ""
+
+    lappend out "## Targets" ""
+    set target_rows {}
+    dict for {name check} $worst {
+        lassign $check - run value bound margin
+        lappend target_rows [list $name "at most [plain $bound]" [two $value] $run [two $margin] [expr {$margin >= 0 ? "met" : "missed"}]]
+    }
+    lappend out [table {target bound worst run margin verdict} $target_rows] ""
+    set limit_rows {}
+    foreach {name figure} {s21_avg s21_avg_db s21_ripple s21_ripple_db s11_max s11_max_db nf_avg nf_avg_db pdc pdc_mw vce_max vce_max_v} {
+        set row [dict get $rows $name]
+        set sense [expr {[dict exists $row min] ? "min" : "max"}]
+        lassign [hoads::measure::worst $acceptance $figure $sense] run value
+        set margin [hoads::measure::margin $value [dict get $row $sense] $sense]
+        lappend limit_rows [list $name "[expr {$sense eq "min" ? "at least" : "at most"}] [plain [dict get $row $sense]]" [format %.3f $value] $run [format %.3f $margin]]
+    }
+    lappend out "The same runs against the limits of the specification:" ""
+    lappend out [table {row limit worst run margin} $limit_rows] ""
+    lassign [hoads::measure::worst $acceptance s21_avg_db min] run value
+    lappend out "A first cell with half the emitters in its common-emitter devices, and with them half its current, gives [two $drop] dB less S21 at the typical corner, 27 C and [plain [dict get $spec vdd_nominal]] V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is [two [expr {$value - [dict get $rows s21_avg min]}]] dB ($run)." ""
+    lappend out "## Verdict" ""
+    if {$accepted} {
+        lappend out "The sizing is accepted: every step 8 target is met."
+    } else {
+        set missed {}
+        dict for {name check} $worst {
+            if {[lindex $check 4] < 0} {
+                lappend missed "$name by [two [expr {-[lindex $check 4]}]] dB at [lindex $check 1]"
+            }
+        }
+        lappend out "The sizing is not accepted. Missed: [join $missed {; }]."
+    }
+    return "[join $out \n]\n"
+}
