@@ -44,7 +44,7 @@ build/netlists/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no .subckt $* in $@"; exit 1)
 
 extract: $(EXTRACTED)
-build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl layout/flat_capacitance.tcl hoads lib/hoads/extract.tcl
+build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl layout/flat_capacitance.tcl hoads lib/hoads/extract.tcl lib/hoads/files.tcl
 	@mkdir -p build/extract build/log
 	rm -f build/extract/$*/magic.spice
 	echo 'set cell $*; if {[catch {source layout/extract.tcl} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \

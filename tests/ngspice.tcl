@@ -1,35 +1,10 @@
 # ngspice runs shared by the test files
 
-# ngspice output
-# Rows of wrdata must hold exactly the expected number of plain numbers, so an
-# empty, short, nan or garbled file is an error and never a zero.
+# ngspice output, read by the sizing's own strict reader
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib hoads measure.tcl]
+
 proc read_table {path columns} {
-    if {![file exists $path]} {
-        error "ngspice output $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set rows {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != $columns} {
-            error "ngspice output $path: expected $columns columns in \"$line\""
-        }
-        foreach value $line {
-            if {![regexp $pattern $value]} {
-                error "ngspice output $path: \"$value\" is not a number"
-            }
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] == 0} {
-        error "ngspice output $path holds no data"
-    }
-    return $rows
+    hoads::measure::table $path $columns
 }
 
 proc run_deck {name text} {

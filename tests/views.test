@@ -7,6 +7,7 @@ set rundir [file join $root build tests views]
 file mkdir $rundir
 configure {*}$argv
 
+source [file join $root lib hoads files.tcl]
 source [file join $root lib hoads spiral.tcl]
 source [file join $root lib hoads views.tcl]
 

@@ -68,13 +68,6 @@ proc hoads::size::fail {message} {
     return -level 2 -code error -errorcode {HOADS SIZE} "size: $message"
 }
 
-proc hoads::size::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path.new w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.new $path
-}
 
 # kit model values
 
@@ -137,7 +130,7 @@ proc hoads::size::simulate {kit folders} {
 proc hoads::size::deck_folder {folder text} {
     file delete -force $folder
     file mkdir $folder
-    write_file [file join $folder deck.sp] $text
+    hoads::write_file [file join $folder deck.sp] $text
     return $folder
 }
 
@@ -223,7 +216,7 @@ proc hoads::size::runs {kit model folder netlist points} {
     file delete -force $folder
     file mkdir $folder
     set path [file join $folder distributed_lna.spice]
-    write_file $path $netlist
+    hoads::write_file $path $netlist
     set folders {}
     foreach point $points {
         lassign $point name corner temperature supply
@@ -537,7 +530,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set halved [lindex [runs $kit $model [file join $build halved] [hoads::netlist::block $halved_sizes] $point] 0]
     set drop [expr {[dict get $clean figures s21_avg_db] - [dict get $halved figures s21_avg_db]}]
 
-    write_file [file join $build distributed_lna.spice] $netlist
+    hoads::write_file [file join $build distributed_lna.spice] $netlist
     set facts [dict create spec $spec spec_path $spec_path command $command rows $rows corners $corners \
         fc $fc gate_line $gate_line written $written power_current $power_current rd_worst $rd_worst \
         headroom_current $headroom_current knee $knee tried $tried chosen $chosen total_current $total_current \
@@ -545,7 +538,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         ends $ends sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
         noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted \
         clean $clean halved $halved drop $drop search_points $search_points]
-    write_file $report_path [report $facts]
+    hoads::write_file $report_path [report $facts]
     return $facts
 }
 
@@ -557,7 +550,7 @@ proc hoads::size::search {kit model folder common candidates points} {
     foreach candidate $candidates {
         lassign $candidate index termination
         set netlist_path [file join $folder candidate_$index.spice]
-        write_file $netlist_path [hoads::netlist::block [block_sizes $common $termination]]
+        hoads::write_file $netlist_path [hoads::netlist::block [block_sizes $common $termination]]
         foreach point $points {
             lassign $point name corner temperature supply
             lappend folders [deck_folder [file join $folder ${index}_$name] \
