@@ -5,12 +5,16 @@ export OMP_NUM_THREADS := 1
 export OMP_WAIT_POLICY := PASSIVE
 
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-XSCHEM := xschem --rcfile $(KIT)/libs.tech/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1'
+# xschem keeps only the last --tcl option, so every setting goes into one; the project's
+# symbols and sub-schematics are found through the library path
+XSCHEM := xschem --rcfile $(KIT)/libs.tech/xschem/xschemrc -n -s -q -x \
+    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 CELLS := gain_cell spiral_full
+PARTS := gate_termination drain_termination bias distributed_lna
 VIEWS := $(CELLS:%=xschem/%.sch)
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/distributed_lna.spice
 EXTRACTED := $(CELLS:%=build/extract/%.spice)
 
 .PHONY: all views layout gds netlists extract test signoff clean size
@@ -20,15 +24,24 @@ all: signoff
 size:
 	tclsh hoads size
 
+# the sized netlist and sizes for the views and tests; the committed report is left alone
+build/size/sizes.tcl build/size/distributed_lna.spice &: hoads lib/hoads/*.tcl specs/uwb.spec signoff/distributed_lna.limits.toml models/spiral.lib
+	tclsh hoads size --report build/size/sizing.md
+
 # generated views land in build/views and are compared with the committed ones by signoff
 views: build/sizes.tcl
 build/sizes.tcl: hoads lib/hoads/*.tcl layout/sizes.tcl
 	tclsh hoads views
 
-# after a change of the sizes: take the generated schematics into xschem/
+# the block's schematics and symbols, from the sizing
+views: build/views/distributed_lna.sch
+build/views/distributed_lna.sch: build/size/sizes.tcl hoads lib/hoads/*.tcl xschem/gain_cell.sym
+	tclsh hoads schematic
+
+# after a change of the sizes: take the generated schematics and symbols into xschem/
 .PHONY: update-views
 update-views: views
-	cp $(CELLS:%=build/views/%.sch) xschem/
+	cp $(CELLS:%=build/views/%.sch) $(PARTS:%=build/views/%.sch) $(PARTS:%=build/views/%.sym) xschem/
 
 layout gds: $(GDS)
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
@@ -38,6 +51,7 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
 	@test -s $@ || (echo "no GDS written for $*"; tail -20 build/log/$*.layout.log; exit 1)
 
 netlists: $(NETLISTS)
+build/netlists/distributed_lna.spice: $(PARTS:%=xschem/%.sch) $(PARTS:%=xschem/%.sym) xschem/gain_cell.sch xschem/gain_cell.sym
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
 	$(XSCHEM) -o build/netlists -N $*.spice $<
@@ -51,7 +65,7 @@ build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl
 	    | $(MAGIC) > build/log/$*.extract.log 2>&1 || (tail -20 build/log/$*.extract.log; exit 1)
 	tclsh hoads extract $*
 
-test: views extract netlists
+test: views extract netlists build/size/sizes.tcl
 	tclsh tests/all.tcl
 
 signoff: extract netlists views

@@ -21,7 +21,7 @@ Review of the plan
      - extract.test: extract-gain-devices, extract-spiral-line, extract-device-count, extract-foreign-net, wired-terminals, wired-wrong-net. Sign-off run of the first cells: lvs and pex of ``gain_cell`` and ``spiral_full`` pass on the own netlists. The block itself is not laid out yet.
    * - DR2 the device rule of the reference design breaks the power row
      - cell current from the power row, padding with ``cap_cmim``
-     - size.test: sizing-power-row holds the cells and the bias within 0.9 of the power row at 2.2 V and 125 C and both paddings positive. doc/sizing.md gives 25.94 mW predicted and 24.04 mW at the worst acceptance run, with a cell input capacitance of 157 fF against a section of 500 fF.
+     - size.test: sizing-power-row holds the cells and the bias within 0.9 of the power row at 2.2 V and 125 C and both paddings positive. doc/sizing.md gives 26.38 mW predicted and 28.68 mW at the worst acceptance run (fast corner, 125 C, 2.2 V, where the reference resistor is 10 % low), with a cell input capacitance of 157 fF against a section of 500 fF.
    * - DR3 the noise budget at 125 C
      - sizing at 125 C, TopMetal2 coefficient in the spiral resistance
      - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. size.test: sizing-hot-search shows that the gate termination is chosen by its noise at the slow corner, 125 C and 1.8 V. doc/sizing.md prints equation 3 term by term at 27 and 125 C.
@@ -30,7 +30,7 @@ Review of the plan
      - not built: the benches. The row ``band_edge`` is written with its bounds from the sized line cutoff of 12.72 GHz and stands in signoff/pending.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. doc/sizing.md prints 2.00 dB beside the worst S21 margin of 5.14 dB, so the row s21_avg alone will not catch the fault. The fault itself is not built. The gain cell's generators take Nx from one sizes file, and views.test: views-emitters and views-one-emitter show it reaching both devices.
+     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. doc/sizing.md prints 1.86 dB beside the worst S21 margin of 4.45 dB, so the row s21_avg alone will not catch the fault. The fault itself is not built. The gain cell's generators take Nx from one sizes file, and views.test: views-emitters and views-one-emitter show it reaching both devices.
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
      - size.test: deck-pad runs the sizing deck on a matched 6.02 dB pad and reads its noise figure as the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. The noise bench of sign-off is not built.
@@ -62,7 +62,7 @@ Review of the first cells
      - spiral_model.test: model-shunt-spiral-full holds ``spiral_full`` at 42.94 fF against 42.94 fF by hand, within 2 %, and model-shunt-capacitance holds the two-turn hand geometry at 24.25 fF. extract.test: extract-built-sparameters and extract-built-noise compare the built extraction with the schematic form. ``make probe-nofill`` shows the cause of Magic's figure.
    * - RV2 the bias rule drops the devices that the request names
      - ``sg13_lv_nmos`` and ``sg13_lv_pmos`` mirrors, each within 1.5 V between any two terminals at 2.2 V and during the supply ramp, hv devices only where that can't hold, named in the sizing report
-     - the own rows ``mos_vmax_lv`` (1.5 V), ``mos_vmax_hv`` (3.3 V) and ``startup`` are written in signoff/distributed_lna.toml and stand in signoff/pending. Not built: the bias and its ``startup`` bench.
+     - The bias uses lv PMOS mirrors and no hv device, which doc/sizing.md states. The own row ``mos_vmax`` (1.5 V) is met on the schematic in the sign-off run of the commit that added the bias, as given under the second review's case 1. No mirror needed an NMOS device, so none is used.
    * - RV3 three code changes pass every test
      - a hand figure for the track length, cases for one and zero emitters, net names resolved within a count of steps
      - spiral.test: hand-track-length. views.test: views-one-emitter, views-zero-emitters. extract.test: equiv-self, equiv-cycle, equiv-shared-alias, equiv-loop-refused.
@@ -138,11 +138,11 @@ Five cases were raised by a second reading of the plan. Each is listed with what
      - verdict
      - what was done
    * - 1 MOS devices in the bias see up to 2.2 V
-     - not built yet
-     - The bias is not drawn. Its rule, after RV2: the mirrors are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` as requested, each held within 1.5 V between any two terminals at 2.2 V and while the supply ramps (the largest drain-source voltage in the kit's cornerMOSlv library), by a cascode device or a resistor that takes up the rest. An ``sg13_hv`` device (3.3 V, cornerMOShv) is used only where an lv one can't be held within its rating, and the sizing report names each such place. The own rows ``mos_vmax_lv`` and ``mos_vmax_hv`` hold the largest terminal voltage, ramp included. The case stands with ``unbuilt:cell:bias`` in signoff/pending.
+     - fixed in the schematic
+     - The mirrors are ``sg13_lv_pmos`` as requested, and Rs2 and Rs3 take up the supply beyond them, so that no lv device sees more than 1.5 V between two terminals (the largest drain-source voltage in the kit's cornerMOSlv library). No hv device is used. The own row ``mos_vmax`` holds the largest voltage between two terminals of every lv device at the operating point and during a fast and a slow ramp. In the sign-off run of the commit that added the bias it was met on the schematic at every corner and point, at most 1.248 V (slow_low_res, 125 C, 2.2 V). figures.test: startup-fast-lower and startup-slow-spread find the largest voltage in either ramp, and startup-hv refuses an hv device while no row covers it. The bias is not laid out.
    * - 2 the self-biased reference has no start-up branch
-     - not built yet
-     - The bias is not drawn. Its rule: a start-up branch that releases once the reference runs, and the own row ``startup`` from a ``vcc`` ramp that starts with every capacitor discharged, fast and slow, at every corner and temperature, checking the final supply current. The case stands with ``unbuilt:cell:bias``.
+     - fixed in the schematic
+     - Qs pulls the PMOS mirror on from zero current until Qk, a copy of the core's diode with four emitters, takes its base away. The own row ``startup`` compares the supply current at the end of a 1 us and a 100 us ramp from zero charge with that of the operating point. In the same sign-off run it was met on the schematic at every corner and point, at least 0.99994. figures.test: startup-slow-lower and startup-fast-lower take the lower of the two ramps. A netlist with Qs removed, run at the typical corner only, started too, and two of its nine runs stopped on a time step too small. So the row does not show that the branch is needed in simulation, only that the block starts.
    * - 3 nothing checks stability
      - not built yet
      - The block and its benches are not built. The own rows ``stability`` (least mu factor above 1 from 1 MHz to 300 GHz) and ``ring_decay`` (40 dB down 2 ns after a step) are written, with estimated lead inductance in the cascode base, emitter and supply to come in the bench. They stand in signoff/pending. The mechanism was probed on the gain cell alone, as described below.
@@ -156,7 +156,7 @@ Five cases were raised by a second reading of the plan. Each is listed with what
 Wiring resistance of the gain cell
 ----------------------------------
 
-The figures below come from the ``make test`` run of the commit that widened the cascode base feed.
+The gain cell takes the emitter count of the sizing, 10. The figures below come from the ``make test`` run of the commit that set it.
 
 .. list-table::
    :header-rows: 1
@@ -166,21 +166,22 @@ The figures below come from the ``make test`` run of the commit that widened the
      - by hand
      - hand figure
    * - ``vss`` port to the emitter point of XQ1
-     - 0.4966 ohm
-     - 0.4966 ohm
-     - Metal2 at 88 mohm/sq over 8.775 um of a 1.555 um wide plate
+     - 0.8107 ohm
+     - 0.8107 ohm
+     - Metal2 at 88 mohm/sq over 14.325 um of a 1.555 um wide plate
    * - ``casc`` port to the base point of XQ2
-     - 0.3908 ohm
-     - 0.3908 ohm
-     - Metal1 at 110 mohm/sq over 8.1 um of a 2.28 um wide plate
+     - 0.6586 ohm
+     - 0.6586 ohm
+     - Metal1 at 110 mohm/sq over 13.65 um of a 2.28 um wide plate
 
-The cascode base was fed through 3.87 ohm of Metal1 0.24 um wide before.
-Base resistance in the common-base device moves its emitter impedance toward the inductive side, which works against stability, so the feed is now a plate under the whole base strip of XQ2, between the collector metal of XQ1 and the strip.
-The plate lies under the Metal2 of the ``mid`` net and adds about 1.7 fF between ``casc`` and ``mid``.
+With four emitters the same wires were 0.4966 ohm and 0.3908 ohm. The cascode base was fed through 3.87 ohm of Metal1 0.24 um wide before that.
+Base resistance in the common-base device moves its emitter impedance toward the inductive side, which works against stability, so the feed is a plate under the whole base strip of XQ2, between the collector metal of XQ1 and the strip.
+The plate lies under the Metal2 of the ``mid`` net.
 
-The same run gave a transconductance 0.371 dB lower than with every wire shorted, at 5.52 mA and 1 GHz with the typical HBT models, inside the bound of 0.879 dB for an ideal device with the whole emitter wire in its emitter.
+The same run gave a transconductance 0.875 dB lower than with every wire shorted, at 6.70 mA and 1 GHz with the typical HBT models, inside the bound of 1.661 dB for an ideal device with the whole emitter wire in its emitter.
+The emitter plate is fed from one end, so its wire grows with the emitter count; feeding it from both ends would halve it and is left for the block's layout.
 The emitter point sits at the middle of the emitter plate, so the whole plate current is taken to flow from there.
-With equal current in the four emitters along the plate, the effective resistance is lower, about 0.43 ohm by an estimate that was not simulated, so the extraction overstates the loss slightly.
+With equal current in the emitters along the plate, the effective resistance is lower, so the extraction overstates the loss somewhat. This was not simulated.
 Only cells with HBTs get a resistance network. The copy for it has the HBT, tie and diffusion layers erased, which would also cut MOS and resistor devices, so cells that hold those need their own terminal points before the same method serves them.
 
 Cascode base inductance

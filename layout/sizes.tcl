@@ -1,6 +1,6 @@
-# first estimates ahead of the sizing step
-# about 4 mA a cell, about 1 mA an emitter
-set nx 4
+# the gain cell's emitter count from the sizing of the default spec (doc/sizing.md); the block puts
+# two of these cells in parallel in each section
+set nx 10
 
-# a full section of a 50 ohm line with its cutoff at 10 GHz
+# a full section of a 50 ohm line with its cutoff at 10 GHz, the first spiral cell
 set spiral_full_henry 1.6e-9

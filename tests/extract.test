@@ -196,8 +196,7 @@ test equiv-shared-alias {a name joined to two nets joins all three} -body {
     llength [lsort -unique $names]
 } -result 1
 
-# second review case 4 on the built gain cell: Metal2 at 88 mohm/sq (Magic's resistance class for
-# metal2) from the vss port edge at x = -6.0 um to the emitter point at x = 2.775 um, 1.555 um wide
+# second review case 4 on the built gain cell
 set gain_built [file join $root build extract gain_cell.spice]
 
 proc built_text {} {
@@ -232,18 +231,36 @@ echo "ohms = $&v(%s)" > @OUTPUT@
     return $ohms
 }
 
+# the gain cell's geometry at its emitter count, as layout/gain_cell.tcl and the PCell draw it:
+# the device's right edge at 1.85 (Nx - 1) + 0.925 um, its emitter pin from -0.745 um to 0.18 um
+# short of that edge and its base pin from -0.975 um to 0.05 um beyond it
+proc gain_geometry {} {
+    global root
+    set channel [open [file join $root build sizes.tcl]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^set nx (\d+)$} $text -> nx]} {
+        error "build/sizes.tcl sets no nx"
+    }
+    set right [expr {1.85 * ($nx - 1) + 0.925}]
+    dict create nx $nx right $right emitter [expr {(-0.745 + $right - 0.18) / 2.0}] \
+        base [expr {(-0.975 + $right + 0.05) / 2.0}]
+}
+
+# Metal2 at 88 mohm/sq from the vss port edge at x = -6.0 um to the emitter point, 1.555 um wide
 test built-emitter-resistance {the built gain cell holds its emitter wire within 10 % of the hand figure} -body {
     set ohms [terminal_ohms emitter_ohms XQ1_E vss]
-    set hand [expr {0.088 * (2.775 + 6.0) / 1.555}]
+    set hand [expr {0.088 * ([dict get [gain_geometry] emitter] + 6.0) / 1.555}]
     puts [format "XQ1 emitter wire: %.4f ohm extracted, %.4f ohm by hand" $ohms $hand]
     expr {abs($ohms / $hand - 1.0) <= 0.1}
 } -result 1
 
-# Metal1 at 110 mohm/sq from the base point of XQ2 at x = 2.775 um to the casc pin at
-# x = 10.875 um, along a plate 2.28 um wide (y = 5.2 to 7.48 um)
+# Metal1 at 110 mohm/sq from the base point of XQ2 to the casc pin 4.4 um beyond the device's
+# right edge, along a plate 2.28 um wide (y = 5.2 to 7.48 um)
 test built-cascode-base-resistance {the cascode base of the built gain cell is fed through under 1 ohm} -body {
     set ohms [terminal_ohms base_ohms XQ2_B casc]
-    set hand [expr {0.110 * (10.875 - 2.775) / 2.28}]
+    set geometry [gain_geometry]
+    set hand [expr {0.110 * ([dict get $geometry right] + 4.4 - [dict get $geometry base]) / 2.28}]
     puts [format "XQ2 cascode base wire: %.4f ohm extracted, %.4f ohm by hand" $ohms $hand]
     list [expr {abs($ohms / $hand - 1.0) <= 0.1}] [expr {$ohms < 1.0}]
 } -result {1 1}

@@ -192,4 +192,43 @@ test margin-garbled-sense {an unknown sense is an error} -body {
     failure {hoads::measure::margin 1 2 maximum}
 } -match glob -result {{HOADS MEASURE} *neither max nor min*}
 
+# operating points printed whole, and the collector-emitter voltages of a netlist's HBTs
+
+test operating-point {print all is read with dotted names and branch currents} -body {
+    set op [hoads::measure::operating_point [case print_all.txt]]
+    list [dict get $op xdut.xcell1_1.mid] [dict get $op vcc#branch] \
+        [hoads::measure::net_voltage $op vss] [hoads::measure::net_voltage $op d1] [hoads::measure::net_voltage $op vcc]
+} -result {0.7 -1.0e-02 0.0 1.6 2.0}
+
+test operating-point-garbled {a garbled value in print all is an error} -body {
+    failure {hoads::measure::operating_point [case print_all_garbled.txt]}
+} -match glob -result {{HOADS MEASURE} *:2: line not understood*}
+
+test operating-point-net {a net that the operating point lacks is an error} -body {
+    failure {hoads::measure::net_voltage [hoads::measure::operating_point [case print_all.txt]] d2}
+} -match glob -result {{HOADS MEASURE} *no net d2*}
+
+# common-emitter device 0.7 V, common-base device 0.9 V, bias device 1.4 V
+set hbts {
+    {xcell1_1.xq1 npn13G2 {xcell1_1.mid b1 vss vss}}
+    {xcell1_1.xq2 npn13G2 {d1 casc xcell1_1.mid vss}}
+    {xbias.xq2 npn13G2 {xbias.gate core vss vss}}
+}
+
+test vce-extremes-last {the largest VCE is found on the last device and the least on the first} -body {
+    hoads::measure::vce_extremes [hoads::measure::operating_point [case print_all.txt]] $hbts
+} -result {1.4 xbias.xq2 0.7 xcell1_1.xq1}
+
+test vce-extremes-first {the same extremes when the devices come in the other order} -body {
+    hoads::measure::vce_extremes [hoads::measure::operating_point [case print_all.txt]] [lreverse $hbts]
+} -result {1.4 xbias.xq2 0.7 xcell1_1.xq1}
+
+test vce-extremes-pattern {a pattern keeps only the gain cells' devices} -body {
+    format "%.1f %s %.1f %s" {*}[hoads::measure::vce_extremes [hoads::measure::operating_point [case print_all.txt]] $hbts xcell*]
+} -result {0.9 xcell1_1.xq2 0.7 xcell1_1.xq1}
+
+test vce-extremes-none {no HBT among the devices is an error} -body {
+    failure {hoads::measure::vce_extremes [hoads::measure::operating_point [case print_all.txt]] $hbts nothing*}
+} -match glob -result {{HOADS MEASURE} *no npn13G2*}
+
 cleanupTests

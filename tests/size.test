@@ -105,7 +105,7 @@ test cell-candidates {cells are tried from one emitter up, then devices of ten i
     list [lindex $candidates 0] [lindex $candidates 9] [lrange $candidates end-1 end]
 } -result {{1 1} {10 1} {{10 2} {10 3}}}
 
-# the sizing deck and its figures on a matched resistive pad, by hand:
+# the sizing deck and its figures on a matched resistive pad, with four HBTs named on its divider, by hand:
 #   S21 = 20 log(1/2) = -6.0206 dB, no ripple, S11 far below -40 dB
 #   NF of a matched pad of loss 4 at T: 1 + 3 T/290, so 5.330 dB at -40 C (233.15 K),
 #   6.133 dB at 27 C (300.15 K) and 7.092 dB at 125 C (398.15 K)
@@ -113,7 +113,13 @@ test cell-candidates {cells are tried from one emitter up, then devices of ten i
 test deck-pad {the sizing deck reads a matched pad as the hand figures at three temperatures} -body {
     set typical [dict create name typical process tt hbt typ res typ cap typ vdd 2.0 temp 27]
     set points [lmap temperature {-40 27 125} {list pad_$temperature $typical $temperature 2.0}]
-    set results [hoads::size::runs $kit $model [file join $rundir pad] [contents [file join $cases size pad.spice]] $points]
+    set devices {
+        {xcell1_1.xq1 npn13G2 {e1 in vss vss}}
+        {xcell1_1.xq2 npn13G2 {d1 in e1 vss}}
+        {xcell2_1.xq1 npn13G2 {e2 in vss vss}}
+        {xcell2_1.xq2 npn13G2 {d2 in e2 vss}}
+    }
+    set results [hoads::size::runs $kit $model [file join $rundir pad] [contents [file join $cases size pad.spice]] $points $devices]
     set figures [dict get [lindex $results 1] figures]
     list [format %.4f [dict get $figures s21_avg_db]] [expr {[dict get $figures s21_ripple_db] < 1e-4}] \
         [expr {[dict get $figures s11_max_db] < -40}] \
@@ -124,7 +130,7 @@ test deck-pad {the sizing deck reads a matched pad as the hand figures at three 
 test deck-missing-output {a run whose noise output is gone is an error} -body {
     set folder [file join $rundir pad pad_27]
     file delete [file join $folder noise.txt]
-    failure {hoads::size::run_figures $folder}
+    failure {hoads::size::run_figures $folder {}}
 } -match glob -result {{HOADS MEASURE} *noise.txt is missing*}
 
 # step 8 targets: S11 and ripple on typical runs, noise on the slow corner at 125 C and 1.8 V

@@ -158,3 +158,68 @@ proc hoads::measure::margin {value bound sense} {
         default {fail "sense $sense is neither max nor min"}
     }
 }
+
+# every "name = value" line of ngspice's print all; names may hold dots and #
+proc hoads::measure::operating_point {path} {
+    if {![file exists $path]} {
+        fail "ngspice output $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail "$path:$number: line not understood: $line"
+        }
+        dict set found [string tolower $name] $value
+    }
+    if {![dict size $found]} {
+        fail "ngspice output $path holds no data"
+    }
+    return $found
+}
+
+# a net of the block, instance xdut, in an operating point
+proc hoads::measure::net_voltage {op net} {
+    if {$net eq "vss" || $net eq "0"} {
+        return 0.0
+    }
+    foreach name [list xdut.$net $net] {
+        if {[dict exists $op $name]} {
+            return [dict get $op $name]
+        }
+    }
+    fail "the operating point has no net $net"
+}
+
+# largest and least collector-emitter voltage over the npn13G2 devices whose path matches a
+# pattern, each with its device: {largest device least device}
+proc hoads::measure::vce_extremes {op devices {pattern *}} {
+    set largest {}
+    set least {}
+    foreach device $devices {
+        lassign $device path model nets
+        if {$model ne "npn13G2" || ![string match $pattern $path]} {
+            continue
+        }
+        lassign $nets collector base emitter
+        set vce [expr {[net_voltage $op $collector] - [net_voltage $op $emitter]}]
+        if {$largest eq {} || $vce > [lindex $largest 0]} {
+            set largest [list $vce $path]
+        }
+        if {$least eq {} || $vce < [lindex $least 0]} {
+            set least [list $vce $path]
+        }
+    }
+    if {$largest eq {}} {
+        fail "no npn13G2 among the devices"
+    }
+    concat $largest $least
+}

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 package provide hoads::netlist 0.1
 
-# SPICE netlist of the sized block, with kit devices, the spiral model and a stand-in bias
+# the sized block as cell descriptions, written as SPICE here and as xschem schematics by hoads::schematic
 
 namespace eval hoads::netlist {
     # cap_cmim, SG13G2 typical area capacitance, and the largest square drawn as one unit
@@ -69,82 +69,200 @@ proc hoads::netlist::rppd_size {resistance width} {
     return [list $width [rppd_length $resistance $width]]
 }
 
-proc hoads::netlist::spiral_line {name a b geometry} {
+# A cell is a dict: name, ports, and instances, each a dict of name, model, pins (nets in the
+# model's pin order), params ({key value ...}) and kind (device or cell).
+
+proc hoads::netlist::instance {name model pins {params {}} {kind device}} {
+    dict create name $name model $model pins $pins params $params kind $kind
+}
+
+proc hoads::netlist::spiral {name a b geometry} {
     lassign $geometry w s d turns
-    format "%s %s %s vss inductor2 w=%su s=%su d=%su nr_r=%d" $name $a $b $w $s $d $turns
+    instance $name inductor2 [list $a $b vss] [list w ${w}u s ${s}u d ${d}u nr_r $turns]
 }
 
-proc hoads::netlist::mim_line {name a b capacitance} {
+proc hoads::netlist::capacitor {name a b capacitance} {
     lassign [mim $capacitance] side units
-    format "%s %s %s cap_cmim w=%.2fu l=%.2fu m=%d" $name $a $b $side $side $units
+    set side [format %.2f $side]
+    instance $name cap_cmim [list $a $b] [list w ${side}u l ${side}u m $units]
 }
 
-proc hoads::netlist::rppd_line {name a b resistance width} {
+proc hoads::netlist::resistor {name a b resistance width} {
     lassign [rppd_size $resistance $width] width length
-    format "%s %s %s vss rppd w=%su l=%su b=0 m=1" $name $a $b $width $length
+    instance $name rppd [list $a $b vss] [list w ${width}u l ${length}u b 0 m 1]
 }
 
-# each cell is a cascode of one or more npn13G2 pairs in parallel; the first cell's
-# common-emitter devices may take another emitter count
-proc hoads::netlist::cells {nx devices nx_first} {
-    set lines {}
-    foreach cell {1 2} {
-        set emitters [expr {$cell == 1 ? $nx_first : $nx}]
-        for {set device 1} {$device <= $devices} {incr device} {
-            set suffix [expr {$devices > 1 ? "_$device" : ""}]
-            lappend lines \
-                "XQ[expr {2 * $cell - 1}]$suffix e$cell b$cell vss vss npn13G2 Nx=$emitters le=0.9u we=0.07u" \
-                "XQ[expr {2 * $cell}]$suffix d$cell casc e$cell vss npn13G2 Nx=$nx le=0.9u we=0.07u"
-        }
-    }
-    return $lines
+proc hoads::netlist::npn {name c b e nx} {
+    instance $name npn13G2 [list $c $b $e vss] [list Nx $nx le 0.9u we 0.07u]
 }
 
-# The bias is a stand-in until the bias cell is designed: an ideal current that rises
-# with absolute temperature feeds the reference HBT, and the cascode base is held half
-# the collector line voltage above the reference's base-emitter voltage.
-proc hoads::netlist::block {sizes} {
+proc hoads::netlist::pmos {name d g s w l m} {
+    instance $name sg13_lv_pmos [list $d $g $s vcc] [list w $w l $l ng 1 m $m]
+}
+
+# one cascode pair; the block puts devices of them in parallel in each section
+proc hoads::netlist::gain_cell {name nx} {
+    dict create name $name ports {in out casc vss} instances [list \
+        [npn XQ1 mid in vss $nx] \
+        [npn XQ2 out casc mid $nx]]
+}
+
+proc hoads::netlist::gate_termination {sizes} {
+    dict with sizes {}
+    dict create name gate_termination ports {line ref vss} instances [list \
+        [spiral XLg1 line tap $lg1] \
+        [resistor XRg1 line tap $rg1 $resistor_width] \
+        [resistor XRg2 tap ref $rg2 $resistor_width] \
+        [capacitor XCt ref vss $decouple]]
+}
+
+# the collector line is fed from vcc through its termination
+proc hoads::netlist::drain_termination {sizes} {
+    dict with sizes {}
+    dict create name drain_termination ports {line vcc vss} instances [list \
+        [resistor XRd vcc line $rd $resistor_width] \
+        [capacitor XCvcc vcc vss $decouple]]
+}
+
+# The reference current rises with absolute temperature: Q2 has eight times the emitters of Q1
+# and Rp takes their difference in base-emitter voltage. M1 to M3 mirror it, M3 into the HBT
+# reference of the gain cells. Qs pulls the mirror on from zero current until Qk, a copy of Q1,
+# takes its base away. The cascode base sits halfway between the collector line and two diodes,
+# a base-emitter voltage above half the line, so that both devices of a cell share it evenly.
+proc hoads::netlist::bias {sizes} {
+    dict with sizes {}
+    dict with bias {}
+    dict create name bias ports {vcc vss ref line casc} instances [list \
+        [npn XQ1 core core vss 1] \
+        [npn XQ2 gate core tail 8] \
+        [resistor XRp tail vss $ptat 2] \
+        [pmos XM1 gate gate vcc $pmos_w $pmos_l $core_units] \
+        [pmos XM2 drop2 gate vcc $pmos_w $pmos_l $core_units] \
+        [resistor XRs2 drop2 core $core_drop 1] \
+        [pmos XM3 drop3 gate vcc $pmos_w $pmos_l $reference_units] \
+        [resistor XRs3 drop3 ref $reference_drop 2] \
+        [npn XQref ref ref vss $nx_ref] \
+        [resistor XRst vcc start $start 0.5] \
+        [npn XQs gate start kick 1] \
+        [resistor XRe kick vss $start_emitter 0.5] \
+        [npn XQk start core vss 4] \
+        [resistor XR4 vcc stack $stack_feed 2] \
+        [npn XQd1 stack stack stack_mid 1] \
+        [npn XQd2 stack_mid stack_mid vss 1] \
+        [resistor XR2 stack casc $divider 2] \
+        [resistor XR3 casc line $divider 2] \
+        [capacitor XCcasc casc vss $decouple]]
+}
+
+proc hoads::netlist::block_cell {sizes} {
     dict with sizes {}
     if {$sections != 2} {
         fail "the generators build two sections only, not $sections"
     }
-    set lines [list \
-        "* distributed_lna as sized by hoads size, with a stand-in bias" \
-        ".subckt distributed_lna in out vcc vss" \
-        "" \
-        "* base line" \
-        [mim_line XCin in b0 $block_in] \
-        [spiral_line XLb1 b0 b1 $half] \
-        [spiral_line XLb2 b1 b2 $full] \
-        [spiral_line XLb3 b2 b3 $half] \
-        [mim_line XCpb1 b1 vss $pad_base] \
-        [mim_line XCpb2 b2 vss $pad_base] \
-        "" \
-        "* gate termination" \
-        [spiral_line XLg1 b3 t1 $lg1] \
-        [rppd_line XRg1 b3 t1 $rg1 $resistor_width] \
-        [rppd_line XRg2 t1 t2 $rg2 $resistor_width] \
-        [mim_line XCt t2 vss $decouple] \
-        "" \
-        "* gain cells" \
-        {*}[cells $nx $devices [expr {[info exists nx_first] ? $nx_first : $nx}]] \
-        "" \
-        "* collector line, fed through its termination" \
-        [rppd_line XRd vcc d0 $rd $resistor_width] \
-        [spiral_line XLd1 d0 d1 $half] \
-        [spiral_line XLd2 d1 d2 $full] \
-        [spiral_line XLd3 d2 d3 $half] \
-        [mim_line XCpd1 d1 vss $pad_collector] \
-        [mim_line XCpd2 d2 vss $pad_collector] \
-        [mim_line XCout d3 out $block_out] \
-        "" \
-        "* stand-in bias" \
-        "XQref t2 t2 vss vss npn13G2 Nx=$nx_ref le=0.9u we=0.07u" \
-        [format "Bref vcc t2 I = %.6g * (temper + 273.15) / %.2f" $reference_current $reference_kelvin] \
-        "Bcasc cascade vss V = (v(d0) - v(vss)) / 2 + v(t2) - v(vss)" \
-        "Rcasc cascade casc 100" \
-        [mim_line XCcasc casc vss $decouple] \
-        [mim_line XCvcc vcc vss $decouple] \
-        ".ends distributed_lna" ""]
-    return [join $lines \n]
+    set first [expr {[info exists nx_first] && $nx_first != $nx ? "gain_cell_first" : "gain_cell"}]
+    set instances [list \
+        [capacitor XCin in b0 $block_in] \
+        [spiral XLb1 b0 b1 $half] \
+        [spiral XLb2 b1 b2 $full] \
+        [spiral XLb3 b2 b3 $half] \
+        [capacitor XCpb1 b1 vss $pad_base] \
+        [capacitor XCpb2 b2 vss $pad_base] \
+        [instance Xgate gate_termination {b3 t2 vss} {} cell]]
+    foreach section {1 2} {
+        set model [expr {$section == 1 ? $first : "gain_cell"}]
+        for {set device 1} {$device <= $devices} {incr device} {
+            lappend instances [instance Xcell${section}_$device $model [list b$section d$section casc vss] {} cell]
+        }
+    }
+    lappend instances \
+        [instance Xfeed drain_termination {d0 vcc vss} {} cell] \
+        [spiral XLd1 d0 d1 $half] \
+        [spiral XLd2 d1 d2 $full] \
+        [spiral XLd3 d2 d3 $half] \
+        [capacitor XCpd1 d1 vss $pad_collector] \
+        [capacitor XCpd2 d2 vss $pad_collector] \
+        [capacitor XCout d3 out $block_out] \
+        [instance Xbias bias {vcc vss t2 d0 casc} {} cell]
+    dict create name distributed_lna ports {in out vcc vss} instances $instances
+}
+
+# every cell of the block, leaves first
+proc hoads::netlist::cells {sizes} {
+    set cells [list [gain_cell gain_cell [dict get $sizes nx]]]
+    if {[dict exists $sizes nx_first] && [dict get $sizes nx_first] != [dict get $sizes nx]} {
+        lappend cells [gain_cell gain_cell_first [dict get $sizes nx_first]]
+    }
+    lappend cells [gate_termination $sizes] [drain_termination $sizes] [bias $sizes] [block_cell $sizes]
+    return $cells
+}
+
+proc hoads::netlist::spice_cell {cell} {
+    set lines [list ".subckt [dict get $cell name] [join [dict get $cell ports]]"]
+    foreach instance [dict get $cell instances] {
+        set words [list [dict get $instance name] {*}[dict get $instance pins] [dict get $instance model]]
+        foreach {key value} [dict get $instance params] {
+            lappend words $key=$value
+        }
+        lappend lines [join $words]
+    }
+    lappend lines ".ends [dict get $cell name]"
+    join $lines \n
+}
+
+proc hoads::netlist::block {sizes} {
+    set text [list "* distributed_lna as sized by hoads size"]
+    foreach cell [cells $sizes] {
+        lappend text "" [spice_cell $cell]
+    }
+    return "[join $text \n]\n"
+}
+
+# Every device of a cell and the cells below it, each as {path model nets}, with nets named as
+# ngspice names them from the top: a net of the top cell as it is, an inner net as x1.x2.net.
+proc hoads::netlist::flat {cells top} {
+    set byname [dict create]
+    foreach cell $cells {
+        dict set byname [dict get $cell name] $cell
+    }
+    if {![dict exists $byname $top]} {
+        fail "no cell $top"
+    }
+    flat_walk $byname $top {} [dict create] 0
+}
+
+proc hoads::netlist::flat_walk {byname name prefix mapping depth} {
+    if {$depth > 16} {
+        fail "cell $name is nested more than 16 deep"
+    }
+    set cell [dict get $byname $name]
+    set devices {}
+    foreach instance [dict get $cell instances] {
+        set nets {}
+        foreach pin [dict get $instance pins] {
+            if {[dict exists $mapping $pin]} {
+                lappend nets [dict get $mapping $pin]
+            } else {
+                lappend nets [string tolower $prefix$pin]
+            }
+        }
+        set path [string tolower $prefix[dict get $instance name]]
+        if {[dict get $instance kind] eq "cell"} {
+            set model [dict get $instance model]
+            if {![dict exists $byname $model]} {
+                fail "instance $path of cell $name names no known cell $model"
+            }
+            set ports [dict get $byname $model ports]
+            if {[llength $ports] != [llength $nets]} {
+                fail "instance $path has [llength $nets] pins and cell $model [llength $ports] ports"
+            }
+            set inner [dict create]
+            foreach port $ports net $nets {
+                dict set inner $port $net
+            }
+            lappend devices {*}[flat_walk $byname $model $path. $inner [expr {$depth + 1}]]
+        } else {
+            lappend devices [list $path [dict get $instance model] $nets]
+        }
+    }
+    return $devices
 }

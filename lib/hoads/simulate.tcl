@@ -28,6 +28,7 @@ proc hoads::simulate::deck {kit netlist model corner temperature supply} {
     dict with corner {}
     return [join [list \
         "* distributed_lna sizing run, corner $name, $temperature C, $supply V" \
+        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
         ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".lib [file join $models cornerCAP.lib] cap_$cap" \
@@ -47,15 +48,8 @@ proc hoads::simulate::deck {kit netlist model corner temperature supply} {
         "set wr_singlescale" \
         "op" \
         "let pdc = -i(Vcc) * $supply * 1000" \
-        "let vce1 = v(xdut.e1)" \
-        "let vce2 = v(xdut.d1) - v(xdut.e1)" \
-        "let vce3 = v(xdut.e2)" \
-        "let vce4 = v(xdut.d2) - v(xdut.e2)" \
-        "echo \"pdc = \$&pdc\" > op.txt" \
-        "echo \"vce1 = \$&vce1\" >> op.txt" \
-        "echo \"vce2 = \$&vce2\" >> op.txt" \
-        "echo \"vce3 = \$&vce3\" >> op.txt" \
-        "echo \"vce4 = \$&vce4\" >> op.txt" \
+        "echo \"pdc = \$&pdc\" > pdc.txt" \
+        "print all > op.txt" \
         "sp lin 221 1g 12g" \
         "let s11 = db(mag(s_1_1) + 1e-15)" \
         "let s21 = db(mag(s_2_1) + 1e-15)" \

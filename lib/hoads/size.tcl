@@ -11,11 +11,23 @@ namespace eval hoads::size {
     variable cutoff_ratio 1.2
 
     # share of the DC power row that the cells and the bias may draw at its worst point,
-    # leaving room for the corner spread of the bias that replaces the stand-in
+    # leaving room for the corner spread of the reference current (its resistor moves 10 %)
     variable power_share 0.9
 
-    # divider and reference core of the bias, which is not designed yet
-    variable bias_allowance 0.5e-3
+    # the bias's own branches at 2.2 V and 125 C besides the gain cells' reference: core,
+    # start-up resistor, diode stack and divider, from the first runs of the bias
+    variable bias_allowance 0.7e-3
+
+    # bias: core current at the highest temperature, mirror devices, and resistors
+    variable core_current 50e-6
+    variable pmos_w 2u
+    variable pmos_l 2u
+    variable core_units 2
+    variable core_drop_volts 0.4
+    variable reference_drop_volts 0.275
+    variable start_resistance 50e3
+    variable stack_feed 2e3
+    variable divider 2e3
 
     # least collector-emitter voltage of each HBT at the lowest supply
     variable vce_floor 0.6
@@ -195,10 +207,13 @@ proc hoads::size::characterize {kit folder nx devices current temperature} {
 }
 
 # figures of one sizing run from its op.txt, sp.txt and noise.txt
-proc hoads::size::run_figures {folder} {
+proc hoads::size::run_figures {folder devices} {
     set sp [hoads::measure::table [file join $folder sp.txt] 5]
     set noise [hoads::measure::table [file join $folder noise.txt] 2]
-    set op [hoads::measure::values [file join $folder op.txt] {pdc vce1 vce2 vce3 vce4}]
+    set pdc [dict get [hoads::measure::values [file join $folder pdc.txt] pdc] pdc]
+    set op [hoads::measure::operating_point [file join $folder op.txt]]
+    lassign [hoads::measure::vce_extremes $op $devices] largest
+    lassign [hoads::measure::vce_extremes $op $devices xcell*] - - least
     dict create \
         s21_avg_db [hoads::measure::average $sp 2 3.1e9 8e9] \
         s21_ripple_db [hoads::measure::ripple $sp 2 3.1e9 8e9] \
@@ -206,13 +221,11 @@ proc hoads::size::run_figures {folder} {
         s12_max_db [hoads::measure::maximum $sp 3 3.1e9 8e9] \
         s22_max_db [hoads::measure::maximum $sp 4 3.1e9 8e9] \
         nf_avg_db [hoads::measure::nf_average $noise 3.1e9 8e9] \
-        pdc_mw [dict get $op pdc] \
-        vce_max_v [tcl::mathfunc::max {*}[lmap name {vce1 vce2 vce3 vce4} {dict get $op $name}]] \
-        vce_min_v [tcl::mathfunc::min {*}[lmap name {vce1 vce2 vce3 vce4} {dict get $op $name}]]
+        pdc_mw $pdc vce_max_v $largest vce_min_v $least
 }
 
 # runs of one netlist: each point is {name corner temperature supply}
-proc hoads::size::runs {kit model folder netlist points} {
+proc hoads::size::runs {kit model folder netlist points devices} {
     file delete -force $folder
     file mkdir $folder
     set path [file join $folder distributed_lna.spice]
@@ -228,7 +241,7 @@ proc hoads::size::runs {kit model folder netlist points} {
     foreach point $points folder $folders {
         lassign $point name corner temperature supply
         lappend results [dict create name $name corner [dict get $corner name] \
-            temperature $temperature supply $supply figures [run_figures $folder]]
+            temperature $temperature supply $supply figures [run_figures $folder $devices]]
     }
     return $results
 }
@@ -366,6 +379,15 @@ proc hoads::size::block_sizes {common termination} {
 }
 
 proc hoads::size::size {root spec_path kit_path corner_names report_path command} {
+    variable core_current
+    variable core_units
+    variable pmos_w
+    variable pmos_l
+    variable core_drop_volts
+    variable reference_drop_volts
+    variable start_resistance
+    variable stack_feed
+    variable divider
     variable cutoff_ratio
     variable power_share
     variable bias_allowance
@@ -451,6 +473,16 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set reference_current [expr {$current / $emitters}]
     set total_current [expr {2.0 * $current + $reference_current + $bias_allowance}]
 
+    # the bias: PTAT core of Q1 and Q2 (eight emitters), its current mirrored into the reference
+    set reference_units [expr {int(round($core_units * $reference_current / $core_current))}]
+    set bias [dict create \
+        ptat [expr {$thermal * log(8.0) / $core_current}] \
+        pmos_w $pmos_w pmos_l $pmos_l core_units $core_units reference_units $reference_units \
+        core_drop [expr {$core_drop_volts / $core_current}] \
+        reference_drop [expr {$reference_drop_volts / $reference_current}] \
+        start $start_resistance start_emitter $start_resistance \
+        stack_feed $stack_feed divider $divider]
+
     # step 3: the cell at room temperature and the padding of each section
     set room_current [expr {$current * $room / $reference_kelvin}]
     set cell [characterize $kit [file join $build cell] $nx $devices $room_current 27]
@@ -478,7 +510,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         half [dict get $half geometry] full [dict get $full geometry] \
         block_in $block block_out $block pad_base $pad_base pad_collector $pad_collector \
         rd $rl resistor_width $resistor_width decouple $decouple \
-        reference_current $reference_current reference_kelvin $reference_kelvin]
+        bias $bias]
 
     # step 5: gate termination for the least noise at the hottest point, S11 and ripple held with margin
     set slow [corner_named $corners slow]
@@ -497,7 +529,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
             }
         }
     }
-    set searched [search $kit $model [file join $build search] $common $candidates $search_points]
+    set flat [hoads::netlist::flat [hoads::netlist::cells [block_sizes $common [lindex $candidates 0 1]]] distributed_lna]
+    set searched [search $kit $model [file join $build search] $common $candidates $search_points $flat]
     set best [pick_termination $searched]
     set termination [dict get $best termination]
     set sizes [block_sizes $common $termination]
@@ -512,7 +545,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
 
     # step 8: acceptance
     set netlist [hoads::netlist::block $sizes]
-    set acceptance [runs $kit $model [file join $build acceptance] $netlist [acceptance_points $spec $corners]]
+    set acceptance [runs $kit $model [file join $build acceptance] $netlist [acceptance_points $spec $corners] $flat]
     set checks [target_checks $acceptance $spec]
     set worst [worst_checks $checks]
     set accepted 1
@@ -524,13 +557,14 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
 
     # the emitter-halved cell beside the worst S21 margin
     set point [list [list typical_27 $typical 27 [format %g [dict get $spec vdd_nominal]]]]
-    set clean [lindex [runs $kit $model [file join $build clean] $netlist $point] 0]
+    set clean [lindex [runs $kit $model [file join $build clean] $netlist $point $flat] 0]
     set halved_sizes $sizes
     dict set halved_sizes nx_first [expr {max(1, $nx / 2)}]
-    set halved [lindex [runs $kit $model [file join $build halved] [hoads::netlist::block $halved_sizes] $point] 0]
+    set halved [lindex [runs $kit $model [file join $build halved] [hoads::netlist::block $halved_sizes] $point $flat] 0]
     set drop [expr {[dict get $clean figures s21_avg_db] - [dict get $halved figures s21_avg_db]}]
 
     hoads::write_file [file join $build distributed_lna.spice] $netlist
+    hoads::write_file [file join $build sizes.tcl] "# generated by $command\nset sizes [list $sizes]\n"
     set facts [dict create spec $spec spec_path $spec_path command $command rows $rows corners $corners \
         fc $fc gate_line $gate_line written $written power_current $power_current rd_worst $rd_worst \
         headroom_current $headroom_current knee $knee tried $tried chosen $chosen total_current $total_current \
@@ -543,7 +577,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
 }
 
 # every candidate termination simulated at the search points
-proc hoads::size::search {kit model folder common candidates points} {
+proc hoads::size::search {kit model folder common candidates points devices} {
     file delete -force $folder
     file mkdir $folder
     set folders {}
@@ -563,7 +597,7 @@ proc hoads::size::search {kit model folder common candidates points} {
         lassign $candidate index termination
         set figures [dict create]
         foreach point $points {
-            dict set figures [lindex $point 0] [run_figures [file join $folder ${index}_[lindex $point 0]]]
+            dict set figures [lindex $point 0] [run_figures [file join $folder ${index}_[lindex $point 0]] $devices]
         }
         lappend searched [dict create index $index termination $termination figures $figures]
     }
@@ -619,6 +653,7 @@ proc hoads::size::geometry_text {geometry} {
 }
 
 proc hoads::size::report {facts} {
+    variable core_current
     variable cutoff_ratio
     variable power_share
     variable bias_allowance
@@ -692,7 +727,18 @@ proc hoads::size::report {facts} {
         [list "DC blocks" "[pico $block_in] pF"] \
         [list "decoupling" "[pico $decouple] pF"] \
         [list "reference" "npn13G2 Nx=$nx_ref, mirror ratio [expr {$nx * $devices}]"]]] ""
-    lappend out "The bias in the sized netlist build/size/distributed_lna.spice is a stand-in until the bias cell is designed: an ideal current that rises with absolute temperature feeds the reference, and a behavioral source holds the cascode base half the collector line voltage above the reference's base-emitter voltage. No MOS device is in the sized netlist, so the MOS process of a corner has no effect here." ""
+    dict with bias {}
+    lappend out "## Bias" ""
+    lappend out "The reference current rises with absolute temperature: Q2 has eight times the emitters of Q1 and the difference of their base-emitter voltages falls across Rp. The lv PMOS mirror M1 to M3 copies it into the HBT reference of the gain cells, which sits between Rg2 and its decoupling capacitor. Rs2 and Rs3 take up the rest of the supply, so that no lv device sees more than 1.5 V between two terminals at 2.2 V. Qs pulls the mirror on from zero current until Qk, a copy of Q1 with four emitters, takes its base away. The cascode base sits halfway between the collector line and two stacked diodes, half the line voltage above a base-emitter voltage. No hv device is used." ""
+    lappend out [table {element value} [list \
+        [list "core current at [plain [dict get $spec temp_high]] C" "[milli $core_current] mA"] \
+        [list "Rp" "[two $ptat] ohm"] \
+        [list "M1, M2 (sg13_lv_pmos)" "w $pmos_w, l $pmos_l, m $core_units"] \
+        [list "M3 (sg13_lv_pmos)" "w $pmos_w, l $pmos_l, m $reference_units"] \
+        [list "Rs2, Rs3" "[two $core_drop] ohm, [two $reference_drop] ohm"] \
+        [list "Rst, Re of the start-up" "[plain $start] ohm, [plain $start_emitter] ohm"] \
+        [list "R4 feeding the diode stack" "[plain $stack_feed] ohm"] \
+        [list "R2, R3 of the cascode base divider" "[plain $divider] ohm"]]] ""
 
     lappend out "## Gain" ""
     lappend out "Equation 7 with the cell's transconductance at 1 GHz gives [two $gain_room] dB at 27 C and [two $gain_hot] dB at [plain [dict get $spec temp_high]] C for matched, lossless lines." ""
@@ -721,7 +767,7 @@ proc hoads::size::report {facts} {
             [two [dict get $figures s22_max_db]] [two [dict get $figures nf_avg_db]] [two [dict get $figures pdc_mw]] \
             [format %.3f [dict get $figures vce_max_v]] [format %.3f [dict get $figures vce_min_v]]]
     }
-    lappend out [table {corner "T (C)" "vcc (V)" "S21 (dB)" "ripple (dB)" "S11 (dB)" "S22 (dB)" "NF (dB)" "Pdc (mW)" "VCE max (V)" "VCE min (V)"} $run_rows] ""
+    lappend out [table {corner "T (C)" "vcc (V)" "S21 (dB)" "ripple (dB)" "S11 (dB)" "S22 (dB)" "NF (dB)" "Pdc (mW)" "VCE max (V)" "gain cell VCE min (V)"} $run_rows] ""
 
     lappend out "## Targets" ""
     set target_rows {}
@@ -742,6 +788,17 @@ proc hoads::size::report {facts} {
     lappend out [table {row limit worst run margin} $limit_rows] ""
     lassign [hoads::measure::worst $acceptance s21_avg_db min] run value
     lappend out "A first cell with half the emitters in its common-emitter devices, and with them half its current, gives [two $drop] dB less S21 at the typical corner, 27 C and [plain [dict get $spec vdd_nominal]] V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is [two [expr {$value - [dict get $rows s21_avg min]}]] dB ($run)." ""
+    lappend out "## Design attempts" ""
+    lappend out "Earlier sizings of this block were changed where a run missed a target or a limit. Each row gives what was tried, what the runs showed and what replaced it. The figures come from the runs of those attempts and are not made by this command." ""
+    lappend out [table {attempt "seen in the runs" change} {
+        {"line cutoff 1.05 times the upper band edge" "gain peaking at 8 GHz, ripple 1.6 dB at the typical corner, 27 C" "cutoff 1.2 times the edge; at 1.25 the noise at 125 C rose 0.2 dB"}
+        {"one npn13G2 of 10 emitters in each cell" "NF 4.55 dB at the slow corner, 125 C, 1.8 V, over the 4.2 dB target; the two common-emitter devices gave 59 % of the added noise at 4 GHz, mostly through their base and emitter resistance" "two devices of 10 emitters in parallel"}
+        {"stand-in bias: ideal reference current and a behavioral cascode base" "no lv MOS device and no start-up in the block" "the bias of the Bias section"}
+        {"cascode base from a VBE multiplier of 1.8 beside the collector line" "common-emitter VCE 0.547 V at 125 C and 1.8 V" "two stacked diodes; a multiplier of 2 would put twice its base-emitter voltage, about 1.7 V, across its own HBT at -40 C"}
+        {"Qk with one emitter" "the start-up node stayed at 0.7 V at -40 C and 2.2 V, so Qs was not released" "Qk with four emitters"}
+        {"M1 and M2 four units wide" "the mirror's gate node reached about 1.47 V at -40 C and 2.2 V, which Qs and Q2 see as VCE" "two units, which lowers the mirror's gate node"}
+        {"an allowance of 0.5 mA for the bias's own branches" "the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V" "allowance 0.7 mA"}
+    }] ""
     lappend out "## Verdict" ""
     if {$accepted} {
         lappend out "The sizing is accepted: every step 8 target is met."

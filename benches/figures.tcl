@@ -1,0 +1,145 @@
+# tclsh benches/figures.tcl dc|startup ?FOLDER? ?NETLIST?
+# Figures of one bench run, from its deck run.sp, the cells it simulated and what it wrote. signoff
+# runs it after each run with SIGNOFF_DIR and SIGNOFF_NETLIST set, and the tests name both.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib hoads spice.tcl]
+source [file join $root lib hoads measure.tcl]
+
+namespace eval figures {
+    variable lv {sg13_lv_nmos sg13_lv_pmos}
+    variable hv {sg13_hv_nmos sg13_hv_pmos}
+}
+
+proc figures::devices {folder netlist} {
+    set cells [hoads::spice::subcircuits $netlist]
+    hoads::spice::flatten $cells [hoads::spice::deck_instance [file join $folder run.sp] xdut]
+}
+
+proc figures::voltage {values net} {
+    if {$net eq "0"} {
+        return 0.0
+    }
+    if {![dict exists $values $net]} {
+        error "no voltage for net $net"
+    }
+    dict get $values $net
+}
+
+# the largest collector-emitter voltage of any npn13G2, with its device
+proc figures::vce_max {devices values} {
+    set largest {}
+    foreach device $devices {
+        lassign $device path model nets
+        if {$model ne "npn13g2"} {
+            continue
+        }
+        lassign $nets collector base emitter
+        set vce [expr {[voltage $values $collector] - [voltage $values $emitter]}]
+        if {$largest eq {} || $vce > [lindex $largest 0]} {
+            set largest [list $vce $path]
+        }
+    }
+    if {$largest eq {}} {
+        error "the block holds no npn13G2"
+    }
+    return $largest
+}
+
+# the largest voltage between two terminals of any lv MOS device, with its device
+proc figures::mos_max {devices values} {
+    variable lv
+    variable hv
+    set largest {}
+    foreach device $devices {
+        lassign $device path model nets
+        if {$model in $hv} {
+            error "$path is an hv device, and the configuration has no row for hv devices"
+        }
+        if {$model ni $lv} {
+            continue
+        }
+        set terminals [lmap net $nets {voltage $values $net}]
+        set spread [expr {[tcl::mathfunc::max {*}$terminals] - [tcl::mathfunc::min {*}$terminals]}]
+        if {$largest eq {} || $spread > [lindex $largest 0]} {
+            set largest [list $spread $path]
+        }
+    }
+    return $largest
+}
+
+# node voltages of one point of a raw file, named as in the netlist
+proc figures::raw_values {names row} {
+    set values [dict create]
+    foreach name $names value $row {
+        if {[regexp {^v\((.*)\)$} $name -> net]} {
+            dict set values $net $value
+        } else {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc figures::dc {folder netlist} {
+    set devices [devices $folder $netlist]
+    lassign [vce_max $devices [hoads::measure::operating_point [file join $folder op.txt]]] vce path
+    puts stderr "largest VCE: $path"
+    puts [format "vce_max_v = %.6g" $vce]
+}
+
+proc figures::startup {folder netlist} {
+    set devices [devices $folder $netlist]
+    set op [hoads::measure::operating_point [file join $folder op.txt]]
+    if {![dict exists $op vcc#branch]} {
+        error "the operating point has no supply current"
+    }
+    set icc [expr {-[dict get $op vcc#branch]}]
+    if {$icc <= 0} {
+        error "the operating point draws no supply current"
+    }
+    set largest [mos_max $devices $op]
+    set ratio {}
+    foreach ramp {fast slow} {
+        lassign [hoads::spice::raw [file join $folder $ramp.raw]] names rows
+        foreach name {i(vcc) v(vcc)} {
+            if {$name ni $names} {
+                error "$ramp.raw has no $name"
+            }
+        }
+        set last [raw_values $names [lindex $rows end]]
+        if {abs([dict get $last vcc] - [voltage $op vcc]) > 1e-3} {
+            error "the $ramp ramp ends at [dict get $last vcc] V, not at the operating point's [voltage $op vcc] V"
+        }
+        set end [expr {-[dict get $last i(vcc)] / $icc}]
+        puts stderr "$ramp ramp: [format %.6g [expr {-[dict get $last i(vcc)]}]] A at the end,\
+            [format %.6g $icc] A at the operating point"
+        if {$ratio eq {} || $end < $ratio} {
+            set ratio $end
+        }
+        foreach row $rows {
+            set spread [mos_max $devices [raw_values $names $row]]
+            if {$spread ne {} && ($largest eq {} || [lindex $spread 0] > [lindex $largest 0])} {
+                set largest $spread
+            }
+        }
+    }
+    if {$largest eq {}} {
+        error "the block holds no lv MOS device"
+    }
+    puts stderr "largest MOS voltage: [lindex $largest 1]"
+    puts [format "startup_icc_ratio = %.6g" $ratio]
+    puts [format "mos_vmax_lv_v = %.6g" [lindex $largest 0]]
+}
+
+set kind [lindex $argv 0]
+set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
+set netlist [expr {[llength $argv] > 2 ? [lindex $argv 2] : [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]}]
+if {$kind ni {dc startup} || $folder eq "" || $netlist eq ""} {
+    puts stderr "usage: tclsh benches/figures.tcl dc|startup ?FOLDER? ?NETLIST?, or with SIGNOFF_DIR and SIGNOFF_NETLIST set"
+    exit 2
+}
+if {[catch {figures::$kind $folder $netlist} message]} {
+    puts stderr "figures: $message"
+    exit 1
+}

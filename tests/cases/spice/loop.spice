@@ -1,0 +1,4 @@
+* a loop of subcircuits
+.subckt loop a
+Xinner a loop
+.ends loop

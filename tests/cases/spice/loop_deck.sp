@@ -1,0 +1,2 @@
+* a deck
+Xdut a loop

@@ -1,0 +1,2 @@
+* a deck with one net too many
+Xdut a b c pair

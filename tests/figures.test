@@ -1,0 +1,173 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set rundir [file join $root build tests figures]
+file mkdir $rundir
+configure {*}$argv
+
+source [file join $root lib hoads measure.tcl]
+set cases [file join $root tests cases figures]
+set script [file join $root benches figures.tcl]
+set env(OMP_NUM_THREADS) 1
+set env(OMP_WAIT_POLICY) PASSIVE
+set env(PDK) ihp-sg13g2
+
+# A case folder is copied into the run folder first, its fast_ramp.txt and slow_ramp.txt as the
+# fast.raw and slow.raw that the startup bench writes, because raw files are kept out of git.
+proc run_folder {folder} {
+    global cases rundir
+    set run [file join $rundir $folder]
+    file delete -force $run
+    file mkdir $run
+    foreach path [glob -nocomplain -directory [file join $cases $folder] *] {
+        set name [file tail $path]
+        regsub {^(fast|slow)_ramp\.txt$} $name {\1.raw} name
+        file copy $path [file join $run $name]
+    }
+    return $run
+}
+
+# exit status, figures printed, and the first line of the message of a failed run
+proc figures {kind folder {netlist cells.spice}} {
+    global cases script
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script $kind [run_folder $folder] \
+            [file join $cases $netlist] 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set printed {}
+    set message {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend printed $name $value
+        } elseif {[string match figures:* $line] && $message eq {}} {
+            set message $line
+        }
+    }
+    list $status $printed $message
+}
+
+# the worst device wherever it stands
+test dc-vce-first {the largest VCE is found on the first HBT of the netlist} -body {
+    figures dc first
+} -result {0 {vce_max_v 1.2} {}}
+
+test dc-vce-later {the largest VCE is found on an HBT inside a subcircuit further down} -body {
+    figures dc second
+} -result {0 {vce_max_v 1.3} {}}
+
+test dc-garbled {a garbled operating point is an error} -body {
+    figures dc garbled
+} -match glob -result {1 {} {figures: measure: *line not understood*}}
+
+test dc-missing {a run without an operating point is an error} -body {
+    figures dc no_such_run
+} -match glob -result {1 {} {figures: *}}
+
+# the least ratio and the largest MOS voltage, in either ramp
+test startup-slow-lower {the slow ramp ends at 0.899 of the operating point's current, just past 0.9} -body {
+    figures startup slow_low
+} -result {0 {startup_icc_ratio 0.899 mos_vmax_lv_v 1} {}}
+
+test startup-fast-lower {the fast ramp ends lower and holds the largest MOS voltage} -body {
+    figures startup fast_low
+} -result {0 {startup_icc_ratio 0.899 mos_vmax_lv_v 1.7} {}}
+
+test startup-slow-spread {the largest MOS voltage is found during the slow ramp} -body {
+    figures startup slow_spread
+} -result {0 {startup_icc_ratio 0.95 mos_vmax_lv_v 1.8} {}}
+
+test startup-short-ramp {a ramp that ends short of the supply is an error} -body {
+    figures startup short_ramp
+} -match glob -result {1 {} {figures: the slow ramp ends at 1.9*}}
+
+test startup-no-current {a ramp without the supply current is an error} -body {
+    figures startup no_current
+} -match glob -result {1 {} {figures: slow.raw has no i(vcc)}}
+
+test startup-garbled {a garbled value in a ramp is an error} -body {
+    figures startup garbled_raw
+} -match glob -result {1 {} {figures: spice: *"1.0V" at point 1 is not a number}}
+
+test startup-cut {a ramp file cut short is an error} -body {
+    figures startup cut_raw
+} -match glob -result {1 {} {figures: spice: *holds 20 values, not 3 points of 7 variables}}
+
+test startup-hv {an hv device is refused while no row covers it} -body {
+    figures startup hv hv/cells.spice
+} -match glob -result {1 {} {figures: xdut.xinner.xm1 is an hv device*}}
+
+test usage {an unknown bench is refused} -body {
+    figures noise first
+} -match glob -result {2 {} {}}
+
+# The DC power of the dc bench against a hand sum of the branches that the block draws from
+# vcc: the collector termination, the three PMOS mirror devices, the start-up resistor and the
+# diode stack's feed, each measured through its own 0 V source at the typical corner, 27 C and 2.0 V.
+test dc-power-hand-sum {the bench's DC power equals the supply times the sum of the branch currents} -body {
+    global root kit
+    set netlist [file join $root build size distributed_lna.spice]
+    if {![file exists $netlist]} {
+        error "$netlist is missing: run hoads size first"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set branches {}
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {$name in {XRd XM1 XM2 XM3 XRst XR4}} {
+            set node vcc_[string tolower $name]
+            set index [lsearch -exact $words vcc]
+            lset words $index $node
+            if {[string match XM* $name]} {
+                lset words 4 $node
+            }
+            lappend lines [join $words] "V$name vcc $node 0"
+            lappend branches $name
+        } else {
+            lappend lines $line
+        }
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set channel [open [file join $root benches dc.sp]]
+    set bench [read $channel]
+    close $channel
+    set folder [file join $rundir power]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [list "* DC power by branches" \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" ".lib [file join $models cornerHBT.lib] hbt_typ" \
+        ".lib [file join $models cornerRES.lib] res_typ" ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".include [file join $root models spiral.lib]" [join $lines \n] ".param vdd=2.0" ".temp 27" \
+        [join [lrange [split $bench \n] 1 end] \n]] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set op [hoads::measure::operating_point [file join $folder op.txt]]
+    set sum 0.0
+    foreach branch $branches {
+        set found [dict keys $op "v.*.v[string tolower $branch]#branch"]
+        if {[llength $found] != 1} {
+            error "no single current of $branch in the run:\n$output"
+        }
+        set sum [expr {$sum + [dict get $op [lindex $found 0]]}]
+    }
+    if {![regexp {pdc_mw = (\S+)} $output -> pdc]} {
+        error "no pdc_mw in the run:\n$output"
+    }
+    set hand [expr {2.0 * $sum * 1e3}]
+    puts [format "DC power at the typical corner, 27 C, 2.0 V: %.4f mW from the bench, %.4f mW from %d branches" \
+        $pdc $hand [llength $branches]]
+    expr {abs($pdc / $hand - 1.0) < 1e-3}
+} -result 1
+
+cleanupTests

@@ -29,31 +29,31 @@ The line cutoff is placed at 1.2 times the upper band edge. Each section is size
 
 ## Current, feed and cell
 
-The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The current is the smaller of the share 0.9 of the DC power row at 2.2 V and 125 C, with the reference and an allowance of 0.500 mA for the bias, and the current that leaves 0.6 V for each HBT at 1.8 V across Rd at its worst corner.
+The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The current is the smaller of the share 0.9 of the DC power row at 2.2 V and 125 C, with the reference and an allowance of 0.700 mA for the bias, and the current that leaves 0.6 V for each HBT at 1.8 V across Rd at its worst corner.
 
 | figure | value |
 | --- | --- |
-| current within the power row, both cells | 11.486 mA |
+| current within the power row, both cells | 11.290 mA |
 | Rd at res wcs and 125 C (build/size/rd_worst) | 54.46 ohm |
 | current within the headroom, both cells | 11.017 mA |
 | cell current at 125 C | 5.509 mA |
 | reference current at 125 C | 0.275 mA |
-| predicted DC power at 2.2 V and 125 C | 25.94 mW |
+| predicted DC power at 2.2 V and 125 C | 26.38 mW |
 | high-injection knee (ikf) of one emitter | 2.250 mA |
 
 The emitter count is the least of the candidates whose current per emitter stays below 0.5 of the knee and whose noise figure at 125 C by equation 3 (matched termination, base and emitter resistance of the wcs model) is within 4.2 dB. Cells of more than 10 emitters are devices of 10 in parallel, the most that the npn13G2 device takes. Currents rise with absolute temperature from the values at 125 C.
 
 | Nx | devices | cell current (mA) | mA per emitter | rb + re (ohm) | Cin at 27 C (fF) | NF by equation 3 (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 1 | 3.924 | 3.924 | 179.15 | 14.2 | 10.67 |
-| 2 | 1 | 4.709 | 2.355 | 91.71 | 23.6 | 8.33 |
-| 3 | 1 | 5.045 | 1.682 | 61.99 | 32.7 | 7.12 |
-| 4 | 1 | 5.232 | 1.308 | 46.96 | 41.4 | 6.36 |
-| 5 | 1 | 5.351 | 1.070 | 37.86 | 49.8 | 5.81 |
-| 6 | 1 | 5.434 | 0.906 | 31.75 | 57.9 | 5.41 |
-| 7 | 1 | 5.494 | 0.785 | 27.36 | 65.7 | 5.09 |
-| 8 | 1 | 5.509 | 0.689 | 24.05 | 73.3 | 4.84 |
-| 9 | 1 | 5.509 | 0.612 | 21.47 | 80.7 | 4.63 |
+| 1 | 1 | 3.858 | 3.858 | 179.15 | 14.1 | 10.67 |
+| 2 | 1 | 4.629 | 2.315 | 91.71 | 23.5 | 8.33 |
+| 3 | 1 | 4.960 | 1.653 | 61.99 | 32.6 | 7.13 |
+| 4 | 1 | 5.143 | 1.286 | 46.96 | 41.3 | 6.36 |
+| 5 | 1 | 5.260 | 1.052 | 37.86 | 49.6 | 5.82 |
+| 6 | 1 | 5.341 | 0.890 | 31.75 | 57.7 | 5.41 |
+| 7 | 1 | 5.401 | 0.772 | 27.36 | 65.5 | 5.10 |
+| 8 | 1 | 5.446 | 0.681 | 24.05 | 73.1 | 4.84 |
+| 9 | 1 | 5.482 | 0.609 | 21.47 | 80.6 | 4.63 |
 | 10 | 1 | 5.509 | 0.551 | 19.39 | 87.9 | 4.45 |
 | 10 | 2 | 5.509 | 0.275 | 9.70 | 157.4 | 3.52 |
 
@@ -82,7 +82,20 @@ The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_ho
 | decoupling | 34.227 pF |
 | reference | npn13G2 Nx=1, mirror ratio 20 |
 
-The bias in the sized netlist build/size/distributed_lna.spice is a stand-in until the bias cell is designed: an ideal current that rises with absolute temperature feeds the reference, and a behavioral source holds the cascode base half the collector line voltage above the reference's base-emitter voltage. No MOS device is in the sized netlist, so the MOS process of a corner has no effect here.
+## Bias
+
+The reference current rises with absolute temperature: Q2 has eight times the emitters of Q1 and the difference of their base-emitter voltages falls across Rp. The lv PMOS mirror M1 to M3 copies it into the HBT reference of the gain cells, which sits between Rg2 and its decoupling capacitor. Rs2 and Rs3 take up the rest of the supply, so that no lv device sees more than 1.5 V between two terminals at 2.2 V. Qs pulls the mirror on from zero current until Qk, a copy of Q1 with four emitters, takes its base away. The cascode base sits halfway between the collector line and two stacked diodes, half the line voltage above a base-emitter voltage. No hv device is used.
+
+| element | value |
+| --- | --- |
+| core current at 125 C | 0.050 mA |
+| Rp | 1426.91 ohm |
+| M1, M2 (sg13_lv_pmos) | w 2u, l 2u, m 2 |
+| M3 (sg13_lv_pmos) | w 2u, l 2u, m 11 |
+| Rs2, Rs3 | 8000.00 ohm, 998.45 ohm |
+| Rst, Re of the start-up | 50000 ohm, 50000 ohm |
+| R4 feeding the diode stack | 2000 ohm |
+| R2, R3 of the cascode base divider | 2000 ohm |
 
 ## Gain
 
@@ -108,55 +121,69 @@ The gate termination was searched over Rg1, Rg2 and Lg1 (64 candidates, runs und
 
 | Rg1 | Rg2 | Lg1 | NF (dB) | S11 (dB) | ripple (dB) |
 | --- | --- | --- | --- | --- | --- |
-| 70 ohm | 25 ohm | 1.500 nH | 3.60 | -11.40 | 0.41 |
+| 70 ohm | 25 ohm | 1.500 nH | 3.64 | -11.37 | 0.38 |
 
 ## Acceptance runs
 
 The sized netlist with the spiral model and the kit's corner models, at every corner at both temperature and supply extremes (runs under build/size/acceptance).
 
-| corner | T (C) | vcc (V) | S21 (dB) | ripple (dB) | S11 (dB) | S22 (dB) | NF (dB) | Pdc (mW) | VCE max (V) | VCE min (V) |
+| corner | T (C) | vcc (V) | S21 (dB) | ripple (dB) | S11 (dB) | S22 (dB) | NF (dB) | Pdc (mW) | VCE max (V) | gain cell VCE min (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | -40 | 1.8 | 16.71 | 0.35 | -11.41 | -23.18 | 1.98 | 11.57 | 0.743 | 0.726 |
-| typical | -40 | 2.2 | 16.83 | 0.35 | -11.40 | -23.23 | 1.98 | 14.38 | 0.941 | 0.923 |
-| typical | 125 | 1.8 | 15.49 | 0.41 | -12.15 | -20.08 | 3.31 | 18.46 | 0.649 | 0.600 |
-| typical | 125 | 2.2 | 15.61 | 0.40 | -12.13 | -20.12 | 3.31 | 22.87 | 0.845 | 0.796 |
-| slow | -40 | 1.8 | 15.65 | 0.65 | -10.19 | -18.44 | 2.18 | 11.29 | 0.734 | 0.718 |
-| slow | -40 | 2.2 | 15.75 | 0.64 | -10.23 | -18.50 | 2.17 | 13.99 | 0.932 | 0.915 |
-| slow | 125 | 1.8 | 14.14 | 0.70 | -11.26 | -17.11 | 3.60 | 17.17 | 0.646 | 0.602 |
-| slow | 125 | 2.2 | 14.25 | 0.65 | -11.34 | -17.19 | 3.59 | 21.23 | 0.843 | 0.799 |
-| fast | -40 | 1.8 | 17.73 | 0.79 | -10.95 | -23.15 | 1.88 | 11.77 | 0.754 | 0.737 |
-| fast | -40 | 2.2 | 17.86 | 0.80 | -10.92 | -23.01 | 1.88 | 14.64 | 0.952 | 0.934 |
-| fast | 125 | 1.8 | 16.68 | 0.61 | -11.61 | -21.60 | 3.16 | 19.35 | 0.660 | 0.607 |
-| fast | 125 | 2.2 | 16.82 | 0.64 | -11.57 | -21.46 | 3.16 | 24.04 | 0.856 | 0.802 |
-| slow_low_res | -40 | 1.8 | 15.70 | 0.51 | -11.13 | -23.11 | 2.17 | 11.32 | 0.760 | 0.743 |
-| slow_low_res | -40 | 2.2 | 15.81 | 0.49 | -11.17 | -23.21 | 2.17 | 14.03 | 0.958 | 0.941 |
-| slow_low_res | 125 | 1.8 | 14.20 | 0.53 | -12.15 | -22.11 | 3.60 | 17.25 | 0.685 | 0.641 |
-| slow_low_res | 125 | 2.2 | 14.31 | 0.49 | -12.24 | -22.20 | 3.59 | 21.33 | 0.882 | 0.838 |
-| fast_high_res | -40 | 1.8 | 17.74 | 0.34 | -10.82 | -20.84 | 1.83 | 11.73 | 0.728 | 0.710 |
-| fast_high_res | -40 | 2.2 | 17.87 | 0.34 | -10.80 | -20.86 | 1.83 | 14.60 | 0.925 | 0.907 |
-| fast_high_res | 125 | 1.8 | 16.67 | 0.41 | -11.43 | -18.37 | 3.10 | 19.27 | 0.615 | 0.563 |
-| fast_high_res | 125 | 2.2 | 16.82 | 0.40 | -11.39 | -18.38 | 3.10 | 23.93 | 0.811 | 0.757 |
+| typical | -40 | 1.8 | 16.88 | 0.32 | -11.38 | -24.24 | 1.97 | 12.12 | 0.892 | 0.698 |
+| typical | -40 | 2.2 | 17.12 | 0.32 | -11.37 | -24.27 | 1.96 | 15.83 | 1.290 | 0.907 |
+| typical | 125 | 1.8 | 15.38 | 0.38 | -12.11 | -20.68 | 3.32 | 18.73 | 0.727 | 0.613 |
+| typical | 125 | 2.2 | 15.78 | 0.37 | -12.11 | -20.71 | 3.30 | 24.66 | 0.977 | 0.790 |
+| slow | -40 | 1.8 | 15.24 | 0.63 | -10.18 | -19.13 | 2.19 | 10.79 | 0.871 | 0.698 |
+| slow | -40 | 2.2 | 15.45 | 0.61 | -10.23 | -19.18 | 2.18 | 14.06 | 1.270 | 0.918 |
+| slow | 125 | 1.8 | 13.45 | 0.66 | -11.25 | -17.65 | 3.64 | 15.97 | 0.733 | 0.619 |
+| slow | 125 | 2.2 | 13.78 | 0.62 | -11.34 | -17.70 | 3.62 | 20.86 | 0.974 | 0.832 |
+| fast | -40 | 1.8 | 18.58 | 0.82 | -10.96 | -22.39 | 1.85 | 13.59 | 0.913 | 0.697 |
+| fast | -40 | 2.2 | 18.84 | 0.83 | -10.94 | -22.28 | 1.84 | 17.83 | 1.312 | 0.898 |
+| fast | 125 | 1.8 | 17.22 | 0.64 | -11.65 | -21.40 | 3.14 | 21.56 | 0.723 | 0.610 |
+| fast | 125 | 2.2 | 17.69 | 0.67 | -11.63 | -21.26 | 3.12 | 28.68 | 0.979 | 0.756 |
+| slow_low_res | -40 | 1.8 | 16.52 | 0.52 | -11.05 | -23.38 | 2.14 | 13.15 | 0.886 | 0.689 |
+| slow_low_res | -40 | 2.2 | 16.74 | 0.50 | -11.11 | -23.43 | 2.13 | 17.17 | 1.284 | 0.910 |
+| slow_low_res | 125 | 1.8 | 14.63 | 0.54 | -12.07 | -22.93 | 3.57 | 19.07 | 0.741 | 0.616 |
+| slow_low_res | 125 | 2.2 | 15.07 | 0.51 | -12.18 | -22.98 | 3.54 | 25.36 | 0.953 | 0.818 |
+| fast_high_res | -40 | 1.8 | 17.26 | 0.38 | -10.76 | -21.56 | 1.85 | 11.17 | 0.896 | 0.704 |
+| fast_high_res | -40 | 2.2 | 17.51 | 0.40 | -10.74 | -21.56 | 1.85 | 14.60 | 1.294 | 0.906 |
+| fast_high_res | 125 | 1.8 | 16.01 | 0.38 | -11.34 | -18.82 | 3.14 | 18.01 | 0.715 | 0.613 |
+| fast_high_res | 125 | 2.2 | 16.37 | 0.37 | -11.31 | -18.83 | 3.13 | 23.55 | 0.998 | 0.772 |
 
 ## Targets
 
 | target | bound | worst | run | margin | verdict |
 | --- | --- | --- | --- | --- | --- |
-| s11_max_db | at most -9.5 | -11.40 | typical_-40_2.2 | 1.90 | met |
-| s21_ripple_db | at most 0.6 | 0.41 | typical_125_1.8 | 0.19 | met |
-| nf_avg_db | at most 4.2 | 3.60 | slow_125_1.8 | 0.60 | met |
+| s11_max_db | at most -9.5 | -11.37 | typical_-40_2.2 | 1.87 | met |
+| s21_ripple_db | at most 0.6 | 0.38 | typical_125_1.8 | 0.22 | met |
+| nf_avg_db | at most 4.2 | 3.64 | slow_125_1.8 | 0.56 | met |
 
 The same runs against the limits of the specification:
 
 | row | limit | worst | run | margin |
 | --- | --- | --- | --- | --- |
-| s21_avg | at least 9 | 14.139 | slow_125_1.8 | 5.139 |
-| s21_ripple | at most 1.5 | 0.798 | fast_-40_2.2 | 0.702 |
-| s11_max | at most -8 | -10.190 | slow_-40_1.8 | 2.190 |
-| nf_avg | at most 4.5 | 3.598 | slow_125_1.8 | 0.902 |
-| pdc | at most 30 | 24.041 | fast_125_2.2 | 5.959 |
-| vce_max | at most 1.5 | 0.958 | slow_low_res_-40_2.2 | 0.542 |
+| s21_avg | at least 9 | 13.447 | slow_125_1.8 | 4.447 |
+| s21_ripple | at most 1.5 | 0.834 | fast_-40_2.2 | 0.666 |
+| s11_max | at most -8 | -10.184 | slow_-40_1.8 | 2.184 |
+| nf_avg | at most 4.5 | 3.644 | slow_125_1.8 | 0.856 |
+| pdc | at most 30 | 28.682 | fast_125_2.2 | 1.318 |
+| vce_max | at most 1.5 | 1.312 | fast_-40_2.2 | 0.188 |
 
-A first cell with half the emitters in its common-emitter devices, and with them half its current, gives 2.00 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 5.14 dB (slow_125_1.8).
+A first cell with half the emitters in its common-emitter devices, and with them half its current, gives 1.86 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.45 dB (slow_125_1.8).
+
+## Design attempts
+
+Earlier sizings of this block were changed where a run missed a target or a limit. Each row gives what was tried, what the runs showed and what replaced it. The figures come from the runs of those attempts and are not made by this command.
+
+| attempt | seen in the runs | change |
+| --- | --- | --- |
+| line cutoff 1.05 times the upper band edge | gain peaking at 8 GHz, ripple 1.6 dB at the typical corner, 27 C | cutoff 1.2 times the edge; at 1.25 the noise at 125 C rose 0.2 dB |
+| one npn13G2 of 10 emitters in each cell | NF 4.55 dB at the slow corner, 125 C, 1.8 V, over the 4.2 dB target; the two common-emitter devices gave 59 % of the added noise at 4 GHz, mostly through their base and emitter resistance | two devices of 10 emitters in parallel |
+| stand-in bias: ideal reference current and a behavioral cascode base | no lv MOS device and no start-up in the block | the bias of the Bias section |
+| cascode base from a VBE multiplier of 1.8 beside the collector line | common-emitter VCE 0.547 V at 125 C and 1.8 V | two stacked diodes; a multiplier of 2 would put twice its base-emitter voltage, about 1.7 V, across its own HBT at -40 C |
+| Qk with one emitter | the start-up node stayed at 0.7 V at -40 C and 2.2 V, so Qs was not released | Qk with four emitters |
+| M1 and M2 four units wide | the mirror's gate node reached about 1.47 V at -40 C and 2.2 V, which Qs and Q2 see as VCE | two units, which lowers the mirror's gate node |
+| an allowance of 0.5 mA for the bias's own branches | the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V | allowance 0.7 mA |
 
 ## Verdict
 
