@@ -12,15 +12,20 @@ proc hoads::measure::fail {message} {
     return -level 2 -code error -errorcode {HOADS MEASURE} "measure: $message"
 }
 
-# Rows must hold exactly the expected number of plain numbers, so an empty,
-# short, nan or garbled file is an error and never a zero.
-proc hoads::measure::table {path columns} {
+proc hoads::measure::text {path} {
     if {![file exists $path]} {
         fail "ngspice output $path is missing"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Rows must hold exactly the expected number of plain numbers, so an empty,
+# short, nan or garbled file is an error and never a zero.
+proc hoads::measure::table {path columns} {
+    set text [text $path]
     set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set rows {}
     set number 0
@@ -48,12 +53,7 @@ proc hoads::measure::table {path columns} {
 
 # "name = value" lines that a deck echoes
 proc hoads::measure::values {path names} {
-    if {![file exists $path]} {
-        fail "ngspice output $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text $path]
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -161,12 +161,7 @@ proc hoads::measure::margin {value bound sense} {
 
 # every "name = value" line of ngspice's print all; names may hold dots and #
 proc hoads::measure::operating_point {path} {
-    if {![file exists $path]} {
-        fail "ngspice output $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text $path]
     set found [dict create]
     set number 0
     foreach line [split $text \n] {
