@@ -1,4 +1,4 @@
-# tclsh benches/figures.tcl dc|startup ?FOLDER? ?NETLIST?
+# tclsh benches/figures.tcl BENCH ?FOLDER? ?NETLIST?
 # Figures of one bench run, from its deck run.sp, the cells it simulated and what it wrote. signoff
 # runs it after each run with SIGNOFF_DIR and SIGNOFF_NETLIST set, and the tests name both.
 
@@ -132,11 +132,62 @@ proc figures::startup {folder netlist} {
     puts [format "mos_vmax_lv_v = %.6g" [lindex $largest 0]]
 }
 
+# the RF benches: each band and tolerance is the specification's
+proc figures::sparam {folder netlist} {
+    set rows [hoads::measure::table [file join $folder sp.txt] 5]
+    puts [format "s21_avg_db = %.6g" [hoads::measure::average $rows 2 3.1e9 8e9]]
+    puts [format "s21_ripple_db = %.6g" [hoads::measure::ripple $rows 2 3.1e9 8e9]]
+    puts [format "s11_max_db = %.6g" [hoads::measure::maximum $rows 1 3.5e9 8e9]]
+    puts [format "s22_max_db = %.6g" [hoads::measure::maximum $rows 4 3.1e9 8e9]]
+    puts [format "s12_max_db = %.6g" [hoads::measure::maximum $rows 3 3.1e9 8e9]]
+    puts [format "flat_to_ghz = %.6g" [expr {[hoads::measure::flat_to $rows 2 3.1e9 8e9 1.5] / 1e9}]]
+}
+
+proc figures::bandedge {folder netlist} {
+    set rows [hoads::measure::table [file join $folder band.txt] 2]
+    puts [format "f3db_ghz = %.6g" [expr {[hoads::measure::upper_edge $rows 1 3.1e9 8e9 3.0] / 1e9}]]
+}
+
+proc figures::noise {folder netlist} {
+    set rows [hoads::measure::table [file join $folder noise.txt] 2]
+    puts [format "nf_avg_db = %.6g" [hoads::measure::nf_average $rows 3.1e9 8e9]]
+}
+
+# least mu over the sweep, and the decay 2 ns after the step at 0.5 ns
+proc figures::stability {folder netlist} {
+    lassign [hoads::measure::mu_min [hoads::measure::table [file join $folder stability.txt] 9]] mu frequency
+    puts stderr "least mu at [format %.4g $frequency] Hz"
+    puts [format "mu_min = %.6g" $mu]
+    set rows [hoads::measure::table [file join $folder step.txt] 2]
+    puts [format "ring_decay_db = %.6g" [hoads::measure::ring_decay $rows 0.5e-9 2.5e-9]]
+}
+
+# output power of the fundamental over the last ten of the twenty periods of each drive level
+proc figures::compression {folder netlist} {
+    set text [hoads::measure::text [file join $folder levels.txt]]
+    if {![regexp {levels = ([-0-9. ]+)} $text -> levels] || [llength $levels] < 2} {
+        error "levels.txt lists no drive levels"
+    }
+    set rows [hoads::measure::table [file join $folder drive.txt] 2]
+    set period [expr {1.0 / 6e9}]
+    set pairs {}
+    foreach input $levels index [lsearch -all $levels *] {
+        set from [expr {(20 * $index + 10) * $period}]
+        set to [expr {(20 * $index + 20) * $period}]
+        set amplitude [hoads::measure::amplitude $rows 6e9 $from [expr {$to - 0.01 * $period}]]
+        set output [expr {10.0 * log10($amplitude * $amplitude / 100.0) + 30.0}]
+        puts stderr [format "drive %s dBm: %.3f dBm out" $input $output]
+        lappend pairs [list $input $output]
+    }
+    puts [format "op1db_dbm = %.6g" [hoads::measure::compression $pairs]]
+}
+
 set kind [lindex $argv 0]
 set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
 set netlist [expr {[llength $argv] > 2 ? [lindex $argv 2] : [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]}]
-if {$kind ni {dc startup} || $folder eq "" || $netlist eq ""} {
-    puts stderr "usage: tclsh benches/figures.tcl dc|startup ?FOLDER? ?NETLIST?, or with SIGNOFF_DIR and SIGNOFF_NETLIST set"
+set kinds {dc startup sparam bandedge noise stability compression}
+if {$kind ni $kinds || $folder eq "" || $netlist eq ""} {
+    puts stderr "usage: tclsh benches/figures.tcl [join $kinds |] ?FOLDER? ?NETLIST?, or with SIGNOFF_DIR and SIGNOFF_NETLIST set"
     exit 2
 }
 if {[catch {figures::$kind $folder $netlist} message]} {

@@ -101,7 +101,7 @@ test startup-hv {an hv device is refused while no row covers it} -body {
 } -match glob -result {1 {} {figures: xdut.xinner.xm1 is an hv device*}}
 
 test usage {an unknown bench is refused} -body {
-    figures noise first
+    figures nokind first
 } -match glob -result {2 {} {}}
 
 # The DC power of the dc bench against a hand sum of the branches that the block draws from

@@ -218,3 +218,144 @@ proc hoads::measure::vce_extremes {op devices {pattern *}} {
     }
     concat $largest $least
 }
+
+# the highest grid frequency up to which a column stays within a tolerance of its band mean,
+# going up from the band's lower edge
+proc hoads::measure::flat_to {rows column low high tolerance} {
+    set middle [average $rows $column $low $high]
+    set last {}
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency < $low * (1 - 1e-9)} {
+            continue
+        }
+        if {abs([lindex $row $column] - $middle) > $tolerance} {
+            break
+        }
+        set last $frequency
+    }
+    if {$last eq {}} {
+        fail "the column is not within $tolerance dB of its mean at [expr {$low / 1e9}] GHz"
+    }
+    return $last
+}
+
+# the first frequency above the band where a column falls a drop below its band mean,
+# interpolated between grid points
+proc hoads::measure::upper_edge {rows column low high drop} {
+    set level [expr {[average $rows $column $low $high] - $drop}]
+    set previous {}
+    foreach row $rows {
+        lassign [list [lindex $row 0] [lindex $row $column]] frequency value
+        if {$frequency <= $high * (1 + 1e-9)} {
+            continue
+        }
+        if {$previous ne {} && $value < $level} {
+            lassign $previous f0 v0
+            if {$v0 < $level} {
+                return $f0
+            }
+            return [expr {$f0 + ($frequency - $f0) * ($v0 - $level) / ($v0 - $value)}]
+        }
+        set previous [list $frequency $value]
+    }
+    fail "the column does not fall $drop dB below its band mean above [expr {$high / 1e9}] GHz"
+}
+
+# least Edwards-Sinsky factor of either port over a table of f and complex S11 S21 S12 S22,
+# with its frequency
+proc hoads::measure::mu_min {rows} {
+    set least {}
+    foreach row $rows {
+        lassign $row frequency r11 i11 r21 i21 r12 i12 r22 i22
+        # determinant S11 S22 - S12 S21
+        set dr [expr {$r11 * $r22 - $i11 * $i22 - ($r12 * $r21 - $i12 * $i21)}]
+        set di [expr {$r11 * $i22 + $i11 * $r22 - ($r12 * $i21 + $i12 * $r21)}]
+        set loop [expr {hypot($r12 * $r21 - $i12 * $i21, $r12 * $i21 + $i12 * $r21)}]
+        # S22 - D conj(S11) and S11 - D conj(S22)
+        set a [expr {hypot($r22 - ($dr * $r11 + $di * $i11), $i22 - ($di * $r11 - $dr * $i11))}]
+        set b [expr {hypot($r11 - ($dr * $r22 + $di * $i22), $i11 - ($di * $r22 - $dr * $i22))}]
+        set first [expr {(1.0 - $r11 * $r11 - $i11 * $i11) / ($a + $loop)}]
+        set second [expr {(1.0 - $r22 * $r22 - $i22 * $i22) / ($b + $loop)}]
+        set value [expr {min($first, $second)}]
+        if {$least eq {} || $value < [lindex $least 0]} {
+            set least [list $value $frequency]
+        }
+    }
+    if {$least eq {}} {
+        fail "no frequency to judge stability at"
+    }
+    return $least
+}
+
+# how far a disturbance has decayed: its largest deviation from the final value after the start,
+# over the largest deviation from a given time on, in dB
+proc hoads::measure::ring_decay {rows start later} {
+    set final [lindex $rows end 1]
+    set peak 0.0
+    set late 0.0
+    foreach row $rows {
+        lassign $row time value
+        if {$time < $start} {
+            continue
+        }
+        set deviation [expr {abs($value - $final)}]
+        set peak [expr {max($peak, $deviation)}]
+        if {$time >= $later} {
+            set late [expr {max($late, $deviation)}]
+        }
+    }
+    if {[lindex $rows end 0] < $later} {
+        fail "the transient ends at [lindex $rows end 0] s, before [format %g $later] s"
+    }
+    if {$peak <= 0} {
+        fail "the output does not move after [format %g $start] s"
+    }
+    if {$late <= 0} {
+        return 300.0
+    }
+    expr {20.0 * log10($peak / $late)}
+}
+
+# amplitude of one frequency over a window of a uniformly sampled waveform, by its Fourier sum
+proc hoads::measure::amplitude {rows frequency from to} {
+    set re 0.0
+    set im 0.0
+    set count 0
+    set pi [expr {acos(-1)}]
+    foreach row $rows {
+        lassign $row time value
+        if {$time < $from || $time >= $to} {
+            continue
+        }
+        set re [expr {$re + $value * cos(2 * $pi * $frequency * $time)}]
+        set im [expr {$im + $value * sin(2 * $pi * $frequency * $time)}]
+        incr count
+    }
+    if {$count < 20} {
+        fail "$count samples from [format %g $from] s to [format %g $to] s, fewer than 20"
+    }
+    expr {2.0 * hypot($re, $im) / $count}
+}
+
+# output 1 dB compression point from {input_dbm output_dbm} pairs, rising input: the output power
+# where the gain has fallen 1 dB below that of the lowest drive, interpolated
+proc hoads::measure::compression {levels} {
+    if {[llength $levels] < 2} {
+        fail "fewer than two drive levels"
+    }
+    lassign [lindex $levels 0] in0 out0
+    set small [expr {$out0 - $in0}]
+    set previous {}
+    foreach level $levels {
+        lassign $level in out
+        set gain [expr {$out - $in}]
+        if {$previous ne {} && $gain <= $small - 1.0} {
+            lassign $previous pin pout pgain
+            set share [expr {($pgain - ($small - 1.0)) / ($pgain - $gain)}]
+            return [expr {$pout + $share * ($out - $pout)}]
+        }
+        set previous [list $in $out $gain]
+    }
+    fail "the gain does not fall 1 dB over the drive levels"
+}

@@ -113,15 +113,17 @@ proc hoads::netlist::gate_termination {sizes} {
         [spiral XLg1 line tap $lg1] \
         [resistor XRg1 line tap $rg1 $resistor_width] \
         [resistor XRg2 tap ref $rg2 $resistor_width] \
-        [capacitor XCt ref vss $decouple]]
+        [capacitor XCt ref vss $termination_decouple]]
 }
 
-# the collector line is fed from vcc through its termination
+# The collector line is fed from vcc through its termination. The supply decoupling has a
+# resistor in series, which damps the resonance of the supply lead with the capacitor.
 proc hoads::netlist::drain_termination {sizes} {
     dict with sizes {}
     dict create name drain_termination ports {line vcc vss} instances [list \
         [resistor XRd vcc line $rd $resistor_width] \
-        [capacitor XCvcc vcc vss $decouple]]
+        [resistor XRdamp vcc damp $supply_damping $resistor_width] \
+        [capacitor XCvcc damp vss $decouple]]
 }
 
 # The reference current rises with absolute temperature: Q2 has eight times the emitters of Q1

@@ -43,10 +43,18 @@ namespace eval hoads::size {
     variable spiral_outer_max 200.0
     variable resistor_width 10
 
-    # DC blocks: reactance at the lower band edge over the port impedance;
-    # decoupling: reactance at the lower band edge over the least Rg2 of the search
-    variable block_reactance 0.1
+    # DC blocks: reactance at the lower band edge over the port impedance, at which the step
+    # response of the stability bench decays in time; decoupling: reactance at the lower band
+    # edge over Rg2, and over the least Rg2 of the search for the supply and the cascode base.
+    # A larger capacitor after Rg2 slowed the step response: 34 pF gave 39.8 dB after 2 ns at
+    # the slow corner, 125 C and 1.8 V, and 20 pF gave 43 dB.
+    variable block_reactance 0.25
     variable decouple_reactance 0.1
+
+    # The supply is taken to reach the chip through 1 nH of bond wire, as the stability bench
+    # assumes. Its resonance with the supply decoupling is damped by a series resistor of the
+    # characteristic impedance sqrt(L/C).
+    variable supply_lead 1e-9
 
     # step 8 targets, tighter than the limits so that extraction has room
     variable targets {s11_max_db -9.5 s21_ripple_db 0.6 nf_avg_db 4.2}
@@ -379,6 +387,7 @@ proc hoads::size::block_sizes {common termination} {
 }
 
 proc hoads::size::size {root spec_path kit_path corner_names report_path command} {
+    variable supply_lead
     variable core_current
     variable core_units
     variable pmos_w
@@ -510,6 +519,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         half [dict get $half geometry] full [dict get $full geometry] \
         block_in $block block_out $block pad_base $pad_base pad_collector $pad_collector \
         rd $rl resistor_width $resistor_width decouple $decouple \
+        supply_damping [expr {sqrt($supply_lead / $decouple)}] \
         bias $bias]
 
     # step 5: gate termination for the least noise at the hottest point, S11 and ripple held with margin
@@ -524,7 +534,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     foreach rg1 [dict get $termination_grid rg1] {
         foreach rg2 [dict get $termination_grid rg2] {
             foreach lg1 [dict get $termination_grid lg1] {
-                set termination [dict create rg1 $rg1 rg2 $rg2 lg1 [dict get [spiral $lg1] geometry] lg1_henry $lg1]
+                set termination [dict create rg1 $rg1 rg2 $rg2 lg1 [dict get [spiral $lg1] geometry] lg1_henry $lg1 \
+                    termination_decouple [expr {1.0 / (2.0 * $pi * $low * $decouple_reactance * $rg2)}]]
                 lappend candidates [list [incr index] $termination]
             }
         }
@@ -725,7 +736,9 @@ proc hoads::size::report {facts} {
         [list "collector padding" "[femto $pad_collector] fF (cap_cmim $units_collector x $side_collector um square)"] \
         [list "spiral ends at each node" "[femto $ends] fF"] \
         [list "DC blocks" "[pico $block_in] pF"] \
-        [list "decoupling" "[pico $decouple] pF"] \
+        [list "decoupling of the supply and the cascode base" "[pico $decouple] pF"] \
+        [list "decoupling after Rg2" "[pico $termination_decouple] pF"] \
+        [list "supply damping in series with the decoupling" "[two $supply_damping] ohm"] \
         [list "reference" "npn13G2 Nx=$nx_ref, mirror ratio [expr {$nx * $devices}]"]]] ""
     dict with bias {}
     lappend out "## Bias" ""
@@ -797,6 +810,9 @@ proc hoads::size::report {facts} {
         {"cascode base from a VBE multiplier of 1.8 beside the collector line" "common-emitter VCE 0.547 V at 125 C and 1.8 V" "two stacked diodes; a multiplier of 2 would put twice its base-emitter voltage, about 1.7 V, across its own HBT at -40 C"}
         {"Qk with one emitter" "the start-up node stayed at 0.7 V at -40 C and 2.2 V, so Qs was not released" "Qk with four emitters"}
         {"M1 and M2 four units wide" "the mirror's gate node reached about 1.47 V at -40 C and 2.2 V, which Qs and Q2 see as VCE" "two units, which lowers the mirror's gate node"}
+        {"DC blocks of 10 pF, a reactance of 0.1 of the port impedance at 3.1 GHz" "the stability bench's step response was 28 dB down after 2 ns: the 1 nH supply lead rang with the supply decoupling near 0.86 GHz, and the blocks' time constant was 1 ns" "blocks of 0.25 of the port impedance and a resistor of sqrt(L/C) in series with the supply decoupling; blocks of 0.3 and 0.35 left no gate termination that holds S11 at -11 dB"}
+        {"34 pF after Rg2, from the least Rg2 of the search" "39.8 dB after 2 ns at the slow corner, 125 C, 1.8 V; 100 pF gave 34.9 dB" "the capacitor sized by the candidate's own Rg2, 20.5 pF for 25 ohm: 41.8 dB"}
+        {"stability bench with both ports referenced to the bench ground, behind 0.1 nH of ground lead" "mu down to -0.54 near 11 GHz, and a step response that did not decay; with 30 pH mu fell to -0.017 at 12 GHz" "ports referenced to the block's own ground, as a probe's or the neighbouring stages' are; the block must share its ground with them"}
         {"an allowance of 0.5 mA for the bias's own branches" "the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V" "allowance 0.7 mA"}
     }] ""
     lappend out "## Verdict" ""

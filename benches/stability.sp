@@ -1,0 +1,24 @@
+* stability bench of distributed_lna: S-parameters from 1 MHz to 300 GHz and a current step at the
+* input at 0.5 ns, with the leads of the package
+* The supply reaches the chip through one bond wire, 1 nH, and the block's ground reaches the
+* supply's return through several ground pads in parallel, 0.1 nH. The ports take the block's own
+* ground as their reference, as a probe's ground pads or a neighbouring block on the chip do. A
+* ground lead in series with both ports made the block oscillate near 3 GHz at 100 pH and 12 GHz
+* at 30 pH, so the block must share its ground with the stages around it. The cascode base and
+* its decoupling lie inside the block and get their lead from the layout's extraction, not here.
+Vcc supply 0 {vdd}
+Lsupply supply vcc 1n
+Lground chip 0 0.1n
+Xdut in out vcc chip distributed_lna
+Vp1 in chip dc 0 ac 1 portnum 1 z0 50
+Vp2 out chip dc 0 ac 0 portnum 2 z0 50
+Istep chip in pwl(0 0 0.5n 0 0.51n 1m)
+.control
+set wr_singlescale
+sp dec 50 1meg 300g
+wrdata stability.txt s_1_1 s_2_1 s_1_2 s_2_2
+tran 1p 4n
+let output = v(out) - v(chip)
+wrdata step.txt output
+.endc
+.end

@@ -74,12 +74,14 @@ The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_ho
 | full spiral | 1.251 nH, w 12.0 um, s 2.1 um, d 144.59 um, 2 turns, 2.86 ohm at 6 GHz |
 | half spiral | 0.626 nH, w 8.0 um, s 2.1 um, d 75.31 um, 2 turns, 2.35 ohm at 6 GHz |
 | Lg1 | 1.500 nH, w 8.0 um, s 2.1 um, d 161.89 um, 2 turns |
-| Rg1, Rg2, Rd | 70 ohm, 25 ohm, 50 ohm (rppd, 10 um wide or wider) |
+| Rg1, Rg2, Rd | 50 ohm, 20 ohm, 50 ohm (rppd, 10 um wide or wider) |
 | base padding | 282.9 fF (cap_cmim 1 x 13.73 um square) |
 | collector padding | 393.1 fF (cap_cmim 1 x 16.19 um square) |
 | spiral ends at each node | 60.2 fF |
-| DC blocks | 10.268 pF |
-| decoupling | 34.227 pF |
+| DC blocks | 4.107 pF |
+| decoupling of the supply and the cascode base | 34.227 pF |
+| decoupling after Rg2 | 25.670 pF |
+| supply damping in series with the decoupling | 5.41 ohm |
 | reference | npn13G2 Nx=1, mirror ratio 20 |
 
 ## Bias
@@ -121,7 +123,7 @@ The gate termination was searched over Rg1, Rg2 and Lg1 (64 candidates, runs und
 
 | Rg1 | Rg2 | Lg1 | NF (dB) | S11 (dB) | ripple (dB) |
 | --- | --- | --- | --- | --- | --- |
-| 70 ohm | 25 ohm | 1.500 nH | 3.64 | -11.37 | 0.38 |
+| 50 ohm | 20 ohm | 1.500 nH | 3.67 | -11.11 | 0.42 |
 
 ## Acceptance runs
 
@@ -129,47 +131,47 @@ The sized netlist with the spiral model and the kit's corner models, at every co
 
 | corner | T (C) | vcc (V) | S21 (dB) | ripple (dB) | S11 (dB) | S22 (dB) | NF (dB) | Pdc (mW) | VCE max (V) | gain cell VCE min (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | -40 | 1.8 | 16.88 | 0.32 | -11.38 | -24.24 | 1.97 | 12.12 | 0.892 | 0.698 |
-| typical | -40 | 2.2 | 17.12 | 0.32 | -11.37 | -24.27 | 1.96 | 15.83 | 1.290 | 0.907 |
-| typical | 125 | 1.8 | 15.38 | 0.38 | -12.11 | -20.68 | 3.32 | 18.73 | 0.727 | 0.613 |
-| typical | 125 | 2.2 | 15.78 | 0.37 | -12.11 | -20.71 | 3.30 | 24.66 | 0.977 | 0.790 |
-| slow | -40 | 1.8 | 15.24 | 0.63 | -10.18 | -19.13 | 2.19 | 10.79 | 0.871 | 0.698 |
-| slow | -40 | 2.2 | 15.45 | 0.61 | -10.23 | -19.18 | 2.18 | 14.06 | 1.270 | 0.918 |
-| slow | 125 | 1.8 | 13.45 | 0.66 | -11.25 | -17.65 | 3.64 | 15.97 | 0.733 | 0.619 |
-| slow | 125 | 2.2 | 13.78 | 0.62 | -11.34 | -17.70 | 3.62 | 20.86 | 0.974 | 0.832 |
-| fast | -40 | 1.8 | 18.58 | 0.82 | -10.96 | -22.39 | 1.85 | 13.59 | 0.913 | 0.697 |
-| fast | -40 | 2.2 | 18.84 | 0.83 | -10.94 | -22.28 | 1.84 | 17.83 | 1.312 | 0.898 |
-| fast | 125 | 1.8 | 17.22 | 0.64 | -11.65 | -21.40 | 3.14 | 21.56 | 0.723 | 0.610 |
-| fast | 125 | 2.2 | 17.69 | 0.67 | -11.63 | -21.26 | 3.12 | 28.68 | 0.979 | 0.756 |
-| slow_low_res | -40 | 1.8 | 16.52 | 0.52 | -11.05 | -23.38 | 2.14 | 13.15 | 0.886 | 0.689 |
-| slow_low_res | -40 | 2.2 | 16.74 | 0.50 | -11.11 | -23.43 | 2.13 | 17.17 | 1.284 | 0.910 |
-| slow_low_res | 125 | 1.8 | 14.63 | 0.54 | -12.07 | -22.93 | 3.57 | 19.07 | 0.741 | 0.616 |
-| slow_low_res | 125 | 2.2 | 15.07 | 0.51 | -12.18 | -22.98 | 3.54 | 25.36 | 0.953 | 0.818 |
-| fast_high_res | -40 | 1.8 | 17.26 | 0.38 | -10.76 | -21.56 | 1.85 | 11.17 | 0.896 | 0.704 |
-| fast_high_res | -40 | 2.2 | 17.51 | 0.40 | -10.74 | -21.56 | 1.85 | 14.60 | 1.294 | 0.906 |
-| fast_high_res | 125 | 1.8 | 16.01 | 0.38 | -11.34 | -18.82 | 3.14 | 18.01 | 0.715 | 0.613 |
-| fast_high_res | 125 | 2.2 | 16.37 | 0.37 | -11.31 | -18.83 | 3.13 | 23.55 | 0.998 | 0.772 |
+| typical | -40 | 1.8 | 16.69 | 0.41 | -11.12 | -17.55 | 1.99 | 12.13 | 0.892 | 0.697 |
+| typical | -40 | 2.2 | 16.93 | 0.42 | -11.11 | -17.58 | 1.98 | 15.84 | 1.290 | 0.907 |
+| typical | 125 | 1.8 | 15.21 | 0.36 | -11.65 | -15.87 | 3.35 | 18.77 | 0.727 | 0.613 |
+| typical | 125 | 2.2 | 15.60 | 0.35 | -11.65 | -15.91 | 3.33 | 24.72 | 0.977 | 0.789 |
+| slow | -40 | 1.8 | 15.11 | 0.73 | -11.08 | -15.06 | 2.20 | 10.80 | 0.871 | 0.698 |
+| slow | -40 | 2.2 | 15.32 | 0.72 | -11.09 | -15.08 | 2.19 | 14.07 | 1.270 | 0.918 |
+| slow | 125 | 1.8 | 13.33 | 0.72 | -11.75 | -14.11 | 3.67 | 16.02 | 0.733 | 0.618 |
+| slow | 125 | 2.2 | 13.67 | 0.69 | -11.78 | -14.14 | 3.64 | 20.93 | 0.974 | 0.831 |
+| fast | -40 | 1.8 | 18.32 | 0.89 | -10.92 | -19.55 | 1.86 | 13.60 | 0.913 | 0.697 |
+| fast | -40 | 2.2 | 18.58 | 0.90 | -10.91 | -19.50 | 1.86 | 17.84 | 1.312 | 0.898 |
+| fast | 125 | 1.8 | 16.97 | 0.78 | -11.36 | -17.74 | 3.17 | 21.59 | 0.723 | 0.609 |
+| fast | 125 | 2.2 | 17.44 | 0.80 | -11.35 | -17.76 | 3.15 | 28.72 | 0.979 | 0.756 |
+| slow_low_res | -40 | 1.8 | 16.35 | 0.66 | -11.78 | -19.36 | 2.16 | 13.17 | 0.886 | 0.689 |
+| slow_low_res | -40 | 2.2 | 16.57 | 0.65 | -11.79 | -19.40 | 2.15 | 17.19 | 1.284 | 0.910 |
+| slow_low_res | 125 | 1.8 | 14.48 | 0.63 | -12.50 | -17.31 | 3.61 | 19.13 | 0.741 | 0.615 |
+| slow_low_res | 125 | 2.2 | 14.92 | 0.62 | -12.55 | -17.36 | 3.58 | 25.45 | 0.953 | 0.818 |
+| fast_high_res | -40 | 1.8 | 17.03 | 0.50 | -10.45 | -16.05 | 1.86 | 11.17 | 0.896 | 0.704 |
+| fast_high_res | -40 | 2.2 | 17.28 | 0.51 | -10.43 | -16.07 | 1.85 | 14.61 | 1.294 | 0.906 |
+| fast_high_res | 125 | 1.8 | 15.79 | 0.39 | -10.85 | -14.62 | 3.16 | 18.04 | 0.715 | 0.612 |
+| fast_high_res | 125 | 2.2 | 16.15 | 0.41 | -10.83 | -14.65 | 3.14 | 23.58 | 0.998 | 0.772 |
 
 ## Targets
 
 | target | bound | worst | run | margin | verdict |
 | --- | --- | --- | --- | --- | --- |
-| s11_max_db | at most -9.5 | -11.37 | typical_-40_2.2 | 1.87 | met |
-| s21_ripple_db | at most 0.6 | 0.38 | typical_125_1.8 | 0.22 | met |
-| nf_avg_db | at most 4.2 | 3.64 | slow_125_1.8 | 0.56 | met |
+| s11_max_db | at most -9.5 | -11.11 | typical_-40_2.2 | 1.61 | met |
+| s21_ripple_db | at most 0.6 | 0.42 | typical_-40_2.2 | 0.18 | met |
+| nf_avg_db | at most 4.2 | 3.67 | slow_125_1.8 | 0.53 | met |
 
 The same runs against the limits of the specification:
 
 | row | limit | worst | run | margin |
 | --- | --- | --- | --- | --- |
-| s21_avg | at least 9 | 13.447 | slow_125_1.8 | 4.447 |
-| s21_ripple | at most 1.5 | 0.834 | fast_-40_2.2 | 0.666 |
-| s11_max | at most -8 | -10.184 | slow_-40_1.8 | 2.184 |
-| nf_avg | at most 4.5 | 3.644 | slow_125_1.8 | 0.856 |
-| pdc | at most 30 | 28.682 | fast_125_2.2 | 1.318 |
+| s21_avg | at least 9 | 13.333 | slow_125_1.8 | 4.333 |
+| s21_ripple | at most 1.5 | 0.902 | fast_-40_2.2 | 0.598 |
+| s11_max | at most -8 | -10.434 | fast_high_res_-40_2.2 | 2.434 |
+| nf_avg | at most 4.5 | 3.666 | slow_125_1.8 | 0.834 |
+| pdc | at most 30 | 28.721 | fast_125_2.2 | 1.279 |
 | vce_max | at most 1.5 | 1.312 | fast_-40_2.2 | 0.188 |
 
-A first cell with half the emitters in its common-emitter devices, and with them half its current, gives 1.86 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.45 dB (slow_125_1.8).
+A first cell with half the emitters in its common-emitter devices, and with them half its current, gives 2.02 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.33 dB (slow_125_1.8).
 
 ## Design attempts
 
@@ -183,6 +185,9 @@ Earlier sizings of this block were changed where a run missed a target or a limi
 | cascode base from a VBE multiplier of 1.8 beside the collector line | common-emitter VCE 0.547 V at 125 C and 1.8 V | two stacked diodes; a multiplier of 2 would put twice its base-emitter voltage, about 1.7 V, across its own HBT at -40 C |
 | Qk with one emitter | the start-up node stayed at 0.7 V at -40 C and 2.2 V, so Qs was not released | Qk with four emitters |
 | M1 and M2 four units wide | the mirror's gate node reached about 1.47 V at -40 C and 2.2 V, which Qs and Q2 see as VCE | two units, which lowers the mirror's gate node |
+| DC blocks of 10 pF, a reactance of 0.1 of the port impedance at 3.1 GHz | the stability bench's step response was 28 dB down after 2 ns: the 1 nH supply lead rang with the supply decoupling near 0.86 GHz, and the blocks' time constant was 1 ns | blocks of 0.25 of the port impedance and a resistor of sqrt(L/C) in series with the supply decoupling; blocks of 0.3 and 0.35 left no gate termination that holds S11 at -11 dB |
+| 34 pF after Rg2, from the least Rg2 of the search | 39.8 dB after 2 ns at the slow corner, 125 C, 1.8 V; 100 pF gave 34.9 dB | the capacitor sized by the candidate's own Rg2, 20.5 pF for 25 ohm: 41.8 dB |
+| stability bench with both ports referenced to the bench ground, behind 0.1 nH of ground lead | mu down to -0.54 near 11 GHz, and a step response that did not decay; with 30 pH mu fell to -0.017 at 12 GHz | ports referenced to the block's own ground, as a probe's or the neighbouring stages' are; the block must share its ground with them |
 | an allowance of 0.5 mA for the bias's own branches | the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V | allowance 0.7 mA |
 
 ## Verdict
