@@ -27,13 +27,13 @@ Review of the plan
      - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. size.test: sizing-hot-search shows that the gate termination is chosen by its noise at the slow corner, 125 C and 1.8 V. doc/sizing.md prints equation 3 term by term at 27 and 125 C.
    * - DR4 the bandwidth fault reaches no bench
      - ``bandedge`` bench and the own row ``band_edge``
-     - not built: the benches. The row ``band_edge`` is written with its bounds from the sized line cutoff of 12.72 GHz and stands in signoff/pending.
+     - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met on the schematic, 11.83 to 13.50 GHz over every corner and point. The fault ``bandwidth_as_written`` remakes the sizing, the schematics and their netlist with equation 5 as printed and is caught by ``band_edge/schematic`` in the sign-off run of the commit that added it. benches.test: bandedge-lowpass holds the bench to a hand figure.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. doc/sizing.md prints 1.86 dB beside the worst S21 margin of 4.45 dB, so the row s21_avg alone will not catch the fault. The fault itself is not built. The gain cell's generators take Nx from one sizes file, and views.test: views-emitters and views-one-emitter show it reaching both devices.
+     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. doc/sizing.md prints 1.86 dB beside the worst S21 margin, and the least S21 on the schematic is 13.33 dB, 4.33 dB above the limit. The fault ``emitter_halved`` halves the first section's emitters in the sized netlist and the schematic alike (the block is not laid out yet) and is not caught by ``s21_avg/schematic``. It stands in signoff/pending with this analysis, because only a weaker design would let the row see it.
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
-     - size.test: deck-pad runs the sizing deck on a matched 6.02 dB pad and reads its noise figure as the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. The noise bench of sign-off is not built.
+     - benches.test: noise-pad runs the sign-off noise bench on a matched 6.02 dB pad and holds its noise figure within 0.05 dB of the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. size.test: deck-pad does the same for the sizing's own deck.
    * - DR7 the locked pending list could not carry the layout phase
      - the lock holds every unbuilt row
      - ``signoff lock`` passes in every sign-off run. The block's drc, lvs, pex and lef rows are on the locked list but not in signoff/pending, because nothing fails under them while the block has no layout. They come back when the block is first laid out, if anything fails under them then.
@@ -45,7 +45,7 @@ Review of the plan
      - spiral_model.test: model-shunt-capacitance, model-shunt-spiral-full. extract.test: extract-spiral-shunt, extract-built-sparameters, extract-built-noise. Sign-off run of the review repairs, described under Spiral capacitance.
    * - DR10 the compression bench could take half of CI
      - one transient per corner, at most 8 steps
-     - not built: the compression bench and the time table
+     - benches/compression.sp drives 8 levels of 20 periods in one transient, and the row ``op1db`` runs once per corner. In the sign-off run of the commit that added it, the spec check with all seven benches took 37 s on 8 cores. benches.test: compression-limiter holds the bench to a tanh limiter within 1 dB. The table of CI times measured with 2 workers is not built.
 
 Review of the first cells
 -------------------------
@@ -144,8 +144,8 @@ Five cases were raised by a second reading of the plan. Each is listed with what
      - fixed in the schematic
      - Qs pulls the PMOS mirror on from zero current until Qk, a copy of the core's diode with four emitters, takes its base away. The own row ``startup`` compares the supply current at the end of a 1 us and a 100 us ramp from zero charge with that of the operating point. In the same sign-off run it was met on the schematic at every corner and point, at least 0.99994. figures.test: startup-slow-lower and startup-fast-lower take the lower of the two ramps. A netlist with Qs removed, run at the typical corner only, started too, and two of its nine runs stopped on a time step too small. So the row does not show that the branch is needed in simulation, only that the block starts.
    * - 3 nothing checks stability
-     - not built yet
-     - The block and its benches are not built. The own rows ``stability`` (least mu factor above 1 from 1 MHz to 300 GHz) and ``ring_decay`` (40 dB down 2 ns after a step) are written, with estimated lead inductance in the cascode base, emitter and supply to come in the bench. They stand in signoff/pending. The mechanism was probed on the gain cell alone, as described below.
+     - met on the schematic
+     - benches/stability.sp runs S-parameters from 1 MHz to 300 GHz and a current step at the input, with 1 nH in the supply lead and 0.1 nH in the ground lead, and the ports referenced to the block's own ground. The own rows ``stability`` (least mu above 1) and ``ring_decay`` (40 dB down 2 ns after the step) are met on the schematic at every corner and point, ring_decay at 41.8 dB at worst (slow, 125 C, 1.8 V). With the ports behind the ground lead the block oscillated (mu down to -0.54 near 11 GHz, and -0.017 with 30 pH), so it must share its ground with the stages around it, and doc/sizing.md records it. The cascode base lead lies inside the block and is not modelled until the layout's extraction. benches.test: stability-pad (mu of a matched pad, 4) and stability-decay (a coupling capacitor's decay by hand). The mechanism of the case was probed on the gain cell alone, as described below.
    * - 4 HBTs written from the record bypass the extracted wiring resistance
      - fixed
      - The generator records a point at the middle of every HBT terminal's pin. The own extraction labels each point on a copy of the cell reduced to metal and vias, so that Magic's resistance extraction puts a node there, and writes the HBT on those nodes with the resistor network between them and the ports. extract.test holds the built gain cell's emitter wire (built-emitter-resistance) and cascode base wire (built-cascode-base-resistance) to hand figures and requires the simulated gain to fall by the emitter wire (built-emitter-gain). The fault ``emitter_wiring_dropped`` plants the old form and must be caught by these tests.

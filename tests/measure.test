@@ -231,4 +231,107 @@ test vce-extremes-none {no HBT among the devices is an error} -body {
     failure {hoads::measure::vce_extremes [hoads::measure::operating_point [case print_all.txt]] $hbts nothing*}
 } -match glob -result {{HOADS MEASURE} *no npn13G2*}
 
+# flatness and the upper edge
+
+test flat-to-edge {a curve that leaves a 1.5 dB window of its mean first at 9.45 GHz is flat to 9.4 GHz} -body {
+    set rows [curve {expr {$f > 9.42e9 ? 10.0 - 1.51 : 10.0}}]
+    format %.2f [expr {[hoads::measure::flat_to $rows 1 3.1e9 8e9 1.5] / 1e9}]
+} -result 9.40
+
+test flat-to-inside {a curve that stays within 1.5 dB up to the grid's end is flat to 12 GHz} -body {
+    set rows [curve {expr {$f > 9.42e9 ? 10.0 - 1.49 : 10.0}}]
+    format %.2f [expr {[hoads::measure::flat_to $rows 1 3.1e9 8e9 1.5] / 1e9}]
+} -result 12.00
+
+test flat-to-none {a curve outside the window at the band's lower edge is flat to that edge only} -body {
+    set rows [curve {expr {$f < 3.2e9 ? 10.0 - 3.0 : 10.0}}]
+    format %.2f [expr {[hoads::measure::flat_to $rows 1 3.1e9 8e9 1.5] / 1e9}]
+} -result 3.10
+
+test flat-to-rise {a rise past the window counts like a fall} -body {
+    set rows [curve {expr {$f > 9.42e9 ? 10.0 + 1.51 : 10.0}}]
+    format %.2f [expr {[hoads::measure::flat_to $rows 1 3.1e9 8e9 1.5] / 1e9}]
+} -result 9.40
+
+# a straight fall of 1 dB a GHz from 10 dB at 9 GHz crosses 7 dB at 12 GHz, between grid points
+test upper-edge-interpolated {the 3 dB edge is interpolated between grid points} -body {
+    set rows [curve {expr {$f <= 9e9 ? 10.0 : 10.0 - ($f - 9e9) / 1e9 - 0.01}}]
+    format %.4f [expr {[hoads::measure::upper_edge $rows 1 3.1e9 8e9 3.0] / 1e9}]
+} -result 11.9900
+
+test upper-edge-none {a curve that never falls 3 dB is an error} -body {
+    failure {hoads::measure::upper_edge [curve {expr {10.0}}] 1 3.1e9 8e9 3.0}
+} -match glob -result {{HOADS MEASURE} *does not fall 3.0 dB*}
+
+# the Edwards-Sinsky factor: a matched 6.02 dB pad, S11 = S22 = 0 and S21 = S12 = 0.5, has
+# mu = 1 / |S12 S21| = 4; an amplifier with S11 = 0.9, S21 = 10, S12 = 0.1 and S22 = 0.2 has
+# D = 0.18 - 1 = -0.82 and mu = (1 - 0.81) / (|0.2 + 0.82 x 0.9| + 1) = 0.19 / 1.938 = 0.0980
+test mu-pad {a matched pad has mu 4} -body {
+    lassign [hoads::measure::mu_min {{1e9 0 0 0.5 0 0.5 0 0 0}}] mu frequency
+    format %.4f $mu
+} -result 4.0000
+
+test mu-least-first {the least mu is found at the first frequency} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min {{1e9 0.9 0 10 0 0.1 0 0.2 0} {2e9 0 0 0.5 0 0.5 0 0 0}}]
+} -result {0.0980 1e9}
+
+test mu-least-last {the least mu is found at the last frequency} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min {{1e9 0 0 0.5 0 0.5 0 0 0} {2e9 0.9 0 10 0 0.1 0 0.2 0}}]
+} -result {0.0980 2e9}
+
+test mu-empty {no frequency is an error} -body {
+    failure {hoads::measure::mu_min {}}
+} -match glob -result {{HOADS MEASURE} *no frequency*}
+
+# decay of e^(-t / 0.25 ns) from 0.5 ns, read 2 ns later: 20 log(e) x 8 = 69.49 dB
+proc decay {tau end} {
+    set rows {}
+    for {set index 0} {$index * 1e-12 <= $end} {incr index} {
+        set time [expr {$index * 1e-12}]
+        lappend rows [list $time [expr {$time < 0.5e-9 ? 0.0 : exp(-($time - 0.5e-9) / $tau)}]]
+    }
+    return $rows
+}
+
+test ring-decay-hand {an exponential decay reads 20 log(e) t / tau within 0.05 dB} -body {
+    expr {abs([hoads::measure::ring_decay [decay 0.25e-9 4e-9] 0.5e-9 2.5e-9] - 69.49) < 0.05}
+} -result 1
+
+test ring-decay-just-past {a time constant of 0.439 ns reads just under 40 dB} -body {
+    set value [hoads::measure::ring_decay [decay 0.439e-9 4e-9] 0.5e-9 2.5e-9]
+    list [expr {$value < 40.0}] [expr {$value > 39.7}]
+} -result {1 1}
+
+test ring-decay-short {a transient that ends before the later time is an error} -body {
+    failure {hoads::measure::ring_decay [decay 0.25e-9 2e-9] 0.5e-9 2.5e-9}
+} -match glob -result {{HOADS MEASURE} *ends at*before*}
+
+test ring-decay-still {an output that never moves is an error} -body {
+    failure {hoads::measure::ring_decay {{0 0.0} {1e-9 0.0} {3e-9 0.0}} 0.5e-9 2.5e-9}
+} -match glob -result {{HOADS MEASURE} *does not move*}
+
+# amplitude and compression
+test amplitude-hand {a 0.3 V sine at 6 GHz over ten whole periods reads 0.3 V} -body {
+    set rows {}
+    for {set index 0} {$index < 2000} {incr index} {
+        set time [expr {$index * 1e-12}]
+        lappend rows [list $time [expr {0.3 * sin(2 * acos(-1) * 6e9 * $time + 0.7) + 0.05}]]
+    }
+    format %.4f [hoads::measure::amplitude $rows 6e9 0 [expr {10.0 / 6e9}]]
+} -result 0.3000
+
+test amplitude-few {a window of fewer than 20 samples is an error} -body {
+    failure {hoads::measure::amplitude {{0 0} {1e-12 0}} 6e9 0 1e-9}
+} -match glob -result {{HOADS MEASURE} *fewer than 20*}
+
+# a gain of 10 dB that falls by 0.5 dB and then 1.5 dB at the last two of four levels:
+# 1 dB down lies halfway between the third and fourth levels, at an output of 2.5 dBm
+test compression-hand {the 1 dB point is interpolated in gain between levels} -body {
+    format %.3f [hoads::measure::compression {{-20 -10} {-15 -5} {-10 -0.5} {-5 3.5}}]
+} -result 1.500
+
+test compression-none {a gain that never falls 1 dB is an error} -body {
+    failure {hoads::measure::compression {{-20 -10} {-15 -5} {-10 -0.1}}}
+} -match glob -result {{HOADS MEASURE} *does not fall 1 dB*}
+
 cleanupTests

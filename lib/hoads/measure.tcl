@@ -220,10 +220,10 @@ proc hoads::measure::vce_extremes {op devices {pattern *}} {
 }
 
 # the highest grid frequency up to which a column stays within a tolerance of its band mean,
-# going up from the band's lower edge
+# going up from the band's lower edge; a column outside it there is flat to that edge only
 proc hoads::measure::flat_to {rows column low high tolerance} {
     set middle [average $rows $column $low $high]
-    set last {}
+    set last $low
     foreach row $rows {
         set frequency [lindex $row 0]
         if {$frequency < $low * (1 - 1e-9)} {
@@ -233,9 +233,6 @@ proc hoads::measure::flat_to {rows column low high tolerance} {
             break
         }
         set last $frequency
-    }
-    if {$last eq {}} {
-        fail "the column is not within $tolerance dB of its mean at [expr {$low / 1e9}] GHz"
     }
     return $last
 }

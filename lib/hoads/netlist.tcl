@@ -20,6 +20,13 @@ proc hoads::netlist::fail {message} {
     return -level 2 -code error -errorcode {HOADS NETLIST} "netlist: $message"
 }
 
+# the smallest cap_cmim; a padding below it is left out, because none can be drawn
+proc hoads::netlist::mim_least {} {
+    variable mim_density
+    variable mim_side_min
+    expr {$mim_density * 1e3 * $mim_side_min * $mim_side_min * 1e-15}
+}
+
 # a cap_cmim of C farads as square units in parallel, side in um
 proc hoads::netlist::mim {capacitance} {
     variable mim_density
@@ -166,10 +173,11 @@ proc hoads::netlist::block_cell {sizes} {
         [capacitor XCin in b0 $block_in] \
         [spiral XLb1 b0 b1 $half] \
         [spiral XLb2 b1 b2 $full] \
-        [spiral XLb3 b2 b3 $half] \
-        [capacitor XCpb1 b1 vss $pad_base] \
-        [capacitor XCpb2 b2 vss $pad_base] \
-        [instance Xgate gate_termination {b3 t2 vss} {} cell]]
+        [spiral XLb3 b2 b3 $half]]
+    if {$pad_base >= [mim_least]} {
+        lappend instances [capacitor XCpb1 b1 vss $pad_base] [capacitor XCpb2 b2 vss $pad_base]
+    }
+    lappend instances [instance Xgate gate_termination {b3 t2 vss} {} cell]
     foreach section {1 2} {
         set model [expr {$section == 1 ? $first : "gain_cell"}]
         for {set device 1} {$device <= $devices} {incr device} {
@@ -180,9 +188,11 @@ proc hoads::netlist::block_cell {sizes} {
         [instance Xfeed drain_termination {d0 vcc vss} {} cell] \
         [spiral XLd1 d0 d1 $half] \
         [spiral XLd2 d1 d2 $full] \
-        [spiral XLd3 d2 d3 $half] \
-        [capacitor XCpd1 d1 vss $pad_collector] \
-        [capacitor XCpd2 d2 vss $pad_collector] \
+        [spiral XLd3 d2 d3 $half]
+    if {$pad_collector >= [mim_least]} {
+        lappend instances [capacitor XCpd1 d1 vss $pad_collector] [capacitor XCpd2 d2 vss $pad_collector]
+    }
+    lappend instances \
         [capacitor XCout d3 out $block_out] \
         [instance Xbias bias {vcc vss t2 d0 casc} {} cell]
     dict create name distributed_lna ports {in out vcc vss} instances $instances

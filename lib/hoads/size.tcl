@@ -469,7 +469,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
             rb $rb nf_db [dict get $prediction nf_db] cin [dict get $cell cin]]
         lappend tried $row
         if {$density <= $knee_share * $knee && [dict get $prediction nf_db] <= $nf_target
-                && [dict get $cell cin] < $capacitance / 2.0} {
+                && [dict get $cell cin] < $capacitance} {
             set chosen $row
             break
         }
@@ -724,16 +724,24 @@ proc hoads::size::report {facts} {
         [list "current gain" [format %.0f [dict get $cell hfe]] [format %.0f [dict get $hot_cell hfe]]]]] ""
 
     lappend out "## Sizes" ""
-    lassign [hoads::netlist::mim $pad_base] side_base units_base
-    lassign [hoads::netlist::mim $pad_collector] side_collector units_collector
+    set padding [dict create]
+    foreach name {pad_base pad_collector} {
+        set value [set $name]
+        if {$value >= [hoads::netlist::mim_least]} {
+            lassign [hoads::netlist::mim $value] side units
+            dict set padding $name "[femto $value] fF (cap_cmim $units x $side um square)"
+        } else {
+            dict set padding $name "[femto $value] fF, left out because it is below the smallest cap_cmim"
+        }
+    }
     lappend out [table {element value} [list \
         [list "gain cells" "$devices x npn13G2 Nx=$nx common emitter and the same common base, twice"] \
         [list "full spiral" "[nano [dict get $full_spiral henry]] nH, [geometry_text $full], [two [dict get $full_spiral resistance]] ohm at 6 GHz"] \
         [list "half spiral" "[nano [dict get $half_spiral henry]] nH, [geometry_text $half], [two [dict get $half_spiral resistance]] ohm at 6 GHz"] \
         [list "Lg1" "[nano [dict get $best termination lg1_henry]] nH, [geometry_text $lg1]"] \
         [list "Rg1, Rg2, Rd" "[plain $rg1] ohm, [plain $rg2] ohm, [plain $rd] ohm (rppd, $resistor_width um wide or wider)"] \
-        [list "base padding" "[femto $pad_base] fF (cap_cmim $units_base x $side_base um square)"] \
-        [list "collector padding" "[femto $pad_collector] fF (cap_cmim $units_collector x $side_collector um square)"] \
+        [list "base padding" [dict get $padding pad_base]] \
+        [list "collector padding" [dict get $padding pad_collector]] \
         [list "spiral ends at each node" "[femto $ends] fF"] \
         [list "DC blocks" "[pico $block_in] pF"] \
         [list "decoupling of the supply and the cascode base" "[pico $decouple] pF"] \

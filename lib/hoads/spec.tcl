@@ -331,6 +331,13 @@ proc hoads::spec::rows {path} {
                 dict set row $key [toml_number $path $line $key $text]
             }
         }
+        if {[dict exists $keys stretch]} {
+            lassign [dict get $keys stretch] line text
+            if {$text ni {true false}} {
+                fail VALUE "$path:$line: stretch \"$text\" is neither true nor false"
+            }
+            dict set row stretch [expr {$text eq "true"}]
+        }
 
         set name [dict get $row name]
         if {[dict exists $rows $name]} {

@@ -1,0 +1,55 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests datasheet]
+configure {*}$argv
+
+source [file join $root lib hoads spec.tcl]
+source [file join $root lib hoads datasheet.tcl]
+set cases [file join $root tests cases datasheet]
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error, returned $message"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+set values [hoads::datasheet::values [file join $cases values.csv]]
+
+test worst-greatest-middle {the greatest power is found in the middle of its rows} -body {
+    hoads::datasheet::worst $values pdc schematic max
+} -result {28.68 {fast temp=125 vdd=2.2} 3 mW}
+
+test worst-least-first {the least S21 is found on its first row} -body {
+    hoads::datasheet::worst $values s21_avg schematic min
+} -result {13.33 {slow temp=125 vdd=1.8} 2 dB}
+
+test worst-least-reversed {the least S21 is found on its last row when the order turns} -body {
+    hoads::datasheet::worst [lreverse $values] s21_avg schematic min
+} -result {13.33 {slow temp=125 vdd=1.8} 2 dB}
+
+test worst-other-netlist {values of the schematic are not taken for the extracted column} -body {
+    hoads::datasheet::worst $values pdc extracted max
+} -result {}
+
+test sheet-both-bounds {a row with two bounds shows its least and greatest value} -body {
+    set limits [list [list band_edge {figure bandedge.f3db_ghz min 9.54 max 15.9} both]]
+    lindex [split [hoads::datasheet::sheet $values $limits test] \n] end-1
+} -result {| band_edge | at least 9.54, at most 15.9 | 11.83 to 13.5 GHz | fast temp=-40 vdd=2.2; slow temp=125 vdd=1.8 | 2 | not extracted |}
+
+test values-garbled {a value with its unit inside is an error} -body {
+    failure {hoads::datasheet::values [file join $cases garbled.csv]}
+} -match glob -result {{HOADS DATASHEET} *:2: line not understood*}
+
+test values-header {a file of another form is an error} -body {
+    failure {hoads::datasheet::values [file join $cases header.csv]}
+} -match glob -result {{HOADS DATASHEET} *:1: header not understood*}
+
+test values-missing {a missing file is an error} -body {
+    failure {hoads::datasheet::values [file join $cases no_such.csv]}
+} -match glob -result {{HOADS DATASHEET} *cannot read*}
+
+cleanupTests
