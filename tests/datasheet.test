@@ -31,6 +31,12 @@ test worst-least-reversed {the least S21 is found on its last row when the order
     hoads::datasheet::worst [lreverse $values] s21_avg schematic min
 } -result {13.33 {slow temp=125 vdd=1.8} 2 dB}
 
+test worst-tie {of equal values the first place in sorted order is taken, in either order of the rows} -body {
+    set tied {{stability {typical temp=27} 1.00002 {} schematic} {stability {fast temp=-40} 1.00002 {} schematic}}
+    list [lindex [hoads::datasheet::worst $tied stability schematic min] 1] \
+        [lindex [hoads::datasheet::worst [lreverse $tied] stability schematic min] 1]
+} -result {{fast temp=-40} {fast temp=-40}}
+
 test worst-other-netlist {values of the schematic are not taken for the extracted column} -body {
     hoads::datasheet::worst $values pdc extracted max
 } -result {}

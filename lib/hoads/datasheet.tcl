@@ -46,8 +46,12 @@ proc hoads::datasheet::worst {values row netlist sense} {
             continue
         }
         incr count
+
+        # equal values go to the first place in sorted order, so the sheet does not follow the
+        # order in which the runs ended
         if {$found eq {} || ($sense eq "max" && $value > [lindex $found 0])
-                || ($sense eq "min" && $value < [lindex $found 0])} {
+                || ($sense eq "min" && $value < [lindex $found 0])
+                || ($value == [lindex $found 0] && [string compare $where [lindex $found 1]] < 0)} {
             set found [list $value $where $unit]
         }
     }

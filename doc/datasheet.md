@@ -21,5 +21,5 @@ The schematic column holds the worst value of each row over every corner, temper
 | band_edge | at least 9.54, at most 15.9 | 11.83 to 13.5 GHz | fast temp=-40 vdd=2.2; slow temp=125 vdd=1.8 | 45 | not extracted |
 | startup | at least 0.9 | 1  | slow temp=27 vdd=1.8 | 45 | not extracted |
 | mos_vmax | at most 1.5 | 1.248 V | slow_low_res temp=125 vdd=2.2 | 45 | not extracted |
-| stability | at least 1.0 | 1  | typical temp=-40 vdd=1.8 | 45 | not extracted |
+| stability | at least 1.0 | 1  | fast temp=-40 vdd=1.8 | 45 | not extracted |
 | ring_decay | at least 40.0 | 41.84 dB | slow temp=125 vdd=1.8 | 45 | not extracted |
