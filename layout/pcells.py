@@ -18,7 +18,7 @@ with open(list) as devices:
             raise SystemExit(f"pcells: {list}:{number}: parameters must come in key value pairs")
         name, pcell = words[:2]
         params = dict(zip(words[2::2], words[3::2]))
-        for key in ("Nx", "nr_r"):
+        for key in ("Nx", "nr_r", "vn_columns", "vn_rows", "vt1_columns", "vt1_rows", "vt2_columns", "vt2_rows"):
             if key in params:
                 params[key] = int(params[key])
         cell = layout.create_cell(pcell, "SG13_dev", params)
