@@ -64,11 +64,11 @@ test rppd-size {50 ohm at 10 um by hand, and the kit model within 1 %} -body {
     list $size [within $ohms 50.0 0.01]
 } -result {{10 1.65} 1}
 
-# 15 ohm at 10 um would need 0.31 um; the least width is (260 x 0.4 + 70) / 15 = 11.6 um,
-# so 12 um and 0.42 um
+# 15 ohm at 10 um would need 0.31 um; the least width is (260 x 0.5 + 70) / 15 = 13.3 um,
+# so 13.5 um and (15 - 70 / 13.5) x 13.506 / 260 = 0.51 um
 test rppd-widened {a low value takes a wider resistor rather than a body below the kit minimum} -body {
     hoads::netlist::rppd_size 15 10
-} -result {12 0.42}
+} -result {13.5 0.51}
 
 # 10 pF at 1.5 fF/um^2 is 6667 um^2, two squares of 57.74 um within the 70 um unit
 test mim-size {a 10 pF capacitor by hand} -body {

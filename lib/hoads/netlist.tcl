@@ -9,11 +9,13 @@ namespace eval hoads::netlist {
     variable mim_side_max 70.0
     variable mim_side_min 7.0
 
-    # rppd: sheet resistance, width offset and head resistance of the kit model (res_typ)
+    # rppd: sheet resistance, width offset and head resistance of the kit model (res_typ), and
+    # the least length that the PCell draws (rppd_minL of its technology file); it draws a
+    # shorter one at that length, which LVS then refuses
     variable rppd_sheet 260.0
     variable rppd_offset 0.006
     variable rppd_head 35.0
-    variable rppd_length_min 0.4
+    variable rppd_length_min 0.5
 }
 
 proc hoads::netlist::fail {message} {

@@ -3,7 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set rundir [file join $root build tests gate_termination]
+set rundir [file join $root build tests terminations]
 file mkdir $rundir
 configure {*}$argv
 
@@ -13,7 +13,7 @@ foreach library {files spiral spec equations netlist simulate measure size} {
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set env(OMP_NUM_THREADS) 1
 
-# the sizes that layout/gate_termination.tcl draws
+# the sizes that layout/gate_termination.tcl and layout/drain_termination.tcl draw
 set sizes_path [file join $root build size sizes.tcl]
 if {![file exists $sizes_path]} {
     error "$sizes_path is missing: run hoads size first"
@@ -48,6 +48,20 @@ test rg2-hand {Rg2 as drawn within 1 % of its sized value by hand and of the kit
         [dict get $sizes rg2] $width $length $hand $model]
     list [within $hand [dict get $sizes rg2] 0.01] [within $model $hand 0.01]
 } -result {1 1}
+
+test rd-hand {Rd and the supply damping as drawn within 1 % of their sized values by hand and of the kit model} -body {
+    set result {}
+    foreach name {rd supply_damping} {
+        lassign [hoads::netlist::rppd_size [dict get $sizes $name] [dict get $sizes resistor_width]] width length
+        set hand [rppd_hand $width $length]
+        set model [hoads::size::rppd_resistance $kit [file join $rundir $name] [dict get $sizes $name] \
+            [dict get $sizes resistor_width] typ 27]
+        puts [format "%s: %.3f ohm sized, w %s um l %s um, %.3f ohm by hand, %.3f ohm in the model" \
+            $name [dict get $sizes $name] $width $length $hand $model]
+        lappend result [within $hand [dict get $sizes $name] 0.01] [within $model $hand 0.01]
+    }
+    return $result
+} -result {1 1 1 1}
 
 # cap_cmim by hand: 1.5 fF/um^2 over the area and 0.04 fF/um over the perimeter
 test ct-hand {one unit of the decoupling after Rg2 by hand and in the kit model at 100 MHz, within 0.5 %} -body {

@@ -40,11 +40,11 @@ Two probes are kept for the review table and are not part of CI: `make probe-cas
 | `gain_cell` | common-emitter and common-base npn13G2 with the same emitter count (10, from the sizing); the block puts two in parallel in each section | `in`, `out`, `casc` (cascode base), `vss` |
 | `spiral_full` | one `inductor2` TopMetal2 spiral of 1.6 nH, the first spiral cell | `LA`, `LB` on TopMetal1, `sub` |
 | `gate_termination` | Lg1 (`inductor2`) beside Rg1, then Rg2 (`rppd`) and the decoupling `cap_cmim`, laid out | `line`, `ref` on TopMetal1, `vss` on Metal5 |
-| `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling (schematic only) | `line`, `vcc`, `vss` |
+| `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling behind its damping resistor, laid out | `line`, `vcc` on Metal1, `vss` on Metal5 |
 | `bias` | reference that rises with absolute temperature, lv PMOS mirror, start-up, HBT reference of the cells and cascode base divider (schematic only) | `vcc`, `vss`, `ref`, `line`, `casc` |
 | `distributed_lna` | the block, lines of `inductor2` spirals and `cap_cmim` padding, DC blocks (schematic only) | `in`, `out`, `vcc`, `vss` |
 
-The layout of each cell is a Magic Tcl file in layout/ that places KLayout PCells written to build/pcells/ and read with `gds readonly true`. The gate termination takes its values from the sizing (build/size/sizes.tcl) and joins Metal1 to TopMetal1 and Metal5 with the kit's via_stack PCell.
+The layout of each cell is a Magic Tcl file in layout/ that places KLayout PCells written to build/pcells/ and read with `gds readonly true`. The gate and drain terminations take their values from the sizing (build/size/sizes.tcl) and join Metal1 to TopMetal1 and Metal5 with the kit's via_stack PCell. The drain termination holds no spiral and no HBT, so signoff's own extraction serves it.
 Each generator also writes a record of its devices (build/record/), which the own extraction uses.
 
 ## Extraction
