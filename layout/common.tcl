@@ -103,3 +103,28 @@ proc finish {cell} {
     select top cell
     gds write build/gds/$cell.gds
 }
+
+# a cell of one TopMetal2 spiral, its ports LA and LB on TopMetal1 leads below it and a substrate tie
+proc spiral_cell {cell geometry {device XL1}} {
+    lassign $geometry width space diameter turns
+    set inductor inductor2_$cell
+    pcells $cell [list \
+        $inductor inductor2 [list w ${width}u s ${space}u d ${diameter}u nr_r $turns] \
+        ptap1_tie ptap1 {} ]
+
+    start $cell
+    place ind $inductor 0 0
+    foreach port {LA LB} {
+        lassign [pcell_pin $cell $inductor $port TopMetal1 0 0] x1 y1 x2 y2
+        rect metal6 $x1 -8 $x2 0
+        pin $port metal6 $x1 -8 $x2 -6
+    }
+
+    # substrate tie between the leads
+    place tie ptap1_tie -0.39 -7.0
+    rect metal1 -0.5 -7.1 0.5 -6.1
+    pin sub metal1 -0.5 -7.1 0.5 -6.1
+
+    device $device LA LB sub inductor2 w=${width}u s=${space}u d=${diameter}u nr_r=$turns
+    finish $cell
+}

@@ -85,9 +85,9 @@ proc hoads::netlist::instance {name model pins {params {}} {kind device}} {
     dict create name $name model $model pins $pins params $params kind $kind
 }
 
-proc hoads::netlist::spiral {name a b geometry} {
+proc hoads::netlist::spiral {name a b geometry {substrate vss}} {
     lassign $geometry w s d turns
-    instance $name inductor2 [list $a $b vss] [list w ${w}u s ${s}u d ${d}u nr_r $turns]
+    instance $name inductor2 [list $a $b $substrate] [list w ${w}u s ${s}u d ${d}u nr_r $turns]
 }
 
 proc hoads::netlist::capacitor {name a b capacitance} {
@@ -198,6 +198,13 @@ proc hoads::netlist::block_cell {sizes} {
         [capacitor XCout d3 out $block_out] \
         [instance Xbias bias {vcc vss t2 d0 casc} {} cell]
     dict create name distributed_lna ports {in out vcc vss} instances $instances
+}
+
+# the spirals of the lines as cells of their own, for their layouts
+proc hoads::netlist::spiral_cells {sizes} {
+    lmap name {line_full line_half} key {full half} {
+        dict create name $name ports {LA LB sub} instances [list [spiral XLine LA LB [dict get $sizes $key] sub]]
+    }
 }
 
 # every cell of the block, leaves first
