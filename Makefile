@@ -11,9 +11,10 @@ XSCHEM := xschem --rcfile $(KIT)/libs.tech/xschem/xschemrc -n -s -q -x \
     --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 CELLS := gain_cell spiral_full
-PARTS := gate_termination drain_termination bias distributed_lna line_full line_half
+PARTS := gate_termination drain_termination bias distributed_lna line_full line_half dc_block pad_base pad_collector
 VIEWS := $(CELLS:%=xschem/%.sch)
-LAID := $(CELLS) gate_termination drain_termination line_full line_half
+CAPACITORS := dc_block pad_base pad_collector
+LAID := $(CELLS) gate_termination drain_termination line_full line_half $(CAPACITORS)
 GDS := $(LAID:%=build/gds/%.gds)
 NETLISTS := $(LAID:%=build/netlists/%.spice) build/netlists/distributed_lna.spice
 EXTRACTED := $(LAID:%=build/extract/%.spice)
@@ -45,7 +46,8 @@ update-views: views
 	cp $(CELLS:%=build/views/%.sch) $(PARTS:%=build/views/%.sch) $(PARTS:%=build/views/%.sym) xschem/
 
 layout gds: $(GDS)
-build/gds/gate_termination.gds build/gds/drain_termination.gds build/gds/line_full.gds build/gds/line_half.gds: build/size/sizes.tcl lib/hoads/netlist.tcl
+build/gds/gate_termination.gds build/gds/drain_termination.gds build/gds/line_full.gds build/gds/line_half.gds \
+    $(CAPACITORS:%=build/gds/%.gds): build/size/sizes.tcl lib/hoads/netlist.tcl
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
 	@mkdir -p build/gds build/log
 	echo 'if {[catch {source build/sizes.tcl; source $<} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \

@@ -128,3 +128,22 @@ proc spiral_cell {cell geometry {device XL1}} {
     device $device LA LB sub inductor2 w=${width}u s=${space}u d=${diameter}u nr_r=$turns
     finish $cell
 }
+
+# a cell of a cap_cmim of square units, top plates on TopMetal1 joined as port a along their lower
+# edges, bottom plates on Metal5 joined as port b along their upper edges
+proc mim_cell {cell side units} {
+    pcells $cell [list unit_mim cmim [list w ${side}u l ${side}u]]
+    start $cell
+    set pitch [expr {$side + 2.5}]
+    set right [expr {($units - 1) * $pitch + $side}]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set x [expr {$unit * $pitch}]
+        place c$unit unit_mim $x 0
+        rect metal6 [expr {$x + 2}] -3 [expr {$x + $side - 2}] 2
+    }
+    rect metal6 0 -7 $right -3
+    rect metal5 -0.6 [expr {$side + 0.6}] [expr {$right + 0.6}] [expr {$side + 4.6}]
+    pin a metal6 0 -7 $right -5
+    pin b metal5 -0.6 [expr {$side + 2.6}] [expr {$right + 0.6}] [expr {$side + 4.6}]
+    finish $cell
+}

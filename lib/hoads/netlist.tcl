@@ -207,6 +207,13 @@ proc hoads::netlist::spiral_cells {sizes} {
     }
 }
 
+# the block's DC block and padding capacitors as cells of their own, for their layouts
+proc hoads::netlist::capacitor_cells {sizes} {
+    lmap name {dc_block pad_base pad_collector} key {block_in pad_base pad_collector} {
+        dict create name $name ports {a b} instances [list [capacitor XC a b [dict get $sizes $key]]]
+    }
+}
+
 # every cell of the block, leaves first
 proc hoads::netlist::cells {sizes} {
     set cells [list [gain_cell gain_cell [dict get $sizes nx]]]

@@ -1,0 +1,5 @@
+# the pad base capacitor of the block, from the sizing
+source layout/common.tcl
+source lib/hoads/netlist.tcl
+source build/size/sizes.tcl
+mim_cell pad_base {*}[hoads::netlist::mim [dict get $sizes pad_base]]

@@ -40,6 +40,7 @@ Two probes are kept for the review table and are not part of CI: `make probe-cas
 | `gain_cell` | common-emitter and common-base npn13G2 with the same emitter count (10, from the sizing); the block puts two in parallel in each section | `in`, `out`, `casc` (cascode base), `vss` |
 | `spiral_full` | one `inductor2` TopMetal2 spiral of 1.6 nH, the first spiral cell | `LA`, `LB` on TopMetal1, `sub` |
 | `line_full`, `line_half` | one `inductor2` spiral each, the full section and the half sections at the ends of both lines, from the sizing | `LA`, `LB` on TopMetal1, `sub` |
+| `dc_block`, `pad_base`, `pad_collector` | the `cap_cmim` of the DC blocks and of the padding of each base and collector line node, in square units, from the sizing | `a` (top plates) on TopMetal1, `b` (bottom plates) on Metal5 |
 | `gate_termination` | Lg1 (`inductor2`) beside Rg1, then Rg2 (`rppd`) and the decoupling `cap_cmim`, laid out | `line`, `ref` on TopMetal1, `vss` on Metal5 |
 | `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling behind its damping resistor, laid out | `line`, `vcc` on Metal1, `vss` on Metal5 |
 | `bias` | reference that rises with absolute temperature, lv PMOS mirror, start-up, HBT reference of the cells and cascode base divider (schematic only) | `vcc`, `vss`, `ref`, `line`, `casc` |
