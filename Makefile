@@ -43,7 +43,10 @@ build/views/distributed_lna.sch: build/size/sizes.tcl hoads lib/hoads/*.tcl xsch
 # after a change of the sizes: take the generated schematics and symbols into xschem/
 .PHONY: update-views
 update-views: views
-	cp $(CELLS:%=build/views/%.sch) $(PARTS:%=build/views/%.sch) $(PARTS:%=build/views/%.sym) xschem/
+	cp $(CELLS:%=build/views/%.sch) xschem/
+	for view in $(PARTS:%=%.sch) $(PARTS:%=%.sym); do \
+	    if [ -f build/views/$$view ]; then cp build/views/$$view xschem/; fi; \
+	done
 
 layout gds: $(GDS)
 build/gds/gate_termination.gds build/gds/drain_termination.gds build/gds/line_full.gds build/gds/line_half.gds \

@@ -207,11 +207,16 @@ proc hoads::netlist::spiral_cells {sizes} {
     }
 }
 
-# the block's DC block and padding capacitors as cells of their own, for their layouts
+# the block's DC block and padding capacitors as cells of their own, for their layouts; a padding
+# that the block leaves out has no cell
 proc hoads::netlist::capacitor_cells {sizes} {
-    lmap name {dc_block pad_base pad_collector} key {block_in pad_base pad_collector} {
-        dict create name $name ports {a b} instances [list [capacitor XC a b [dict get $sizes $key]]]
+    set cells {}
+    foreach name {dc_block pad_base pad_collector} key {block_in pad_base pad_collector} {
+        if {[dict get $sizes $key] >= [mim_least]} {
+            lappend cells [dict create name $name ports {a b} instances [list [capacitor XC a b [dict get $sizes $key]]]]
+        }
     }
+    return $cells
 }
 
 # every cell of the block, leaves first
