@@ -16,7 +16,12 @@ proc pcells {cell devices} {
     }
     close $handle
     set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
+    # a GDS or pin file left from an earlier build is never read in place of this one
+    file delete -force $out [string map {.gds .pins} $out]
     exec klayout -zz -r layout/pcells.py -rd list=$list -rd out=$out >@ stdout 2>@ stderr
+    if {![file exists $out] || [file mtime $out] < [file mtime $list]} {
+        error "pcells: klayout wrote no $out"
+    }
     gds readonly true
     gds read $out
 }
