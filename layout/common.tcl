@@ -16,6 +16,11 @@ proc pcells {cell devices} {
     }
     close $handle
     set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
+    # the kit's PCell library writes each module, preprocessed, to a fixed name in the
+    # temporary folder and removes it after loading; two KLayout runs at once share that
+    # name, and one can lose its module, so each cell gets a temporary folder of its own
+    set ::env(TMPDIR) [file normalize build/tmp/$cell]
+    file mkdir $::env(TMPDIR)
     # a GDS or pin file left from an earlier build is never read in place of this one
     file delete -force $out [string map {.gds .pins} $out]
     exec klayout -zz -r layout/pcells.py -rd list=$list -rd out=$out >@ stdout 2>@ stderr
