@@ -30,7 +30,7 @@ Review of the plan
      - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met on the schematic, 11.83 to 13.50 GHz over every corner and point. The fault ``bandwidth_as_written`` remakes the sizing, the schematics and their netlist with equation 5 as printed and is caught by ``band_edge/schematic`` in the sign-off run of the commit that added it. benches.test: bandedge-lowpass holds the bench to a hand figure.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. doc/sizing.md prints 1.86 dB beside the worst S21 margin, and the least S21 on the schematic is 13.33 dB, 4.33 dB above the limit. The fault ``emitter_halved`` halves the first section's emitters in the sized netlist and the schematic alike (the block is not laid out yet) and is not caught by ``s21_avg/schematic``. It stands in signoff/pending with this analysis, because only a weaker design would let the row see it.
+     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. The sizing report (section Targets) prints a drop of 2.02 dB at the typical corner, 27 C and 2 V, beside the worst S21 margin of 4.33 dB; the least S21 on the schematic is 13.33 dB in the sign-off run of ba5a59e, 4.33 dB above the limit. The fault ``emitter_halved`` halves the first section's emitters in the sized netlist and the schematic alike (the block is not laid out yet) and is not caught by ``s21_avg/schematic``. It stands in signoff/pending with this analysis, because only a weaker design would let the row see it.
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
      - benches.test: noise-pad runs the sign-off noise bench on a matched 6.02 dB pad and holds its noise figure within 0.05 dB of the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. size.test: deck-pad does the same for the sizing's own deck.

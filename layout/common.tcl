@@ -24,7 +24,7 @@ proc pcells {cell devices} {
     # a GDS or pin file left from an earlier build is never read in place of this one
     file delete -force $out [string map {.gds .pins} $out]
     exec klayout -zz -r layout/pcells.py -rd list=$list -rd out=$out >@ stdout 2>@ stderr
-    if {![file exists $out] || [file mtime $out] < [file mtime $list]} {
+    if {![file exists $out]} {
         error "pcells: klayout wrote no $out"
     }
     gds readonly true
