@@ -182,7 +182,48 @@ The same run gave a transconductance 0.875 dB lower than with every wire shorted
 The emitter plate is fed from one end, so its wire grows with the emitter count; feeding it from both ends would halve it and is left for the block's layout.
 The emitter point sits at the middle of the emitter plate, so the whole plate current is taken to flow from there.
 With equal current in the emitters along the plate, the effective resistance is lower, so the extraction overstates the loss somewhat. This was not simulated.
-Only cells with HBTs get a resistance network. The copy for it has the HBT, tie and diffusion layers erased, which would also cut MOS and resistor devices, so cells that hold those need their own terminal points before the same method serves them.
+Wiring resistance of the terminations
+-------------------------------------
+
+The own extraction also gives ``rppd``, ``cap_cmim`` and lv MOS devices a terminal point at each of their terminals.
+The generator writes each point where the PCell draws the terminal: the middle of each resistor head, the middle of each capacitor plate and the middle of each source and drain strip.
+The copy for the resistance network has the bodies of these devices erased as well, so that no device joins two nets.
+Magic's capacitance on a resistor body is left out, because the kit's ``rppd`` model holds it.
+
+The first run with these points showed 4.5 ohm in series with Rg1, Rg2 and the supply damping resistor.
+The kit's ``via_stack`` PCell draws a single TopVia1 unless told otherwise, and Magic's technology gives 2.2 ohm for one TopVia1 and 9 ohm for each cut of Via1 to Via4.
+Every Metal1 to TopMetal1 stack at a resistor head is now as wide as the head, with six rows of Via1 to Via4 and three rows of TopVia1.
+The Rg2 tap and the vcc rail of the collector termination were widened in the same change.
+The figures below come from the ``make test`` run of the commit that made the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire
+     - before
+     - after
+   * - Rg2 lower head to ``ref``
+     - 4.57 ohm
+     - 0.465 ohm, 0.445 ohm by hand
+   * - Rg1 upper head to ``line``
+     - 4.59 ohm
+     - 0.513 ohm
+   * - Rg2 upper head to ``tap``
+     - 1.01 ohm
+     - 0.610 ohm
+   * - damping resistor to the decoupling
+     - 4.56 ohm
+     - 0.290 ohm
+   * - damping resistor to ``vcc``
+     - 1.42 ohm
+     - 0.270 ohm
+   * - first unit of Ct to ``ref``
+     - 0.224 ohm
+     - 0.216 ohm, 0.202 ohm by hand
+
+wiring.test holds the Rg2 wire and the Ct wire to their hand figures within 10 %.
+In the same run the DC resistance from ``line`` to ``ref`` rose by 1.016 ohm with the wiring, against 1.075 ohm in the wires of Rg2's two heads, and the real part of the impedance at ``ref`` at 5 GHz rose by 0.394 ohm.
+The damping resistor of 5.41 ohm still carries about 0.56 ohm of wiring, 10 % of its value, and the sizing does not subtract it. Its effect on ring_decay is seen only once the block is extracted.
 
 Cascode base inductance
 -----------------------

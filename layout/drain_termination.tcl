@@ -12,7 +12,8 @@ pcells $cell [list \
     rd_rppd rppd [list w ${rd_w}u l ${rd_l}u b 0] \
     damp_rppd rppd [list w ${damp_w}u l ${damp_l}u b 0] \
     vcc_mim cmim [list w ${side}u l ${side}u] \
-    stack_top via_stack {b_layer Metal1 t_layer TopMetal1 vn_columns 4 vn_rows 4} \
+    stack_top via_stack [wide_stack $damp_w] \
+    stack_rd via_stack [wide_stack $rd_w] \
     stack_low via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 4} \
     ptap1_tie ptap1 {} ]
 
@@ -23,9 +24,13 @@ place rd rd_rppd 0 0
 set damp_x [expr {$rd_w + 10.0}]
 place damp damp_rppd $damp_x 0
 rect metal1 0.02 -3 [expr {$damp_x + $damp_w - 0.02}] 0
+place via_vcc_rd stack_rd [expr {$rd_w / 2.0}] -1.5
+place via_vcc_damp stack_top [expr {$damp_x + $damp_w / 2.0}] -1.5
+rect metal6 0.02 -12 [expr {$damp_x + $damp_w - 0.02}] -0.03
 
 # Rd's upper head is the line end
 rect metal1 0.02 $rd_l [expr {$rd_w - 0.02}] [expr {$rd_l + 4}]
+place via_line stack_rd [expr {$rd_w / 2.0}] [expr {$rd_l + 1.6}]
 
 # the damping resistor's upper head up to the top plates of the decoupling
 set top [expr {$damp_l + 4}]
@@ -35,7 +40,7 @@ place via_damp stack_top $stack_x [expr {$top - 1.2}]
 set pitch [expr {$side + 2.5}]
 set base [expr {$top + 8}]
 set right [expr {($units - 1) * $pitch + $side}]
-rect metal6 [expr {$stack_x - 1}] [expr {$top - 2}] [expr {$stack_x + 1}] [expr {$base - 2}]
+rect metal6 [expr {$damp_x + 1}] [expr {$top - 2}] [expr {$damp_x + $damp_w - 1}] [expr {$base - 2}]
 rect metal6 0 [expr {$base - 6}] $right [expr {$base - 2}]
 for {set unit 0} {$unit < $units} {incr unit} {
     set x [expr {$unit * $pitch}]
@@ -51,8 +56,18 @@ rect metal1 -10.5 [expr {$over + 0.5}] -4 [expr {$over + 3.5}]
 place via_vss stack_low -6 [expr {$over + 2}]
 rect metal5 -8 $over 0 [expr {$over + 4}]
 
-pin vcc metal1 0.02 -3 [expr {$damp_x + $damp_w - 0.02}] -1
-pin line metal1 0.02 [expr {$rd_l + 2}] [expr {$rd_w - 0.02}] [expr {$rd_l + 4}]
+pin vcc metal6 0.02 -12 [expr {$damp_x + $damp_w - 0.02}] -10
+pin line metal6 [expr {$rd_w / 2.0 - 4.41}] [expr {$rd_l + 1.6}] [expr {$rd_w / 2.0 + 4.41}] [expr {$rd_l + 3.07}]
 pin vss metal5 -8 $over -4 [expr {$over + 4}]
+net damp metal6 0 [expr {$base - 6}] $right [expr {$base - 4}]
+
+device XRd vcc line vss rppd w=${rd_w}u l=${rd_l}u b=0
+rppd_points XRd 0 0 $rd_w $rd_l
+device XRdamp vcc damp vss rppd w=${damp_w}u l=${damp_l}u b=0
+rppd_points XRdamp $damp_x 0 $damp_w $damp_l
+for {set unit 0} {$unit < $units} {incr unit} {
+    device XCvcc_$unit damp vss cap_cmim w=${side}u l=${side}u
+    cmim_points XCvcc_$unit [expr {$unit * $pitch}] $base $side $side
+}
 
 finish $cell

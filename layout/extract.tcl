@@ -37,7 +37,8 @@ if {$taps eq {}} {
 
 # resistance, on a copy reduced to metal and vias
 # Magic finds one unconnected emitter in an npn13G2, so its devices are erased and the contacts left
-# as metal1. Each terminal gets a label at the middle of its pin, which extresist makes a node.
+# as metal1. The bodies of resistors, capacitors and transistors go too, so that no device joins two
+# nets. Each terminal gets a label at its point, which extresist makes a node.
 load $cell -silent
 select top cell
 flatten ${cell}_wires
@@ -45,6 +46,7 @@ load ${cell}_wires -silent
 select top cell
 box values {*}[box values]
 erase pwell,pbase,ndiff,nemitter,gec,psd,ptap
+erase ppolyres,mimcap,mimcc,pmos,nmos,pdiff,nwell,ntap
 set tap_names {}
 foreach tap $taps {
     lassign $tap device terminal layer x y

@@ -17,7 +17,7 @@ pcells $cell [list \
     rg1_rppd rppd [list w ${rg1_w}u l ${rg1_l}u b 0] \
     rg2_rppd rppd [list w ${rg2_w}u l ${rg2_l}u b 0] \
     ct_mim cmim [list w ${side}u l ${side}u] \
-    stack_top via_stack {b_layer Metal1 t_layer TopMetal1 vn_columns 4 vn_rows 4} \
+    stack_top via_stack [wide_stack $rg1_w] \
     stack_low via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 4} \
     ptap1_tie ptap1 {} ]
 
@@ -32,15 +32,16 @@ net tap metal6 1.05 -16 9.05 -14
 # Rg1 between the leads: its upper head to LA, its lower head to LB
 place rg1 rg1_rppd -5 -12
 rect metal1 -8 [expr {-12 + $rg1_l}] 4.98 -6.0
-place via_line stack_top -5 -7.5
+place via_line stack_top -5.4 -7.5
 rect metal1 -4.98 -14.31 24.98 -12.0
-place via_tap stack_top 5 -13.2
+rect metal1 5.4 -14.31 24.98 -6.5
+place via_tap stack_top 5.4 -13.2
 
 # Rg2 from the tap down to the bias node
 place rg2 rg2_rppd 15 [expr {-14.31 - $rg2_l}]
 rect metal1 15.02 -19 24.98 [expr {-14.31 - $rg2_l}]
 place via_ref stack_top 20 -17.6
-rect metal6 19 -30 21 -16.7
+rect metal6 16 -30 24 -16.7
 
 # decoupling: top plates on TopMetal1 to the bias node, bottom plates on Metal5 to vss
 set pitch [expr {$side + 2.5}]
@@ -61,9 +62,17 @@ place via_vss stack_low -86 [expr {$bottom - 2}]
 rect metal5 -88 [expr {$bottom - 4}] -80 $bottom
 
 pin line metal6 -9.05 -8.5 -1.05 -6.5
-pin ref metal6 19 -30 21 -28
+pin ref metal6 16 -30 24 -28
 pin vss metal5 -88 [expr {$bottom - 4}] -84 $bottom
 
 device XLg1 line tap vss inductor2 w=${width}u s=${space}u d=${diameter}u nr_r=$turns
+device XRg1 tap line vss rppd w=${rg1_w}u l=${rg1_l}u b=0
+rppd_points XRg1 -5 -12 $rg1_w $rg1_l
+device XRg2 ref tap vss rppd w=${rg2_w}u l=${rg2_l}u b=0
+rppd_points XRg2 15 [expr {-14.31 - $rg2_l}] $rg2_w $rg2_l
+for {set unit 0} {$unit < $units} {incr unit} {
+    device XCt_$unit ref vss cap_cmim w=${side}u l=${side}u
+    cmim_points XCt_$unit [expr {-80 + $unit * $pitch}] $bottom $side $side
+}
 
 finish $cell

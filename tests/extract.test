@@ -156,6 +156,58 @@ test wired-missing-network {a missing network file is an error} -body {
     wired_netlist gain_cell.taps no_such.resist
 } -returnCodes error -match glob -result {*cannot read*}
 
+# resistors and capacitors from the record, their terminals on the network
+
+proc term_netlist {{magic term.magic.spice} {wires term.wires} {record term.record}} {
+    hoads::extract::netlist term [case term.schematic.spice] [case $magic] [case $record] \
+        [case term.taps] [case term.resist] [case $wires]
+}
+
+test term-devices {an rppd and a cap_cmim are written from the record with their terminals on the network} -body {
+    set text [term_netlist]
+    list [element_lines $text XR1] [element_lines $text XC1] [llength [element_lines $text Rw]]
+} -result {{{XR1 XR1_A XR1_B vss rppd w=2u l=10u b=0}} {{XC1 XC1_A XC1_B cap_cmim w=10u l=10u}} 4}
+
+# the body of XR1 runs from x = 0 to 2 um and y = 0 to 10 um, with 0.01 um of tolerance; magic's
+# node a_n1_0# lies at x = -0.005 um and a_n4_0# at x = -0.02 um
+test term-body-dropped {a capacitor on a node just inside a resistor body is left to the kit model} -body {
+    set text [term_netlist]
+    list [lsearch -all -inline -glob [split $text \n] {*a_n1_0#*}] [lindex [split $text \n] 1]
+} -result {{} {* 2e-15 F of magic's capacitance on resistor bodies left to the kit's model}}
+
+test term-body-outside {a capacitor on a node just outside every resistor body stays an error} -body {
+    term_netlist term_outside.magic.spice
+} -returnCodes error -match glob -result {*capacitor node a_n4_0# of term is no node of the resistance network*}
+
+test term-count {magic and the record must agree on the number of each kind} -body {
+    term_netlist term_two_rppd.magic.spice
+} -returnCodes error -match glob -result {*magic finds 2 rppd in term and the record holds 1*}
+
+test term-wrong-net {a resistor head on another net than the record's is an error} -body {
+    term_netlist term.magic.spice term_wrong_net.wires
+} -returnCodes error -match glob -result {*terminal XR1_B of XR1 lies on net a, not on b*}
+
+test term-no-scale {a body test without magic's scale is an error} -body {
+    term_netlist term.magic.spice term_no_scale.wires
+} -returnCodes error -match glob -result {*has no scale line*}
+
+test term-garbled-scale {a scale that is no number is an error} -body {
+    term_netlist term.magic.spice term_garbled_scale.wires
+} -returnCodes error -match glob -result {*scale not understood*}
+
+test record-mos {a MOS record line keeps its four nodes and sizes} -body {
+    set device [lindex [hoads::extract::record [case mos.record]] 0]
+    list [dict get $device nodes] [dict get $device params]
+} -result {{d g s vdd} {w 2u l 2u ng 1}}
+
+test record-mos-no-fingers {a MOS record line without its finger count is an error} -body {
+    hoads::extract::record [case mos_no_ng.record]
+} -returnCodes error -match glob -result {*sg13_lv_pmos has no ng*}
+
+test record-wired {a record with resistors needs terminal points, one with spirals only does not} -body {
+    list [hoads::extract::wired [case term.record]] [hoads::extract::wired [case spiral_full.record]]
+} -result {1 0}
+
 # net names resolved from magic's equiv lines
 # Each resolution runs in a child interpreter under a command count, so a resolver that loops
 # fails the case instead of hanging the suite.

@@ -1,6 +1,17 @@
 # own extracted netlist: magic's wiring capacitance around devices written from the generator's record
 
-namespace eval hoads::extract {}
+namespace eval hoads::extract {
+    # what the record carries of each kind: its parameters, its node count, and the terminals that
+    # the generator gives points for, in node order; the nodes after them (substrate, body) stay nets
+    variable kinds {
+        npn13G2 {params {Nx le we} nodes 4 terminals {C B E}}
+        inductor2 {params {w s d nr_r} nodes 3 terminals {}}
+        rppd {params {w l b} nodes 3 terminals {A B}}
+        cap_cmim {params {w l} nodes 2 terminals {A B}}
+        sg13_lv_pmos {params {w l ng} nodes 4 terminals {D G S}}
+        sg13_lv_nmos {params {w l ng} nodes 4 terminals {D G S}}
+    }
+}
 
 proc hoads::extract::fail {message} {
     return -code error -errorcode {HOADS EXTRACT} "extract: $message"
@@ -103,6 +114,7 @@ proc hoads::extract::value {text} {
 }
 
 proc hoads::extract::record {path} {
+    variable kinds
     set devices {}
     set number 0
     foreach line [read_lines $path] {
@@ -130,19 +142,11 @@ proc hoads::extract::record {path} {
             dict set params $key $setting
         }
         set nodes [lrange $words 1 [expr {$at - 1}]]
-        switch -- $model {
-            npn13G2 {
-                set wanted {Nx le we}
-                set count 4
-            }
-            inductor2 {
-                set wanted {w s d nr_r}
-                set count 3
-            }
-            default {
-                fail "$path:$number: model $model is not one that the record carries"
-            }
+        if {![dict exists $kinds $model]} {
+            fail "$path:$number: model $model is not one that the record carries"
         }
+        set wanted [dict get $kinds $model params]
+        set count [dict get $kinds $model nodes]
         if {[llength $nodes] != $count} {
             fail "$path:$number: $model needs $count nodes: $line"
         }
@@ -154,6 +158,17 @@ proc hoads::extract::record {path} {
         lappend devices [dict create name [lindex $words 0] nodes $nodes model $model params $params]
     }
     return $devices
+}
+
+# whether a record holds a device whose terminals need points
+proc hoads::extract::wired {path} {
+    variable kinds
+    foreach device [record $path] {
+        if {[dict get $kinds [dict get $device model] terminals] ne {}} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc hoads::extract::micron {text} {
@@ -243,7 +258,69 @@ proc hoads::extract::net_of {joined name} {
     return $name
 }
 
+# the kind of a device line of magic's, or {} for one that the record does not carry
+proc hoads::extract::magic_kind {model} {
+    variable kinds
+    if {[string match -nocase npn13g2* $model]} {
+        return npn13G2
+    }
+    if {$model ne "inductor2" && [dict exists $kinds $model]} {
+        return $model
+    }
+    return {}
+}
+
+# a record's resistor bodies as boxes {x1 y1 x2 y2} in um, from the points of their heads
+proc hoads::extract::bodies {devices points} {
+    set boxes {}
+    foreach device $devices {
+        if {[dict get $device model] ne "rppd"} {
+            continue
+        }
+        set name [dict get $device name]
+        if {![dict exists $points $name A] || ![dict exists $points $name B]} {
+            continue
+        }
+        lassign [dict get $points $name A] - - - lower_x lower_y
+        lassign [dict get $points $name B] - - - upper_x upper_y
+        set half [expr {[micron [dict get $device params w]] / 2.0}]
+        lappend boxes [list [expr {$lower_x - $half}] [expr {$lower_y + 0.28}] \
+            [expr {$upper_x + $half}] [expr {$upper_y - 0.28}]]
+    }
+    return $boxes
+}
+
+# magic names an unlabelled node after a corner of one of its tiles, in units of scale um
+proc hoads::extract::in_body {node boxes scale} {
+    if {![regexp {^a_(n?\d+)_(n?\d+)#$} $node -> x y]} {
+        return 0
+    }
+    set x [expr {[string map {n -} $x] * $scale}]
+    set y [expr {[string map {n -} $y] * $scale}]
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        if {$x >= $x1 - 0.01 && $x <= $x2 + 0.01 && $y >= $y1 - 0.01 && $y <= $y2 + 0.01} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc hoads::extract::ext_scale {path} {
+    foreach line [read_lines $path] {
+        if {[lindex $line 0] eq "scale"} {
+            lassign $line - - - scale
+            if {![string is double -strict $scale] || $scale <= 0} {
+                fail "$path: scale not understood: $line"
+            }
+            return [expr {$scale / 100.0}]
+        }
+    }
+    fail "$path has no scale line"
+}
+
 proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {resist_path {}} {wires_path {}}} {
+    variable kinds
     set ports [schematic_ports $schematic $cell]
     lassign [magic_elements $magic ${cell}_flat] magic_ports elements
     set devices [record $record_path]
@@ -263,98 +340,114 @@ proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {r
         }
     }
 
-    # with terminal points, every HBT terminal sits on a node of magic's resistance network
+    # with terminal points, every device terminal sits on a node of magic's resistance network
     set points [dict create]
     if {$taps_path ne {}} {
         foreach tap [taps $taps_path] {
-            dict set points [lindex $tap 0] [lindex $tap 1] [lindex $tap 0]_[lindex $tap 1]
+            dict set points [lindex $tap 0] [lindex $tap 1] $tap
         }
     }
     set resistors {}
+    set boxes {}
+    set scale 0
     if {[dict size $points]} {
         lassign [network $resist_path $wires_path] rnodes resistors joined
         foreach port $ports {
             dict set rnodes $port 1
         }
+        set boxes [bodies $devices $points]
+        if {$boxes ne {}} {
+            set scale [ext_scale $wires_path]
+        }
     }
 
+    # magic's own devices give way to the record's, kind by kind
     set lines {}
     set kept 0
-    set npn_magic 0
+    set dropped 0.0
+    set magic_count [dict create]
     foreach element $elements {
         lassign $element kind name nodes model text
-        if {$kind eq "X" && [string match -nocase npn13g2* $model]} {
-            incr npn_magic
+        if {$kind eq "X" && [set found [magic_kind $model]] ne {}} {
+            dict incr magic_count $found
             continue
         }
         if {$kind eq "C"} {
             lassign $nodes a b
-            if {$a ne $b} {
-                if {[dict size $points]} {
-                    foreach node $nodes {
-                        if {![dict exists $rnodes $node]} {
-                            fail "capacitor node $node of $cell is no node of the resistance network"
-                        }
+            if {$a eq $b} {
+                continue
+            }
+            if {[dict size $points]} {
+                # a resistor body is no wire: the kit's model holds its capacitance
+                if {[in_body $a $boxes $scale] || [in_body $b $boxes $scale]} {
+                    set dropped [expr {$dropped + $text}]
+                    continue
+                }
+                foreach node $nodes {
+                    if {![dict exists $rnodes $node]} {
+                        fail "capacitor node $node of $cell is no node of the resistance network"
                     }
                 }
-                lappend lines [format "C%s %s %s %.6g" $kept $a $b $text]
-                incr kept
             }
+            lappend lines [format "C%s %s %s %.6g" $kept $a $b $text]
+            incr kept
             continue
         }
         lappend lines $text
     }
 
-    set npn_record 0
+    set record_count [dict create]
     foreach device $devices {
+        set name [dict get $device name]
         set model [dict get $device model]
         set nodes [dict get $device nodes]
+        set params [dict get $device params]
         foreach node $nodes {
             if {![dict exists $nets $node]} {
-                fail "record net $node of [dict get $device name] is not in magic's netlist of $cell"
+                fail "record net $node of $name is not in magic's netlist of $cell"
             }
         }
-        set params [dict get $device params]
-        switch -- $model {
-            npn13G2 {
-                set emitters [dict get $params Nx]
-                if {![string is integer -strict $emitters] || $emitters < 1} {
-                    fail "emitter count Nx=$emitters of [dict get $device name] is not a positive whole number"
-                }
-                incr npn_record
-                set name [dict get $device name]
-                if {[dict size $points]} {
-                    set terminals {}
-                    foreach terminal {C B E} net [lrange $nodes 0 2] {
-                        if {![dict exists $points $name $terminal]} {
-                            fail "$name has no terminal point for $terminal"
-                        }
-                        set node [dict get $points $name $terminal]
-                        if {![dict exists $rnodes $node]} {
-                            fail "terminal $node of $name is no node of the resistance network"
-                        }
-                        if {[net_of $joined $node] ne [net_of $joined $net]} {
-                            fail "terminal $node of $name lies on net [net_of $joined $node], not on $net"
-                        }
-                        lappend terminals $node
-                    }
-                    set nodes [list {*}$terminals [lindex $nodes 3]]
-                }
-                lappend lines "$name [join $nodes] npn13G2 [join [lmap {key setting} $params {string cat $key = $setting}]]"
-            }
-            inductor2 {
-                lassign $nodes la lb sub
-                lappend lines "[dict get $device name] $la $lb $sub inductor2 [join [lmap {key setting} $params {string cat $key = $setting}]] shunt=0"
-                set shunt [hoads::spiral::shunt \
-                    [micron [dict get $params w]] [micron [dict get $params s]] [micron [dict get $params d]] [dict get $params nr_r]]
-                foreach end [list $la $lb] {
-                    set inner [dict get $device name]_${end}_sub
-                    lappend lines [format "C%s_ox %s %s %.6g" $inner $end $inner [dict get $shunt oxide]]
-                    lappend lines [format "R%s %s %s %.6g" $inner $inner $sub [dict get $shunt substrate_r]]
-                    lappend lines [format "C%s %s %s %.6g" $inner $inner $sub [dict get $shunt substrate_c]]
-                }
+        if {$model eq "npn13G2"} {
+            set emitters [dict get $params Nx]
+            if {![string is integer -strict $emitters] || $emitters < 1} {
+                fail "emitter count Nx=$emitters of $name is not a positive whole number"
             }
         }
+        if {$model eq "inductor2"} {
+            lassign $nodes la lb sub
+            lappend lines "$name $la $lb $sub inductor2 [join [lmap {key setting} $params {string cat $key = $setting}]] shunt=0"
+            set shunt [hoads::spiral::shunt \
+                [micron [dict get $params w]] [micron [dict get $params s]] [micron [dict get $params d]] [dict get $params nr_r]]
+            foreach end [list $la $lb] {
+                set inner ${name}_${end}_sub
+                lappend lines [format "C%s_ox %s %s %.6g" $inner $end $inner [dict get $shunt oxide]]
+                lappend lines [format "R%s %s %s %.6g" $inner $inner $sub [dict get $shunt substrate_r]]
+                lappend lines [format "C%s %s %s %.6g" $inner $inner $sub [dict get $shunt substrate_c]]
+            }
+            continue
+        }
+        dict incr record_count $model
+        if {[dict size $points]} {
+            set terminals {}
+            foreach terminal [dict get $kinds $model terminals] net $nodes {
+                if {$terminal eq {}} {
+                    break
+                }
+                if {![dict exists $points $name $terminal]} {
+                    fail "$name has no terminal point for $terminal"
+                }
+                set node ${name}_$terminal
+                if {![dict exists $rnodes $node]} {
+                    fail "terminal $node of $name is no node of the resistance network"
+                }
+                if {[net_of $joined $node] ne [net_of $joined $net]} {
+                    fail "terminal $node of $name lies on net [net_of $joined $node], not on $net"
+                }
+                lappend terminals $node
+            }
+            set nodes [list {*}$terminals {*}[lrange $nodes [llength $terminals] end]]
+        }
+        lappend lines "$name [join $nodes] $model [join [lmap {key setting} $params {string cat $key = $setting}]]"
     }
     # ngspice refuses a zero resistor, so the shortest pieces are written as 1 mohm
     set number 0
@@ -363,12 +456,19 @@ proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {r
         lappend lines [format "Rw%d %s %s %.6g" $number $a $b [expr {max($ohms, 1e-3)}]]
         incr number
     }
-    if {$npn_magic != $npn_record} {
-        fail "magic finds $npn_magic npn13G2 in $cell and the record holds $npn_record"
+    foreach model [lsort -unique [concat [dict keys $magic_count] [dict keys $record_count]]] {
+        set found [expr {[dict exists $magic_count $model] ? [dict get $magic_count $model] : 0}]
+        set held [expr {[dict exists $record_count $model] ? [dict get $record_count $model] : 0}]
+        if {$found != $held} {
+            fail "magic finds $found $model in $cell and the record holds $held"
+        }
     }
 
-    return [join [list \
-        "* $cell, own extraction: magic wiring capacitance and resistance, devices from the generator's record" \
+    set heading "* $cell, own extraction: magic wiring capacitance and resistance, devices from the generator's record"
+    if {$dropped > 0} {
+        append heading [format "\n* %.6g F of magic's capacitance on resistor bodies left to the kit's model" $dropped]
+    }
+    return [join [list $heading \
         ".subckt $cell [join $ports]" \
         {*}$lines \
         ".ends $cell" ""] \n]
