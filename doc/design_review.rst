@@ -194,7 +194,7 @@ The first run with these points showed 4.5 ohm in series with Rg1, Rg2 and the s
 The kit's ``via_stack`` PCell draws a single TopVia1 unless told otherwise, and Magic's technology gives 2.2 ohm for one TopVia1 and 9 ohm for each cut of Via1 to Via4.
 Every Metal1 to TopMetal1 stack at a resistor head is now as wide as the head, with six rows of Via1 to Via4 and three rows of TopVia1.
 The Rg2 tap and the vcc rail of the collector termination were widened in the same change.
-Each figure below is the resistance of the extracted wires from the port to the terminal point, with a 1 A source in ngspice. The figures after the change come from the ``make test`` run of the commit that made it, and those before from the same deck run on the layout before it, outside the tests.
+Each figure below is the resistance of the extracted wires from the port to the terminal point, with a 1 A source in ngspice. The wires from Rg2 to ``ref`` and from the first unit of Ct to ``ref`` after the change are printed by the ``make test`` run of the commit that made it. The other figures come from the same deck run outside the tests, on the layout of that commit and on the layout before it.
 
 .. list-table::
    :header-rows: 1
