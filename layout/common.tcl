@@ -166,6 +166,10 @@ proc mim_cell {cell side units} {
     rect metal5 -0.6 [expr {$side + 0.6}] [expr {$right + 0.6}] [expr {$side + 4.6}]
     pin a metal6 0 -7 $right -5
     pin b metal5 -0.6 [expr {$side + 2.6}] [expr {$right + 0.6}] [expr {$side + 4.6}]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        device XC_$unit a b cap_cmim w=${side}u l=${side}u
+        cmim_points XC_$unit [expr {$unit * $pitch}] 0 $side $side
+    }
     finish $cell
 }
 

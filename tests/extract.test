@@ -179,6 +179,14 @@ test term-body-outside {a capacitor on a node just outside every resistor body s
     term_netlist term_outside.magic.spice
 } -returnCodes error -match glob -result {*capacitor node a_n4_0# of term is no node of the resistance network*}
 
+test term-substrate {a capacitor to magic's substrate of a cell without a tie is kept off the network} -body {
+    element_lines [term_netlist term_substrate.magic.spice] {C* a sub}
+} -result {{C2 a sub 4e-15}}
+
+test term-not-substrate {a capacitor to another node off the network stays an error} -body {
+    term_netlist term_not_substrate.magic.spice
+} -returnCodes error -match glob -result {*capacitor node subs of term is no node*}
+
 test term-count {magic and the record must agree on the number of each kind} -body {
     term_netlist term_two_rppd.magic.spice
 } -returnCodes error -match glob -result {*magic finds 2 rppd in term and the record holds 1*}

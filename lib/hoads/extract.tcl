@@ -383,8 +383,9 @@ proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {r
                     set dropped [expr {$dropped + $text}]
                     continue
                 }
+                # magic's substrate of a cell without a tie is no wire either
                 foreach node $nodes {
-                    if {![dict exists $rnodes $node]} {
+                    if {![dict exists $rnodes $node] && $node ne "sub"} {
                         fail "capacitor node $node of $cell is no node of the resistance network"
                     }
                 }
