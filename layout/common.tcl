@@ -157,3 +157,34 @@ proc mim_cell {cell side units} {
     pin b metal5 -0.6 [expr {$side + 2.6}] [expr {$right + 0.6}] [expr {$side + 4.6}]
     finish $cell
 }
+
+# a terminal point that the generator places itself, where the PCell writes no named pin
+proc point {device terminal layer x y} {
+    global taps
+    puts $taps [format "%s %s %s %.3f %.3f" $device $terminal $layer $x $y]
+}
+
+# an rppd placed unturned at x y with b 0: its heads are Metal1 from 0.13 um to 0.43 um beyond
+# each end of the body, A the lower head and B the upper one
+proc rppd_points {device x y width length} {
+    set middle [expr {$x + $width / 2.0}]
+    point $device A metal1 $middle [expr {$y - 0.28}]
+    point $device B metal1 $middle [expr {$y + $length + 0.28}]
+}
+
+# a cmim placed unturned at x y: the top plate A on TopMetal1 and the bottom plate B on Metal5,
+# both tapped at the middle of the plate
+proc cmim_points {device x y width length} {
+    set middle_x [expr {$x + $width / 2.0}]
+    set middle_y [expr {$y + $length / 2.0}]
+    point $device A metal6 $middle_x $middle_y
+    point $device B metal5 $middle_x $middle_y
+}
+
+# a one-finger MOS placed unturned at x y: its Metal1 strips over the diffusion, 0.16 um wide at
+# 0.07 um from the left edge and 0.11 um beyond the gate, named left and right (S or D)
+proc mos_points {device x y width length left right} {
+    set middle_y [expr {$y + $width / 2.0}]
+    point $device $left metal1 [expr {$x + 0.15}] $middle_y
+    point $device $right metal1 [expr {$x + $length + 0.53}] $middle_y
+}
