@@ -14,7 +14,7 @@ CELLS := gain_cell spiral_full
 PARTS := gate_termination drain_termination bias distributed_lna line_full line_half dc_block pad_base pad_collector
 VIEWS := $(CELLS:%=xschem/%.sch)
 CAPACITORS := dc_block pad_base pad_collector
-LAID := $(CELLS) gate_termination drain_termination line_full line_half $(CAPACITORS)
+LAID := $(CELLS) gate_termination drain_termination bias line_full line_half $(CAPACITORS)
 GDS := $(LAID:%=build/gds/%.gds)
 NETLISTS := $(LAID:%=build/netlists/%.spice) build/netlists/distributed_lna.spice
 EXTRACTED := $(LAID:%=build/extract/%.spice)
@@ -49,7 +49,7 @@ update-views: views
 	done
 
 layout gds: $(GDS)
-build/gds/gate_termination.gds build/gds/drain_termination.gds build/gds/line_full.gds build/gds/line_half.gds \
+build/gds/gate_termination.gds build/gds/drain_termination.gds build/gds/bias.gds build/gds/line_full.gds build/gds/line_half.gds \
     $(CAPACITORS:%=build/gds/%.gds): build/size/sizes.tcl lib/hoads/netlist.tcl
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
 	@mkdir -p build/gds build/log
