@@ -43,7 +43,7 @@ Two probes are kept for the review table and are not part of CI: `make probe-cas
 | `dc_block`, `pad_base`, `pad_collector` | the `cap_cmim` of the DC blocks and of the padding of each base and collector line node, in square units, from the sizing | `a` (top plates) on TopMetal1, `b` (bottom plates) on Metal5 |
 | `gate_termination` | Lg1 (`inductor2`) beside Rg1, then Rg2 (`rppd`) and the decoupling `cap_cmim`, laid out | `line`, `ref` on TopMetal1, `vss` on Metal5 |
 | `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling behind its damping resistor, laid out | `line`, `vcc` on Metal1, `vss` on Metal5 |
-| `bias` | reference that rises with absolute temperature, lv PMOS mirror, start-up, HBT reference of the cells and cascode base divider (schematic only) | `vcc`, `vss`, `ref`, `line`, `casc` |
+| `bias` | reference that rises with absolute temperature, lv PMOS mirror, start-up, HBT reference of the cells and cascode base divider, laid out | `vcc`, `ref` on Metal2, `line` on Metal1, `casc` on TopMetal1, `vss` on Metal5 |
 | `distributed_lna` | the block, lines of `inductor2` spirals and `cap_cmim` padding, DC blocks (schematic only) | `in`, `out`, `vcc`, `vss` |
 
 The layout of each cell is a Magic Tcl file in layout/ that places KLayout PCells written to build/pcells/ and read with `gds readonly true`. The gate and drain terminations take their values from the sizing (build/size/sizes.tcl) and join Metal1 to TopMetal1 and Metal5 with the kit's via_stack PCell. The drain termination holds no spiral and no HBT, so signoff's own extraction serves it.
