@@ -11,8 +11,10 @@ proc pcells {cell devices} {
     set list build/pcells/$cell.list
     set out build/pcells/$cell.gds
     set handle [open $list w]
+    # every PCell cell is named after its parent too, so that cells read into one block never share a name
     foreach {name pcell params} $devices {
-        puts $handle [concat $name $pcell $params]
+        set ::pcell_of($name) ${cell}_$name
+        puts $handle [concat ${cell}_$name $pcell $params]
     }
     close $handle
     set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
@@ -33,6 +35,9 @@ proc pcells {cell devices} {
 
 # a pin box of a PCell as the generator wrote it, moved to where the PCell is placed
 proc pcell_pin {cell child name layer x y} {
+    if {[info exists ::pcell_of($child)]} {
+        set child $::pcell_of($child)
+    }
     set handle [open build/pcells/$cell.pins]
     set found {}
     foreach line [split [read $handle] \n] {
@@ -70,6 +75,9 @@ proc start {cell} {
 
 # the PCell origin goes to x y
 proc place {instance child x y {orientation 0}} {
+    if {[info exists ::pcell_of($child)]} {
+        set child $::pcell_of($child)
+    }
     box 0 0 0 0
     if {$orientation eq "0"} {
         getcell $child child 0 0 parent [um $x] [um $y]

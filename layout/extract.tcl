@@ -16,7 +16,7 @@ set spirals 0
 select top cell
 foreach instance [instance list children] {
     select cell $instance
-    if {[string match inductor2_* [instance list celldef]]} {
+    if {[string match *inductor2_* [instance list celldef]]} {
         delete
         incr spirals
     }
@@ -36,17 +36,19 @@ if {$taps eq {}} {
 }
 
 # resistance, on a copy reduced to metal and vias
+# The copy keeps only the cell's own labels, because a PCell's texts (C, B, E and its area
+# parameter) would otherwise name the network's nodes, with characters that SPICE cannot read.
 # Magic finds one unconnected emitter in an npn13G2, so its devices are erased and the contacts left
 # as metal1. The bodies of resistors, capacitors and transistors go too, so that no device joins two
 # nets. Each terminal gets a label at its point, which extresist makes a node.
 load $cell -silent
 select top cell
-flatten ${cell}_wires
+flatten -dotoplabels -nolabels ${cell}_wires
 load ${cell}_wires -silent
 select top cell
 box values {*}[box values]
-erase pwell,pbase,ndiff,nemitter,gec,psd,ptap
-erase ppolyres,mimcap,mimcc,pmos,nmos,pdiff,nwell,ntap
+erase pwell,pbase,ndiff,nemitter,gec,nec,pbc,psd,ptap
+erase ppolyres,mimcap,mimcc,pmos,nmos,pdiff,nwell,ntap,dnwell
 set tap_names {}
 foreach tap $taps {
     lassign $tap device terminal layer x y
@@ -77,7 +79,7 @@ set scale [expr {[lindex [lindex [ext_records ${cell}_wires.ext scale] 0] 3] / 1
 set ports [lmap record [ext_records ${cell}_wires.ext port] {lindex $record 1}]
 foreach record [ext_records ${cell}_wires.ext node] {
     lassign $record - name - - node_x node_y type
-    if {[string match a_*# $name] || $name in $ports || $name in $tap_names} {
+    if {[regexp {^[a-z]+_n?\d+_n?\d+#$} $name] || $name in $ports || $name in $tap_names} {
         continue
     }
     box [expr {$node_x * $scale}]um [expr {$node_y * $scale}]um [expr {$node_x * $scale}]um [expr {$node_y * $scale}]um

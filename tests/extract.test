@@ -144,6 +144,15 @@ test wired-floating-capacitor {a capacitor on a net with no network node is an e
     wired_netlist gain_cell.taps no_mid_node.resist
 } -returnCodes error -match glob -result {*capacitor node mid of gain_cell is no node*}
 
+test wired-lost-net {a capacitor on a net with no node anywhere in the network is an error} -body {
+    hoads::extract::netlist gain_cell [case gain_cell.schematic.spice] [case lost_net.magic.spice] \
+        [case gain_cell.record] [case gain_cell.taps] [case gain_cell.resist] [case gain_cell.wires]
+} -returnCodes error -match glob -result {*capacitor node lost of gain_cell is no node*}
+
+test wired-named-net {a capacitor on a net name missing from the network moves to the net's own port node} -body {
+    lsearch -all -inline -regexp [split [wired_netlist gain_cell.taps no_mid_node.resist] \n] {^C\d+ mid_tap }
+} -match glob -result {{C* mid_tap *}*}
+
 test wired-missing-terminal {an HBT without a point for each terminal is an error} -body {
     wired_netlist no_terminal.taps
 } -returnCodes error -match glob -result {*XQ2 has no terminal point for B*}
@@ -151,6 +160,10 @@ test wired-missing-terminal {an HBT without a point for each terminal is an erro
 test wired-garbled-terminal {a terminal point without its coordinates is an error} -body {
     wired_netlist garbled.taps
 } -returnCodes error -match glob -result {*terminal point not understood*}
+
+test wired-device-label {a node named by a PCell's text, which SPICE cannot read, is an error} -body {
+    wired_netlist gain_cell.taps device_label.resist
+} -returnCodes error -match glob -result {*node name that SPICE cannot read*qQ1.Ae=1*}
 
 test wired-missing-network {a missing network file is an error} -body {
     wired_netlist gain_cell.taps no_such.resist

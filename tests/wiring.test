@@ -192,4 +192,59 @@ echo "short = $&short" >> @OUTPUT@
     list [expr {$moved >= 0.5 * $parallel}] [expr {$moved <= $worst}]
 } -result {1 1}
 
+# MOS: two neighbouring units of M3, each source strip 0.16 um wide from the middle of the
+# diffusion up to its top, a 0.4 um strip up 5 um to the vcc track and a 0.28 by 0.8 um Via1,
+# which holds two cuts of 0.19 um at 0.22 um; the 2 um Metal2 track joins them over one pitch
+test mos-wire-hand {the source wiring between two units of M3 within 10 % of the hand figure} -body {
+    set width [string trimright [dict get $sizes bias pmos_w] u]
+    set length [string trimright [dict get $sizes bias pmos_l] u]
+    set strip [expr {[dict get $sheet metal1] * ($width / 2.0 / 0.16 + 5.0 / 0.4) + $via_cut / 2.0}]
+    set hand [expr {2.0 * $strip + [dict get $sheet metal5] * ($length + 2.0) / 2.0}]
+    set ohms [terminal_ohms bias XM3_1_S XM3_2_S]
+    puts [format "XM3_1 to XM3_2 source: %.4f ohm extracted, %.4f ohm by hand" $ohms $hand]
+    within $ohms $hand 0.10
+} -result 1
+
+# the supply current of the built bias with its wiring and shorted, at the typical corner, 27 C
+# and 2 V, with the line at 1.4 V and 40 uA drawn from ref as the base line draws it; the wiring
+# in the mirror sources must lower the current, and by less than 5 %
+test mos-wire-moves {the built bias current carries its mirror wiring} -body {
+    global models
+    set text [built bias]
+    set output [kit_deck bias_dc [format {* bias with and without its wiring
+.lib %s mos_tt
+.lib %s hbt_typ
+.lib %s res_typ
+.lib %s cap_typ
+%s
+%s
+Vcc_b vcc_b 0 2.0
+Vline_b line_b 0 1.4
+Iref_b ref_b 0 40u
+Xbuilt vcc_b 0 ref_b line_b casc_b bias
+Vcc_s vcc_s 0 2.0
+Vline_s line_s 0 1.4
+Iref_s ref_s 0 40u
+Xshort vcc_s 0 ref_s line_s casc_s bias_shorted
+.control
+op
+echo "built = $&i(Vcc_b)" > @OUTPUT@
+echo "short = $&i(Vcc_s)" >> @OUTPUT@
+echo "ref_built = $&v(ref_b)" >> @OUTPUT@
+echo "ref_short = $&v(ref_s)" >> @OUTPUT@
+.endc
+.end} [file join $models cornerMOSlv.lib] [file join $models cornerHBT.lib] [file join $models cornerRES.lib] \
+        [file join $models cornerCAP.lib] $text [shorted $text bias]]]
+    set built [expr {-[value $output built]}]
+    set short [expr {-[value $output short]}]
+    set moved [expr {$short - $built}]
+    set worst 0.0
+    foreach unit {XM1_1 XM1_2 XM3_1 XM3_11} {
+        set worst [expr {max($worst, [terminal_ohms bias ${unit}_S vcc])}]
+    }
+    puts [format "bias supply current: %.4f uA with its wiring, %.4f uA shorted; ref %.5f V and %.5f V; worst source wire %.3f ohm" \
+        [expr {$built * 1e6}] [expr {$short * 1e6}] [value $output ref_built] [value $output ref_short] $worst]
+    list [expr {$moved > 0}] [expr {$moved < $short * 0.05}]
+} -result {1 1}
+
 cleanupTests

@@ -204,6 +204,9 @@ proc hoads::extract::network {resist_path wires_path} {
         incr number
         switch -- [lindex $line 0] {
             rnode {
+                if {![regexp {^[A-Za-z0-9_.#!/\[\]-]+$} [lindex $line 1]]} {
+                    fail "$resist_path:$number: node name that SPICE cannot read: $line"
+                }
                 dict set nodes [lindex $line 1] 1
             }
             resist {
@@ -355,6 +358,14 @@ proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {r
         foreach port $ports {
             dict set rnodes $port 1
         }
+        # a net that magic names in the capacitance but not in the network takes a node of its own net there
+        set home [dict create]
+        foreach rnode [dict keys $rnodes] {
+            set net [net_of $joined $rnode]
+            if {![dict exists $home $net] || $rnode eq $net} {
+                dict set home $net $rnode
+            }
+        }
         set boxes [bodies $devices $points]
         if {$boxes ne {}} {
             set scale [ext_scale $wires_path]
@@ -384,11 +395,23 @@ proc hoads::extract::netlist {cell schematic magic record_path {taps_path {}} {r
                     continue
                 }
                 # magic's substrate of a cell without a tie is no wire either
+                set moved {}
                 foreach node $nodes {
+                    if {[dict exists $rnodes $node]} {
+                        lappend moved $node
+                        continue
+                    }
+                    if {[dict exists $rnodes ${node}_tap]} {
+                        set node ${node}_tap
+                    } elseif {[dict exists $home [net_of $joined $node]]} {
+                        set node [dict get $home [net_of $joined $node]]
+                    }
                     if {![dict exists $rnodes $node] && $node ne "sub"} {
                         fail "capacitor node $node of $cell is no node of the resistance network"
                     }
+                    lappend moved $node
                 }
+                lassign $moved a b
             }
             lappend lines [format "C%s %s %s %.6g" $kept $a $b $text]
             incr kept

@@ -42,19 +42,21 @@ Two probes are kept for the review table and are not part of CI: `make probe-cas
 | `line_full`, `line_half` | one `inductor2` spiral each, the full section and the half sections at the ends of both lines, from the sizing | `LA`, `LB` on TopMetal1, `sub` |
 | `dc_block`, `pad_base`, `pad_collector` | the `cap_cmim` of the DC blocks and of the padding of each base and collector line node, in square units, from the sizing | `a` (top plates) on TopMetal1, `b` (bottom plates) on Metal5 |
 | `gate_termination` | Lg1 (`inductor2`) beside Rg1, then Rg2 (`rppd`) and the decoupling `cap_cmim`, laid out | `line`, `ref` on TopMetal1, `vss` on Metal5 |
-| `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling behind its damping resistor, laid out | `line`, `vcc` on Metal1, `vss` on Metal5 |
+| `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling behind its damping resistor, laid out | `line`, `vcc` on TopMetal1, `vss` on Metal5 |
 | `bias` | reference that rises with absolute temperature, lv PMOS mirror, start-up, HBT reference of the cells and cascode base divider, laid out | `vcc`, `ref` on Metal2, `line` on Metal1, `casc` on TopMetal1, `vss` on Metal5 |
 | `distributed_lna` | the block, lines of `inductor2` spirals and `cap_cmim` padding, DC blocks (schematic only) | `in`, `out`, `vcc`, `vss` |
 
-The layout of each cell is a Magic Tcl file in layout/ that places KLayout PCells written to build/pcells/ and read with `gds readonly true`. The gate and drain terminations take their values from the sizing (build/size/sizes.tcl) and join Metal1 to TopMetal1 and Metal5 with the kit's via_stack PCell. The drain termination holds no spiral and no HBT, so signoff's own extraction serves it.
-Each generator also writes a record of its devices (build/record/), which the own extraction uses.
+The layout of each cell is a Magic Tcl file in layout/ that places KLayout PCells written to build/pcells/ and read with `gds readonly true`. The gate and drain terminations take their values from the sizing (build/size/sizes.tcl) and join Metal1 to TopMetal1 and Metal5 with the kit's via_stack PCell. Every stack at a resistor head is as wide as the head, with six rows of Via1 to Via4 and three of TopVia1, because the PCell's default single TopVia1 alone adds 2.2 ohm.
+Each generator also writes a record of its devices (build/record/), which the own extraction uses, and every cell is signed off on its own extracted netlist.
 
 ## Extraction
 
 Magic can't extract an `inductor2`, and it finds one unconnected emitter in an npn13G2, so the netlist that is signed off is the project's own (`make extract`, build/extract/CELL.spice).
 Magic extracts the wiring capacitance of the cell with every spiral reduced to its TopMetal1 ports.
 Each npn13G2 is then written from the record with its emitter count, and each spiral as a three-terminal `inductor2` (models/spiral.lib) with its shunt capacitance switched off by `shunt=0`.
-The generator also records a point at the middle of each HBT terminal's pin (build/record/CELL.taps). Magic's resistance extraction runs on a copy of the cell with those points labelled, and every HBT terminal is connected to the network node at its point, so the wiring resistance between the ports and the devices stays in the netlist.
+Each `rppd`, `cap_cmim` and lv MOS device is written from the record as well.
+The generator also records a point at each device terminal (build/record/CELL.taps): the middle of each HBT pin, of each resistor head, of each capacitor plate and of each source and drain strip, and the gate contact that the generator draws. Magic's resistance extraction runs on a copy of the cell reduced to metal, vias and contacts, with those points labelled and with only the cell's own labels kept. Every device terminal is connected to the network node at its point, so the wiring resistance between the ports and the devices stays in the netlist.
+Magic's capacitance on a resistor body is left out, because the kit's `rppd` model holds it, and a capacitor on a net that the network names otherwise is moved to a node of that net.
 The shunt capacitance of each spiral end is written as a plain capacitor to an inner node, which reaches the substrate through the model's substrate resistance and capacitance, so that the substrate loss and its noise stay in the netlist.
 
 ## Specification
