@@ -66,11 +66,12 @@ proc wide_stack {width} {
 }
 
 proc start {cell} {
-    global record taps
+    global record taps ports
     load $cell -silent
     units microns
     set record [open build/record/$cell.record w]
     set taps [open build/record/$cell.taps w]
+    set ports [open build/record/$cell.ports w]
 }
 
 # the PCell origin goes to x y
@@ -94,9 +95,11 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pin {name layer x1 y1 x2 y2} {
+    global ports
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make
+    puts $ports [format "%s %s %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
 }
 
 # an inner net named in the layout, so that the record and the extraction agree on it
@@ -126,9 +129,10 @@ proc taps {device instance terminals} {
 }
 
 proc finish {cell} {
-    global record taps
+    global record taps ports
     close $record
     close $taps
+    close $ports
     select top cell
     gds write build/gds/$cell.gds
 }
