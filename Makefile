@@ -81,6 +81,18 @@ signoff: extract netlists views
 clean:
 	rm -rf build
 
+# the rows before extraction on the schematic at every corner and point, by signoff sim, held to
+# their limits by hoads rows; binding once the block's layout ends signoff's ROW/schematic items
+BENCHES := dc startup sparam bandedge noise stability compression
+.PHONY: schematic-rows
+schematic-rows: netlists
+	@mkdir -p build/log
+	for bench in $(BENCHES); do \
+	    signoff sim signoff/distributed_lna.toml $$bench --schematic > build/log/sim.$$bench.log 2>&1 \
+	        || { tail -20 build/log/sim.$$bench.log; exit 1; }; \
+	done
+	tclsh hoads rows $(BENCHES:%=build/signoff/distributed_lna.sim.%/spec/values.csv)
+
 # second review case 3: the common-base input resistance with inductance in the cascode base lead
 .PHONY: probe-cascode
 probe-cascode:

@@ -91,6 +91,8 @@ The post script refuses an hv MOS device, because the configuration has no row f
 The stability bench references both ports to the block's own ground. With the ground lead in series with both ports the block oscillates, so it must share its ground with the stages around it.
 doc/datasheet.md is written by `hoads datasheet` from the values of the last sign-off run (build/signoff/distributed_lna/spec/values.csv).
 
+`make schematic-rows` runs every bench on the schematic with `signoff sim --schematic` at every corner and point and under mismatch, and `hoads rows` holds each figure of the resulting values.csv files to its row's limit. It exits 1 when a binding row is missed, when a row lacks a figure at any corner, point or sample, or when a file can't be read. Stretch rows are printed and gate nothing. signoff's own ROW/schematic items hold the schematic to the rows only until the block has a layout. CI does not run this target yet, because those items still do.
+
 ## Spec files
 
 A spec file describes the amplifier that `hoads size` sizes. It is an INI file of five sections, and each section holds exactly the keys below. specs/uwb.spec is the default spec of the 3.1 to 10.6 GHz UWB receiver.
