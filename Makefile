@@ -115,6 +115,26 @@ probe-nofill: build/gds/spiral_full.gds
 	    awk -v run=$$run -f layout/capacitance.awk build/probe/nofill/$$run/probe.spice || exit 1; \
 	done
 
+# every part of CI on 2 cores from a clean build, one after the other, into doc/ci_times.md
+.PHONY: benchmark-ci
+benchmark-ci:
+	rm -rf build
+	@mkdir -p build/benchmark
+	: > build/benchmark/times.txt
+	for part in build tests schematic-rows signoff; do \
+	    case $$part in \
+	        build) command="make extract netlists views" ;; \
+	        tests) command="make test" ;; \
+	        schematic-rows) command="make schematic-rows" ;; \
+	        signoff) command="signoff run signoff/distributed_lna.toml" ;; \
+	    esac; \
+	    start=$$(date +%s.%N); status=0; taskset -c 0,1 $$command > build/benchmark/$$part.log 2>&1 || status=$$?; \
+	    end=$$(date +%s.%N); echo "$$part $$(echo "$$end - $$start" | bc)" >> build/benchmark/times.txt; \
+	    [ $$status = 0 ] || [ $$part = signoff ] || { tail -20 build/benchmark/$$part.log; exit 1; }; \
+	done
+	tclsh hoads ci-times build/benchmark/times.txt build/signoff/distributed_lna/report.json \
+	    build/signoff/distributed_lna/faults "the benchmark run of commit $$(git rev-parse --short HEAD)"
+
 # wall time of the sizing on the default spec, three runs, report to a scratch file
 .PHONY: benchmark-size
 benchmark-size:

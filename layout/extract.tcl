@@ -11,17 +11,25 @@ units microns
 gds read build/gds/$cell.gds
 load $cell -silent
 
-# magic sees an inductor2 as plain metal with its ports shorted, so the PCell goes and only the drawn leads stay
+# magic sees an inductor2 as plain metal with its ports shorted, so the PCell goes and only the drawn
+# leads stay; a block holds its spirals inside its line cells, so every cell of the hierarchy is searched
 set spirals 0
-select top cell
-foreach instance [instance list children] {
-    select cell $instance
-    if {[string match *inductor2_* [instance list celldef]]} {
-        delete
-        incr spirals
+foreach parent [cellname list allcells] {
+    if {[string match *inductor2_* $parent]} {
+        continue
     }
-    select clear
+    load $parent -silent
+    select top cell
+    foreach instance [instance list children] {
+        select cell $instance
+        if {[string match *inductor2_* [instance list celldef]]} {
+            delete
+            incr spirals
+        }
+        select clear
+    }
 }
+load $cell -silent
 puts "spiral cells reduced to their ports: $spirals"
 
 # capacitance
