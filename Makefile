@@ -72,6 +72,13 @@ build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl
 	    | $(MAGIC) > build/log/$*.extract.log 2>&1 || (tail -20 build/log/$*.extract.log; exit 1)
 	tclsh hoads extract $*
 
+# the Verilog-A model, fitted to the block's netlist at the typical corner; only the .va is committed
+.PHONY: model
+model: build/netlists/distributed_lna.spice
+	tclsh hoads model
+	@mkdir -p build/model
+	openvaf models/distributed_lna_model.va -o build/model/distributed_lna_model.osdi
+
 test: views extract netlists build/size/sizes.tcl
 	tclsh tests/all.tcl
 
