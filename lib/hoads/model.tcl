@@ -151,6 +151,18 @@ proc hoads::model::multiply {a b} {
     list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
 }
 
+proc hoads::model::add {a b} {
+    lmap x $a y $b {expr {$x + $y}}
+}
+
+proc hoads::model::subtract {a b} {
+    lmap x $a y $b {expr {$x - $y}}
+}
+
+proc hoads::model::scale {factor z} {
+    lmap x $z {expr {$factor * $x}}
+}
+
 proc hoads::model::noise_figure {inoise} {
     variable boltzmann
     variable reference
@@ -249,7 +261,7 @@ proc hoads::model::solve {matrix vector} {
             lset $name $pivot $swap
         }
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            set factor [expr {double([lindex $matrix $row $column]) / [lindex $matrix $column $column]}]
             for {set index $column} {$index < $size} {incr index} {
                 lset matrix $row $index [expr {[lindex $matrix $row $index] - $factor * [lindex $matrix $column $index]}]
             }
@@ -262,7 +274,7 @@ proc hoads::model::solve {matrix vector} {
         for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
             set sum [expr {$sum - [lindex $matrix $row $index] * [lindex $solution $index]}]
         }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+        lset solution $row [expr {double($sum) / [lindex $matrix $row $row]}]
     }
     return $solution
 }
@@ -374,19 +386,31 @@ proc hoads::model::noise_density {parameters frequency} {
         + $noise_resonant * $u ** 4 / ((1.0 - $u * $u) ** 2 + ($u / $q_noise) ** 2)}
 }
 
-# the model's S-parameters and noise over the grid, in the form of a run
+# the model's S-parameters and noise over the grid, in the form of a run, from its admittance
+# matrix normalized to the reference: the port networks, the reverse coupling and the gain path
+# driving the collector node behind the output inductor
 proc hoads::model::response {parameters} {
     variable reference
     set run [dict create frequencies [grid]]
     dict with parameters {}
     foreach frequency [grid] {
         set w [expr {2.0 * acos(-1) * $frequency}]
-        dict lappend run s11 [reflection [port_impedance $rin $lin $cin $w]]
-        dict lappend run s22 [reflection [port_impedance $rout $lout $cout $w]]
+        set input [divide [list $reference 0.0] [port_impedance $rin $lin $cin $w]]
+        set output [divide [list $reference 0.0] [port_impedance $rout $lout $cout $w]]
+        set collector [port_impedance $rout 0.0 $cout $w]
         lassign [gain_path $parameters $frequency] magnitude phase
-        set gain [expr {10.0 ** ($magnitude / 20.0)}]
-        dict lappend run s21 [multiply [port_factor $parameters $frequency] \
-            [list [expr {$gain * cos($phase)}] [expr {$gain * sin($phase)}]]]
+        set gain [expr {10.0 ** ($magnitude / 20.0) * $reference}]
+        set share [divide $collector [list [lindex $collector 0] [expr {[lindex $collector 1] + $w * $lout}]]]
+        set y11 $input
+        set y22 $output
+        set y12 [list [expr {($w * $c_reverse) ** 2 / $gm * $reference}] 0.0]
+        set y21 [scale -1.0 [multiply $share [list [expr {$gain * cos($phase)}] [expr {$gain * sin($phase)}]]]]
+        set loop [multiply $y12 $y21]
+        set determinant [subtract [multiply [add {1.0 0.0} $y11] [add {1.0 0.0} $y22]] $loop]
+        dict lappend run s11 [divide [add [multiply [subtract {1.0 0.0} $y11] [add {1.0 0.0} $y22]] $loop] $determinant]
+        dict lappend run s21 [divide [scale -2.0 $y21] $determinant]
+        dict lappend run s12 [divide [scale -2.0 $y12] $determinant]
+        dict lappend run s22 [divide [add [multiply [add {1.0 0.0} $y11] [subtract {1.0 0.0} $y22]] $loop] $determinant]
         dict lappend run inoise [expr {sqrt([noise_density $parameters $frequency])}]
     }
     return $run
@@ -471,22 +495,20 @@ proc hoads::model::fit_gain {parameters frequencies s21} {
     return $parameters
 }
 
-# S12 through a capacitor between the ports, at the geometric mean of its ratio to the block's
-proc hoads::model::fit_feedback {parameters frequencies s12} {
-    variable reference
-    dict with parameters {}
-    set sum 0.0
-    foreach frequency $frequencies value $s12 {
-        set w [expr {2.0 * acos(-1) * $frequency}]
-        lassign [port_impedance $rin $lin $cin $w] ir ii
-        lassign [port_impedance $rout $lout $cout $w] or oi
-        set input [divide [list [expr {2.0 * $ir * $reference}] [expr {2.0 * $ii * $reference}]] \
-            [list [expr {$ir + $reference}] $ii]]
-        set output [divide [list $or $oi] [list [expr {$or + $reference}] $oi]]
-        set unit [multiply [multiply $input $output] [list 0.0 $w]]
-        set sum [expr {$sum + log(hypot([lindex $value 0], [lindex $value 1]) / hypot([lindex $unit 0], [lindex $unit 1]))}]
+# S12 rises with the square of the reverse coupling's capacitance, which is scaled from 1 fF by
+# the root of the geometric mean of the block's S12 over the model's
+proc hoads::model::fit_reverse {parameters s12} {
+    set capacitance 1e-15
+    for {set step 0} {$step < 3} {incr step} {
+        set model [response [dict merge $parameters [list c_reverse $capacitance noise_white 0.0 \
+            noise_falling 0.0 noise_resonant 0.0 f_noise 1e10 q_noise 1.0]]]
+        set sum 0.0
+        foreach value $s12 reverse [dict get $model s12] {
+            set sum [expr {$sum + ([decibels $value] - [decibels $reverse]) / 20.0 * log(10.0)}]
+        }
+        set capacitance [expr {$capacitance * exp($sum / [llength $s12] / 2.0)}]
     }
-    round [expr {exp($sum / [llength $frequencies])}]
+    round $capacitance
 }
 
 # the 50 ohm input noise as a white floor, a part falling as 1/f and a part that rises through a
@@ -524,7 +546,7 @@ proc hoads::model::fit {run} {
         dict set parameters c$side [round $c]
     }
     set parameters [fit_gain $parameters $frequencies [dict get $run s21]]
-    dict set parameters cf [fit_feedback $parameters $frequencies [dict get $run s12]]
+    dict set parameters c_reverse [fit_reverse $parameters [dict get $run s12]]
     dict merge $parameters [fit_noise $frequencies [dict get $run inoise]]
 }
 
@@ -547,14 +569,15 @@ proc hoads::model::worst {frequencies first second} {
     return $found
 }
 
-# worst differences of S11, S21, S22 in dB and of NF in dB, each {difference frequency}
+# worst differences of the S-parameters and NF in dB and of the phase of S21 in degrees,
+# each {difference frequency}
 proc hoads::model::differences {block model} {
     set frequencies [dict get $block frequencies]
     if {[dict get $model frequencies] ne $frequencies} {
         fail "the two runs are not on one grid"
     }
     set result [dict create]
-    foreach name {s11 s21 s22} {
+    foreach name {s11 s21 s12 s22} {
         dict set result ${name}_db [worst $frequencies \
             [lmap z [dict get $block $name] {decibels $z}] [lmap z [dict get $model $name] {decibels $z}]]
     }
@@ -583,7 +606,7 @@ proc hoads::model::misses {differences} {
 }
 
 proc hoads::model::summary {differences} {
-    lmap {name label unit} {s21_db S21 dB s21_deg "S21 phase" degrees nf_db NF dB s11_db S11 dB s22_db S22 dB} {
+    lmap {name label unit} {s21_db S21 dB s21_deg "S21 phase" degrees nf_db NF dB s11_db S11 dB s22_db S22 dB s12_db S12 dB} {
         lassign [dict get $differences $name] difference frequency
         format "%s %.2f %s at %.2f GHz" $label $difference $unit [expr {$frequency / 1e9}]
     }
@@ -609,7 +632,7 @@ proc hoads::model::parameters {path} {
         }
         dict set found $name $value
     }
-    foreach name {rin lin cin rout lout cout cf gm f_gain q_gain f_pole f_delay q_delay f_lead
+    foreach name {rin lin cin rout lout cout c_reverse gm f_gain q_gain f_pole f_delay q_delay f_lead
             noise_white noise_falling noise_resonant f_noise q_noise} {
         if {![dict exists $found $name]} {
             fail "$path has no parameter $name"
@@ -630,7 +653,7 @@ proc hoads::model::verilog_a {parameters netlist differences} {
     return [string map [list \
         @NETLIST@ $netlist @CORNER@ "hbt_$hbt, mos_$mos, res_$res, cap_$cap, $temperature C, vcc $supply V" \
         @FIT@ [join [lmap line [summary $differences] {string cat "//   " $line}] \n] \
-        @RIN@ $rin @LIN@ $lin @CIN@ $cin @ROUT@ $rout @LOUT@ $lout @COUT@ $cout @CF@ $cf \
+        @RIN@ $rin @LIN@ $lin @CIN@ $cin @ROUT@ $rout @LOUT@ $lout @COUT@ $cout @REVERSE@ $c_reverse \
         @GM@ $gm @FGAIN@ $f_gain @QGAIN@ $q_gain @FPOLE@ $f_pole \
         @FDELAY@ $f_delay @QDELAY@ $q_delay @FLEAD@ $f_lead \
         @WHITE@ $noise_white @FALLING@ $noise_falling @RESONANT@ $noise_resonant @FNOISE@ $f_noise @QNOISE@ $q_noise] \
@@ -647,7 +670,7 @@ proc hoads::model::verilog_a {parameters netlist differences} {
 module distributed_lna_model(in, out, gnd);
     inout in, out, gnd;
     electrical in, out, gnd;
-    electrical port, base, collector;
+    electrical port, base, collector, cascode;
     electrical delay_drive, delay_mid, delay_cap, lead_drive, lead_cap;
     electrical gain_drive, gain_mid, gain_cap, pole_drive, pole_cap;
     electrical noise_drive, noise_mid, noise_cap;
@@ -659,7 +682,9 @@ module distributed_lna_model(in, out, gnd);
     parameter real rout = @ROUT@;
     parameter real lout = @LOUT@;
     parameter real cout = @COUT@;
-    parameter real cf = @CF@;
+
+    // reverse coupling: the collector-base capacitance of each device of the cascode
+    parameter real c_reverse = @REVERSE@;
 
     // gain path: transconductance, resonance near the line cutoff and a real pole
     parameter real gm = @GM@;
@@ -724,8 +749,10 @@ module distributed_lna_model(in, out, gnd);
         I(collector, gnd) <+ V(collector, gnd) / rout + cout * ddt(V(collector, gnd));
         V(collector, out) <+ lout * ddt(I(collector, out));
 
-        // reverse coupling
-        I(in, out) <+ cf * ddt(V(in, out));
+        // Reverse coupling through the inner node of the cascode, 1/gm to ground, by controlled
+        // sources so that neither port is loaded by the two capacitances.
+        V(cascode, gnd) <+ c_reverse / gm * ddt(V(out, gnd));
+        I(in, gnd) <+ -c_reverse * ddt(V(cascode, gnd));
     end
 endmodule
 }]
