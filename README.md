@@ -188,3 +188,4 @@ Each error is raised with the error code `HOADS SPEC` and one of these kinds:
 ## Documents
 
 doc/design_review.rst is the review table. It lists each finding of the reviews of the plan and of the first cells with the test or run that shows its fix, and the figures behind the spiral capacitance and the wiring resistance of the gain cell.
+doc/ci_times.md gives the time of each part of CI on 2 cores, written by `make benchmark-ci` (`hoads ci-times`) from a clean build. The target exits 1 when the parts take 45 minutes or more.
