@@ -46,6 +46,34 @@ test sheet-both-bounds {a row with two bounds shows its least and greatest value
     lindex [split [hoads::datasheet::sheet $values $limits test] \n] end-1
 } -result {| band_edge | at least 9.54, at most 15.9 | 11.83 to 13.5 GHz | fast temp=-40 vdd=2.2; slow temp=125 vdd=1.8 | 2 | not extracted |}
 
+test sheet-extracted {a row with extracted values shows their worst beside the schematic's} -body {
+    set both [hoads::datasheet::values [file join $cases values_extracted.csv]]
+    set limits [list [list pdc {figure dc.pdc_mw max 30.0} max]]
+    lindex [split [hoads::datasheet::sheet $both $limits test] \n] end-1
+} -result {| pdc | at most 30.0 | 28.68 mW | fast temp=125 vdd=2.2 | 3 | 29.1 mW at fast temp=125 vdd=2.2 (2 runs) |}
+
+test sheet-area {the block's area is printed once the report holds it} -body {
+    set limits [list [list pdc {figure dc.pdc_mw max 30.0} max]]
+    set text [hoads::datasheet::sheet $values $limits test [hoads::datasheet::area [file join $cases report_area.json]]]
+    regexp {covers 412346 um\^2} $text
+} -result 1
+
+test area-none {a report without the block's area gives none} -body {
+    hoads::datasheet::area [file join $cases report_no_area.json]
+} -result {}
+
+test area-negative {an area that is no positive number is an error} -body {
+    failure {hoads::datasheet::area [file join $cases report_bad_area.json]}
+} -match glob -result {{HOADS DATASHEET} *no positive number*}
+
+test area-garbled {a report that is no JSON is an error} -body {
+    failure {hoads::datasheet::area [file join $cases report_garbled.json]}
+} -match glob -result {{HOADS DATASHEET} *no sign-off report*}
+
+test area-missing {a missing report is an error} -body {
+    failure {hoads::datasheet::area [file join $cases no_such.json]}
+} -match glob -result {{HOADS DATASHEET} *cannot read*}
+
 test values-garbled {a value with its unit inside is an error} -body {
     failure {hoads::datasheet::values [file join $cases garbled.csv]}
 } -match glob -result {{HOADS DATASHEET} *:2: line not understood*}
