@@ -188,6 +188,12 @@ test term-body-dropped {a capacitor on a node just inside a resistor body is lef
     list [lsearch -all -inline -glob [split $text \n] {*a_n1_0#*}] [lindex [split $text \n] 1]
 } -result {{} {* 2e-15 F of magic's capacitance on resistor bodies left to the kit's model}}
 
+test term-body-flipped {a resistor flipped upside down by its parent still has its body found} -body {
+    set text [hoads::extract::netlist term [case term.schematic.spice] [case term.magic.spice] [case term.record] \
+        [case term_flipped.taps] [case term.resist] [case term.wires]]
+    lindex [split $text \n] 1
+} -result {* 2e-15 F of magic's capacitance on resistor bodies left to the kit's model}
+
 test term-body-outside {a capacitor on a node just outside every resistor body stays an error} -body {
     term_netlist term_outside.magic.spice
 } -returnCodes error -match glob -result {*capacitor node a_n4_0# of term is no node of the resistance network*}

@@ -284,11 +284,17 @@ proc hoads::extract::bodies {devices points} {
         if {![dict exists $points $name A] || ![dict exists $points $name B]} {
             continue
         }
-        lassign [dict get $points $name A] - - - lower_x lower_y
-        lassign [dict get $points $name B] - - - upper_x upper_y
+        # a placed cell may turn or flip the resistor, so the body lies between the heads either way
+        lassign [dict get $points $name A] - - - a_x a_y
+        lassign [dict get $points $name B] - - - b_x b_y
         set half [expr {[micron [dict get $device params w]] / 2.0}]
-        lappend boxes [list [expr {$lower_x - $half}] [expr {$lower_y + 0.28}] \
-            [expr {$upper_x + $half}] [expr {$upper_y - 0.28}]]
+        if {abs($a_y - $b_y) >= abs($a_x - $b_x)} {
+            lappend boxes [list [expr {$a_x - $half}] [expr {min($a_y, $b_y) + 0.28}] \
+                [expr {$a_x + $half}] [expr {max($a_y, $b_y) - 0.28}]]
+        } else {
+            lappend boxes [list [expr {min($a_x, $b_x) + 0.28}] [expr {$a_y - $half}] \
+                [expr {max($a_x, $b_x) - 0.28}] [expr {$a_y + $half}]]
+        }
     }
     return $boxes
 }
