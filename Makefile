@@ -122,6 +122,11 @@ probe-nofill: build/gds/spiral_full.gds
 	    awk -v run=$$run -f layout/capacitance.awk build/probe/nofill/$$run/probe.spice || exit 1; \
 	done
 
+# the block's S-parameters at the typical corner, from its own extracted netlist
+.PHONY: touchstone
+touchstone: build/extract/distributed_lna.spice
+	tclsh hoads touchstone
+
 # every part of CI on 2 cores from a clean build, one after the other, into doc/ci_times.md
 .PHONY: benchmark-ci
 benchmark-ci:
