@@ -66,12 +66,13 @@ proc wide_stack {width} {
 }
 
 proc start {cell} {
-    global record taps ports
+    global record taps ports inner_nets
     load $cell -silent
     units microns
     set record [open build/record/$cell.record w]
     set taps [open build/record/$cell.taps w]
     set ports [open build/record/$cell.ports w]
+    set inner_nets [open build/record/$cell.nets w]
 }
 
 # the PCell origin goes to x y
@@ -104,8 +105,10 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # an inner net named in the layout, so that the record and the extraction agree on it
 proc net {name layer x1 y1 x2 y2} {
+    global inner_nets
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
+    puts $inner_nets [format "%s %s %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
 }
 
 # the generator's record: one line for each device as the schematic writes it
@@ -129,12 +132,100 @@ proc taps {device instance terminals} {
 }
 
 proc finish {cell} {
-    global record taps ports
+    global record taps ports inner_nets
     close $record
     close $taps
     close $ports
+    close $inner_nets
     select top cell
     gds write build/gds/$cell.gds
+}
+
+# a point of a placed cell, in the parent's coordinates, for the orientations that getcell takes
+proc transform {instance x y} {
+    lassign $::origin($instance) child origin_x origin_y orientation
+    switch -- $orientation {
+        0 { set point [list $x $y] }
+        v { set point [list $x [expr {-$y}]] }
+        h { set point [list [expr {-$x}] $y] }
+        180 { set point [list [expr {-$x}] [expr {-$y}]] }
+        90 { set point [list $y [expr {-$x}]] }
+        270 { set point [list [expr {-$y}] $x] }
+        default { error "transform: orientation $orientation of $instance is not supported" }
+    }
+    lassign $point x y
+    list [expr {$x + $origin_x}] [expr {$y + $origin_y}]
+}
+
+proc transform_box {instance x1 y1 x2 y2} {
+    lassign [transform $instance $x1 $y1] ax ay
+    lassign [transform $instance $x2 $y2] bx by
+    list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
+}
+
+proc record_lines {path} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    lsearch -all -inline -not -exact $lines {}
+}
+
+# a port box of a placed cell from its ports record: layer x1 y1 x2 y2
+proc instance_port {instance port} {
+    set cell [lindex $::origin($instance) 0]
+    foreach line [record_lines build/record/$cell.ports] {
+        lassign $line name layer x1 y1 x2 y2
+        if {$name eq $port} {
+            return [list $layer {*}[transform_box $instance $x1 $y1 $x2 $y2]]
+        }
+    }
+    error "instance_port: $cell has no port $port"
+}
+
+# the devices and terminal points of a placed cell, carried into the parent's record
+# Each device is named after the instance, each port net after the parent net in portmap,
+# and each inner net INSTANCE_NET, labelled in the parent where the cell labels it.
+proc instance_record {instance portmap} {
+    global record
+    set cell [lindex $::origin($instance) 0]
+    foreach line [record_lines build/record/$cell.ports] {
+        set port [lindex $line 0]
+        if {![dict exists $portmap $port]} {
+            error "instance_record: port $port of $instance ($cell) is not mapped"
+        }
+    }
+
+    set labelled [dict create]
+    foreach line [record_lines build/record/$cell.nets] {
+        lassign $line name layer x1 y1 x2 y2
+        if {[dict exists $portmap $name] || [dict exists $labelled $name]} {
+            continue
+        }
+        net ${instance}_$name $layer {*}[transform_box $instance $x1 $y1 $x2 $y2]
+        dict set labelled $name 1
+    }
+
+    foreach line [record_lines build/record/$cell.record] {
+        set first_value [lsearch -glob $line *=*]
+        set model [expr {$first_value < 0 ? [llength $line] - 1 : $first_value - 1}]
+        set nodes {}
+        foreach node [lrange $line 1 [expr {$model - 1}]] {
+            if {[dict exists $portmap $node]} {
+                lappend nodes [dict get $portmap $node]
+            } elseif {[dict exists $labelled $node]} {
+                lappend nodes ${instance}_$node
+            } else {
+                error "instance_record: net $node of $instance ($cell) is neither a port nor labelled"
+            }
+        }
+        puts $record [join [list ${instance}_[lindex $line 0] {*}$nodes {*}[lrange $line $model end]]]
+    }
+
+    foreach line [record_lines build/record/$cell.taps] {
+        lassign $line device terminal layer x y
+        lassign [transform $instance $x $y] x y
+        point ${instance}_$device $terminal $layer $x $y
+    }
 }
 
 # a cell of one TopMetal2 spiral, its ports LA and LB on TopMetal1 leads below it and a substrate tie
