@@ -48,9 +48,11 @@ update-views: views
 	    if [ -f build/views/$$view ]; then cp build/views/$$view xschem/; fi; \
 	done
 
-layout gds: $(GDS)
+layout gds: $(GDS) build/gds/distributed_lna.gds
 build/gds/gate_termination.gds build/gds/drain_termination.gds build/gds/bias.gds build/gds/line_full.gds build/gds/line_half.gds \
     $(CAPACITORS:%=build/gds/%.gds): build/size/sizes.tcl lib/hoads/netlist.tcl
+# the block places every part as built
+build/gds/distributed_lna.gds: $(filter-out build/gds/spiral_full.gds,$(GDS))
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
 	@mkdir -p build/gds build/log
 	echo 'if {[catch {source build/sizes.tcl; source $<} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \

@@ -1,0 +1,275 @@
+# the block: base and collector lines of spirals around a channel of gain cells, with the
+# terminations, bias, padding and dc blocks placed around them
+source layout/common.tcl
+
+set cell distributed_lna
+set parts {gain_cell line_half line_full dc_block pad_base pad_collector gate_termination drain_termination bias}
+
+pcells $cell [list \
+    strip_stack via_stack [wide_stack 18] \
+    sub_stack via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 4} \
+    ground_stack via_stack {b_layer Metal2 t_layer Metal5 vn_columns 10 vn_rows 3} \
+    casc_stack via_stack {b_layer Metal1 t_layer Metal3 vn_columns 8 vn_rows 4} \
+    metal3_top via_stack {b_layer Metal3 t_layer TopMetal1 vn_columns 6 vn_rows 6 vt1_columns 3 vt1_rows 3} \
+    block_stack via_stack {b_layer Metal5 t_layer TopMetal1 vt1_columns 14 vt1_rows 3} \
+    ref_row via_stack {b_layer Metal2 t_layer Metal4 vn_columns 48 vn_rows 1} \
+    ref_top via_stack {b_layer Metal4 t_layer TopMetal1 vn_columns 8 vn_rows 6 vt1_columns 3 vt1_rows 3} \
+    line_pin via_stack {b_layer Metal1 t_layer Metal4 vn_columns 4 vn_rows 1} \
+    line_top via_stack {b_layer Metal4 t_layer TopMetal1 vn_columns 6 vn_rows 6 vt1_columns 3 vt1_rows 3} \
+    vcc_pin via_stack {b_layer Metal2 t_layer Metal3 vn_columns 3 vn_rows 3} ]
+
+gds readonly true
+foreach part $parts {
+    gds read build/gds/$part.gds
+}
+
+start $cell
+
+proc extent {child} {
+    box 0 0 0 0
+    getcell $child child 0 0 parent 0 0
+    set values [box values]
+    delete
+    return $values
+}
+
+proc port_box {instance port} {
+    lrange [instance_port $instance $port] 1 end
+}
+
+# spirals
+# Both lines take the same centres, 25 um apart at the outer edges. The collector line stands
+# upright above the channel and the base line hangs upside down below it.
+set gap 25.0
+set half_radius [lindex [extent line_half] 2]
+set full_radius [lindex [extent line_full] 2]
+set centre(1) 0.0
+set centre(2) [expr {$half_radius + $gap + $full_radius}]
+set centre(3) [expr {2 * $centre(2)}]
+set lead 8.0
+set trunk_low 26.0
+set trunk_high [expr {$trunk_low + $lead}]
+set spiral_y [expr {$trunk_high + $lead}]
+
+foreach section {1 2 3} child {line_half line_full line_half} {
+    place XLd$section $child $centre($section) $spiral_y
+    place XLb$section $child $centre($section) [expr {-$spiral_y}] v
+}
+
+# line trunks
+foreach {line bottom top} [list d $trunk_low $trunk_high b [expr {-$trunk_high}] [expr {-$trunk_low}]] {
+    foreach section {1 2} {
+        set next [expr {$section + 1}]
+        set left [lindex [port_box XL$line$section LB] 0]
+        set right [lindex [port_box XL$line$next LA] 2]
+        rect metal6 $left $bottom $right $top
+        net $line$section metal6 $left $bottom [expr {$left + 2}] $top
+        set trunk($line$section) [list $left $right]
+    }
+}
+
+# spiral substrate ties down to the ground plane
+set plane_low -24.0
+set plane_high 24.0
+foreach section {1 2 3} {
+    set x $centre($section)
+    foreach line {d b} sign {1 -1} {
+        lassign [port_box XL$line$section sub] x1 y1 x2 y2
+        set stack_y [expr {$sign * 21.5}]
+        rect metal1 $x1 [expr {min($y1, $stack_y)}] $x2 [expr {max($y2, $stack_y)}]
+        place sub_$line$section sub_stack $x $stack_y
+    }
+}
+
+# gain cells
+set cell_y -4.45
+set cell_pitch 31.0
+set cell_left 0.975
+set cell_width 18.6
+foreach section {1 2} {
+    lassign $trunk(d$section) left right
+    set middle [expr {($left + $right) / 2.0}]
+    set first [expr {$middle - $cell_pitch / 2.0 - 8.325}]
+    foreach unit {1 2} {
+        set x [expr {$first + ($unit - 1) * $cell_pitch}]
+        set instance Xcell${section}_$unit
+        place $instance gain_cell $x $cell_y
+        lassign [port_box $instance in] x1 y1 x2 y2
+        rect metal1 $x1 [expr {-$trunk_high + 2.5}] $x2 $y1
+        place in_$instance strip_stack [expr {$x + 8.325}] [expr {-($trunk_low + $trunk_high) / 2.0}]
+        lassign [port_box $instance out] x1 y1 x2 y2
+        rect metal1 $x1 $y2 $x2 [expr {$trunk_high - 2.5}]
+        place out_$instance strip_stack [expr {$x + 8.325}] [expr {($trunk_low + $trunk_high) / 2.0}]
+
+        # ground plate up to the plane, cascode base plate over to the casc bus
+        lassign [port_box $instance vss] x1 y1 x2 y2
+        place vss_$instance ground_stack [expr {$x - 3.45}] [expr {($y1 + $y2) / 2.0}]
+        lassign [port_box $instance casc] x1 y1 x2 y2
+        place casc_$instance casc_stack [expr {$x + 20.3}] [expr {($y1 + $y2) / 2.0}]
+        set casc_y [list $y1 $y2]
+        set casc_right [expr {$x + 22.575}]
+    }
+}
+
+# padding of the inner line nodes, in the gaps between the spirals
+set radius(1) $half_radius
+set radius(2) $full_radius
+set radius(3) $half_radius
+foreach section {1 2} {
+    set next [expr {$section + 1}]
+    set middle [expr {($centre($section) + $radius($section) + $centre($next) - $radius($next)) / 2.0}]
+    place XCpd$section pad_collector [expr {$middle - 8.095}] [expr {$trunk_high + 7.0}]
+    place XCpb$section pad_base [expr {$middle - 6.865}] [expr {-$trunk_high - 7.0}] v
+
+    # Each bottom plate reaches the plane beside its pad, on the side away from the gain
+    # cells, so that the strap stays clear of their strip stacks under the trunk.
+    foreach instance [list XCpd$section XCpb$section] sign {1 -1} {
+        lassign [port_box $instance b] x1 y1 x2 y2
+        if {$section == 1} {
+            set strap [list [expr {$x1 - 2.6}] [expr {$x1 + 0.4}]]
+        } else {
+            set strap [list [expr {$x2 - 0.4}] [expr {$x2 + 2.6}]]
+        }
+        set far [expr {$sign > 0 ? $y2 : $y1}]
+        set near [expr {$sign * 20.0}]
+        rect metal5 [lindex $strap 0] [expr {min($far, $near)}] [lindex $strap 1] [expr {max($far, $near)}]
+    }
+}
+
+# drain termination, turned left to right left of Ld1
+# Its line port is reached between its vcc rail and the strap of its decoupling, which leave
+# TopMetal1 room only from 1.61 um to 4.87 um above its origin.
+set feed_x -106.0
+set feed_y 24.5
+place Xfeed drain_termination $feed_x $feed_y h
+lassign [port_box Xfeed line] x1 y1 x2 y2
+set clear [expr {$feed_x + 1.7}]
+rect metal6 $x1 [expr {$feed_y + 1.62}] $clear [expr {$feed_y + 4.86}]
+set d0_right [lindex [port_box XLd1 LA] 2]
+rect metal6 $clear $trunk_low $d0_right $trunk_high
+net d0 metal6 [expr {$d0_right - 2}] $trunk_low $d0_right $trunk_high
+lassign [port_box Xfeed vcc] x1 y1 x2 y2
+pin vcc metal6 [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] [expr {$y1 + 2}]
+
+# collector dc block right of Ld3
+set d3_left [lindex [port_box XLd3 LB] 0]
+set cout_x [expr {$centre(3) + $half_radius + 6.4}]
+place XCout dc_block $cout_x [expr {$trunk_high + 7.0}]
+lassign [port_box XCout a] x1 y1 x2 y2
+rect metal6 $d3_left $trunk_low $x2 $trunk_high
+net d3 metal6 $d3_left $trunk_low [expr {$d3_left + 2}] $trunk_high
+lassign [port_box XCout b] x1 y1 x2 y2
+pin out metal5 $x1 $y1 $x2 $y2
+
+# gate termination upside down at the end of the base line, Lg1 25 um right of Lb3
+set lg1_radius [expr {-[lindex [extent gate_termination] 0]}]
+set gate_x [expr {$centre(3) + $half_radius + $gap + $lg1_radius}]
+place Xgate gate_termination $gate_x -42.5 v
+set b3_left [lindex [port_box XLb3 LB] 0]
+lassign [port_box Xgate line] x1 y1 x2 y2
+rect metal6 $b3_left [expr {-$trunk_high}] $x2 [expr {-$trunk_low}]
+net b3 metal6 $b3_left [expr {-$trunk_high}] [expr {$b3_left + 2}] [expr {-$trunk_low}]
+
+# input dc block left of Lb1, its bottom plate up to b0 through a TopVia1 row
+set cin_x -145.0
+set cin_y -92.0
+place XCin dc_block $cin_x $cin_y
+lassign [port_box XCin a] x1 y1 x2 y2
+pin in metal6 $x1 $y1 $x2 $y2
+set b0_left -110.0
+set b0_right [lindex [port_box XLb1 LA] 2]
+lassign [port_box XCin b] x1 y1 x2 y2
+rect metal5 $b0_left $y1 [expr {$b0_left + 14}] -29.0
+place b0_stack block_stack [expr {$b0_left + 7}] -31.5
+rect metal6 $b0_left [expr {-$trunk_high}] $b0_right [expr {-$trunk_low}]
+net b0 metal6 $b0_left [expr {-$trunk_high}] [expr {$b0_left + 2}] [expr {-$trunk_low}]
+
+# bias, turned left to right below the drain termination, its core towards the channel
+set bias_x -160.0
+set bias_y -101.27
+place Xbias bias $bias_x $bias_y h
+
+# bias ref: a via row along the ref track, Metal4 out of the core, then TopMetal1 through the
+# channel to the decoupling strap of the gate termination
+# Its TopMetal1 stays 10 um wide, because the base current of the line flows in it.
+lassign [port_box Xbias ref] x1 y1 x2 y2
+set ref_y [expr {($y1 + $y2) / 2.0}]
+place ref_row ref_row [expr {$bias_x - 24.0}] $ref_y
+rect metal4 [expr {$bias_x - 36.0}] [expr {$ref_y - 1.45}] [expr {$bias_x + 8.0}] [expr {$ref_y + 1.55}]
+place ref_top ref_top [expr {$bias_x + 6.0}] [expr {$ref_y + 0.05}]
+set ref_low -24.0
+set ref_high -14.0
+rect metal6 [expr {$bias_x + 2.0}] [expr {$ref_y - 1.5}] [expr {$bias_x + 14.0}] $ref_high
+set strap_left [lindex [port_box Xgate ref] 0]
+set gate_left [expr {$gate_x - 80.0}]
+rect metal6 [expr {$bias_x + 2.0}] $ref_low [expr {$gate_left + 7.0}] $ref_high
+net t2 metal6 [expr {$bias_x + 2.0}] $ref_low [expr {$bias_x + 4.0}] $ref_high
+
+# bias casc: TopMetal1 off the bias riser, down to Metal3 and along the channel to every cell
+lassign [port_box Xbias casc] x1 y1 x2 y2
+set casc_top_x [expr {$bias_x + 8.0}]
+rect metal6 $x1 -11.0 [expr {$casc_top_x + 2.0}] -8.0
+place casc_top metal3_top $casc_top_x -9.5
+lassign $casc_y bus_low bus_high
+set bus_low [expr {$bus_low + 0.15}]
+set bus_high [expr {$bus_high - 0.13}]
+rect metal3 [expr {$casc_top_x - 2.0}] -11.0 [expr {$casc_top_x + 2.0}] $bus_high
+rect metal3 [expr {$casc_top_x - 2.0}] $bus_low $casc_right $bus_high
+net casc metal3 [expr {$casc_top_x - 2.0}] $bus_low $casc_top_x $bus_high
+
+# bias line: Metal4 from the resistor head to a stack under the d0 trunk
+lassign [port_box Xbias line] x1 y1 x2 y2
+set line_y [expr {($y1 + $y2) / 2.0}]
+place line_pin line_pin [expr {($x1 + $x2) / 2.0}] $line_y
+set line_x -102.0
+rect metal4 [expr {$x1 - 0.2}] [expr {$line_y - 0.75}] [expr {$line_x + 2.0}] [expr {$line_y + 0.75}]
+rect metal4 [expr {$line_x - 2.0}] [expr {$line_y - 0.75}] [expr {$line_x + 2.0}] 31.5
+place line_top line_top $line_x 30.0
+
+# bias vcc: Metal3 up from the supply track to a stack under the vcc rail of the drain termination
+lassign [port_box Xbias vcc] x1 y1 x2 y2
+place vcc_pin vcc_pin [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+rect metal3 $x1 $y1 [expr {$x2 + 4.0}] $y2
+rect metal3 [expr {$x2}] $y1 [expr {$x2 + 4.0}] 18.5
+place vcc_top metal3_top [expr {$x2 + 2.0}] 16.0
+
+# ground plane in the channel
+# The plane stays below the via stacks of the drain termination on the left, and reaches the
+# bottom plates of the gate termination on the right.
+rect metal5 -140.0 $plane_low -98.0 18.0
+rect metal5 -98.0 $plane_low [expr {$gate_left + 2.0}] $plane_high
+lassign [port_box Xgate vss] x1 y1 x2 y2
+rect metal5 $x1 $plane_high [expr {$x1 + 5.8}] $y2
+pin vss metal5 -96.0 $plane_low -90.0 [expr {$plane_low + 4}]
+
+# bias and drain termination ground: a strap from the first bottom plate of the bias to the
+# plane, and a column up through the core to the bottom plates of the drain termination
+set column [expr {$bias_x - 40.0}]
+rect metal5 [expr {$bias_x - 38.5}] -26.0 [expr {$bias_x - 36.5}] -16.0
+rect metal5 [expr {$bias_x - 38.5}] $plane_low -139.0 -16.0
+rect metal5 $column $plane_low [expr {$column + 5.0}] 38.0
+
+# devices of the parts
+instance_record XCin {a in b b0}
+instance_record XLb1 {LA b0 LB b1 sub vss}
+instance_record XLb2 {LA b1 LB b2 sub vss}
+instance_record XLb3 {LA b2 LB b3 sub vss}
+instance_record XCpb1 {a b1 b vss}
+instance_record XCpb2 {a b2 b vss}
+instance_record Xgate {line b3 ref t2 vss vss}
+foreach instance {Xcell1_1 Xcell1_2} {
+    instance_record $instance {in b1 out d1 casc casc vss vss}
+}
+foreach instance {Xcell2_1 Xcell2_2} {
+    instance_record $instance {in b2 out d2 casc casc vss vss}
+}
+instance_record Xfeed {line d0 vcc vcc vss vss}
+instance_record XLd1 {LA d0 LB d1 sub vss}
+instance_record XLd2 {LA d1 LB d2 sub vss}
+instance_record XLd3 {LA d2 LB d3 sub vss}
+instance_record XCpd1 {a d1 b vss}
+instance_record XCpd2 {a d2 b vss}
+instance_record XCout {a d3 b out}
+instance_record Xbias {vcc vcc vss vss ref t2 line d0 casc casc}
+
+finish $cell
