@@ -37,6 +37,13 @@ proc port_box {instance port} {
     lrange [instance_port $instance $port] 1 end
 }
 
+# A net label of the block sits inside its wire, never on a corner: the extraction puts a port
+# of its own at magic's node for the net, which is a tile corner, and two names at one point
+# leave the network with only one of them.
+proc mark {name layer x y} {
+    net $name $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+
 # spirals
 # Both lines take the same centres, 25 um apart at the outer edges. The collector line stands
 # upright above the channel and the base line hangs upside down below it.
@@ -63,7 +70,7 @@ foreach {line bottom top} [list d $trunk_low $trunk_high b [expr {-$trunk_high}]
         set left [lindex [port_box XL$line$section LB] 0]
         set right [lindex [port_box XL$line$next LA] 2]
         rect metal6 $left $bottom $right $top
-        net $line$section metal6 $left $bottom [expr {$left + 2}] $top
+        mark $line$section metal6 [expr {$left + 2}] [expr {($bottom + $top) / 2.0}]
         set trunk($line$section) [list $left $right]
     }
 }
@@ -147,7 +154,7 @@ set clear [expr {$feed_x + 1.7}]
 rect metal6 $x1 [expr {$feed_y + 1.62}] $clear [expr {$feed_y + 4.86}]
 set d0_right [lindex [port_box XLd1 LA] 2]
 rect metal6 $clear $trunk_low $d0_right $trunk_high
-net d0 metal6 [expr {$d0_right - 2}] $trunk_low $d0_right $trunk_high
+mark d0 metal6 [expr {$d0_right - 2}] [expr {($trunk_low + $trunk_high) / 2.0}]
 lassign [port_box Xfeed vcc] x1 y1 x2 y2
 pin vcc metal6 [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] [expr {$y1 + 2}]
 
@@ -157,7 +164,7 @@ set cout_x [expr {$centre(3) + $half_radius + 6.4}]
 place XCout dc_block $cout_x [expr {$trunk_high + 7.0}]
 lassign [port_box XCout a] x1 y1 x2 y2
 rect metal6 $d3_left $trunk_low $x2 $trunk_high
-net d3 metal6 $d3_left $trunk_low [expr {$d3_left + 2}] $trunk_high
+mark d3 metal6 [expr {$d3_left + 2}] [expr {($trunk_low + $trunk_high) / 2.0}]
 lassign [port_box XCout b] x1 y1 x2 y2
 pin out metal5 $x1 $y1 $x2 $y2
 
@@ -168,7 +175,7 @@ place Xgate gate_termination $gate_x -42.5 v
 set b3_left [lindex [port_box XLb3 LB] 0]
 lassign [port_box Xgate line] x1 y1 x2 y2
 rect metal6 $b3_left [expr {-$trunk_high}] $x2 [expr {-$trunk_low}]
-net b3 metal6 $b3_left [expr {-$trunk_high}] [expr {$b3_left + 2}] [expr {-$trunk_low}]
+mark b3 metal6 [expr {$b3_left + 2}] [expr {-($trunk_low + $trunk_high) / 2.0}]
 
 # input dc block left of Lb1, its bottom plate up to b0 through a TopVia1 row
 set cin_x -145.0
@@ -182,7 +189,7 @@ lassign [port_box XCin b] x1 y1 x2 y2
 rect metal5 $b0_left $y1 [expr {$b0_left + 14}] -29.0
 place b0_stack block_stack [expr {$b0_left + 7}] -31.5
 rect metal6 $b0_left [expr {-$trunk_high}] $b0_right [expr {-$trunk_low}]
-net b0 metal6 $b0_left [expr {-$trunk_high}] [expr {$b0_left + 2}] [expr {-$trunk_low}]
+mark b0 metal6 [expr {$b0_right - 2}] [expr {-($trunk_low + $trunk_high) / 2.0}]
 
 # bias, turned left to right below the drain termination, its core towards the channel
 set bias_x -160.0
@@ -203,7 +210,7 @@ rect metal6 [expr {$bias_x + 2.0}] [expr {$ref_y - 1.5}] [expr {$bias_x + 14.0}]
 set strap_left [lindex [port_box Xgate ref] 0]
 set gate_left [expr {$gate_x - 80.0}]
 rect metal6 [expr {$bias_x + 2.0}] $ref_low [expr {$gate_left + 7.0}] $ref_high
-net t2 metal6 [expr {$bias_x + 2.0}] $ref_low [expr {$bias_x + 4.0}] $ref_high
+mark t2 metal6 [expr {$bias_x + 8.0}] [expr {($ref_low + $ref_high) / 2.0}]
 
 # bias casc: TopMetal1 off the bias riser, down to Metal3 and along the channel to every cell
 lassign [port_box Xbias casc] x1 y1 x2 y2
@@ -215,7 +222,7 @@ set bus_low [expr {$bus_low + 0.15}]
 set bus_high [expr {$bus_high - 0.13}]
 rect metal3 [expr {$casc_top_x - 2.0}] -11.0 [expr {$casc_top_x + 2.0}] $bus_high
 rect metal3 [expr {$casc_top_x - 2.0}] $bus_low $casc_right $bus_high
-net casc metal3 [expr {$casc_top_x - 2.0}] $bus_low $casc_top_x $bus_high
+mark casc metal3 [expr {$casc_top_x - 0.5}] [expr {($bus_low + $bus_high) / 2.0}]
 
 # bias line: Metal4 from the resistor head to a stack under the d0 trunk
 lassign [port_box Xbias line] x1 y1 x2 y2
@@ -234,10 +241,22 @@ rect metal3 [expr {$x2}] $y1 [expr {$x2 + 4.0}] 18.5
 place vcc_top metal3_top [expr {$x2 + 2.0}] 16.0
 
 # ground plane in the channel
-# The plane stays below the via stacks of the drain termination on the left, and reaches the
-# bottom plates of the gate termination on the right.
-rect metal5 -140.0 $plane_low -98.0 18.0
-rect metal5 -98.0 $plane_low [expr {$gate_left + 2.0}] $plane_high
+# Metal5 wider than 30 um needs slits (Slt.c), so the plane is drawn as two bands 2 um apart,
+# joined by bridges every 40 um. It stays below the via stacks of the drain termination on
+# the left, and reaches the bottom plates of the gate termination on the right.
+proc plane {left right low high} {
+    set split_low 4.0
+    set split_high 6.0
+    rect metal5 $left $low $right $split_low
+    rect metal5 $left $split_high $right $high
+    set count [expr {int(ceil(($right - $left - 4.0) / 40.0))}]
+    for {set bridge 0} {$bridge <= $count} {incr bridge} {
+        set x [expr {$left + ($right - $left - 4.0) * $bridge / double($count)}]
+        rect metal5 $x $split_low [expr {$x + 4.0}] $split_high
+    }
+}
+plane -140.0 -98.0 $plane_low 18.0
+plane -98.0 [expr {$gate_left + 2.0}] $plane_low $plane_high
 lassign [port_box Xgate vss] x1 y1 x2 y2
 rect metal5 $x1 $plane_high [expr {$x1 + 5.8}] $y2
 pin vss metal5 -96.0 $plane_low -90.0 [expr {$plane_low + 4}]
