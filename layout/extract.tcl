@@ -12,16 +12,29 @@ gds read build/gds/$cell.gds
 load $cell -silent
 
 # magic sees an inductor2 as plain metal with its ports shorted, so the PCell goes and only the drawn leads stay
-set spirals 0
-select top cell
-foreach instance [instance list children] {
-    select cell $instance
-    if {[string match *inductor2_* [instance list celldef]]} {
-        delete
-        incr spirals
+# A block holds its spirals one level down or more, in cells that several instances share.
+proc drop_spirals {parent} {
+    load $parent -silent
+    select top cell
+    set inner {}
+    foreach instance [instance list children] {
+        select cell $instance
+        set child [instance list celldef]
+        if {[string match *inductor2_* $child]} {
+            delete
+            incr ::spirals
+        } else {
+            lappend inner $child
+        }
+        select clear
     }
-    select clear
+    foreach child [lsort -unique $inner] {
+        drop_spirals $child
+    }
 }
+set spirals 0
+drop_spirals $cell
+load $cell -silent
 puts "spiral cells reduced to their ports: $spirals"
 
 # capacitance

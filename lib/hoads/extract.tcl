@@ -287,8 +287,9 @@ proc hoads::extract::bodies {devices points} {
         lassign [dict get $points $name A] - - - lower_x lower_y
         lassign [dict get $points $name B] - - - upper_x upper_y
         set half [expr {[micron [dict get $device params w]] / 2.0}]
-        lappend boxes [list [expr {$lower_x - $half}] [expr {$lower_y + 0.28}] \
-            [expr {$upper_x + $half}] [expr {$upper_y - 0.28}]]
+        # a cell placed upside down in a block brings its A head above its B head
+        lappend boxes [list [expr {min($lower_x, $upper_x) - $half}] [expr {min($lower_y, $upper_y) + 0.28}] \
+            [expr {max($lower_x, $upper_x) + $half}] [expr {max($lower_y, $upper_y) - 0.28}]]
     }
     return $boxes
 }
