@@ -90,6 +90,8 @@ foreach section {1 2 3} {
 
 # gain cells
 set cell_y -4.45
+set bus_low 11.0
+set bus_high 13.0
 set cell_pitch 31.0
 set cell_left 0.975
 set cell_width 18.6
@@ -108,13 +110,16 @@ foreach section {1 2} {
         rect metal1 $x1 $y2 $x2 [expr {$trunk_high - 2.5}]
         place out_$instance strip_stack [expr {$x + 8.325}] [expr {($trunk_low + $trunk_high) / 2.0}]
 
-        # ground plate up to the plane, cascode base plate over to the casc bus
+        # ground plate up to the plane, cascode base plate up to the casc bus
+        # The bus runs above the cells, because over them it would lie on the Metal2 plate of
+        # the node between the two devices, about 10 fF for each cell.
         lassign [port_box $instance vss] x1 y1 x2 y2
         place vss_$instance ground_stack [expr {$x - 3.45}] [expr {($y1 + $y2) / 2.0}]
         lassign [port_box $instance casc] x1 y1 x2 y2
-        place casc_$instance casc_stack [expr {$x + 20.3}] [expr {($y1 + $y2) / 2.0}]
-        set casc_y [list $y1 $y2]
-        set casc_right [expr {$x + 22.575}]
+        set casc_y [expr {($y1 + $y2) / 2.0}]
+        place casc_$instance casc_stack [expr {$x + 20.3}] $casc_y
+        rect metal3 [expr {$x + 18.5}] [expr {$casc_y - 0.7}] [expr {$x + 22.1}] $bus_high
+        set casc_right [expr {$x + 22.1}]
     }
 }
 
@@ -207,7 +212,7 @@ place ref_top ref_top [expr {$bias_x + 6.0}] [expr {$ref_y + 0.05}]
 set ref_low -24.0
 set ref_high -14.0
 rect metal6 [expr {$bias_x + 2.0}] [expr {$ref_y - 1.5}] [expr {$bias_x + 14.0}] $ref_high
-set strap_left [lindex [port_box Xgate ref] 0]
+# the decoupling of the gate termination starts 80 um left of its origin
 set gate_left [expr {$gate_x - 80.0}]
 rect metal6 [expr {$bias_x + 2.0}] $ref_low [expr {$gate_left + 7.0}] $ref_high
 mark t2 metal6 [expr {$bias_x + 8.0}] [expr {($ref_low + $ref_high) / 2.0}]
@@ -217,9 +222,6 @@ lassign [port_box Xbias casc] x1 y1 x2 y2
 set casc_top_x [expr {$bias_x + 8.0}]
 rect metal6 $x1 -11.0 [expr {$casc_top_x + 2.0}] -8.0
 place casc_top metal3_top $casc_top_x -9.5
-lassign $casc_y bus_low bus_high
-set bus_low [expr {$bus_low + 0.15}]
-set bus_high [expr {$bus_high - 0.13}]
 rect metal3 [expr {$casc_top_x - 2.0}] -11.0 [expr {$casc_top_x + 2.0}] $bus_high
 rect metal3 [expr {$casc_top_x - 2.0}] $bus_low $casc_right $bus_high
 mark casc metal3 [expr {$casc_top_x - 0.5}] [expr {($bus_low + $bus_high) / 2.0}]
