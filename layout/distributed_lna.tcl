@@ -9,7 +9,7 @@ pcells $cell [list \
     strip_stack via_stack [wide_stack 18] \
     sub_stack via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 4} \
     ground_stack via_stack {b_layer Metal2 t_layer Metal5 vn_columns 10 vn_rows 3} \
-    casc_stack via_stack {b_layer Metal1 t_layer Metal3 vn_columns 8 vn_rows 4} \
+    casc_stack via_stack {b_layer Metal1 t_layer TopMetal1 vn_columns 6 vn_rows 4 vt1_columns 2 vt1_rows 1} \
     metal3_top via_stack {b_layer Metal3 t_layer TopMetal1 vn_columns 6 vn_rows 6 vt1_columns 3 vt1_rows 3} \
     block_stack via_stack {b_layer Metal5 t_layer TopMetal1 vt1_columns 14 vt1_rows 3} \
     ref_row via_stack {b_layer Metal2 t_layer Metal4 vn_columns 48 vn_rows 1} \
@@ -76,8 +76,10 @@ foreach {line bottom top} [list d $trunk_low $trunk_high b [expr {-$trunk_high}]
 }
 
 # spiral substrate ties down to the ground plane
+# The plane fills the lower half of the channel only, so that the casc bus on TopMetal1 can
+# come down to the gain cells beside it. Everything above reaches it on Metal5 straps.
 set plane_low -24.0
-set plane_high 24.0
+set plane_high -0.5
 foreach section {1 2 3} {
     set x $centre($section)
     foreach line {d b} sign {1 -1} {
@@ -85,13 +87,16 @@ foreach section {1 2 3} {
         set stack_y [expr {$sign * 21.5}]
         rect metal1 $x1 [expr {min($y1, $stack_y)}] $x2 [expr {max($y2, $stack_y)}]
         place sub_$line$section sub_stack $x $stack_y
+        if {$sign > 0} {
+            rect metal5 [expr {$x - 1.5}] [expr {$plane_high - 1.0}] [expr {$x + 1.5}] [expr {$stack_y + 0.76}]
+        }
     }
 }
 
 # gain cells
 set cell_y -4.45
-set bus_low 11.0
-set bus_high 13.0
+set bus_low 0.0
+set bus_high 10.0
 set cell_pitch 31.0
 set cell_left 0.975
 set cell_width 18.6
@@ -110,16 +115,12 @@ foreach section {1 2} {
         rect metal1 $x1 $y2 $x2 [expr {$trunk_high - 2.5}]
         place out_$instance strip_stack [expr {$x + 8.325}] [expr {($trunk_low + $trunk_high) / 2.0}]
 
-        # ground plate up to the plane, cascode base plate up to the casc bus
-        # The bus runs above the cells, because over them it would lie on the Metal2 plate of
-        # the node between the two devices, about 10 fF for each cell.
+        # ground plate down to the plane, cascode base plate up to the casc bus
         lassign [port_box $instance vss] x1 y1 x2 y2
         place vss_$instance ground_stack [expr {$x - 3.45}] [expr {($y1 + $y2) / 2.0}]
         lassign [port_box $instance casc] x1 y1 x2 y2
-        set casc_y [expr {($y1 + $y2) / 2.0}]
-        place casc_$instance casc_stack [expr {$x + 20.3}] $casc_y
-        rect metal3 [expr {$x + 18.5}] [expr {$casc_y - 0.7}] [expr {$x + 22.1}] $bus_high
-        set casc_right [expr {$x + 22.1}]
+        place casc_$instance casc_stack [expr {$x + 20.3}] [expr {($y1 + $y2) / 2.0}]
+        set casc_right [expr {$x + 22.575}]
     }
 }
 
@@ -140,10 +141,10 @@ foreach section {1 2} {
         if {$section == 1} {
             set strap [list [expr {$x1 - 2.6}] [expr {$x1 + 0.4}]]
         } else {
-            set strap [list [expr {$x2 - 0.4}] [expr {$x2 + 2.6}]]
+            set strap [list [expr {$x2 - 0.2}] [expr {$x2 + 2.8}]]
         }
         set far [expr {$sign > 0 ? $y2 : $y1}]
-        set near [expr {$sign * 20.0}]
+        set near [expr {$sign > 0 ? $plane_high - 1.0 : -20.0}]
         rect metal5 [lindex $strap 0] [expr {min($far, $near)}] [lindex $strap 1] [expr {max($far, $near)}]
     }
 }
@@ -217,14 +218,15 @@ set gate_left [expr {$gate_x - 80.0}]
 rect metal6 [expr {$bias_x + 2.0}] $ref_low [expr {$gate_left + 7.0}] $ref_high
 mark t2 metal6 [expr {$bias_x + 8.0}] [expr {($ref_low + $ref_high) / 2.0}]
 
-# bias casc: TopMetal1 off the bias riser, down to Metal3 and along the channel to every cell
+# bias casc: TopMetal1 off the bias riser and along the channel over every cell
+# TopMetal1 keeps the bus near 1 ohm, because resistance in the common-base devices' base
+# works against stability, and their only decoupling sits in the bias.
 lassign [port_box Xbias casc] x1 y1 x2 y2
-set casc_top_x [expr {$bias_x + 8.0}]
-rect metal6 $x1 -11.0 [expr {$casc_top_x + 2.0}] -8.0
-place casc_top metal3_top $casc_top_x -9.5
-rect metal3 [expr {$casc_top_x - 2.0}] -11.0 [expr {$casc_top_x + 2.0}] $bus_high
-rect metal3 [expr {$casc_top_x - 2.0}] $bus_low $casc_right $bus_high
-mark casc metal3 [expr {$casc_top_x - 0.5}] [expr {($bus_low + $bus_high) / 2.0}]
+set casc_left -140.0
+rect metal6 $x1 -11.0 [expr {$casc_left + 10.0}] -8.0
+rect metal6 $casc_left -11.0 [expr {$casc_left + 10.0}] $bus_high
+rect metal6 $casc_left $bus_low $casc_right $bus_high
+mark casc metal6 [expr {$casc_left + 5.0}] [expr {($bus_low + $bus_high) / 2.0}]
 
 # bias line: Metal4 from the resistor head to a stack under the d0 trunk
 lassign [port_box Xbias line] x1 y1 x2 y2
@@ -242,25 +244,12 @@ rect metal3 $x1 $y1 [expr {$x2 + 4.0}] $y2
 rect metal3 [expr {$x2}] $y1 [expr {$x2 + 4.0}] 18.5
 place vcc_top metal3_top [expr {$x2 + 2.0}] 16.0
 
-# ground plane in the channel
-# Metal5 wider than 30 um needs slits (Slt.c), so the plane is drawn as two bands 2 um apart,
-# joined by bridges every 40 um. It stays below the via stacks of the drain termination on
-# the left, and reaches the bottom plates of the gate termination on the right.
-proc plane {left right low high} {
-    set split_low 4.0
-    set split_high 6.0
-    rect metal5 $left $low $right $split_low
-    rect metal5 $left $split_high $right $high
-    set count [expr {int(ceil(($right - $left - 4.0) / 40.0))}]
-    for {set bridge 0} {$bridge <= $count} {incr bridge} {
-        set x [expr {$left + ($right - $left - 4.0) * $bridge / double($count)}]
-        rect metal5 $x $split_low [expr {$x + 4.0}] $split_high
-    }
-}
-plane -140.0 -98.0 $plane_low 18.0
-plane -98.0 [expr {$gate_left + 2.0}] $plane_low $plane_high
+# ground plane in the lower half of the channel
+# It stays below the via stacks of the drain termination on the left, and reaches the bottom
+# plates of the gate termination on the right.
+rect metal5 -140.0 $plane_low [expr {$gate_left + 2.0}] $plane_high
 lassign [port_box Xgate vss] x1 y1 x2 y2
-rect metal5 $x1 $plane_high [expr {$x1 + 5.8}] $y2
+rect metal5 $x1 [expr {$plane_high - 1.0}] [expr {$x1 + 5.8}] $y2
 pin vss metal5 -96.0 $plane_low -90.0 [expr {$plane_low + 4}]
 
 # bias and drain termination ground: a strap from the first bottom plate of the bias to the
