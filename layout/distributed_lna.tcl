@@ -9,7 +9,7 @@ pcells $cell [list \
     strip_stack via_stack [wide_stack 18] \
     sub_stack via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 4} \
     ground_stack via_stack {b_layer Metal2 t_layer Metal5 vn_columns 10 vn_rows 3} \
-    casc_stack via_stack {b_layer Metal1 t_layer TopMetal1 vn_columns 6 vn_rows 4 vt1_columns 2 vt1_rows 1} \
+    casc_stack via_stack [wide_stack 4] \
     metal3_top via_stack {b_layer Metal3 t_layer TopMetal1 vn_columns 6 vn_rows 6 vt1_columns 3 vt1_rows 3} \
     block_stack via_stack {b_layer Metal5 t_layer TopMetal1 vt1_columns 14 vt1_rows 3} \
     ref_row via_stack {b_layer Metal2 t_layer Metal4 vn_columns 48 vn_rows 1} \
