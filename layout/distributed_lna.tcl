@@ -8,7 +8,7 @@ set parts {gain_cell line_half line_full dc_block pad_base pad_collector gate_te
 pcells $cell [list \
     strip_stack via_stack [wide_stack 18] \
     sub_stack via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 4} \
-    ground_stack via_stack {b_layer Metal2 t_layer Metal5 vn_columns 10 vn_rows 3} \
+    ground_stack via_stack {b_layer Metal2 t_layer Metal5 vn_columns 10 vn_rows 9} \
     casc_stack via_stack [wide_stack 4] \
     metal3_top via_stack {b_layer Metal3 t_layer TopMetal1 vn_columns 6 vn_rows 6 vt1_columns 3 vt1_rows 3} \
     block_stack via_stack {b_layer Metal5 t_layer TopMetal1 vt1_columns 14 vt1_rows 3} \
@@ -116,8 +116,11 @@ foreach section {1 2} {
         place out_$instance strip_stack [expr {$x + 8.325}] [expr {($trunk_low + $trunk_high) / 2.0}]
 
         # ground plate down to the plane, cascode base plate up to the casc bus
+        # The ground plate grows down beside the input strip, so that its stack can be nine
+        # rows deep.
         lassign [port_box $instance vss] x1 y1 x2 y2
-        place vss_$instance ground_stack [expr {$x - 3.45}] [expr {($y1 + $y2) / 2.0}]
+        rect metal2 $x1 [expr {$cell_y - 4.6}] [expr {$x - 1.2}] $y2
+        place vss_$instance ground_stack [expr {$x - 3.6}] [expr {$cell_y - 1.9}]
         lassign [port_box $instance casc] x1 y1 x2 y2
         place casc_$instance casc_stack [expr {$x + 20.3}] [expr {($y1 + $y2) / 2.0}]
         set casc_right [expr {$x + 22.575}]
@@ -250,7 +253,9 @@ place vcc_top metal3_top [expr {$x2 + 2.0}] 16.0
 rect metal5 -140.0 $plane_low [expr {$gate_left + 2.0}] $plane_high
 lassign [port_box Xgate vss] x1 y1 x2 y2
 rect metal5 $x1 [expr {$plane_high - 1.0}] [expr {$x1 + 5.8}] $y2
-pin vss metal5 -96.0 $plane_low -90.0 [expr {$plane_low + 4}]
+# the vss port sits in the plane between the two sections, so that both pairs of cells see
+# about the same ground resistance
+pin vss metal5 [expr {$centre(2) - 3.0}] $plane_low [expr {$centre(2) + 3.0}] [expr {$plane_low + 4}]
 
 # bias and drain termination ground: a strap from the first bottom plate of the bias to the
 # plane, and a column up through the core to the bottom plates of the drain termination
