@@ -44,10 +44,33 @@ Two probes are kept for the review table and are not part of CI: `make probe-cas
 | `gate_termination` | Lg1 (`inductor2`) beside Rg1, then Rg2 (`rppd`) and the decoupling `cap_cmim`, laid out | `line`, `ref` on TopMetal1, `vss` on Metal5 |
 | `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling behind its damping resistor, laid out | `line`, `vcc` on TopMetal1, `vss` on Metal5 |
 | `bias` | reference that rises with absolute temperature, lv PMOS mirror, start-up, HBT reference of the cells and cascode base divider, laid out | `vcc`, `ref` on Metal2, `line` on Metal1, `casc` on TopMetal1, `vss` on Metal5 |
-| `distributed_lna` | the block, lines of `inductor2` spirals and `cap_cmim` padding, DC blocks (schematic only) | `in`, `out`, `vcc`, `vss` |
+| `distributed_lna` | the block: both lines, the four gain cells, the terminations, the bias, the padding and the DC blocks, laid out | `in` on TopMetal1, `out` on Metal5, `vcc` on TopMetal1, `vss` on Metal5 |
 
 The layout of each cell is a Magic Tcl file in layout/ that places KLayout PCells written to build/pcells/ and read with `gds readonly true`. The gate and drain terminations take their values from the sizing (build/size/sizes.tcl) and join Metal1 to TopMetal1 and Metal5 with the kit's via_stack PCell. Every stack at a resistor head is as wide as the head, with six rows of Via1 to Via4 and three of TopVia1, because the PCell's default single TopVia1 alone adds 2.2 ohm.
 Each generator also writes a record of its devices (build/record/), which the own extraction uses, and every cell is signed off on its own extracted netlist.
+It also writes the terminal points of the devices (CELL.taps), the box of each port (CELL.ports) and the label of each inner net (CELL.nets).
+
+### Block layout
+
+The block (layout/distributed_lna.tcl, `make build/gds/distributed_lna.gds`) reads the GDS of every part and places it with getcell.
+A channel from y = -26 um to 26 um holds the gain cells, two side by side at the middle of each section.
+The collector line stands above the channel and the base line hangs upside down below it, with the spirals of both lines on the same centres, 25 um apart at their edges.
+Each line node is a TopMetal1 trunk 8 um high between the leads of two spirals, and the input and output strips of the gain cells reach the trunks through Metal1 to TopMetal1 stacks under them.
+The padding capacitors sit in the gaps between the spirals, next to their trunks.
+The drain termination is mirrored left of the first collector spiral, and the bias is mirrored left of the input DC block, with its core towards the channel.
+The gate termination is placed upside down right of the last base spiral, so that its decoupling stands right of the output DC block.
+
+| net | layout |
+| --- | --- |
+| `vss` | Metal5 plane in the lower half of the channel, joined to the gain cells, the spiral ties, the padding, both terminations and the bias; the port lies between the two sections |
+| `casc` | TopMetal1 bus, 10 um high, over the gain cells from the bias |
+| `t2` (bias `ref`) | TopMetal1, 10 um high, along the channel from the bias to the decoupling strap of the gate termination |
+| `d0` (bias `line`) | Metal4 from the bias to a stack under the d0 trunk |
+| `vcc` | the TopMetal1 rail of the drain termination, fed to the bias on Metal3 |
+
+The record of the block holds the devices of every part, named after the instance (Xcell1_1_XQ1), with the inner nets of a part named INSTANCE_NET and labelled in the block where the part labels them (`instance_record` in layout/common.tcl).
+The terminal points are carried over with the placement and orientation of each instance.
+The own extraction keeps the resistance of the trunks only between labels and terminal points, and a spiral has neither, so both spirals on one trunk join it at the label of its net.
 
 ## Extraction
 
