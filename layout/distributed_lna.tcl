@@ -98,22 +98,21 @@ set cell_y -4.45
 set bus_low 0.0
 set bus_high 10.0
 set cell_pitch 31.0
-set cell_left 0.975
-set cell_width 18.6
+set strip_middle 8.325
 foreach section {1 2} {
     lassign $trunk(d$section) left right
     set middle [expr {($left + $right) / 2.0}]
-    set first [expr {$middle - $cell_pitch / 2.0 - 8.325}]
+    set first [expr {$middle - $cell_pitch / 2.0 - $strip_middle}]
     foreach unit {1 2} {
         set x [expr {$first + ($unit - 1) * $cell_pitch}]
         set instance Xcell${section}_$unit
         place $instance gain_cell $x $cell_y
         lassign [port_box $instance in] x1 y1 x2 y2
         rect metal1 $x1 [expr {-$trunk_high + 2.5}] $x2 $y1
-        place in_$instance strip_stack [expr {$x + 8.325}] [expr {-($trunk_low + $trunk_high) / 2.0}]
+        place in_$instance strip_stack [expr {($x1 + $x2) / 2.0}] [expr {-($trunk_low + $trunk_high) / 2.0}]
         lassign [port_box $instance out] x1 y1 x2 y2
         rect metal1 $x1 $y2 $x2 [expr {$trunk_high - 2.5}]
-        place out_$instance strip_stack [expr {$x + 8.325}] [expr {($trunk_low + $trunk_high) / 2.0}]
+        place out_$instance strip_stack [expr {($x1 + $x2) / 2.0}] [expr {($trunk_low + $trunk_high) / 2.0}]
 
         # ground plate down to the plane, cascode base plate up to the casc bus
         # The ground plate grows down beside the input strip, so that its stack can be nine
@@ -122,8 +121,8 @@ foreach section {1 2} {
         rect metal2 $x1 [expr {$cell_y - 4.6}] [expr {$x - 1.2}] $y2
         place vss_$instance ground_stack [expr {$x - 3.6}] [expr {$cell_y - 1.9}]
         lassign [port_box $instance casc] x1 y1 x2 y2
-        place casc_$instance casc_stack [expr {$x + 20.3}] [expr {($y1 + $y2) / 2.0}]
-        set casc_right [expr {$x + 22.575}]
+        place casc_$instance casc_stack [expr {$x2 - 2.275}] [expr {($y1 + $y2) / 2.0}]
+        set casc_right $x2
     }
 }
 
@@ -180,7 +179,8 @@ pin out metal5 $x1 $y1 $x2 $y2
 # gate termination upside down at the end of the base line, Lg1 25 um right of Lb3
 set lg1_radius [expr {-[lindex [extent gate_termination] 0]}]
 set gate_x [expr {$centre(3) + $half_radius + $gap + $lg1_radius}]
-place Xgate gate_termination $gate_x -42.5 v
+# its line lead is 8.5 um long
+place Xgate gate_termination $gate_x [expr {-$trunk_high - 8.5}] v
 set b3_left [lindex [port_box XLb3 LB] 0]
 lassign [port_box Xgate line] x1 y1 x2 y2
 rect metal6 $b3_left [expr {-$trunk_high}] $x2 [expr {-$trunk_low}]
