@@ -17,7 +17,7 @@ CAPACITORS := dc_block pad_base pad_collector
 LAID := $(CELLS) gate_termination drain_termination bias line_full line_half $(CAPACITORS)
 GDS := $(LAID:%=build/gds/%.gds)
 NETLISTS := $(LAID:%=build/netlists/%.spice) build/netlists/distributed_lna.spice
-EXTRACTED := $(LAID:%=build/extract/%.spice)
+EXTRACTED := $(LAID:%=build/extract/%.spice) build/extract/distributed_lna.spice
 
 .PHONY: all views layout gds netlists extract test signoff clean size
 all: signoff
@@ -52,7 +52,7 @@ layout gds: $(GDS) build/gds/distributed_lna.gds
 build/gds/gate_termination.gds build/gds/drain_termination.gds build/gds/bias.gds build/gds/line_full.gds build/gds/line_half.gds \
     $(CAPACITORS:%=build/gds/%.gds): build/size/sizes.tcl lib/hoads/netlist.tcl
 # the block places every part as built
-build/gds/distributed_lna.gds: $(filter-out build/gds/spiral_full.gds,$(GDS))
+build/gds/distributed_lna.gds: $(filter-out build/gds/spiral_full.gds,$(GDS)) build/size/sizes.tcl lib/hoads/netlist.tcl
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
 	@mkdir -p build/gds build/log
 	echo 'if {[catch {source build/sizes.tcl; source $<} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \

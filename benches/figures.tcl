@@ -89,6 +89,7 @@ proc figures::dc {folder netlist} {
 }
 
 proc figures::startup {folder netlist} {
+    variable lv
     set devices [devices $folder $netlist]
     set op [hoads::measure::operating_point [file join $folder op.txt]]
     if {![dict exists $op vcc#branch]} {
@@ -99,9 +100,22 @@ proc figures::startup {folder netlist} {
         error "the operating point draws no supply current"
     }
     set largest [mos_max $devices $op]
+
+    # an extracted block holds thousands of nodes, so only the supply and the MOS terminals are read
+    set wanted {i(vcc) v(vcc)}
+    foreach device $devices {
+        lassign $device path model nets
+        if {$model in $lv} {
+            foreach net $nets {
+                if {$net ne "0" && "v($net)" ni $wanted} {
+                    lappend wanted "v($net)"
+                }
+            }
+        }
+    }
     set ratio {}
     foreach ramp {fast slow} {
-        lassign [hoads::spice::raw [file join $folder $ramp.raw]] names rows
+        lassign [hoads::spice::raw [file join $folder $ramp.raw] $wanted] names rows
         foreach name {i(vcc) v(vcc)} {
             if {$name ni $names} {
                 error "$ramp.raw has no $name"

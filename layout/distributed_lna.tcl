@@ -2,8 +2,20 @@
 # terminations, bias, padding and dc blocks placed around them
 source layout/common.tcl
 
+source lib/hoads/netlist.tcl
+source build/size/sizes.tcl
+
 set cell distributed_lna
-set parts {gain_cell line_half line_full dc_block pad_base pad_collector gate_termination drain_termination bias}
+set parts {gain_cell line_half line_full dc_block gate_termination drain_termination bias}
+
+# a padding below the smallest cap_cmim is left out of the sizing, and so of the block
+set pads {}
+foreach {pad line} {pad_collector d pad_base b} {
+    if {[dict get $sizes $pad] >= [hoads::netlist::mim_least]} {
+        lappend parts $pad
+        lappend pads $line
+    }
+}
 
 pcells $cell [list \
     strip_stack via_stack [wide_stack 18] \
@@ -133,12 +145,19 @@ set radius(3) $half_radius
 foreach section {1 2} {
     set next [expr {$section + 1}]
     set middle [expr {($centre($section) + $radius($section) + $centre($next) - $radius($next)) / 2.0}]
-    place XCpd$section pad_collector [expr {$middle - 8.095}] [expr {$trunk_high + 7.0}]
-    place XCpb$section pad_base [expr {$middle - 6.865}] [expr {-$trunk_high - 7.0}] v
+    set placed {}
+    if {"d" in $pads} {
+        place XCpd$section pad_collector [expr {$middle - 8.095}] [expr {$trunk_high + 7.0}]
+        lappend placed XCpd$section 1
+    }
+    if {"b" in $pads} {
+        place XCpb$section pad_base [expr {$middle - 6.865}] [expr {-$trunk_high - 7.0}] v
+        lappend placed XCpb$section -1
+    }
 
     # Each bottom plate reaches the plane beside its pad, on the side away from the gain
     # cells, so that the strap stays clear of their strip stacks under the trunk.
-    foreach instance [list XCpd$section XCpb$section] sign {1 -1} {
+    foreach {instance sign} $placed {
         lassign [port_box $instance b] x1 y1 x2 y2
         if {$section == 1} {
             set strap [list [expr {$x1 - 2.6}] [expr {$x1 + 0.4}]]
@@ -269,8 +288,10 @@ instance_record XCin {a in b b0}
 instance_record XLb1 {LA b0 LB b1 sub vss}
 instance_record XLb2 {LA b1 LB b2 sub vss}
 instance_record XLb3 {LA b2 LB b3 sub vss}
-instance_record XCpb1 {a b1 b vss}
-instance_record XCpb2 {a b2 b vss}
+if {"b" in $pads} {
+    instance_record XCpb1 {a b1 b vss}
+    instance_record XCpb2 {a b2 b vss}
+}
 instance_record Xgate {line b3 ref t2 vss vss}
 foreach instance {Xcell1_1 Xcell1_2} {
     instance_record $instance {in b1 out d1 casc casc vss vss}
@@ -282,8 +303,10 @@ instance_record Xfeed {line d0 vcc vcc vss vss}
 instance_record XLd1 {LA d0 LB d1 sub vss}
 instance_record XLd2 {LA d1 LB d2 sub vss}
 instance_record XLd3 {LA d2 LB d3 sub vss}
-instance_record XCpd1 {a d1 b vss}
-instance_record XCpd2 {a d2 b vss}
+if {"d" in $pads} {
+    instance_record XCpd1 {a d1 b vss}
+    instance_record XCpd2 {a d2 b vss}
+}
 instance_record XCout {a d3 b out}
 instance_record Xbias {vcc vcc vss vss ref t2 line d0 casc casc}
 

@@ -49,6 +49,19 @@ test raw-values {an ASCII raw file gives its names and every point} -body {
     list [lrange $names 0 2] [llength $rows] [lindex $rows end 2]
 } -result {{time v(vcc) i(vcc)} 3 -8.990000000e-03}
 
+test raw-wanted {only the wanted columns are read, in the order asked, without those the file lacks} -body {
+    lassign [hoads::spice::raw [case figures slow_low slow_ramp.txt] {v(xdut.mid) i(vcc) v(nowhere)}] names rows
+    list $names [lindex $rows 1]
+} -result {{v(xdut.mid) i(vcc)} {1.200000000e+00 -5.000000000e-03}}
+
+test raw-wanted-garbled {a garbled value in a wanted column is an error} -body {
+    failure {hoads::spice::raw [case spice garbled_out.raw] {v(out)}}
+} -match glob -result {{HOADS SPICE} *1.0e+00x*is not a number*}
+
+test raw-garbled {a garbled value is an error when every column is read} -body {
+    failure {hoads::spice::raw [case spice garbled_out.raw]}
+} -match glob -result {{HOADS SPICE} *1.0e+00x*is not a number*}
+
 test raw-missing {a missing raw file is an error} -body {
     failure {hoads::spice::raw [case figures no_such.raw]}
 } -match glob -result {{HOADS SPICE} *cannot read*}

@@ -149,14 +149,19 @@ proc hoads::spice::walk {cells model prefix map depth} {
 }
 
 # an ASCII raw file: {names rows}, every row the values of the names at one point
-proc hoads::spice::raw {path} {
+# With wanted names, only those columns are read and checked; the file's shape is still checked whole.
+proc hoads::spice::raw {path {wanted {}}} {
     set text [read_text $path]
     if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || ![regexp {No\. Points:\s*(\d+)} $text -> points]} {
         fail "$path is no ASCII raw file"
     }
-    if {![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> header values]} {
+    set start [string first "\nVariables:" $text]
+    set middle [string first "\nValues:" $text]
+    if {$start < 0 || $middle < $start} {
         fail "$path has no variables or no values"
     }
+    set header [string range $text [string first \n $text [expr {$start + 1}]] $middle]
+    set values [string range $text [string first \n $text [expr {$middle + 1}]] end]
     set names {}
     foreach line [split $header \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -167,20 +172,50 @@ proc hoads::spice::raw {path} {
     if {[llength $names] != $count} {
         fail "$path lists [llength $names] variables, not $count"
     }
-    set words [regexp -all -inline {\S+} $values]
-    if {[llength $words] != $points * ($count + 1)} {
-        fail "$path holds [llength $words] values, not $points points of $count variables"
+    # one line per variable, the first of each point led by the point's number
+    set lines [lsearch -all -inline -not -regexp [split $values \n] {^\s*$}]
+    if {[llength $lines] != $points * $count} {
+        set held [expr {[llength $lines] + ([llength $lines] + $count - 1) / $count}]
+        fail "$path holds $held values, not $points points of $count variables"
     }
     set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set columns {}
+    if {$wanted eq {}} {
+        for {set column 0} {$column < $count} {incr column} {
+            lappend columns $column
+        }
+    } else {
+        # a wanted name that the file lacks is left out, for the caller to refuse
+        foreach name $wanted {
+            set column [lsearch -exact $names [string tolower $name]]
+            if {$column >= 0} {
+                lappend columns $column
+            }
+        }
+    }
     set rows {}
     for {set point 0} {$point < $points} {incr point} {
-        set row [lrange $words [expr {$point * ($count + 1) + 1}] [expr {($point + 1) * ($count + 1) - 1}]]
-        foreach value $row {
+        set first [expr {$point * $count}]
+        set leading [regexp -all -inline {\S+} [lindex $lines $first]]
+        if {[llength $leading] != 2 || [lindex $leading 0] != $point} {
+            fail "$path: point $point does not start with its number: [lindex $lines $first]"
+        }
+        set row {}
+        foreach column $columns {
+            set words [regexp -all -inline {\S+} [lindex $lines [expr {$first + $column}]]]
+            if {[llength $words] != ($column == 0 ? 2 : 1)} {
+                fail "$path: line [expr {$first + $column}] of the values is not one number: [lindex $lines [expr {$first + $column}]]"
+            }
+            set value [lindex $words end]
             if {![regexp $pattern $value]} {
                 fail "$path: \"$value\" at point $point is not a number"
             }
+            lappend row $value
         }
         lappend rows $row
+    }
+    if {$wanted ne {}} {
+        set names [lmap column $columns {lindex $names $column}]
     }
     list $names $rows
 }

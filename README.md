@@ -113,9 +113,10 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 
 The post script refuses an hv MOS device, because the configuration has no row for one, and a ramp that does not end at the supply of the operating point.
 The stability bench references both ports to the block's own ground. With the ground lead in series with both ports the block oscillates, so it must share its ground with the stages around it.
-doc/datasheet.md is written by `hoads datasheet` from the values of the last sign-off run (build/signoff/distributed_lna/spec/values.csv).
+doc/datasheet.md is written by `hoads datasheet` from the values of the last sign-off run (build/signoff/distributed_lna/spec/values.csv, the extracted column) and of the last `make schematic-rows` (build/signoff/distributed_lna.sim.BENCH/spec/values.csv, the schematic column).
+models/distributed_lna.s2p is the Touchstone file of the block's own extracted netlist at the typical corner, 27 C and 2.0 V, from 1 to 12 GHz in 50 MHz steps, written by `make touchstone` (`hoads touchstone`, ngspice `wrs2p`). touchstone.test fails when it differs from the one written now.
 
-`make schematic-rows` runs every bench on the schematic with `signoff sim --schematic` at every corner and point and under mismatch, and `hoads rows` holds each figure of the resulting values.csv files to its row's limit. It exits 1 when a binding row is missed, when a row lacks a figure at any corner, point or sample, or when a file can't be read. Stretch rows are printed and gate nothing. signoff's own ROW/schematic items hold the schematic to the rows only until the block has a layout. CI does not run this target yet, because those items still do.
+`make schematic-rows` runs every bench on the schematic with `signoff sim --schematic` at every corner and point and under mismatch, and `hoads rows` holds each figure of the resulting values.csv files to its row's limit. It exits 1 when a binding row is missed, when a row lacks a figure at any corner, point or sample, or when a file can't be read. Stretch rows are printed and gate nothing. signoff's own ROW/schematic items hold the schematic to the rows only until the block has a layout, so .ci/run runs this target after the sign-off run.
 
 ## Model
 
