@@ -55,11 +55,11 @@ test raw-wanted {only the wanted columns are read, in the order asked, without t
 } -result {{v(xdut.mid) i(vcc)} {1.200000000e+00 -5.000000000e-03}}
 
 test raw-wanted-garbled {a garbled value in a wanted column is an error} -body {
-    failure {hoads::spice::raw [case spice garbled_out.raw] {v(out)}}
+    failure {hoads::spice::raw [case spice garbled_out.txt] {v(out)}}
 } -match glob -result {{HOADS SPICE} *1.0e+00x*is not a number*}
 
 test raw-garbled {a garbled value is an error when every column is read} -body {
-    failure {hoads::spice::raw [case spice garbled_out.raw]}
+    failure {hoads::spice::raw [case spice garbled_out.txt]}
 } -match glob -result {{HOADS SPICE} *1.0e+00x*is not a number*}
 
 test raw-missing {a missing raw file is an error} -body {
