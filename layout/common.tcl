@@ -239,8 +239,17 @@ proc spiral_cell {cell geometry {device XL1}} {
     start $cell
     place ind $inductor 0 0
     foreach port {LA LB} {
-        lassign [pcell_pin $cell $inductor $port TopMetal1 0 0] x1 y1 x2 y2
-        rect metal6 $x1 -8 $x2 0
+        # a single turn needs no underpass, so its PCell ends both ports on TopMetal2, which a
+        # TopVia2 row below the spiral takes down to the TopMetal1 lead
+        if {[catch {pcell_pin $cell $inductor $port TopMetal1 0 0} box]} {
+            lassign [pcell_pin $cell $inductor $port TopMetal2 0 0] x1 y1 x2 y2
+            rect metal7 $x1 -5 $x2 0
+            rect via6 [expr {$x1 + 0.5}] -4.5 [expr {$x2 - 0.5}] -2.5
+            rect metal6 $x1 -8 $x2 -2
+        } else {
+            lassign $box x1 y1 x2 y2
+            rect metal6 $x1 -8 $x2 0
+        }
         pin $port metal6 $x1 -8 $x2 -6
     }
 
