@@ -130,6 +130,7 @@ touchstone: build/extract/distributed_lna.spice
 	tclsh hoads touchstone
 
 # every part of CI on 2 cores from a clean build, one after the other, into doc/ci_times.md
+BENCH_CORES ?= 0,1
 .PHONY: benchmark-ci
 benchmark-ci:
 	rm -rf build
@@ -142,7 +143,7 @@ benchmark-ci:
 	        schematic-rows) command="make schematic-rows" ;; \
 	        signoff) command="signoff run signoff/distributed_lna.toml" ;; \
 	    esac; \
-	    start=$$(date +%s.%N); status=0; taskset -c 0,1 $$command > build/benchmark/$$part.log 2>&1 || status=$$?; \
+	    start=$$(date +%s.%N); status=0; taskset -c $(BENCH_CORES) $$command > build/benchmark/$$part.log 2>&1 || status=$$?; \
 	    end=$$(date +%s.%N); echo "$$part $$(echo "$$end - $$start" | bc)" >> build/benchmark/times.txt; \
 	    [ $$status = 0 ] || [ $$part = signoff ] || { tail -20 build/benchmark/$$part.log; exit 1; }; \
 	done

@@ -67,7 +67,7 @@ set devices [list \
     substrate_tap ptap1 {} \
     stack_top via_stack {b_layer Metal1 t_layer TopMetal1 vn_columns 4 vn_rows 4} \
     stack_m1m5 via_stack {b_layer Metal1 t_layer Metal5 vn_columns 2 vn_rows 2} \
-    stack_m2m5 via_stack {b_layer Metal2 t_layer Metal5 vn_columns 2 vn_rows 2}]
+    stack_m2m5 via_stack {b_layer Metal2 t_layer Metal5 vn_columns 6 vn_rows 2}]
 foreach nx [lsort -unique -integer [list 1 4 8 $nx_ref]] {
     lappend devices npn_nx$nx npn13G2 [list Nx $nx]
 }
@@ -286,14 +286,14 @@ proc emitter_to_vss {name} {
 }
 
 set x [diode Qref $low(ref)]
-cut via1 $x [expr {$low(ref) + 0.4}] 0.5 0.4
+cut via1 $x [expr {$low(ref) + 0.4}] 0.6 0.6
 set x [diode Qd1 $low(stack)]
-cut via1 $x [expr {$low(stack) + 0.4}] 0.5 0.4
+cut via1 $x [expr {$low(stack) + 0.4}] 0.6 0.6
 set x [diode Qd2 [expr {$hbt_y - 1.6}]]
 rect metal2 [expr {$hbt(Qd1) + 0.5}] [expr {$hbt_y - 0.5}] [expr {$x + 0.4}] [expr {$hbt_y + 0.5}]
 cut via1 $x $hbt_y 0.5 0.6
 set x [diode Q1 $low(core)]
-cut via1 $x [expr {$low(core) + 0.4}] 0.5 0.4
+cut via1 $x [expr {$low(core) + 0.4}] 0.6 0.6
 foreach name {Qref Qd2 Q1 Qk} {
     emitter_to_vss $name
 }

@@ -822,6 +822,7 @@ proc hoads::size::report {facts} {
         {"34 pF after Rg2, from the least Rg2 of the search" "39.8 dB after 2 ns at the slow corner, 125 C, 1.8 V; 100 pF gave 34.9 dB" "the capacitor sized by the candidate's own Rg2, 20.5 pF for 25 ohm: 41.8 dB"}
         {"stability bench with both ports referenced to the bench ground, behind 0.1 nH of ground lead" "mu down to -0.54 near 11 GHz, and a step response that did not decay; with 30 pH mu fell to -0.017 at 12 GHz" "ports referenced to the block's own ground, as a probe's or the neighbouring stages' are; the block must share its ground with them"}
         {"an allowance of 0.5 mA for the bias's own branches" "the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V" "allowance 0.7 mA"}
+        {"the block as first laid out, the bias grounded through a Metal2 to Metal5 stack of 2 by 2 vias" "after extraction the DC power reached 33.12 mW at the fast corner, 125 C, 2.2 V (sign-off run of b6e33a0): Qref's emitter sat 11.1 mV above the block's vss port against 6.9 mV at the cells' emitters, and the line's base feed 3.3 mV above Qref's base, so the cells ran 7.5 mV more base-emitter voltage than the reference" "a stack of 6 by 2 vias and four-cut diode vias in the bias: 30.96 mW in an operating point of the extracted block at that corner; the 3.4 mV between the feed and Qref's collector is not yet found"}
     }] ""
     lappend out "## Verdict" ""
     if {$accepted} {
