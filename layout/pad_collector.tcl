@@ -2,4 +2,6 @@
 source layout/common.tcl
 source lib/hoads/netlist.tcl
 source build/size/sizes.tcl
-mim_cell pad_collector {*}[hoads::netlist::mim [dict get $sizes pad_collector]]
+# a padding that the sizing leaves out is drawn at the least size, so that the cell still builds;
+# the block does not place it
+mim_cell pad_collector {*}[hoads::netlist::mim [expr {max([dict get $sizes pad_collector], [hoads::netlist::mim_least])}]]
