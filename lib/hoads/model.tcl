@@ -64,14 +64,10 @@ proc hoads::model::analyses {device} {
 
 proc hoads::model::block_deck {kit netlist spiral} {
     variable corner
-    set models [file join $kit libs.tech ngspice models]
     dict with corner {}
     join [list \
         "* distributed_lna at the typical corner, $temperature C, $supply V, for hoads model" \
-        ".lib [file join $models cornerMOSlv.lib] mos_$mos" \
-        ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
-        ".lib [file join $models cornerRES.lib] res_$res" \
-        ".lib [file join $models cornerCAP.lib] cap_$cap" \
+        {*}[hoads::simulate::libraries $kit $corner] \
         ".include $spiral" \
         ".include $netlist" \
         ".temp $temperature" \

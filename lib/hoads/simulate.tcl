@@ -21,6 +21,17 @@ proc hoads::simulate::cores {} {
     return $count
 }
 
+# the kit's model libraries at one corner, {mos hbt res cap} as the library sections name them
+proc hoads::simulate::libraries {kit corner} {
+    set models [file join $kit libs.tech ngspice models]
+    dict with corner {}
+    list \
+        ".lib [file join $models cornerMOSlv.lib] mos_$mos" \
+        ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
+        ".lib [file join $models cornerRES.lib] res_$res" \
+        ".lib [file join $models cornerCAP.lib] cap_$cap"
+}
+
 # deck of one run: operating point, S-parameters and noise of the block at one corner and point
 # Each S-parameter in dB has a floor at -300 dB, so that a perfect match reads as a number.
 proc hoads::simulate::deck {kit netlist model corner temperature supply} {
