@@ -8,20 +8,20 @@ The block's layout covers 870302 um^2 (the lvs figure distributed_lna.area_um2 o
 
 | row | limit | schematic | where | runs | extracted |
 | --- | --- | --- | --- | --- | --- |
-| s21_avg | at least 9.0 | 13.33 dB | slow temp=125 vdd=1.8 | 45 | 12.12 dB at slow temp=125 vdd=1.8 (45 runs) |
-| s21_ripple | at most 1.5 | 0.9021 dB | fast temp=-40 vdd=2.2 | 45 | 2.114 dB at slow temp=-40 vdd=1.8 (45 runs) |
-| s11_max | at most -8.0 | -10.43 dB | fast_high_res temp=-40 vdd=2.2 | 45 | -9.691 dB at slow temp=-40 vdd=1.8 (45 runs) |
-| nf_avg | at most 4.5 | 3.666 dB | slow temp=125 vdd=1.8 | 45 | 4.035 dB at slow temp=125 vdd=1.8 (45 runs) |
-| pdc | at most 30.0 | 28.72 mW | fast temp=125 vdd=2.2 | 45 | 33.12 mW at fast temp=125 vdd=2.2 (45 runs) |
+| s21_avg | at least 9.0 | 13.33 dB | slow temp=125 vdd=1.8 | 45 | 11.9 dB at slow temp=125 vdd=1.8 (45 runs) |
+| s21_ripple | at most 1.5 | 0.9021 dB | fast temp=-40 vdd=2.2 | 45 | 2.106 dB at slow temp=-40 vdd=1.8 (45 runs) |
+| s11_max | at most -8.0 | -10.43 dB | fast_high_res temp=-40 vdd=2.2 | 45 | -9.7 dB at slow temp=-40 vdd=1.8 (45 runs) |
+| nf_avg | at most 4.5 | 3.666 dB | slow temp=125 vdd=1.8 | 45 | 4.055 dB at slow temp=125 vdd=1.8 (45 runs) |
+| pdc | at most 30.0 | 28.72 mW | fast temp=125 vdd=2.2 | 45 | 30.96 mW at fast temp=125 vdd=2.2 (45 runs) |
 | vce_max | at most 1.5 | 1.312 V | fast temp=-40 vdd=2.2 | 45 | 1.31 V at fast temp=-40 vdd=2.2 (45 runs) |
-| s21_avg_mismatch | at least 9.0 | 15.47 dB | typical sample 4 | 20 | 13.99 dB at typical sample 2 (20 runs) |
+| s21_avg_mismatch | at least 9.0 | 15.47 dB | typical sample 4 | 20 | 13.63 dB at typical sample 2 (20 runs) |
 | vce_max_mismatch | at most 1.5 | 1.227 V | typical vdd=2.2 sample 2 | 20 | 1.199 V at typical vdd=2.2 sample 1 (20 runs) |
-| s22_max | stretch, at most -8.0 | -14.11 dB | slow temp=125 vdd=1.8 | 45 | -11.9 dB at slow temp=125 vdd=1.8 (45 runs) |
-| s12_max | stretch, at most -20.0 | -63.8 dB | slow_low_res temp=125 vdd=1.8 | 45 | -37.85 dB at slow temp=-40 vdd=1.8 (45 runs) |
+| s22_max | stretch, at most -8.0 | -14.11 dB | slow temp=125 vdd=1.8 | 45 | -11.91 dB at slow temp=125 vdd=1.8 (45 runs) |
+| s12_max | stretch, at most -20.0 | -63.8 dB | slow_low_res temp=125 vdd=1.8 | 45 | -37.86 dB at slow temp=-40 vdd=1.8 (45 runs) |
 | flat_to | stretch, at least 9.4 | 8.4 GHz | slow temp=-40 vdd=1.8 | 45 | 7.65 GHz at slow temp=-40 vdd=1.8 (45 runs) |
-| op1db | stretch, at least 0.0 | 2.761 dBm | slow | 5 | 1.751 dBm at slow (5 runs) |
+| op1db | stretch, at least 0.0 | 2.761 dBm | slow | 5 | 1.775 dBm at slow (5 runs) |
 | band_edge | at least 9.54, at most 15.9 | 11.83 to 13.5 GHz | fast temp=-40 vdd=2.2; slow temp=125 vdd=1.8 | 45 | 10.65 to 12.13 GHz at fast temp=-40 vdd=2.2; slow temp=125 vdd=1.8 (45 runs) |
 | startup | at least 0.9 | 1  | slow temp=27 vdd=1.8 | 45 | 1  at slow temp=27 vdd=1.8 (45 runs) |
 | mos_vmax | at most 1.5 | 1.248 V | slow_low_res temp=125 vdd=2.2 | 45 | 1.244 V at slow_low_res temp=125 vdd=2.2 (45 runs) |
 | stability | at least 1.0 | 1  | fast temp=-40 vdd=1.8 | 45 | 1  at fast temp=-40 vdd=1.8 (45 runs) |
-| ring_decay | at least 40.0 | 41.84 dB | slow temp=125 vdd=1.8 | 45 | 38.98 dB at slow temp=125 vdd=1.8 (45 runs) |
+| ring_decay | at least 40.0 | 41.84 dB | slow temp=125 vdd=1.8 | 45 | 38.93 dB at slow temp=125 vdd=1.8 (45 runs) |
