@@ -27,7 +27,7 @@ size:
 	tclsh hoads size
 
 # the sized netlist and sizes for the views and tests; the committed report is left alone
-build/size/sizes.tcl build/size/distributed_lna.spice &: hoads lib/hoads/*.tcl specs/uwb.spec signoff/distributed_lna.limits.toml models/spiral.lib
+build/size/sizes.tcl build/size/distributed_lna.spice &: hoads lib/hoads/*.tcl specs/uwb.spec signoff/distributed_lna.limits.toml models/spiral.lib layout/wiring.tcl
 	tclsh hoads size --report build/size/sizing.md
 
 # generated views land in build/views and are compared with the committed ones by signoff
@@ -73,6 +73,12 @@ build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl
 	echo 'set cell $*; if {[catch {source layout/extract.tcl} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \
 	    | $(MAGIC) > build/log/$*.extract.log 2>&1 || (tail -20 build/log/$*.extract.log; exit 1)
 	tclsh hoads extract $*
+
+# the wiring capacitance of the line nodes, which the sizing takes off the padding; it is
+# committed, and taken again by hand after a change of the block layout
+.PHONY: wiring
+wiring: build/extract/distributed_lna.spice
+	tclsh hoads wiring
 
 # the Verilog-A model, fitted to the block's netlist at the typical corner; only the .va is committed
 .PHONY: model

@@ -285,8 +285,11 @@ proc emitter_to_vss {name} {
     rect metal2 [expr {$x - 0.4}] $low(vss) [expr {$x + 0.4}] $hbt_y
 }
 
+# the reference current enters Qref through this via, which the cells' base feed shares, so
+# it takes a row of cuts: one cut put 3.4 mV more base-emitter voltage on the cells
 set x [diode Qref $low(ref)]
-cut via1 $x [expr {$low(ref) + 0.4}] 0.6 0.6
+rect metal1 [expr {$x - 2.2}] $low(ref) $x [expr {$low(ref) + 0.8}]
+cut via1 [expr {$x - 0.9}] [expr {$low(ref) + 0.4}] 2.4 0.6
 set x [diode Qd1 $low(stack)]
 cut via1 $x [expr {$low(stack) + 0.4}] 0.6 0.6
 set x [diode Qd2 [expr {$hbt_y - 1.6}]]

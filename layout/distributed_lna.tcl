@@ -139,6 +139,16 @@ foreach section {1 2} {
 }
 
 # padding of the inner line nodes, in the gaps between the spirals
+# The outer edge of each pad, which its bottom plate strap follows, stays this far from the
+# middle of the gap whatever the pad's size, because the strap must clear the cells' stacks.
+set reach(d) 8.095
+set reach(b) 6.865
+foreach {line pad} {d pad_collector b pad_base} {
+    if {$line in $pads} {
+        lassign [hoads::netlist::mim [dict get $sizes $pad]] side units
+        set width($line) [expr {($units - 1) * ($side + 2.5) + $side}]
+    }
+}
 set radius(1) $half_radius
 set radius(2) $full_radius
 set radius(3) $half_radius
@@ -146,13 +156,13 @@ foreach section {1 2} {
     set next [expr {$section + 1}]
     set middle [expr {($centre($section) + $radius($section) + $centre($next) - $radius($next)) / 2.0}]
     set placed {}
-    if {"d" in $pads} {
-        place XCpd$section pad_collector [expr {$middle - 8.095}] [expr {$trunk_high + 7.0}]
-        lappend placed XCpd$section 1
-    }
-    if {"b" in $pads} {
-        place XCpb$section pad_base [expr {$middle - 6.865}] [expr {-$trunk_high - 7.0}] v
-        lappend placed XCpb$section -1
+    foreach {line y orientation sign} [list d [expr {$trunk_high + 7.0}] 0 1 b [expr {-$trunk_high - 7.0}] v -1] {
+        if {$line ni $pads} {
+            continue
+        }
+        set x [expr {$section == 1 ? $middle - $reach($line) : $middle + $reach($line) - $width($line)}]
+        place XCp$line$section [expr {$line eq "d" ? "pad_collector" : "pad_base"}] $x $y $orientation
+        lappend placed XCp$line$section $sign
     }
 
     # Each bottom plate reaches the plane beside its pad, on the side away from the gain

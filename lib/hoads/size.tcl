@@ -47,9 +47,11 @@ namespace eval hoads::size {
     # response of the stability bench decays in time; decoupling: reactance at the lower band
     # edge over Rg2, and over the least Rg2 of the search for the supply and the cascode base.
     # A larger capacitor after Rg2 slowed the step response: 34 pF gave 39.8 dB after 2 ns at
-    # the slow corner, 125 C and 1.8 V, and 20 pF gave 43 dB.
+    # the slow corner, 125 C and 1.8 V, and 20 pF gave 43 dB. After extraction 25.7 pF, a
+    # tenth of Rg2, still gave 39.6 dB there, so the capacitor after Rg2 takes an eighth.
     variable block_reactance 0.25
     variable decouple_reactance 0.1
+    variable termination_reactance 0.12
 
     # The supply is taken to reach the chip through 1 nH of bond wire, as the stability bench
     # assumes. Its resonance with the supply decoupling is damped by a series resistor of the
@@ -61,6 +63,10 @@ namespace eval hoads::size {
 
     # the gate termination search holds S11 and ripple this far inside their targets
     variable search_margin {s11_max_db 1.5 s21_ripple_db 0.15}
+    # the gate termination layout draws its resistors at the resistor width and Lg1 with the
+    # leads of this geometry, so the search leaves out candidates that it cannot draw
+    variable lg1_drawn {width 8.0 turns 2}
+
     variable termination_grid {
         rg1 {40 50 60 70}
         rg2 {15 20 25 30}
@@ -382,6 +388,17 @@ proc hoads::size::cell_candidates {} {
     return $candidates
 }
 
+proc hoads::size::drawn {termination resistor_width} {
+    variable lg1_drawn
+    foreach name {rg1 rg2} {
+        if {[lindex [hoads::netlist::rppd_size [dict get $termination $name] $resistor_width] 0] != $resistor_width} {
+            return 0
+        }
+    }
+    lassign [dict get $termination lg1] width - - turns
+    expr {$width == [dict get $lg1_drawn width] && $turns == [dict get $lg1_drawn turns]}
+}
+
 proc hoads::size::block_sizes {common termination} {
     dict merge $common $termination
 }
@@ -405,6 +422,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     variable resistor_width
     variable block_reactance
     variable decouple_reactance
+    variable termination_reactance
     variable targets
     variable search_margin
     variable termination_grid
@@ -421,6 +439,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set rows [hoads::spec::rows $limits]
     set build [file join $root build size]
     set model [file join $root models spiral.lib]
+    set wiring [hoads::wiring::allowance [file join $root layout wiring.tcl]]
     file mkdir $build
     set pi [expr {acos(-1)}]
     set hot [expr {[dict get $spec temp_high] + 273.15}]
@@ -500,10 +519,12 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set half [spiral [expr {$inductance / 2.0}]]
     set ends [expr {[dict get [hoads::spiral::shunt {*}[dict get $full geometry]] oxide]
         + [dict get [hoads::spiral::shunt {*}[dict get $half geometry]] oxide]}]
-    set pad_base [expr {$capacitance - [dict get $cell cin] - $ends}]
-    set pad_collector [expr {$capacitance - [dict get $cell cout] - $ends}]
+    set wiring_base [hoads::wiring::inner $wiring base]
+    set wiring_collector [hoads::wiring::inner $wiring collector]
+    set pad_base [expr {$capacitance - [dict get $cell cin] - $ends - $wiring_base}]
+    set pad_collector [expr {$capacitance - [dict get $cell cout] - $ends - $wiring_collector}]
     if {$pad_base <= 0 || $pad_collector <= 0} {
-        fail "the cell and spirals exceed the section capacitance of [format %.1f [expr {$capacitance * 1e15}]] fF"
+        fail "the cell, spirals and wiring exceed the section capacitance of [format %.1f [expr {$capacitance * 1e15}]] fF"
     }
 
     # step 4: gain by equation 7 with the cell's own transconductance
@@ -535,13 +556,20 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         foreach rg2 [dict get $termination_grid rg2] {
             foreach lg1 [dict get $termination_grid lg1] {
                 set termination [dict create rg1 $rg1 rg2 $rg2 lg1 [dict get [spiral $lg1] geometry] lg1_henry $lg1 \
-                    termination_decouple [expr {1.0 / (2.0 * $pi * $low * $decouple_reactance * $rg2)}]]
-                lappend candidates [list [incr index] $termination]
+                    termination_decouple [expr {1.0 / (2.0 * $pi * $low * $termination_reactance * $rg2)}]]
+                incr index
+                if {[drawn $termination $resistor_width]} {
+                    lappend candidates [list $index $termination]
+                }
             }
         }
     }
+    if {![llength $candidates]} {
+        fail "the gate termination layout draws none of the $index candidates of the search"
+    }
+    set grid_size $index
     set flat [hoads::netlist::flat [hoads::netlist::cells [block_sizes $common [lindex $candidates 0 1]]] distributed_lna]
-    set searched [search $kit $model [file join $build search] $common $candidates $search_points $flat]
+    set searched [search $kit $model [file join $build search] $common $wiring $candidates $search_points $flat]
     set best [pick_termination $searched]
     set termination [dict get $best termination]
     set sizes [block_sizes $common $termination]
@@ -556,7 +584,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
 
     # step 8: acceptance
     set netlist [hoads::netlist::block $sizes]
-    set acceptance [runs $kit $model [file join $build acceptance] $netlist [acceptance_points $spec $corners] $flat]
+    set wired [hoads::wiring::annotate $netlist $wiring]
+    set acceptance [runs $kit $model [file join $build acceptance] $wired [acceptance_points $spec $corners] $flat]
     set checks [target_checks $acceptance $spec]
     set worst [worst_checks $checks]
     set accepted 1
@@ -568,10 +597,11 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
 
     # the emitter-halved cell beside the worst S21 margin
     set point [list [list typical_27 $typical 27 [format %g [dict get $spec vdd_nominal]]]]
-    set clean [lindex [runs $kit $model [file join $build clean] $netlist $point $flat] 0]
+    set clean [lindex [runs $kit $model [file join $build clean] $wired $point $flat] 0]
     set halved_sizes $sizes
     dict set halved_sizes nx_first [expr {max(1, $nx / 2)}]
-    set halved [lindex [runs $kit $model [file join $build halved] [hoads::netlist::block $halved_sizes] $point $flat] 0]
+    set halved [lindex [runs $kit $model [file join $build halved] \
+        [hoads::wiring::annotate [hoads::netlist::block $halved_sizes] $wiring] $point $flat] 0]
     set drop [expr {[dict get $clean figures s21_avg_db] - [dict get $halved figures s21_avg_db]}]
 
     hoads::write_file [file join $build distributed_lna.spice] $netlist
@@ -580,22 +610,22 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         fc $fc gate_line $gate_line written $written power_current $power_current rd_worst $rd_worst \
         headroom_current $headroom_current knee $knee tried $tried chosen $chosen total_current $total_current \
         reference_current $reference_current cell $cell hot_cell $hot_cell full_spiral $full half_spiral $half \
-        ends $ends sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
+        ends $ends wiring $wiring wiring_base $wiring_base wiring_collector $wiring_collector sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
         noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted \
-        clean $clean halved $halved drop $drop search_points $search_points]
+        clean $clean halved $halved drop $drop search_points $search_points grid_size $grid_size]
     hoads::write_file $report_path [report $facts]
     return $facts
 }
 
 # every candidate termination simulated at the search points
-proc hoads::size::search {kit model folder common candidates points devices} {
+proc hoads::size::search {kit model folder common wiring candidates points devices} {
     file delete -force $folder
     file mkdir $folder
     set folders {}
     foreach candidate $candidates {
         lassign $candidate index termination
         set netlist_path [file join $folder candidate_$index.spice]
-        hoads::write_file $netlist_path [hoads::netlist::block [block_sizes $common $termination]]
+        hoads::write_file $netlist_path [hoads::wiring::annotate [hoads::netlist::block [block_sizes $common $termination]] $wiring]
         foreach point $points {
             lassign $point name corner temperature supply
             lappend folders [deck_folder [file join $folder ${index}_$name] \
@@ -664,6 +694,7 @@ proc hoads::size::geometry_text {geometry} {
 }
 
 proc hoads::size::report {facts} {
+    variable lg1_drawn
     variable core_current
     variable cutoff_ratio
     variable power_share
@@ -724,6 +755,7 @@ proc hoads::size::report {facts} {
         [list "current gain" [format %.0f [dict get $cell hfe]] [format %.0f [dict get $hot_cell hfe]]]]] ""
 
     lappend out "## Sizes" ""
+    lappend out "The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes ([femto [dict get $wiring b0]], [femto [dict get $wiring b3]], [femto [dict get $wiring d0]] and [femto [dict get $wiring d3]] fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction." ""
     set padding [dict create]
     foreach name {pad_base pad_collector} {
         set value [set $name]
@@ -743,6 +775,7 @@ proc hoads::size::report {facts} {
         [list "base padding" [dict get $padding pad_base]] \
         [list "collector padding" [dict get $padding pad_collector]] \
         [list "spiral ends at each node" "[femto $ends] fF"] \
+        [list "wiring of the base and collector line nodes" "[femto $wiring_base] fF, [femto $wiring_collector] fF"] \
         [list "DC blocks" "[pico $block_in] pF"] \
         [list "decoupling of the supply and the cascode base" "[pico $decouple] pF"] \
         [list "decoupling after Rg2" "[pico $termination_decouple] pF"] \
@@ -773,7 +806,7 @@ proc hoads::size::report {facts} {
     lappend out [table [list term "27 C" "[plain [dict get $spec temp_high]] C"] $term_rows] ""
 
     lappend out "## Gate termination" ""
-    lappend out "The gate termination was searched over Rg1, Rg2 and Lg1 ([llength $searched] candidates, runs under build/size/search). The one with the least noise at the slow corner, [plain [dict get $spec temp_high]] C and [plain [dict get $spec vdd_low]] V was taken among those holding S11 at [two [expr {[dict get $targets s11_max_db] - [dict get $search_margin s11_max_db]}]] dB and ripple at [two [expr {[dict get $targets s21_ripple_db] - [dict get $search_margin s21_ripple_db]}]] dB on the typical corner at both extremes." ""
+    lappend out "The gate termination was searched over Rg1, Rg2 and Lg1 ([llength $searched] candidates, runs under build/size/search). The other [expr {$grid_size - [llength $searched]}] of the grid's $grid_size need a resistor wider than $resistor_width um or an Lg1 other than [dict get $lg1_drawn turns] turns [plain [dict get $lg1_drawn width]] um wide, which the layout of the gate termination does not draw. The one with the least noise at the slow corner, [plain [dict get $spec temp_high]] C and [plain [dict get $spec vdd_low]] V was taken among those holding S11 at [two [expr {[dict get $targets s11_max_db] - [dict get $search_margin s11_max_db]}]] dB and ripple at [two [expr {[dict get $targets s21_ripple_db] - [dict get $search_margin s21_ripple_db]}]] dB on the typical corner at both extremes." ""
     lappend out [table {Rg1 Rg2 Lg1 "NF (dB)" "S11 (dB)" "ripple (dB)"} [list [list \
         "$rg1 ohm" "$rg2 ohm" "[nano [dict get $best termination lg1_henry]] nH" \
         [two [dict get $best noise]] [two [dict get $best s11]] [two [dict get $best ripple]]]]] ""

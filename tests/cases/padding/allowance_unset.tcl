@@ -1,0 +1,1 @@
+set padding {b0 3e-15}
