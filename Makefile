@@ -19,7 +19,7 @@ GDS := $(LAID:%=build/gds/%.gds)
 NETLISTS := $(LAID:%=build/netlists/%.spice) build/netlists/distributed_lna.spice
 EXTRACTED := $(LAID:%=build/extract/%.spice) build/extract/distributed_lna.spice
 
-.PHONY: all views layout gds netlists extract test signoff clean size
+.PHONY: all views layout gds lef netlists extract test signoff clean size
 all: signoff
 
 # the sizing report, from the default spec; a sizing that misses a step 8 target exits 1
@@ -40,10 +40,11 @@ views: build/views/distributed_lna.sch
 build/views/distributed_lna.sch: build/size/sizes.tcl hoads lib/hoads/*.tcl xschem/gain_cell.sym
 	tclsh hoads schematic
 
-# after a change of the sizes: take the generated schematics and symbols into xschem/
+# after a change of the sizes: take the generated schematics and symbols into xschem/ and the LEF into lef/
 .PHONY: update-views
-update-views: views
+update-views: views build/lef/distributed_lna.lef
 	cp $(CELLS:%=build/views/%.sch) xschem/
+	cp build/lef/distributed_lna.lef lef/
 	for view in $(PARTS:%=%.sch) $(PARTS:%=%.sym); do \
 	    if [ -f build/views/$$view ]; then cp build/views/$$view xschem/; fi; \
 	done
@@ -58,6 +59,13 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py build/sizes.tcl
 	echo 'if {[catch {source build/sizes.tcl; source $<} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \
 	    | $(MAGIC) > build/log/$*.layout.log 2>&1 || (tail -20 build/log/$*.layout.log; exit 1)
 	@test -s $@ || (echo "no GDS written for $*"; tail -20 build/log/$*.layout.log; exit 1)
+
+lef: build/lef/distributed_lna.lef
+build/lef/%.lef: build/gds/%.gds xschem/%.sym layout/lef.tcl
+	@mkdir -p build/lef build/log
+	echo 'set cell $*; if {[catch {source layout/lef.tcl} message]} { puts stderr "magic: $$message"; exit 1 }; quit -noprompt' \
+	    | $(MAGIC) > build/log/$*.lef.log 2>&1 || (tail -20 build/log/$*.lef.log; exit 1)
+	@test -s $@ || (echo "no LEF written for $*"; tail -20 build/log/$*.lef.log; exit 1)
 
 netlists: $(NETLISTS)
 build/netlists/distributed_lna.spice: $(PARTS:%=xschem/%.sch) $(PARTS:%=xschem/%.sym) xschem/gain_cell.sch xschem/gain_cell.sym
@@ -84,7 +92,7 @@ model: build/netlists/distributed_lna.spice
 test: views extract netlists build/size/sizes.tcl
 	tclsh tests/all.tcl
 
-signoff: extract netlists views
+signoff: extract netlists views lef
 	signoff run signoff/distributed_lna.toml
 
 clean:
@@ -138,7 +146,7 @@ benchmark-ci:
 	: > build/benchmark/times.txt
 	for part in build tests schematic-rows signoff; do \
 	    case $$part in \
-	        build) command="make extract netlists views" ;; \
+	        build) command="make extract netlists views lef" ;; \
 	        tests) command="make test" ;; \
 	        schematic-rows) command="make schematic-rows" ;; \
 	        signoff) command="signoff run signoff/distributed_lna.toml" ;; \
