@@ -18,7 +18,7 @@ Review of the plan
      - shown by
    * - DR1 own extraction breaks every HBT and miscounts the spiral's pins
      - every npn13G2 is written from the generator's record, on the wiring nodes at its terminals, and every spiral as a three-terminal ``inductor2``
-     - extract.test: extract-gain-devices, extract-spiral-line, extract-device-count, extract-foreign-net, wired-terminals, wired-wrong-net. Sign-off run of the first cells: lvs and pex of ``gain_cell`` and ``spiral_full`` pass on the own netlists. In the local sign-off run of 6fe46a0 (in the working tree, not a clean clone), lvs and pex of ``distributed_lna`` pass on its own netlist, which writes its seven spirals as ``inductor2`` and its fifteen npn13G2 from the record, each terminal on the wiring network.
+     - extract.test: extract-gain-devices, extract-spiral-line, extract-device-count, extract-foreign-net, wired-terminals, wired-wrong-net. Sign-off run of the first cells: lvs and pex of ``gain_cell`` and ``spiral_full`` pass on the own netlists. In the local sign-off run of e7af7df (in the working tree, not a clean clone), lvs and pex of ``distributed_lna`` pass on its own netlist, which writes its seven spirals as ``inductor2`` and its fifteen npn13G2 from the record, each terminal on the wiring network.
    * - DR2 the device rule of the reference design breaks the power row
      - cell current from the power row, padding with ``cap_cmim``
      - size.test: sizing-power-row holds the cells and the bias within 0.9 of the power row at 2.2 V and 125 C and both paddings positive. doc/sizing.md gives 26.38 mW predicted and 28.68 mW at the worst acceptance run (fast corner, 125 C, 2.2 V, where the reference resistor is 10 % low), with a cell input capacitance of 157 fF against a section of 500 fF.
@@ -27,22 +27,22 @@ Review of the plan
      - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. size.test: sizing-hot-search shows that the gate termination is chosen by its noise at the slow corner, 125 C and 1.8 V. doc/sizing.md prints equation 3 term by term at 27 and 125 C.
    * - DR4 the bandwidth fault reaches no bench
      - ``bandedge`` bench and the own row ``band_edge``
-     - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met on the schematic, 11.83 to 13.50 GHz over every corner and point. The fault ``bandwidth_as_written`` remakes the sizing, the schematics and their netlist with equation 5 as printed and is caught by ``band_edge/schematic`` in the sign-off run of the commit that added it. benches.test: bandedge-lowpass holds the bench to a hand figure.
+     - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met on the schematic, 11.83 to 13.50 GHz over every corner and point. The fault ``bandwidth_as_written`` remakes the sizing with equation 5 as printed. Before the block was laid out it was caught by ``band_edge/schematic`` in the sign-off run of the commit that added it. Now that the padding takes off the layout's wiring, the sizing itself refuses the halved section of 250.2 fF, which cannot hold the cell, the spiral ends and the wiring, and the fault is caught by that message in the local sign-off run of e7af7df. benches.test: bandedge-lowpass holds the bench to a hand figure.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. The sizing report (section Targets) prints a drop of 2.02 dB at the typical corner, 27 C and 2 V, beside the worst S21 margin of 4.33 dB; the least S21 on the schematic is 13.33 dB in the sign-off run of ba5a59e, 4.33 dB above the limit. The fault ``emitter_halved`` halves the first section's emitters in the sized netlist and the schematic alike (the block is not laid out yet) and is not caught by ``s21_avg/schematic``. It stands in signoff/pending with this analysis, because only a weaker design would let the row see it.
+     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. The sizing report (section Targets) prints a drop of 2.02 dB at the typical corner, 27 C and 2 V, beside the worst S21 margin of 4.33 dB; the least S21 on the schematic is 13.33 dB in the sign-off run of ba5a59e, 4.33 dB above the limit. The fault ``emitter_halved`` halves the first section's emitters in the sized netlist and the schematic alike. It was not caught by ``s21_avg/schematic``, because only a weaker design would let the row see it. Since the gate termination is searched only among the candidates that its layout draws, no candidate holds the search's S11 and ripple bounds with the first section's emitters halved, and the sizing refuses the fault in the local sign-off run of e7af7df. The catch rests on a narrow margin: without the fault the chosen candidate meets the ripple bound of 0.45 dB at the typical corner, -40 C and 2.2 V by 0.004 dB (0.4457 dB in the sizing's run build/size/search/21_cold).
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
      - benches.test: noise-pad runs the sign-off noise bench on a matched 6.02 dB pad and holds its noise figure within 0.05 dB of the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. size.test: deck-pad does the same for the sizing's own deck.
    * - DR7 the locked pending list could not carry the layout phase
      - the lock holds every unbuilt row
-     - ``signoff lock`` passes in every sign-off run. The block is laid out, and its drc, lvs and pex pass in the local sign-off run of 6fe46a0, so none of those rows stands in signoff/pending. The LEF is not built, and its row stands.
+     - ``signoff lock`` passes in every sign-off run. The block is laid out, and its drc, lvs, pex and lef pass in the local sign-off run of e7af7df, so none of those rows stands in signoff/pending.
    * - DR8 S11 and ripple sized at one point
      - 20 corner runs before a sizing is accepted
      - size.test: sizing-accepted shows the 20 runs and their verdict, and target-just-inside and target-just-past hold each target at its bound. doc/sizing.md lists every run.
    * - DR9 spiral capacitance under-counted
      - Magic's TopMetal2 coefficients in the model, capacitance counted once
-     - spiral_model.test: model-shunt-capacitance, model-shunt-spiral-full. extract.test: extract-spiral-shunt, extract-built-sparameters, extract-built-noise. Sign-off run of the review repairs, described under Spiral capacitance. On the block, each end of each of its seven spirals gets the model's shunt once, and pex of ``distributed_lna`` passes with 2292 fF of wiring in the local sign-off run of 6fe46a0.
+     - spiral_model.test: model-shunt-capacitance, model-shunt-spiral-full. extract.test: extract-spiral-shunt, extract-built-sparameters, extract-built-noise. Sign-off run of the review repairs, described under Spiral capacitance. On the block, each end of each of its seven spirals gets the model's shunt once, and pex of ``distributed_lna`` passes with 2270 fF of wiring in the local sign-off run of e7af7df.
    * - DR10 the compression bench could take half of CI
      - one transient per corner, at most 8 steps
      - benches/compression.sp drives 8 levels of 20 periods in one transient, and the row ``op1db`` runs once per corner. In the sign-off run of the commit that added it, the spec check with all seven benches took 37 s on 8 cores. benches.test: compression-limiter holds the bench to a tanh limiter within 1 dB. doc/ci_times.md gives the time of each part of CI on 2 cores from the benchmark run of a737484, with the block laid out and extracted: 34.1 minutes in all, of which the spec check took 1178 s and the faults 529 s.
@@ -59,7 +59,7 @@ Review of the first cells
      - shown by
    * - RV1 the spiral model counts twice the shunt capacitance that the substrate sees
      - the oxide capacitance of ``spiral_shunt`` and ``hoads::spiral::shunt`` is the solid octagonal annulus under the turns with the perimeter coefficient on its two rims
-     - spiral_model.test: model-shunt-spiral-full holds ``spiral_full`` at 42.94 fF against 42.94 fF by hand, within 2 %, and model-shunt-capacitance holds the two-turn hand geometry at 24.25 fF. extract.test: extract-built-sparameters and extract-built-noise compare the built extraction with the schematic form. ``make probe-nofill`` shows the cause of Magic's figure. The block's own netlist carries the same shunt for every spiral, and its pex passes in the local sign-off run of 6fe46a0.
+     - spiral_model.test: model-shunt-spiral-full holds ``spiral_full`` at 42.94 fF against 42.94 fF by hand, within 2 %, and model-shunt-capacitance holds the two-turn hand geometry at 24.25 fF. extract.test: extract-built-sparameters and extract-built-noise compare the built extraction with the schematic form. ``make probe-nofill`` shows the cause of Magic's figure. The block's own netlist carries the same shunt for every spiral, and its pex passes in the local sign-off run of e7af7df.
    * - RV2 the bias rule drops the devices that the request names
      - ``sg13_lv_nmos`` and ``sg13_lv_pmos`` mirrors, each within 1.5 V between any two terminals at 2.2 V and during the supply ramp, hv devices only where that can't hold, named in the sizing report
      - The bias uses lv PMOS mirrors and no hv device, which doc/sizing.md states. The own row ``mos_vmax`` (1.5 V) is met on the schematic in the sign-off run of the commit that added the bias, as given under the second review's case 1. No mirror needed an NMOS device, so none is used.

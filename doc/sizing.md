@@ -68,6 +68,8 @@ The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_ho
 
 ## Sizes
 
+The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (55.6, 46.7, 56.9 and 31.9 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
+
 | element | value |
 | --- | --- |
 | gain cells | 2 x npn13G2 Nx=10 common emitter and the same common base, twice |
@@ -75,12 +77,13 @@ The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_ho
 | half spiral | 0.626 nH, w 8.0 um, s 2.1 um, d 75.31 um, 2 turns, 2.35 ohm at 6 GHz |
 | Lg1 | 1.500 nH, w 8.0 um, s 2.1 um, d 161.89 um, 2 turns |
 | Rg1, Rg2, Rd | 50 ohm, 20 ohm, 50 ohm (rppd, 10 um wide or wider) |
-| base padding | 282.9 fF (cap_cmim 1 x 13.73 um square) |
-| collector padding | 393.1 fF (cap_cmim 1 x 16.19 um square) |
+| base padding | 178.5 fF (cap_cmim 1 x 10.91 um square) |
+| collector padding | 303.4 fF (cap_cmim 1 x 14.22 um square) |
 | spiral ends at each node | 60.2 fF |
+| wiring of the base and collector line nodes | 104.4 fF, 89.7 fF |
 | DC blocks | 4.107 pF |
 | decoupling of the supply and the cascode base | 34.227 pF |
-| decoupling after Rg2 | 25.670 pF |
+| decoupling after Rg2 | 21.392 pF |
 | supply damping in series with the decoupling | 5.41 ohm |
 | reference | npn13G2 Nx=1, mirror ratio 20 |
 
@@ -119,11 +122,11 @@ Each term is the band average from 3.10 to 8 GHz of the terms of equation 3 with
 
 ## Gate termination
 
-The gate termination was searched over Rg1, Rg2 and Lg1 (64 candidates, runs under build/size/search). The one with the least noise at the slow corner, 125 C and 1.8 V was taken among those holding S11 at -11.00 dB and ripple at 0.45 dB on the typical corner at both extremes.
+The gate termination was searched over Rg1, Rg2 and Lg1 (12 candidates, runs under build/size/search). The other 52 of the grid's 64 need a resistor wider than 10 um or an Lg1 other than 2 turns 8 um wide, which the layout of the gate termination does not draw. The one with the least noise at the slow corner, 125 C and 1.8 V was taken among those holding S11 at -11.00 dB and ripple at 0.45 dB on the typical corner at both extremes.
 
 | Rg1 | Rg2 | Lg1 | NF (dB) | S11 (dB) | ripple (dB) |
 | --- | --- | --- | --- | --- | --- |
-| 50 ohm | 20 ohm | 1.500 nH | 3.67 | -11.11 | 0.42 |
+| 50 ohm | 20 ohm | 1.500 nH | 3.66 | -11.19 | 0.45 |
 
 ## Acceptance runs
 
@@ -131,47 +134,47 @@ The sized netlist with the spiral model and the kit's corner models, at every co
 
 | corner | T (C) | vcc (V) | S21 (dB) | ripple (dB) | S11 (dB) | S22 (dB) | NF (dB) | Pdc (mW) | VCE max (V) | gain cell VCE min (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | -40 | 1.8 | 16.69 | 0.41 | -11.12 | -17.55 | 1.99 | 12.13 | 0.892 | 0.697 |
-| typical | -40 | 2.2 | 16.93 | 0.42 | -11.11 | -17.58 | 1.98 | 15.84 | 1.290 | 0.907 |
-| typical | 125 | 1.8 | 15.21 | 0.36 | -11.65 | -15.87 | 3.35 | 18.77 | 0.727 | 0.613 |
-| typical | 125 | 2.2 | 15.60 | 0.35 | -11.65 | -15.91 | 3.33 | 24.72 | 0.977 | 0.789 |
-| slow | -40 | 1.8 | 15.11 | 0.73 | -11.08 | -15.06 | 2.20 | 10.80 | 0.871 | 0.698 |
-| slow | -40 | 2.2 | 15.32 | 0.72 | -11.09 | -15.08 | 2.19 | 14.07 | 1.270 | 0.918 |
-| slow | 125 | 1.8 | 13.33 | 0.72 | -11.75 | -14.11 | 3.67 | 16.02 | 0.733 | 0.618 |
-| slow | 125 | 2.2 | 13.67 | 0.69 | -11.78 | -14.14 | 3.64 | 20.93 | 0.974 | 0.831 |
-| fast | -40 | 1.8 | 18.32 | 0.89 | -10.92 | -19.55 | 1.86 | 13.60 | 0.913 | 0.697 |
-| fast | -40 | 2.2 | 18.58 | 0.90 | -10.91 | -19.50 | 1.86 | 17.84 | 1.312 | 0.898 |
-| fast | 125 | 1.8 | 16.97 | 0.78 | -11.36 | -17.74 | 3.17 | 21.59 | 0.723 | 0.609 |
-| fast | 125 | 2.2 | 17.44 | 0.80 | -11.35 | -17.76 | 3.15 | 28.72 | 0.979 | 0.756 |
-| slow_low_res | -40 | 1.8 | 16.35 | 0.66 | -11.78 | -19.36 | 2.16 | 13.17 | 0.886 | 0.689 |
-| slow_low_res | -40 | 2.2 | 16.57 | 0.65 | -11.79 | -19.40 | 2.15 | 17.19 | 1.284 | 0.910 |
-| slow_low_res | 125 | 1.8 | 14.48 | 0.63 | -12.50 | -17.31 | 3.61 | 19.13 | 0.741 | 0.615 |
-| slow_low_res | 125 | 2.2 | 14.92 | 0.62 | -12.55 | -17.36 | 3.58 | 25.45 | 0.953 | 0.818 |
-| fast_high_res | -40 | 1.8 | 17.03 | 0.50 | -10.45 | -16.05 | 1.86 | 11.17 | 0.896 | 0.704 |
-| fast_high_res | -40 | 2.2 | 17.28 | 0.51 | -10.43 | -16.07 | 1.85 | 14.61 | 1.294 | 0.906 |
-| fast_high_res | 125 | 1.8 | 15.79 | 0.39 | -10.85 | -14.62 | 3.16 | 18.04 | 0.715 | 0.612 |
-| fast_high_res | 125 | 2.2 | 16.15 | 0.41 | -10.83 | -14.65 | 3.14 | 23.58 | 0.998 | 0.772 |
+| typical | -40 | 1.8 | 16.69 | 0.43 | -11.20 | -17.57 | 1.99 | 12.13 | 0.892 | 0.697 |
+| typical | -40 | 2.2 | 16.92 | 0.45 | -11.19 | -17.59 | 1.98 | 15.84 | 1.290 | 0.907 |
+| typical | 125 | 1.8 | 15.20 | 0.37 | -11.73 | -15.88 | 3.35 | 18.77 | 0.727 | 0.613 |
+| typical | 125 | 2.2 | 15.60 | 0.35 | -11.73 | -15.91 | 3.33 | 24.72 | 0.977 | 0.789 |
+| slow | -40 | 1.8 | 15.19 | 0.63 | -11.19 | -15.31 | 2.20 | 10.80 | 0.871 | 0.698 |
+| slow | -40 | 2.2 | 15.40 | 0.61 | -11.20 | -15.33 | 2.19 | 14.07 | 1.270 | 0.918 |
+| slow | 125 | 1.8 | 13.42 | 0.62 | -11.87 | -14.29 | 3.66 | 16.02 | 0.733 | 0.618 |
+| slow | 125 | 2.2 | 13.75 | 0.59 | -11.90 | -14.32 | 3.63 | 20.93 | 0.974 | 0.831 |
+| fast | -40 | 1.8 | 18.23 | 0.86 | -11.08 | -19.86 | 1.86 | 13.60 | 0.913 | 0.697 |
+| fast | -40 | 2.2 | 18.49 | 0.87 | -11.07 | -19.81 | 1.85 | 17.84 | 1.312 | 0.898 |
+| fast | 125 | 1.8 | 16.88 | 0.75 | -11.50 | -17.59 | 3.16 | 21.59 | 0.723 | 0.609 |
+| fast | 125 | 2.2 | 17.34 | 0.77 | -11.49 | -17.62 | 3.14 | 28.72 | 0.979 | 0.756 |
+| slow_low_res | -40 | 1.8 | 16.42 | 0.59 | -11.88 | -19.74 | 2.16 | 13.17 | 0.886 | 0.689 |
+| slow_low_res | -40 | 2.2 | 16.64 | 0.58 | -11.89 | -19.78 | 2.16 | 17.19 | 1.284 | 0.910 |
+| slow_low_res | 125 | 1.8 | 14.56 | 0.57 | -12.62 | -17.55 | 3.61 | 19.13 | 0.741 | 0.615 |
+| slow_low_res | 125 | 2.2 | 15.00 | 0.55 | -12.66 | -17.59 | 3.58 | 25.45 | 0.953 | 0.818 |
+| fast_high_res | -40 | 1.8 | 16.93 | 0.46 | -10.57 | -15.84 | 1.86 | 11.17 | 0.896 | 0.704 |
+| fast_high_res | -40 | 2.2 | 17.18 | 0.48 | -10.56 | -15.86 | 1.85 | 14.61 | 1.294 | 0.906 |
+| fast_high_res | 125 | 1.8 | 15.69 | 0.35 | -10.96 | -14.48 | 3.16 | 18.04 | 0.715 | 0.612 |
+| fast_high_res | 125 | 2.2 | 16.05 | 0.38 | -10.95 | -14.50 | 3.14 | 23.58 | 0.998 | 0.772 |
 
 ## Targets
 
 | target | bound | worst | run | margin | verdict |
 | --- | --- | --- | --- | --- | --- |
-| s11_max_db | at most -9.5 | -11.11 | typical_-40_2.2 | 1.61 | met |
-| s21_ripple_db | at most 0.6 | 0.42 | typical_-40_2.2 | 0.18 | met |
-| nf_avg_db | at most 4.2 | 3.67 | slow_125_1.8 | 0.53 | met |
+| s11_max_db | at most -9.5 | -11.19 | typical_-40_2.2 | 1.69 | met |
+| s21_ripple_db | at most 0.6 | 0.45 | typical_-40_2.2 | 0.15 | met |
+| nf_avg_db | at most 4.2 | 3.66 | slow_125_1.8 | 0.54 | met |
 
 The same runs against the limits of the specification:
 
 | row | limit | worst | run | margin |
 | --- | --- | --- | --- | --- |
-| s21_avg | at least 9 | 13.333 | slow_125_1.8 | 4.333 |
-| s21_ripple | at most 1.5 | 0.902 | fast_-40_2.2 | 0.598 |
-| s11_max | at most -8 | -10.434 | fast_high_res_-40_2.2 | 2.434 |
-| nf_avg | at most 4.5 | 3.666 | slow_125_1.8 | 0.834 |
+| s21_avg | at least 9 | 13.415 | slow_125_1.8 | 4.415 |
+| s21_ripple | at most 1.5 | 0.872 | fast_-40_2.2 | 0.628 |
+| s11_max | at most -8 | -10.563 | fast_high_res_-40_2.2 | 2.563 |
+| nf_avg | at most 4.5 | 3.658 | slow_125_1.8 | 0.842 |
 | pdc | at most 30 | 28.721 | fast_125_2.2 | 1.279 |
 | vce_max | at most 1.5 | 1.312 | fast_-40_2.2 | 0.188 |
 
-A first cell with half the emitters in its common-emitter devices, and with them half its current, gives 2.02 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.33 dB (slow_125_1.8).
+A first cell with half the emitters in its common-emitter devices, and with them half its current, gives 2.02 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.42 dB (slow_125_1.8).
 
 ## Design attempts
 
@@ -189,7 +192,12 @@ Earlier sizings of this block were changed where a run missed a target or a limi
 | 34 pF after Rg2, from the least Rg2 of the search | 39.8 dB after 2 ns at the slow corner, 125 C, 1.8 V; 100 pF gave 34.9 dB | the capacitor sized by the candidate's own Rg2, 20.5 pF for 25 ohm: 41.8 dB |
 | stability bench with both ports referenced to the bench ground, behind 0.1 nH of ground lead | mu down to -0.54 near 11 GHz, and a step response that did not decay; with 30 pH mu fell to -0.017 at 12 GHz | ports referenced to the block's own ground, as a probe's or the neighbouring stages' are; the block must share its ground with them |
 | an allowance of 0.5 mA for the bias's own branches | the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V | allowance 0.7 mA |
-| the block as first laid out, the bias grounded through a Metal2 to Metal5 stack of 2 by 2 vias | after extraction the DC power reached 33.12 mW at the fast corner, 125 C, 2.2 V (sign-off run of b6e33a0). An operating point of that extraction at the same corner, run by hand, put Qref's emitter 11.1 mV above the block's vss port against 6.9 mV at the cells' emitters, and the line's base feed 3.3 mV above Qref's base, so the cells ran 7.5 mV more base-emitter voltage than the reference | a stack of 6 by 2 vias and four-cut diode vias in the bias: 30.96 mW (sign-off run of 6fe46a0), still over the limit; the same hand run on the extraction of 6020fd7 left 3.4 mV between the feed and Qref's collector, whose cause is not yet found |
+| the block as first laid out, the bias grounded through a Metal2 to Metal5 stack of 2 by 2 vias | after extraction the DC power reached 33.12 mW at the fast corner, 125 C, 2.2 V (sign-off run of b6e33a0). An operating point of that extraction at the same corner, run by hand, put Qref's emitter 11.1 mV above the block's vss port against 6.9 mV at the cells' emitters, and the line's base feed 3.3 mV above Qref's base, so the cells ran 7.5 mV more base-emitter voltage than the reference | a stack of 6 by 2 vias and four-cut diode vias in the bias: 30.96 mW (sign-off run of 6fe46a0), still over the limit; the same hand run on the extraction of 6020fd7 left 3.4 mV between the feed and Qref's collector |
+| Qref's diode joined to the reference track through a single Via1 of 0.6 by 0.6 um, which the cells' base feed shared | the extraction of the block put 11.25 ohm between Qref and the junction of the feed with Rs3, and 3.3 mV of the reference current fell across it at the fast corner, 125 C, 2.2 V. The same extraction with that resistor set to 0.5 ohm, run by hand at that point, drew 29.22 mW | a row of Via1 2.4 um long on a Metal1 pad at the foot of the diode: 3.72 ohm and 1.1 mV, and 29.73 mW (sign-off run of e7af7df) |
+| the padding sized for the schematic alone, the block as laid out | after extraction the ripple reached 2.11 dB at the slow corner, -40 C, 1.8 V (sign-off run of 6fe46a0). The trunks, stacks and strips put 105 fF on each inner base node and 90 fF on each inner collector node, which lowered the upper 3 dB edge to 10.65 GHz at the slow corner, 125 C, 1.8 V and brought the gain peak of the lines into the band | the padding less the wiring of the block's own extraction, read from layout/wiring.tcl: 0.86 dB at the same point and an edge of 11.90 GHz at its lowest (sign-off run of e7af7df) |
+| the capacitor after Rg2 with a reactance of a tenth of Rg2 at the lower band edge, 25.7 pF | after extraction the step response was 38.93 dB down after 2 ns at the slow corner, 125 C, 1.8 V (sign-off run of 6fe46a0), and 39.58 dB with the two changes above, run by hand. The same extraction with the capacitor at 0.8 of its area gave 41.56 dB there | a reactance of an eighth of Rg2 |
+| a reactance of an eighth of Rg2, over every candidate of the grid | the search took Rg2 of 15 ohm with Lg1 of 2 nH, 5 um wide in 3 turns, and the gate termination layout draws neither a resistor 13.5 um wide nor those leads | the search leaves out the candidates that the layout does not draw |
+| a reactance of an eighth of Rg2, over the candidates that the layout draws | the search took Rg1 of 60 ohm and Rg2 of 30 ohm with 13.7 pF, because the candidate of 50 and 20 ohm narrowly missed the search's ripple bound of 0.45 dB. Its extraction, run by hand, gave 38.04 dB at the slow corner, 125 C, 1.8 V and a ripple of 1.01 dB at the slow corner, -40 C, 1.8 V | a reactance of 0.12 of Rg2, 21.4 pF for 20 ohm, with which that candidate meets the bound by 0.004 dB: 41.06 dB (sign-off run of e7af7df) |
 
 ## Verdict
 
