@@ -45,7 +45,7 @@ Review of the plan
      - spiral_model.test: model-shunt-capacitance, model-shunt-spiral-full. extract.test: extract-spiral-shunt, extract-built-sparameters, extract-built-noise. Sign-off run of the review repairs, described under Spiral capacitance. On the block, each end of each of its seven spirals gets the model's shunt once, and pex of ``distributed_lna`` passes with 2270 fF of wiring in the local sign-off run of e7af7df.
    * - DR10 the compression bench could take half of CI
      - one transient per corner, at most 8 steps
-     - benches/compression.sp drives 8 levels of 20 periods in one transient, and the row ``op1db`` runs once per corner. In the sign-off run of the commit that added it, the spec check with all seven benches took 37 s on 8 cores. benches.test: compression-limiter holds the bench to a tanh limiter within 1 dB. doc/ci_times.md gives the time of each part of CI on 2 cores from the benchmark run of a737484, with the block laid out and extracted: 34.1 minutes in all, of which the spec check took 1178 s and the faults 529 s.
+     - benches/compression.sp drives 8 levels of 20 periods in one transient, and the row ``op1db`` runs once per corner. In the sign-off run of the commit that added it, the spec check with all seven benches took 37 s on 8 cores. benches.test: compression-limiter holds the bench to a tanh limiter within 1 dB. doc/ci_times.md gives the time of each part of CI on 2 cores from the benchmark run of 1c7c9d6, in a fresh clone beside a copy of the shared lock: 22.2 minutes in all, of which the spec check took 916 s and the faults 197 s.
 
 Review of the first cells
 -------------------------
