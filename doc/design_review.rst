@@ -30,7 +30,7 @@ Review of the plan
      - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met on the schematic, 11.83 to 13.50 GHz over every corner and point. The fault ``bandwidth_as_written`` remakes the sizing with equation 5 as printed. Before the block was laid out it was caught by ``band_edge/schematic`` in the sign-off run of the commit that added it. Now that the padding takes off the layout's wiring, the sizing itself refuses the halved section of 250.2 fF, which cannot hold the cell, the spiral ends and the wiring, and the fault is caught by that message in the local sign-off run of e7af7df. benches.test: bandedge-lowpass holds the bench to a hand figure.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. The sizing report (section Targets) prints a drop of 2.02 dB at the typical corner, 27 C and 2 V, beside the worst S21 margin of 4.33 dB; the least S21 on the schematic is 13.33 dB in the sign-off run of ba5a59e, 4.33 dB above the limit. The fault ``emitter_halved`` halves the first section's emitters in the sized netlist and the schematic alike. It was not caught by ``s21_avg/schematic``, because only a weaker design would let the row see it. Since the gate termination is searched only among the candidates that its layout draws, no candidate holds the search's S11 and ripple bounds with the first section's emitters halved, and the sizing refuses the fault in the local sign-off run of e7af7df. The catch rests on a narrow margin: without the fault the chosen candidate meets the ripple bound of 0.45 dB at the typical corner, -40 C and 2.2 V by 0.004 dB (0.4457 dB in the sizing's run build/size/search/21_cold).
+     - size.test: sizing-halved-drop holds the drop of a first cell with half its emitters between 1.5 and 2.5 dB. The sizing report (section Targets) prints a drop of 2.02 dB at the typical corner, 27 C and 2 V, beside the worst S21 margin of 4.33 dB; the least S21 on the schematic is 13.33 dB in the sign-off run of ba5a59e, 4.33 dB above the limit. The fault ``emitter_halved`` halves the first section's emitters in the sized netlist and the schematic alike. It was not caught by ``s21_avg/schematic``, because only a weaker design would let the row see it. Since the gate termination is searched only among the candidates that its layout draws, no candidate holds the search's S11 and ripple bounds with the first section's emitters halved, and the sizing refuses the fault in the local sign-off run of e7af7df. The catch rests on a narrow margin: without the fault the chosen candidate meets the ripple bound of 0.45 dB at the typical corner, -40 C and 2.2 V by 0.004 dB (0.4457 dB in the sizing's run build/size/search/21_cold of e7af7df).
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
      - benches.test: noise-pad runs the sign-off noise bench on a matched 6.02 dB pad and holds its noise figure within 0.05 dB of the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. size.test: deck-pad does the same for the sizing's own deck.

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure {*}$argv
 
-foreach library {files wiring} {
+foreach library {files extract wiring} {
     source [file join $root lib hoads $library.tcl]
 }
 set cases [file join $root tests cases padding]
@@ -34,11 +34,15 @@ test padding-missing-node {a line node without a capacitor is refused} -body {
 
 test padding-garbled-value {a capacitor whose value is not a number is refused} -body {
     hoads::wiring::capacitance [file join $cases garbled.spice] $nodes
-} -returnCodes error -match glob -result {*line 7 is not a capacitor*}
+} -returnCodes error -match glob -result {*:7: capacitor line not understood*}
 
 test padding-short-line {a capacitor line with one net is refused} -body {
     hoads::wiring::capacitance [file join $cases short_line.spice] $nodes
-} -returnCodes error -match glob -result {*line 7 is not a capacitor*}
+} -returnCodes error -match glob -result {*:7: capacitor line not understood*}
+
+test padding-negative {a negative capacitor is refused} -body {
+    hoads::wiring::capacitance [file join $cases negative.spice] $nodes
+} -returnCodes error -match glob -result {*capacitor C4 has a negative value}
 
 test padding-other-cell {a netlist of another cell is refused} -body {
     hoads::wiring::capacitance [file join $cases other_cell.spice] $nodes
@@ -107,15 +111,14 @@ test padding-committed {layout/wiring.tcl is what hoads wiring writes from the b
 test padding-against-magic {the wiring of b1 and d1 within 5 % of the sum in magic's flat netlist} -body {
     set sums [hoads::wiring::capacitance $extracted $nodes]
     set flat [dict create]
-    foreach line [split [read_file [file join $root build extract distributed_lna magic.spice]] \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f(\s|$)} $line -> first second value]} {
-            foreach node [list $first $second] {
-                if {$node in {b1 d1}} {
-                    if {![dict exists $flat $node]} {
-                        dict set flat $node 0.0
-                    }
-                    dict set flat $node [expr {[dict get $flat $node] + $value * 1e-15}]
+    foreach element [lindex [hoads::extract::magic_elements [file join $root build extract distributed_lna magic.spice] distributed_lna] 1] {
+        lassign $element kind - pair - value
+        foreach node $pair {
+            if {$kind eq "C" && $node in {b1 d1}} {
+                if {![dict exists $flat $node]} {
+                    dict set flat $node 0.0
                 }
+                dict set flat $node [expr {[dict get $flat $node] + $value}]
             }
         }
     }

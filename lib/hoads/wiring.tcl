@@ -18,25 +18,19 @@ proc hoads::wiring::fail {message} {
 # sits on its own substrate node (NAME_sub) and is left out, because the sizing counts it
 # with the spiral.
 proc hoads::wiring::capacitance {path nodes} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\.subckt distributed_lna } $text]} {
+    if {[lsearch -regexp [hoads::extract::read_lines $path] {^\.subckt distributed_lna }] < 0} {
         fail "$path holds no subcircuit distributed_lna"
     }
     set sums [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![string match {[Cc]*} $line]} {
+    foreach element [lindex [hoads::extract::magic_elements $path distributed_lna] 1] {
+        lassign $element kind name pair - value
+        if {$kind ne "C"} {
             continue
         }
-        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]] || [lindex $line 3] < 0} {
-            fail "$path line $number is not a capacitor of two nets and a value in F: $line"
+        if {$value < 0} {
+            fail "$path: capacitor $name has a negative value"
         }
-        lassign $line - first second value
+        lassign $pair first second
         foreach {node other} [list $first $second $second $first] {
             if {$node in $nodes && ![string match *_sub $other]} {
                 if {![dict exists $sums $node]} {

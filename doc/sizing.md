@@ -68,7 +68,7 @@ The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_ho
 
 ## Sizes
 
-The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (55.6, 46.7, 56.9 and 31.9 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
+The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (55.6, 46.7, 56.9 and 31.9 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
 
 | element | value |
 | --- | --- |
@@ -193,11 +193,11 @@ Earlier sizings of this block were changed where a run missed a target or a limi
 | stability bench with both ports referenced to the bench ground, behind 0.1 nH of ground lead | mu down to -0.54 near 11 GHz, and a step response that did not decay; with 30 pH mu fell to -0.017 at 12 GHz | ports referenced to the block's own ground, as a probe's or the neighbouring stages' are; the block must share its ground with them |
 | an allowance of 0.5 mA for the bias's own branches | the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V | allowance 0.7 mA |
 | the block as first laid out, the bias grounded through a Metal2 to Metal5 stack of 2 by 2 vias | after extraction the DC power reached 33.12 mW at the fast corner, 125 C, 2.2 V (sign-off run of b6e33a0). An operating point of that extraction at the same corner, run by hand, put Qref's emitter 11.1 mV above the block's vss port against 6.9 mV at the cells' emitters, and the line's base feed 3.3 mV above Qref's base, so the cells ran 7.5 mV more base-emitter voltage than the reference | a stack of 6 by 2 vias and four-cut diode vias in the bias: 30.96 mW (sign-off run of 6fe46a0), still over the limit; the same hand run on the extraction of 6020fd7 left 3.4 mV between the feed and Qref's collector |
-| Qref's diode joined to the reference track through a single Via1 of 0.6 by 0.6 um, which the cells' base feed shared | the extraction of the block put 11.25 ohm between Qref and the junction of the feed with Rs3, and 3.3 mV of the reference current fell across it at the fast corner, 125 C, 2.2 V. The same extraction with that resistor set to 0.5 ohm, run by hand at that point, drew 29.22 mW | a row of Via1 2.4 um long on a Metal1 pad at the foot of the diode: 3.72 ohm and 1.1 mV, and 29.73 mW (sign-off run of e7af7df) |
-| the padding sized for the schematic alone, the block as laid out | after extraction the ripple reached 2.11 dB at the slow corner, -40 C, 1.8 V (sign-off run of 6fe46a0). The trunks, stacks and strips put 105 fF on each inner base node and 90 fF on each inner collector node, which lowered the upper 3 dB edge to 10.65 GHz at the slow corner, 125 C, 1.8 V and brought the gain peak of the lines into the band | the padding less the wiring of the block's own extraction, read from layout/wiring.tcl: 0.86 dB at the same point and an edge of 11.90 GHz at its lowest (sign-off run of e7af7df) |
-| the capacitor after Rg2 with a reactance of a tenth of Rg2 at the lower band edge, 25.7 pF | after extraction the step response was 38.93 dB down after 2 ns at the slow corner, 125 C, 1.8 V (sign-off run of 6fe46a0), and 39.58 dB with the two changes above, run by hand. The same extraction with the capacitor at 0.8 of its area gave 41.56 dB there | a reactance of an eighth of Rg2 |
+| Qref's diode joined to the reference track through a single Via1 of 0.6 by 0.6 um, which the cells' base feed shared | the extraction of 0522aa7 put 11.25 ohm between Qref and the junction of the feed with Rs3, and 3.3 mV of the reference current fell across it at the fast corner, 125 C, 2.2 V. That extraction with the resistor set to 0.5 ohm by hand, run by hand at that point, drew 29.22 mW | a row of Via1 2.4 um long on a Metal1 pad at the foot of the diode: 3.72 ohm and 1.1 mV, and 29.73 mW (sign-off run of e7af7df) |
+| the padding sized for the schematic alone, the block as laid out | after extraction the ripple reached 2.11 dB at the slow corner, -40 C, 1.8 V (sign-off run of 6fe46a0). In the extraction of 0522aa7 the trunks, stacks and strips put 105 fF on each inner base node and 90 fF on each inner collector node, which lowered the upper 3 dB edge to 10.65 GHz at the slow corner, 125 C, 1.8 V and brought the gain peak of the lines into the band | the padding less the wiring of the block's own extraction, read from layout/wiring.tcl: 0.86 dB at the same point and an edge of 11.90 GHz at its lowest (sign-off run of e7af7df) |
+| the capacitor after Rg2 with a reactance of a tenth of Rg2 at the lower band edge, 25.7 pF | after extraction the step response was 38.93 dB down after 2 ns at the slow corner, 125 C, 1.8 V (sign-off run of 6fe46a0), and 39.58 dB with the two changes above, in a hand run of the extraction of the uncommitted tree that became e487e63 with 0.1 still in place. The extraction of 0522aa7 with the padding reduced and the capacitor set to 0.8 of its area by hand gave 41.56 dB there | a reactance of an eighth of Rg2 |
 | a reactance of an eighth of Rg2, over every candidate of the grid | the search took Rg2 of 15 ohm with Lg1 of 2 nH, 5 um wide in 3 turns, and the gate termination layout draws neither a resistor 13.5 um wide nor those leads | the search leaves out the candidates that the layout does not draw |
-| a reactance of an eighth of Rg2, over the candidates that the layout draws | the search took Rg1 of 60 ohm and Rg2 of 30 ohm with 13.7 pF, because the candidate of 50 and 20 ohm narrowly missed the search's ripple bound of 0.45 dB. Its extraction, run by hand, gave 38.04 dB at the slow corner, 125 C, 1.8 V and a ripple of 1.01 dB at the slow corner, -40 C, 1.8 V | a reactance of 0.12 of Rg2, 21.4 pF for 20 ohm, with which that candidate meets the bound by 0.004 dB: 41.06 dB (sign-off run of e7af7df) |
+| a reactance of an eighth of Rg2, over the candidates that the layout draws | the search took Rg1 of 60 ohm and Rg2 of 30 ohm with 13.7 pF, because the candidate of 50 and 20 ohm narrowly missed the search's ripple bound of 0.45 dB. The extraction of that tree, which was not committed, gave 38.04 dB in a hand run at the slow corner, 125 C, 1.8 V and a ripple of 1.01 dB at the slow corner, -40 C, 1.8 V | a reactance of 0.12 of Rg2, 21.4 pF for 20 ohm, with which that candidate meets the bound by 0.004 dB: 41.06 dB (sign-off run of e7af7df) |
 
 ## Verdict
 
