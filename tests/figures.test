@@ -100,6 +100,23 @@ test startup-hv {an hv device is refused while no row covers it} -body {
     figures startup hv hv/cells.spice
 } -match glob -result {1 {} {figures: xdut.xinner.xm1 is an hv device*}}
 
+# the least mu past a point at 1 MHz where both ports reflect (mu 0.985 there), and a decay of
+# e^(-t / 0.25 ns) from the step, about 69 dB after 2 ns on its 10 ps grid
+test stability-just-over {mu of 1.001 at 1 GHz is the figure, and the log names its frequency} -body {
+    set output [exec [info nameofexecutable] $script stability [run_folder stability_over] \
+        [file join $cases cells.spice] 2>@1]
+    list [regexp -inline {mu_min = \S+} $output] [regexp -inline {least mu at \S+ Hz} $output] \
+        [regexp {ring_decay_db = 69\.\d+} $output]
+} -result {{{mu_min = 1.001}} {{least mu at 1e+09 Hz}} 1}
+
+test stability-just-under {mu of 0.999 at 1 GHz is the figure} -body {
+    lindex [figures stability stability_under] 1 1
+} -result 0.999001
+
+test stability-garbled {a garbled S-parameter table is an error} -body {
+    figures stability stability_garbled
+} -match glob -result {1 {} {figures: measure: *"0.4995x" is not a number}}
+
 test usage {an unknown bench is refused} -body {
     figures nokind first
 } -match glob -result {2 {} {}}

@@ -283,6 +283,48 @@ test mu-empty {no frequency is an error} -body {
     failure {hoads::measure::mu_min {}}
 } -match glob -result {{HOADS MEASURE} *no frequency*}
 
+# Matched ports give mu = 1 / |S12 S21|, so S21 = 2 with S12 = 0.5005 or 0.4995 gives 0.9990
+# or 1.0010. Both ports at 0.995 with S21 = S12 = 0.01 give mu = 0.009975 / 0.010125 = 0.9852,
+# a point that the figure leaves out as a pair of lossless reflectors.
+set matched_under {1e9 0 0 2 0 0.5005 0 0 0}
+set matched_over {1e9 0 0 2 0 0.4995 0 0 0}
+set reflecting {1e6 0.995 0 0.01 0 0.01 0 0.995 0}
+
+test mu-just-under {a kept point of mu just under 1 is the figure} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min [list $reflecting $matched_under]]
+} -result {0.9990 1e9}
+
+test mu-just-over {a kept point of mu just over 1 is the figure} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min [list $reflecting $matched_over]]
+} -result {1.0010 1e9}
+
+test mu-reflector-left-out {the only point under 1 lies where both ports reflect, so it is left out} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min [list $reflecting {2e9 0 0 0.5 0 0.5 0 0 0}]]
+} -result {4.0000 2e9}
+
+test mu-reflector-edge {both ports at exactly 0.99 are left out, and 0.989 at one port is kept} -body {
+    set edge {1e6 0.99 0 0.01 0 0.01 0 0.99 0}
+    set kept {1e6 0.989 0 0.01 0 0.01 0 0.99 0}
+    list [lindex [hoads::measure::mu_min [list $edge {2e9 0 0 0.5 0 0.5 0 0 0}]] 1] \
+        [lindex [hoads::measure::mu_min [list $kept {2e9 0 0 0.5 0 0.5 0 0 0}]] 1]
+} -result {2e9 1e6}
+
+# both ports at 1.01: D = 1.02, mu = (1 - 1.0201) / (1.01 x 0.02 + 0.0001) = -0.9901
+test mu-active-ports-kept {ports that reflect more than they receive are active and never left out} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min [list {1e6 1.01 0 0.01 0 0.01 0 1.01 0} {2e9 0 0 0.5 0 0.5 0 0 0}]]
+} -result {-0.9901 1e6}
+
+test mu-two-kept-minima {of two kept minima the lesser wins in either order, past a reflecting point} -body {
+    set lesser {3e9 0.9 0 10 0 0.1 0 0.2 0}
+    set greater $matched_under
+    list [format "%.4f %s" {*}[hoads::measure::mu_min [list $reflecting $greater $lesser]]] \
+        [format "%.4f %s" {*}[hoads::measure::mu_min [list $reflecting $lesser $greater]]]
+} -result {{0.0980 3e9} {0.0980 3e9}}
+
+test mu-only-reflectors {a sweep where both ports always reflect is an error} -body {
+    failure {hoads::measure::mu_min [list $reflecting {2e6 0.999 0 0 0 0 0 0.999 0}]}
+} -match glob -result {{HOADS MEASURE} *lossless reflector*}
+
 # decay of e^(-t / 0.25 ns) from 0.5 ns, read 2 ns later: 20 log(e) x 8 = 69.49 dB
 proc decay {tau end} {
     set rows {}

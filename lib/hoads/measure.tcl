@@ -6,6 +6,11 @@ package provide hoads::measure 0.1
 namespace eval hoads::measure {
     variable boltzmann 1.380649e-23
     variable least_points 50
+
+    # Both ports this reflective, and passive, count as lossless reflectors, where mu is 1 by
+    # construction and holds nothing (below the DC blocks' corner, for example). A port above 1
+    # is active and always counts.
+    variable reflector 0.99
 }
 
 proc hoads::measure::fail {message} {
@@ -260,11 +265,17 @@ proc hoads::measure::upper_edge {rows column low high drop} {
 }
 
 # least Edwards-Sinsky factor of either port over a table of f and complex S11 S21 S12 S22,
-# with its frequency
+# with its frequency, leaving out the points where both ports reflect losslessly
 proc hoads::measure::mu_min {rows} {
+    variable reflector
     set least {}
     foreach row $rows {
         lassign $row frequency r11 i11 r21 i21 r12 i12 r22 i22
+        set input [expr {hypot($r11, $i11)}]
+        set output [expr {hypot($r22, $i22)}]
+        if {$input >= $reflector && $input <= 1.0 && $output >= $reflector && $output <= 1.0} {
+            continue
+        }
         # determinant S11 S22 - S12 S21
         set dr [expr {$r11 * $r22 - $i11 * $i22 - ($r12 * $r21 - $i12 * $i21)}]
         set di [expr {$r11 * $i22 + $i11 * $r22 - ($r12 * $i21 + $i12 * $r21)}]
@@ -280,7 +291,7 @@ proc hoads::measure::mu_min {rows} {
         }
     }
     if {$least eq {}} {
-        fail "no frequency to judge stability at"
+        fail "no frequency to judge stability at where either port is not a lossless reflector"
     }
     return $least
 }

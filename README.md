@@ -112,7 +112,7 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 | `sparam` | S-parameters from 1 to 12 GHz in 50 MHz steps | `s21_avg_db`, `s21_ripple_db` (3.1 to 8 GHz), `s11_max_db` (3.5 to 8 GHz), `s22_max_db`, `s12_max_db` (3.1 to 8 GHz), `flat_to_ghz` |
 | `bandedge` | S21 from 1 to 30 GHz in 50 MHz steps | `f3db_ghz`, the first frequency above 8 GHz where S21 falls 3 dB below its 3.1 to 8 GHz mean |
 | `noise` | `.noise` from 3.1 to 8 GHz in 50 MHz steps, source and load noiseless | `nf_avg_db`, the mean of 1 + inoise^2/(4k 290 K 50 ohm) in dB |
-| `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on) |
+| `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors, leaving out the points where both ports are passive and reflect at least 0.99, where mu is 1 by construction; the log names the frequency of the least value), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on) |
 | `compression` | one transient at 6 GHz from the operating point, 8 drive levels from -35 to 0 dBm of 20 periods each | `op1db_dbm`, the output power where the gain is 1 dB below that of the lowest level |
 
 The post script refuses an hv MOS device, because the configuration has no row for one, and a ramp that does not end at the supply of the operating point.
