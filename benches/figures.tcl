@@ -1,6 +1,7 @@
 # tclsh benches/figures.tcl BENCH ?FOLDER? ?NETLIST?
 # Figures of one bench run, from its deck run.sp, the cells it simulated and what it wrote. signoff
 # runs it after each run with SIGNOFF_DIR and SIGNOFF_NETLIST set, and the tests name both.
+# startup_save prints nothing and writes the list of vectors that the startup deck saves.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib hoads spice.tcl]
@@ -88,8 +89,39 @@ proc figures::dc {folder netlist} {
     puts [format "vce_max_v = %.6g" $vce]
 }
 
-proc figures::startup {folder netlist} {
+# the supply and the terminals of every lv MOS device, all that the startup figures read
+proc figures::startup_vectors {devices} {
     variable lv
+    set vectors {i(vcc) v(vcc)}
+    foreach device $devices {
+        lassign $device path model nets
+        if {$model ni $lv} {
+            continue
+        }
+        foreach net $nets {
+            if {$net ne "0" && "v($net)" ni $vectors} {
+                lappend vectors "v($net)"
+            }
+        }
+    }
+    return $vectors
+}
+
+# The startup deck sources vectors.ngs and saves only what it lists, because an extracted block
+# writes about 120 MB of raw files at each point otherwise. The old file goes first, so a failed
+# listing leaves none and the deck's source stops ngspice.
+proc figures::startup_save {folder netlist} {
+    set path [file join $folder vectors.ngs]
+    file delete $path $path.part
+    set vectors [startup_vectors [devices $folder $netlist]]
+    set channel [open $path.part w]
+    puts $channel "*ng_script"
+    puts $channel "set vectors = ( $vectors )"
+    close $channel
+    file rename $path.part $path
+}
+
+proc figures::startup {folder netlist} {
     set devices [devices $folder $netlist]
     set op [hoads::measure::operating_point [file join $folder op.txt]]
     if {![dict exists $op vcc#branch]} {
@@ -100,19 +132,7 @@ proc figures::startup {folder netlist} {
         error "the operating point draws no supply current"
     }
     set largest [mos_max $devices $op]
-
-    # an extracted block holds thousands of nodes, so only the supply and the MOS terminals are read
-    set wanted {i(vcc) v(vcc)}
-    foreach device $devices {
-        lassign $device path model nets
-        if {$model in $lv} {
-            foreach net $nets {
-                if {$net ne "0" && "v($net)" ni $wanted} {
-                    lappend wanted "v($net)"
-                }
-            }
-        }
-    }
+    set wanted [startup_vectors $devices]
     set ratio {}
     foreach ramp {fast slow} {
         lassign [hoads::spice::raw [file join $folder $ramp.raw] $wanted] names rows
@@ -199,7 +219,7 @@ proc figures::compression {folder netlist} {
 set kind [lindex $argv 0]
 set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
 set netlist [expr {[llength $argv] > 2 ? [lindex $argv 2] : [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]}]
-set kinds {dc startup sparam bandedge noise stability compression}
+set kinds {dc startup startup_save sparam bandedge noise stability compression}
 if {$kind ni $kinds || $folder eq "" || $netlist eq ""} {
     puts stderr "usage: tclsh benches/figures.tcl [join $kinds |] ?FOLDER? ?NETLIST?, or with SIGNOFF_DIR and SIGNOFF_NETLIST set"
     exit 2

@@ -100,6 +100,44 @@ test startup-hv {an hv device is refused while no row covers it} -body {
     figures startup hv hv/cells.spice
 } -match glob -result {1 {} {figures: xdut.xinner.xm1 is an hv device*}}
 
+# The list that the startup deck saves. A stale list is left in the run folder first, because
+# a failed listing must leave none for the deck to source.
+proc saved {netlist} {
+    global cases script
+    set run [run_folder first]
+    set path [file join $run vectors.ngs]
+    set channel [open $path w]
+    puts $channel "*ng_script\nset vectors = ( all )"
+    close $channel
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script startup_save $run [file join $cases $netlist] 2>@1} output]} {
+        set status 1
+    }
+    set lines {}
+    if {[file exists $path]} {
+        set channel [open $path]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+    }
+    list $status $lines [lindex [split $output \n] 0]
+}
+
+test startup-save-lv {the supply and each terminal net of the lv PMOS are listed once} -body {
+    saved cells.spice
+} -result {0 {*ng_script {set vectors = ( i(vcc) v(vcc) v(out) v(xdut.mid) )}} {}}
+
+test startup-save-none {a block without lv MOS devices lists the supply alone} -body {
+    saved bipolar/cells.spice
+} -result {0 {*ng_script {set vectors = ( i(vcc) v(vcc) )}} {}}
+
+test startup-save-missing {a missing netlist is an error and leaves no list} -body {
+    saved no_such.spice
+} -match glob -result {1 {} {figures: spice: cannot read *no_such.spice}}
+
+test startup-save-garbled {a netlist with an unclosed subcircuit is an error and leaves no list} -body {
+    saved unended/cells.spice
+} -match glob -result {1 {} {figures: spice: *.subckt small has no .ends}}
+
 test usage {an unknown bench is refused} -body {
     figures nokind first
 } -match glob -result {2 {} {}}
