@@ -8,10 +8,23 @@ Rout out 0 50
 set filetype = ascii
 op
 print all > op.txt
+
+* ramps keep only the supply and the lv MOS terminals
+* The list comes from cells.spice, which signoff writes beside the deck and hands to the post
+* script too. ngspice ignores the exit status of shell, but a failed listing leaves no vectors.ngs
+* and the source then ends the run with an error. sourcepath is cleared first because it holds
+* the project root, where a stray vectors.ngs would stand in for a failed list.
+shell tclsh $ROOT/benches/figures.tcl startup_save . cells.spice
+unset sourcepath
+source vectors.ngs
+save $vectors
 tran 5n 5u uic
 write fast.raw all
+
+* reset drops the saved list, so it is given again
 alterparam ramp = 100u
 reset
+save $vectors
 tran 200n 110u uic
 write slow.raw all
 .endc

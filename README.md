@@ -108,7 +108,7 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 | bench | analysis | figures |
 | --- | --- | --- |
 | `dc` | operating point | `pdc_mw` (from the supply current), `vce_max_v` (the largest collector-emitter voltage of every npn13G2 in the netlist) |
-| `startup` | operating point, then `vcc` ramps from 0 V with every capacitor discharged (`uic`), in 1 us and in 100 us | `startup_icc_ratio` (the lower of the two end currents over the operating point's), `mos_vmax_lv_v` (the largest voltage between two terminals of any lv MOS device, at the operating point and at every time point of both ramps) |
+| `startup` | operating point, then `vcc` ramps from 0 V with every capacitor discharged (`uic`), in 1 us and in 100 us, saving only the supply and the terminals of the lv MOS devices | `startup_icc_ratio` (the lower of the two end currents over the operating point's), `mos_vmax_lv_v` (the largest voltage between two terminals of any lv MOS device, at the operating point and at every time point of both ramps) |
 | `sparam` | S-parameters from 1 to 12 GHz in 50 MHz steps | `s21_avg_db`, `s21_ripple_db` (3.1 to 8 GHz), `s11_max_db` (3.5 to 8 GHz), `s22_max_db`, `s12_max_db` (3.1 to 8 GHz), `flat_to_ghz` |
 | `bandedge` | S21 from 1 to 30 GHz in 50 MHz steps | `f3db_ghz`, the first frequency above 8 GHz where S21 falls 3 dB below its 3.1 to 8 GHz mean |
 | `noise` | `.noise` from 3.1 to 8 GHz in 50 MHz steps, source and load noiseless | `nf_avg_db`, the mean of 1 + inoise^2/(4k 290 K 50 ohm) in dB |
@@ -116,6 +116,7 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 | `compression` | one transient at 6 GHz from the operating point, 8 drive levels from -35 to 0 dBm of 20 periods each | `op1db_dbm`, the output power where the gain is 1 dB below that of the lowest level |
 
 The post script refuses an hv MOS device, because the configuration has no row for one, and a ramp that does not end at the supply of the operating point.
+Before its ramps the startup deck runs `tclsh benches/figures.tcl startup_save`, which lists those vectors from the cells beside the deck (cells.spice, the netlist that the post script reads) into vectors.ngs. A failed listing leaves no file, and the deck's `source` of it ends the run with an ngspice error.
 The stability bench references both ports to the block's own ground. With the ground lead in series with both ports the block oscillates, so it must share its ground with the stages around it.
 doc/datasheet.md is written by `hoads datasheet` from the values of the last sign-off run (build/signoff/distributed_lna/spec/values.csv, the extracted column) and of the last `make schematic-rows` (build/signoff/distributed_lna.sim.BENCH/spec/values.csv, the schematic column).
 models/distributed_lna.s2p is the Touchstone file of the block's own extracted netlist at the typical corner, 27 C and 2.0 V, from 1 to 12 GHz in 50 MHz steps, written by `make touchstone` (`hoads touchstone`, ngspice `wrs2p`). touchstone.test fails when it differs from the one written now.
