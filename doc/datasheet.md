@@ -23,5 +23,5 @@ The block's layout covers 835959 um^2 (the lvs figure distributed_lna.area_um2 o
 | band_edge | at least 9.54, at most 15.9 | 13.36 to 15.33 GHz | fast temp=-40 vdd=2.2; slow temp=125 vdd=1.8 | 45 | 11.9 to 13.55 GHz at fast temp=-40 vdd=2.2; slow temp=125 vdd=1.8 (45 runs) |
 | startup | at least 0.9 | 1  | slow temp=-40 vdd=1.8 | 45 | 1  at slow temp=-40 vdd=1.8 (45 runs) |
 | mos_vmax | at most 1.5 | 1.248 V | slow_low_res temp=125 vdd=2.2 | 45 | 1.244 V at slow_low_res temp=125 vdd=2.2 (45 runs) |
-| stability | at least 1.0 | 1  | fast temp=-40 vdd=1.8 | 45 | 1  at fast temp=-40 vdd=1.8 (45 runs) |
+| stability | at least 1.0 | 1.005  | slow_low_res temp=-40 vdd=1.8 | 45 | 1.005  at fast temp=-40 vdd=1.8 (45 runs) |
 | ring_decay | at least 40.0 | 42.98 dB | fast temp=125 vdd=2.0 | 45 | 41.06 dB at slow temp=125 vdd=1.8 (45 runs) |
