@@ -45,7 +45,7 @@ Review of the plan
      - spiral_model.test: model-shunt-capacitance, model-shunt-spiral-full. extract.test: extract-spiral-shunt, extract-built-sparameters, extract-built-noise. Sign-off run of the review repairs, described under Spiral capacitance. On the block, each end of each of its seven spirals gets the model's shunt once, and pex of ``distributed_lna`` passes with 2270 fF of wiring in the local sign-off run of e7af7df.
    * - DR10 the compression bench could take half of CI
      - one transient per corner, at most 8 steps
-     - benches/compression.sp drives 8 levels of 20 periods in one transient, and the row ``op1db`` runs once per corner. In the sign-off run of the commit that added it, the spec check with all seven benches took 37 s on 8 cores. benches.test: compression-limiter holds the bench to a tanh limiter within 1 dB. doc/ci_times.md gives the time of each part of CI on 2 cores from the benchmark run of 1c7c9d6, in a fresh clone beside a copy of the shared lock: 22.2 minutes in all, of which the spec check took 916 s and the faults 197 s.
+     - benches/compression.sp drives 8 levels of 20 periods in one transient, and the row ``op1db`` runs once per corner. In the sign-off run of the commit that added it, the spec check with all seven benches took 37 s on 8 cores. benches.test: compression-limiter holds the bench to a tanh limiter within 1 dB. doc/ci_times.md gives the time of each part of CI on 2 cores from the benchmark run of 6c4beb6, in a fresh clone beside a copy of the shared lock with nothing else running: 20.4 minutes in all, of which the spec check took 743 s and the faults 278 s. The run of 1c7c9d6 before the startup bench saved only its vectors took 22.2 minutes, 916 s of it the spec check.
 
 Review of the first cells
 -------------------------
@@ -93,7 +93,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The issue "A second size signed off: the 3.1 to 12 GHz spec". The locked limits of the second size are copied into signoff/distributed_lna_wide_band.limits.toml, and ``signoff lock`` passes with them. Every item of the second size stands in signoff/pending under ``distributed_lna_wide_band:*``.
    * - SB2 a second size in CI can pass the 45 minutes with 2 workers
      - every step measures CI with 2 workers in its own commit, and the benches write only what their figures read
-     - doc/ci_times.md from the benchmark run of {BENCH_COMMIT}: {BENCH_MINUTES} minutes on 2 cores for the one size, with the new faults. The second size is measured by the issue "A second size signed off: the 3.1 to 12 GHz spec".
+     - doc/ci_times.md from the benchmark run of 6c4beb6: 20.4 minutes on 2 cores for the one size, with the new faults. The second size is measured by the issue "A second size signed off: the 3.1 to 12 GHz spec".
    * - SB3 ``pdc_mismatch`` at the typical corner can't fail
      - 20 samples at the fast corner, 125 C and 2.2 V, and the power share from the extracted worst figure plus that spread
      - The issue "A robust bias". The row is not written yet. Its locked pending row is left out of signoff/pending for now, because signoff fails a pending row under which nothing fails, and it comes back with the row.
@@ -114,7 +114,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The issue "A robust bias".
    * - SB9 one sign-off run writes 5.4 GB of waveforms
      - the startup bench saves only the supply current and the lv MOS terminal voltages
-     - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. One startup run folder of the extracted block at the typical corner, 27 C and 2.0 V fell from 124.5 MB to 2.1 MB, with values.csv and every post log of the nine typical points unchanged. build/ after the CI run of b00a67a held 5.8 GB, 5.4 GB of it the spec check, and 332 MB, 192 MB of it the spec check after the sign-off run of d7844e1.
+     - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. In ``signoff sim signoff/distributed_lna.toml startup --corner typical`` on the extracted block, run with the deck before and after the change on the commit that made it, one run folder (27 C, 2.0 V) fell from 124.5 MB to 2.1 MB, and values.csv and every post log of the nine points were the same. build/ held 5.8 GB after the CI run of b00a67a, 5.4 GB of it the spec check, and 332 MB after the sign-off run of d7844e1, 192 MB of it the spec check.
    * - SB10 the two sizing faults are caught by a route the specification does not name
      - ``bandwidth_as_written`` halves the inductors only and is judged by ``band_edge``, ``emitter_halved`` is built into the drawn block and judged by S21, and the sizing's refusals stay as the own faults ``line_as_written`` and ``emitter_halved_sizing``
      - Neither brief fault is caught by its row, and both stand in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1.
