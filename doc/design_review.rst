@@ -27,7 +27,7 @@ Review of the plan
      - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. size.test: sizing-hot-search shows that the gate termination is chosen by its noise at the slow corner, 125 C and 1.8 V. doc/sizing.md prints equation 3 term by term at 27 and 125 C.
    * - DR4 the bandwidth fault reaches no bench
      - ``bandedge`` bench and the own row ``band_edge``
-     - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met after extraction at every corner and point, 11.90 to 13.55 GHz in the sign-off run of d7844e1. benches.test: bandedge-lowpass holds the bench to a hand figure. The fault ``bandwidth_as_written`` halves the section inductance only, as equation 5 as printed gives it, remakes everything from the sizing to the own extracted netlist and is judged by ``band_edge``. The sizing's gate termination search finds no candidate for the 35 ohm line that this leaves (S11 at best -7.72 dB against a bound of -11 dB), so the fault's build stops and it stands in signoff/pending with its analysis. Runs of the search's netlists to 30 GHz at the typical corner put the edge of those lines at 16.63 to 17.18 GHz, past the row. The whole relation as printed, half L and half C, is the own fault ``line_as_written``, which the sizing refuses because the halved section of 250.2 fF cannot hold the cell, the spiral ends and the wiring. It is caught in the sign-off run of d7844e1.
+     - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met after extraction at every corner and point, 11.90 to 13.55 GHz in the sign-off run of d7844e1. benches.test: bandedge-lowpass holds the bench to a hand figure. The fault ``bandwidth_as_written`` halves the section inductance only, as equation 5 as printed gives it, remakes everything from the sizing to the own extracted netlist and is judged by ``band_edge``. The sizing's gate termination search finds no candidate for the 35 ohm line that this leaves (S11 at best -7.72 dB against a bound of -11 dB), so the fault's build stops and it stands in signoff/pending with its analysis. ngspice runs of the search's netlists of 441b7e9 to 30 GHz at the typical corner, -40 C and 2.2 V and 125 C and 1.8 V, outside the tests and outside signoff, put the edge of those lines at 16.63 to 17.18 GHz, past the row. The same runs of the clean pick gave 12.75 and 12.47 GHz against 12.84 and 12.49 GHz after extraction. The whole relation as printed, half L and half C, is the own fault ``line_as_written``, which the sizing refuses because the halved section of 250.2 fF cannot hold the cell, the spiral ends and the wiring. It is caught in the sign-off run of d7844e1.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
      - size.test: sizing-halved-drop holds the drop of a first cell with half the emitters in both of its devices between 1.5 and 2.5 dB, and the sizing report prints 2.02 dB at the typical corner, 27 C and 2 V beside the worst S21 margin. The fault ``emitter_halved`` halves the common-emitter Nx of the last section's cell (10 to 5) after the sizing, in what ``hoads schematic`` writes and in the block layout through a variant of the gain cell, and is judged by ``s21_avg`` on the extracted block. The least S21 falls by 1.84 dB to 10.65 dB, 1.65 dB above the row, so it is not caught and stands in signoff/pending with the cells tried: the first section's cell (1.82 dB), one unit of the first (0.83 dB) and one unit of the last (0.86 dB), each over all 45 points of the extracted block. The sizing's refusal of a first section with both devices halved stays as the own fault ``emitter_halved_sizing`` and is caught in the sign-off run of d7844e1. That catch rests on a narrow margin, because the chosen candidate meets the search's ripple bound of 0.45 dB by 0.004 dB.
