@@ -27,10 +27,10 @@ Review of the plan
      - spiral_model.test: model-resistance-temperature shows the 3800 ppm/K coefficient. size.test: sizing-hot-search shows that the gate termination is chosen by its noise at the slow corner, 125 C and 1.8 V. doc/sizing.md prints equation 3 term by term at 27 and 125 C.
    * - DR4 the bandwidth fault reaches no bench
      - ``bandedge`` bench and the own row ``band_edge``
-     - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met after extraction at every corner and point, 11.90 to 13.55 GHz in the sign-off run of d7844e1. benches.test: bandedge-lowpass holds the bench to a hand figure. The fault ``bandwidth_as_written`` halves the section inductance only, as equation 5 as printed gives it, remakes everything from the sizing to the own extracted netlist and is judged by ``band_edge``. The sizing's gate termination search finds no candidate for the 35 ohm line that this leaves (S11 at best -7.72 dB against a bound of -11 dB), so the fault's build stops and it stands in signoff/pending with its analysis. ngspice runs of the search's netlists of 441b7e9 to 30 GHz at the typical corner, -40 C and 2.2 V and 125 C and 1.8 V, outside the tests and outside signoff, put the edge of those lines at 16.63 to 17.18 GHz, past the row. The same runs of the clean pick gave 12.75 and 12.47 GHz against 12.84 and 12.49 GHz after extraction. The whole relation as printed, half L and half C, is the own fault ``line_as_written``, which the sizing refuses because the halved section of 250.2 fF cannot hold the cell, the spiral ends and the wiring. It is caught in the sign-off run of d7844e1.
+     - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met after extraction at every corner and point, 11.90 to 13.55 GHz in the sign-off run of d7844e1. benches.test: bandedge-lowpass holds the bench to a hand figure. The fault ``bandwidth_as_written`` halves the section inductance only, as equation 5 as printed gives it, remakes everything from the sizing to the own extracted netlist and is judged by ``band_edge``. The sizing's gate termination search finds no candidate for the 35 ohm line that this leaves (S11 at best -7.72 dB against a bound of -11 dB, in the search runs of the fault's build on 441b7e9), so the fault's build stops and it stands in signoff/pending with its analysis. ngspice runs of the search's netlists of 441b7e9 to 30 GHz at the typical corner, -40 C and 2.2 V and 125 C and 1.8 V, outside the tests and outside signoff, put the edge of those lines at 16.63 to 17.18 GHz, past the row. The same runs of the clean pick gave 12.75 and 12.47 GHz against 12.84 and 12.49 GHz after extraction. The whole relation as printed, half L and half C, is the own fault ``line_as_written``, which the sizing refuses because the halved section of 250.2 fF cannot hold the cell, the spiral ends and the wiring. It is caught in the sign-off run of d7844e1.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - size.test: sizing-halved-drop holds the drop of a first cell with half the emitters in both of its devices between 1.5 and 2.5 dB, and the sizing report prints 2.02 dB at the typical corner, 27 C and 2 V beside the worst S21 margin. The fault ``emitter_halved`` halves the common-emitter Nx of the last section's cell (10 to 5) after the sizing, in what ``hoads schematic`` writes and in the block layout through a variant of the gain cell, and is judged by ``s21_avg`` on the extracted block. The least S21 falls by 1.84 dB to 10.65 dB, 1.65 dB above the row, so it is not caught and stands in signoff/pending with the cells tried: the first section's cell (1.82 dB), one unit of the first (0.83 dB) and one unit of the last (0.86 dB), each over all 45 points of the extracted block. The sizing's refusal of a first section with both devices halved stays as the own fault ``emitter_halved_sizing`` and is caught in the sign-off run of d7844e1. That catch rests on a narrow margin, because the chosen candidate meets the search's ripple bound of 0.45 dB by 0.004 dB.
+     - size.test: sizing-halved-drop holds the drop of a first cell with half the emitters in both of its devices between 1.5 and 2.5 dB, and the sizing report prints 2.02 dB at the typical corner, 27 C and 2 V beside the worst S21 margin. The fault ``emitter_halved`` halves the common-emitter Nx of the last section's cell (10 to 5) after the sizing, in what ``hoads schematic`` writes and in the block layout through a variant of the gain cell, and is judged by ``s21_avg`` on the extracted block. The least S21 falls by 1.84 dB to 10.65 dB, 1.65 dB above the row, so it is not caught and stands in signoff/pending with the cells tried: the first section's cell (1.82 dB), one unit of the first (0.83 dB) and one unit of the last (0.86 dB), each from ``signoff sim signoff/distributed_lna.toml sparam`` over all 45 points of the clean and patched extracted blocks of b0571ce. signoff's fault check of 16df1e2 gave the same 10.65 dB. The sizing's refusal of a first section with both devices halved stays as the own fault ``emitter_halved_sizing`` and is caught in the sign-off run of d7844e1. That catch rests on a narrow margin, because the chosen candidate meets the search's ripple bound of 0.45 dB by 0.004 dB.
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
      - benches.test: noise-pad runs the sign-off noise bench on a matched 6.02 dB pad and holds its noise figure within 0.05 dB of the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. size.test: deck-pad does the same for the sizing's own deck.
@@ -114,10 +114,10 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The issue "A robust bias".
    * - SB9 one sign-off run writes 5.4 GB of waveforms
      - the startup bench saves only the supply current and the lv MOS terminal voltages
-     - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. In ``signoff sim signoff/distributed_lna.toml startup --corner typical`` on the extracted block, run with the deck before and after the change on the commit that made it, one run folder (27 C, 2.0 V) fell from 124.5 MB to 2.1 MB, and values.csv and every post log of the nine points were the same. build/ held 5.8 GB after the CI run of b00a67a, 5.4 GB of it the spec check, and 332 MB after the sign-off run of d7844e1, 192 MB of it the spec check.
+     - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. In ``signoff sim signoff/distributed_lna.toml startup --corner typical`` on the extracted block, run with the deck before and after the change on d092f5d, one run folder (27 C, 2.0 V) fell from 124.5 MB to 2.1 MB, and values.csv and every post log of the nine points were the same. build/ held 5.8 GB after the CI run of b00a67a, 5.4 GB of it the spec check, and 332 MB after the sign-off run of d7844e1, 192 MB of it the spec check.
    * - SB10 the two sizing faults are caught by a route the specification does not name
      - ``bandwidth_as_written`` halves the inductors only and is judged by ``band_edge``, ``emitter_halved`` is built into the drawn block and judged by S21, and the sizing's refusals stay as the own faults ``line_as_written`` and ``emitter_halved_sizing``
-     - Neither brief fault is caught by its row, and both stand in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1.
+     - Neither brief fault is caught by its row, and both stand in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB, in the search runs of the fault's build on 441b7e9), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check of 16df1e2. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1.
    * - SB11 the coupling of neighbouring spirals is in no netlist
      - the mutual inductance of each neighbouring pair, and the stability benches run once with it
      - The issue "Stable with a ground lead, and flat to 9.4 GHz".
