@@ -84,6 +84,25 @@ build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl
 
 # the wiring capacitance of the line nodes, which the sizing takes off the padding; it is
 # committed, and taken again by hand after a change of the block layout
+# the supply current's spread under mismatch by device group, on the extracted block, for the sizing report
+.PHONY: spread
+spread: build/extract/distributed_lna.spice
+	tclsh hoads spread build/extract/distributed_lna.spice layout/spread.tcl "the extracted block of $$(git rev-parse --short HEAD)"
+
+# the shortest bench of each row at the corners where the ranges cross, outside CI
+CROSSING := slow_cold:-40:1.8 fast_hot_low:125:1.8 fast_devices_high_passives:125:1.8 \
+    slow_devices_low_passives:-40:2.2 fast_mos_slow_hbt:125:1.8 slow_mos_fast_hbt:-40:2.2
+.PHONY: crossing
+crossing: extract netlists
+	for point in $(CROSSING); do \
+	    corner=$${point%%:*}; rest=$${point#*:}; \
+	    signoff sim benches/crossing.toml dc startup sparam noise bandedge stability --corner $$corner \
+	        --at temp=$${rest%%:*} --at vdd=$${rest#*:} --samples 0 --out build/crossing/$$corner > build/log/crossing.$$corner.log 2>&1 \
+	        || { tail -20 build/log/crossing.$$corner.log; exit 1; }; \
+	done
+	tclsh benches/crossing_table.tcl "the extracted block of $$(git rev-parse --short HEAD)" \
+	    $(foreach point,$(CROSSING),build/crossing/$(firstword $(subst :, ,$(point)))/spec/values.csv)
+
 .PHONY: wiring
 wiring: build/extract/distributed_lna.spice
 	tclsh hoads wiring

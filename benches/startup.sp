@@ -22,10 +22,12 @@ tran 5n 5u uic
 write fast.raw all
 
 * reset drops the saved list, so it is given again
+* The step is held to 50 ns, because the servo bias's core turns on within about 0.3 us of the slow
+* ramp, and at 200 ns the trapezoidal rule stopped there with a time step too small.
 alterparam ramp = 100u
 reset
 save $vectors
-tran 200n 110u uic
+tran 50n 110u uic
 write slow.raw all
 .endc
 .end

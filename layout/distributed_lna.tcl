@@ -239,8 +239,8 @@ place Xbias bias $bias_x $bias_y h
 # Its TopMetal1 stays 10 um wide, because the base current of the line flows in it.
 lassign [port_box Xbias ref] x1 y1 x2 y2
 set ref_y [expr {($y1 + $y2) / 2.0}]
-place ref_row ref_row [expr {$bias_x - 24.0}] $ref_y
-rect metal4 [expr {$bias_x - 36.0}] [expr {$ref_y - 1.45}] [expr {$bias_x + 8.0}] [expr {$ref_y + 1.55}]
+place ref_row ref_row [expr {$x1 + 12.0}] $ref_y
+rect metal4 $x1 [expr {$ref_y - 1.45}] [expr {$bias_x + 8.0}] [expr {$ref_y + 1.55}]
 place ref_top ref_top [expr {$bias_x + 6.0}] [expr {$ref_y + 0.05}]
 set ref_low -24.0
 set ref_high -14.0
@@ -286,12 +286,12 @@ rect metal5 $x1 [expr {$plane_high - 1.0}] [expr {$x1 + 5.8}] $y2
 # about the same ground resistance
 pin vss metal5 [expr {$centre(2) - 3.0}] $plane_low [expr {$centre(2) + 3.0}] [expr {$plane_low + 4}]
 
-# bias and drain termination ground: a strap from the first bottom plate of the bias to the
-# plane, and a column up through the core to the bottom plates of the drain termination
-set column [expr {$bias_x - 40.0}]
-rect metal5 [expr {$bias_x - 38.5}] -26.0 [expr {$bias_x - 36.5}] -16.0
-rect metal5 [expr {$bias_x - 38.5}] $plane_low -139.0 -16.0
-rect metal5 $column $plane_low [expr {$column + 5.0}] 38.0
+# bias and drain termination ground: a strap from the ground riser of the bias to the plane,
+# and a column up through the core to the bottom plates of the drain termination
+lassign [port_box Xbias vss] x1 y1 x2 y2
+rect metal5 $x1 [expr {min($y1, $plane_low)}] $x2 [expr {max($y2, -16.0)}]
+rect metal5 $x1 $plane_low -139.0 -16.0
+rect metal5 [expr {$x1 - 1.5}] $plane_low [expr {$x2 + 1.5}] 38.0
 
 # devices of the parts
 instance_record XCin {a in b b0}

@@ -78,6 +78,14 @@ test values-garbled {a value with its unit inside is an error} -body {
     failure {hoads::datasheet::values [file join $cases garbled.csv]}
 } -match glob -result {{HOADS DATASHEET} *:2: line not understood*}
 
+test values-quoted {a quoted place with a comma in it is one field} -body {
+    lmap entry [hoads::datasheet::values [file join $cases quoted.csv]] {lrange $entry 1 2}
+} -result {{{fast temp=125 vdd=2.2, 3sigma of 20 samples} 25.9} {{fast temp=125 vdd=2.2, 3sigma of 20 samples} 29.0}}
+
+test values-open-quote {a quote left open is an error} -body {
+    failure {hoads::datasheet::values [file join $cases open_quote.csv]}
+} -match glob -result {{HOADS DATASHEET} *:2: line not understood*}
+
 test values-header {a file of another form is an error} -body {
     failure {hoads::datasheet::values [file join $cases header.csv]}
 } -match glob -result {{HOADS DATASHEET} *:1: header not understood*}

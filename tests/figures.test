@@ -176,13 +176,13 @@ test dc-power-hand-sum {the bench's DC power equals the supply times the sum of 
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set name [lindex $words 0]
-        if {$name in {XRd XM1 XM2 XM3 XRst XR4}} {
-            set node vcc_[string tolower $name]
-            set index [lsearch -exact $words vcc]
-            lset words $index $node
-            if {[string match XM* $name]} {
-                lset words 4 $node
+        set model [lindex [lsearch -all -inline -not -glob $words *=*] end]
+        if {[string match X* $name] && $model in {rppd sg13_lv_pmos} && "vcc" in [lrange $words 1 end-1]} {
+            if {$name in $branches} {
+                error "two devices named $name draw from vcc"
             }
+            set node vcc_[string tolower $name]
+            set words [lmap word $words {expr {$word eq "vcc" ? $node : $word}}]
             lappend lines [join $words] "V$name vcc $node 0"
             lappend branches $name
         } else {

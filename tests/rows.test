@@ -100,4 +100,65 @@ test rows-garbled-limit {a limit that is no number is an error} -body {
     checked met.csv garbled_max.toml
 } -returnCodes error -match glob -result {*thirty*}
 
+proc stat {values name {limits stats.toml}} {
+    foreach result [checked $values $limits] {
+        if {[lindex $result 0] eq $name} {
+            return [lrange $result 1 3]
+        }
+    }
+    error "no row $name"
+}
+
+test rows-3sigma-inside {mean plus three sigma 0.01 mW under a maximum is met} -body {
+    stat stats_met.csv power_spread
+} -result {met 29.99 {slow, 3sigma of 3 samples, high}}
+
+test rows-3sigma-past {mean plus three sigma 0.01 mW over a maximum is a miss} -body {
+    stat stats_power_past.csv power_spread
+} -result {missed 30.01 {slow, 3sigma of 3 samples, high}}
+
+test rows-3sigma-min-inside {mean less three sigma 0.01 dB over a minimum is met} -body {
+    stat stats_met.csv gain_spread
+} -result {met 9.01 {typical, 3sigma of 3 samples, low}}
+
+test rows-3sigma-min-past {mean less three sigma 0.01 dB under a minimum is a miss} -body {
+    stat stats_gain_past.csv gain_spread
+} -result {missed 8.99 {typical, 3sigma of 3 samples, low}}
+
+test rows-3sigma-worst-last {the worst point of a statistic row is found when it comes last} -body {
+    stat stats_order.csv gain_spread
+} -result {met 9.01 {slow, 3sigma of 3 samples, low}}
+
+test rows-3sigma-low-side {of a row with both limits, the low side is the worst where it is nearer} -body {
+    stat stats_met.csv band_spread
+} -result {met 9.8 {typical, 3sigma of 3 samples, low}}
+
+test rows-3sigma-high-side {of a row with both limits, the high side is the worst where it is nearer} -body {
+    stat stats_order.csv band_spread
+} -result {met 15.5 {typical, 3sigma of 3 samples, high}}
+
+test rows-3sigma-alike {a 3sigma pair that is alike is an error} -body {
+    checked stats_alike.csv stats.toml
+} -returnCodes error -result {rows: row power_spread: the 3sigma pair at slow is alike, so no mismatch was drawn}
+
+test rows-3sigma-short {a 3sigma row with one of its pair is an error} -body {
+    checked stats_short.csv stats.toml
+} -returnCodes error -result {rows: row power_spread has 1 figures, not 2}
+
+test rows-3sigma-count {a statistic of another sample count is an error} -body {
+    checked stats_wrong_count.csv stats.toml
+} -returnCodes error -result {rows: row power_spread: slow, 3sigma of 20 samples is not the 3sigma of 3 samples}
+
+test rows-3sigma-no-sample {a figure of a statistic row that names no statistic is an error} -body {
+    checked stats_no_sample.csv stats.toml
+} -returnCodes error -result {rows: row power_spread: slow names no statistic of samples}
+
+test rows-statistic-garbled {a statistic that signoff does not know is an error} -body {
+    checked stats_met.csv stats_garbled.toml
+} -returnCodes error -match glob -result {*statistic three sigma is none of worst, mean, sigma, sigma/mean, 3sigma}
+
+test rows-statistic-no-samples {a statistic without samples is an error} -body {
+    checked stats_met.csv stats_no_samples.toml
+} -returnCodes error -match glob -result {*row power_spread takes the statistic 3sigma without 2 or more samples}
+
 cleanupTests

@@ -7,7 +7,7 @@ set rundir [file join $root build tests size]
 file mkdir $rundir
 configure {*}$argv
 
-foreach library {files spiral spec equations netlist simulate measure size wiring} {
+foreach library {files spiral spec equations netlist simulate measure size wiring spread} {
     source [file join $root lib hoads $library.tcl]
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
@@ -260,12 +260,18 @@ test sizing-accepted {twenty acceptance runs meet the step 8 targets} -body {
 } -result {20 1}
 
 # design review DR2: the current comes from the power row at 2.2 V and 125 C with the bias
-test sizing-power-row {the cells and the bias stay within the share of the power row at its worst point} -body {
-    set spec [dict get $sizing spec]
-    set power [expr {[dict get $sizing total_current] * [dict get $spec vdd_high] * 1e3}]
-    list [expr {$power <= $hoads::size::power_share * [dict get $sizing rows pdc max] + 1e-9}] \
+test sizing-power-row {the cells and the bias stay within the power target at the row's worst point} -body {
+    set power {}
+    foreach run [dict get $sizing acceptance] {
+        if {[dict get $run name] eq "fast_125_2.2"} {
+            set power [expr {[dict get $run figures pdc_mw] * 1e-3}]
+        }
+    }
+    set target [dict get $sizing pdc_target]
+    list [expr {$power <= $target * (1.0 + $hoads::size::trim_tolerance)}] \
+        [expr {$target < [dict get $sizing rows pdc max] * 1e-3}] \
         [expr {[dict get $sizing sizes pad_base] > 0}] [expr {[dict get $sizing sizes pad_collector] > 0}]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 # design review DR3: the termination is chosen by its noise at the slow corner, 125 C and 1.8 V
 test sizing-hot-search {the gate termination search takes its noise at the hottest, lowest point} -body {
@@ -278,5 +284,25 @@ test sizing-halved-drop {half the emitters of one cell drop S21 by 1.5 to 2.5 dB
     set drop [dict get $sizing drop]
     expr {$drop > 1.5 && $drop < 2.5}
 } -result 1
+
+test hand-inside-high {a core current 4.9 % above delta VBE over Rp is accepted} -body {
+    hoads::size::hand_check 27 52.45e-6 50e-6
+} -result {}
+
+test hand-past-high {a core current 5.1 % above delta VBE over Rp stops the sizing} -body {
+    hoads::size::hand_check 27 52.55e-6 50e-6
+} -returnCodes error -result {size: the core current at 27 C is 52.55 uA, and delta VBE over Rp gives 50.00 uA}
+
+test hand-inside-low {a core current 4.9 % below delta VBE over Rp is accepted} -body {
+    hoads::size::hand_check 125 47.55e-6 50e-6
+} -result {}
+
+test hand-past-low {a core current 5.1 % below delta VBE over Rp stops the sizing} -body {
+    hoads::size::hand_check 125 47.45e-6 50e-6
+} -returnCodes error -result {size: the core current at 125 C is 47.45 uA, and delta VBE over Rp gives 50.00 uA}
+
+test hand-garbled {a core current that is no number stops the sizing} -body {
+    hoads::size::hand_check 27 nan 50e-6
+} -returnCodes error -result {size: the core current at 27 C is no number: nan}
 
 cleanupTests

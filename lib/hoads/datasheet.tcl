@@ -9,6 +9,42 @@ proc hoads::datasheet::fail {message} {
     return -level 2 -code error -errorcode {HOADS DATASHEET} "datasheet: $message"
 }
 
+# The fields of one CSV line. signoff quotes a field with a comma in it (the place of a statistic
+# row), and a doubled quote stands for one. A quote left open gives no fields.
+proc hoads::datasheet::fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set index 0} {$index < $length} {incr index} {
+        set char [string index $line $index]
+        if {$quoted} {
+            if {$char eq "\""} {
+                if {[string index $line [expr {$index + 1}]] eq "\""} {
+                    append field \"
+                    incr index
+                } else {
+                    set quoted 0
+                }
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\"" && $field eq ""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        return {}
+    }
+    lappend fields $field
+    return $fields
+}
+
 # rows of values.csv: {row where value unit netlist}
 proc hoads::datasheet::values {path} {
     if {![file readable $path]} {
@@ -24,7 +60,7 @@ proc hoads::datasheet::values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        set fields [fields $line]
         if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
             fail "$path:$number: line not understood: $line"
         }

@@ -135,34 +135,76 @@ proc hoads::netlist::drain_termination {sizes} {
         [capacitor XCvcc damp vss $decouple]]
 }
 
-# The reference current rises with absolute temperature: Q2 has eight times the emitters of Q1
-# and Rp takes their difference in base-emitter voltage. M1 to M3 mirror it, M3 into the HBT
-# reference of the gain cells. Qs pulls the mirror on from zero current until Qk, a copy of Q1,
-# takes its base away. The cascode base sits halfway between the collector line and two diodes,
-# a base-emitter voltage above half the line, so that both devices of a cell share it evenly.
+proc hoads::netlist::nmos {name d g s w l m} {
+    instance $name sg13_lv_nmos [list $d $g $s vss] [list w $w l $l ng 1 m $m]
+}
+
+# a group of equal npn13G2 devices side by side, named NAME_1 to NAME_N
+proc hoads::netlist::npn_group {name count c b e nx} {
+    set devices {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend devices [npn ${name}_$index $c $b $e $nx]
+    }
+    return $devices
+}
+
+# The core current rises with absolute temperature: the Q2 group has core_ratio times the emitters
+# of the Q1 group and Rp takes the difference of their base-emitter voltages. Each group is made of
+# separate devices, because the kit draws the area mismatch of each device on its own. M1 and M2
+# hold both branches equal, and M4 copies the core current into the NMOS mirror Mn1, which sinks
+# it through the sense reference Rx (under the cascode Qc, which keeps Mn2 below 1.5 V), the tail
+# of the comparator Qa and Qb, and the sink Mn4 of the drive node.
+# The collector line is fed through Rd, so the supply less the line end is Rd times the cells'
+# current. Qb takes the line end through Rf, the same resistor as Rx, and Qa the node below Rx:
+# where the cells draw more than the core current times Rx over Rd, the line end falls below that
+# node, Qa takes more of the tail than Qb, and the mirror M5 and M6 takes the difference from the
+# drive node. M7 carries the sink current less that difference, and M3 copies M7 into the HBT
+# reference Qref of the gain cells, whose base feed sits between Rg2 and its decoupling capacitor.
+# The loop is held by Cc on the drive node. Its correction is bounded by the tail, so M3 never
+# carries more than twice its share of a core current that the start-up has not yet raised.
+# Rs2, Rs3, Rs4 and Rs7 take up the rest of the supply, so that no lv device sees more than 1.5 V
+# between two terminals. Qs pulls the mirror on from zero current until Qk takes its base away.
+# The cascode base sits halfway between the collector line and two diodes, a base-emitter
+# voltage above half the line, so that both devices of a cell share it evenly.
 proc hoads::netlist::bias {sizes} {
     dict with sizes {}
     dict with bias {}
-    dict create name bias ports {vcc vss ref line casc} instances [list \
-        [npn XQ1 core core vss 1] \
-        [npn XQ2 gate core tail 8] \
+    set instances [list {*}[npn_group XQ1 $core_q1 core core vss 1] \
+        {*}[npn_group XQ2 $core_q2 gate core tail $core_q2_nx] \
         [resistor XRp tail vss $ptat 2] \
         [pmos XM1 gate gate vcc $pmos_w $pmos_l $core_units] \
         [pmos XM2 drop2 gate vcc $pmos_w $pmos_l $core_units] \
         [resistor XRs2 drop2 core $core_drop 1] \
-        [pmos XM3 drop3 gate vcc $pmos_w $pmos_l $reference_units] \
+        [pmos XM4 drop4 gate vcc $pmos_w $pmos_l $core_units] \
+        [resistor XRs4 drop4 nref $nmos_drop 1] \
+        [nmos XMn1 nref nref vss $nmos_w $nmos_l $nmos_units] \
+        [nmos XMn2 sink nref vss $nmos_w $nmos_l $nmos_units] \
+        [nmos XMn3 tailc nref vss $nmos_w $nmos_l $nmos_units] \
+        [nmos XMn4 drop7 nref vss $nmos_w $nmos_l $sink_units] \
+        [npn XQc x stack sink 1] \
+        [resistor XRx vcc x $sense 1] \
+        [resistor XRf line sense $sense 1] \
+        {*}[npn_group XQa $pair ca x tailc 1] \
+        {*}[npn_group XQb $pair drive sense tailc 1] \
+        [pmos XM5 ca ca vcc $pmos_w $pmos_l $drive_units] \
+        [pmos XM6 drive ca vcc $pmos_w $pmos_l $drive_units] \
+        [pmos XM7 drive drive vcc $pmos_w $pmos_l $drive_units] \
+        [resistor XRs7 drive drop7 $nmos_drop 1] \
+        [capacitor XCc drive vss $compensation] \
+        [pmos XM3 drop3 drive vcc $pmos_w $pmos_l $reference_units] \
         [resistor XRs3 drop3 ref $reference_drop 2] \
         [npn XQref ref ref vss $nx_ref] \
         [resistor XRst vcc start $start 0.5] \
         [npn XQs gate start kick 1] \
         [resistor XRe kick vss $start_emitter 0.5] \
-        [npn XQk start core vss 4] \
+        [npn XQk start core vss $release_nx] \
         [resistor XR4 vcc stack $stack_feed 2] \
         [npn XQd1 stack stack stack_mid 1] \
         [npn XQd2 stack_mid stack_mid vss 1] \
         [resistor XR2 stack casc $divider 2] \
         [resistor XR3 casc line $divider 2] \
         [capacitor XCcasc casc vss $decouple]]
+    dict create name bias ports {vcc vss ref line casc} instances $instances
 }
 
 proc hoads::netlist::block_cell {sizes} {

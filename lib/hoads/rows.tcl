@@ -65,7 +65,7 @@ proc hoads::rows::specs {paths} {
             return -code error -errorcode $::errorCode $tables
         }
         foreach {header keys} [hoads::spec::tables $path spec] {
-            set row [dict create stretch 0 samples 0 points 1 corners {}]
+            set row [dict create stretch 0 samples 0 points 1 corners {} statistic worst]
             dict for {key entry} $keys {
                 lassign $entry line text
                 set text [string trim [regsub {\s+#[^"\]\}]*$} $text {}]]
@@ -82,6 +82,13 @@ proc hoads::rows::specs {paths} {
                             fail "$where: stretch is neither true nor false: $text"
                         }
                         dict set row stretch [expr {$text eq "true"}]
+                    }
+                    statistic {
+                        set statistic [hoads::spec::toml_string $path $line $key $text]
+                        if {$statistic ni {worst mean sigma sigma/mean 3sigma}} {
+                            fail "$where: statistic $statistic is none of worst, mean, sigma, sigma/mean, 3sigma"
+                        }
+                        dict set row statistic $statistic
                     }
                     samples {
                         if {![string is integer -strict $text] || $text < 1} {
@@ -102,6 +109,9 @@ proc hoads::rows::specs {paths} {
             }
             if {![dict exists $row min] && ![dict exists $row max]} {
                 fail "$path:$header: row [dict get $row name] has neither min nor max"
+            }
+            if {[dict get $row statistic] ne "worst" && [dict get $row samples] < 2} {
+                fail "$path:$header: row [dict get $row name] takes the statistic [dict get $row statistic] without 2 or more samples"
             }
             lappend rows $row
         }
@@ -141,14 +151,22 @@ proc hoads::rows::check {rows corners found} {
             fail "row $name has no figure"
         }
         set figures [dict get $found $name]
-        if {[dict get $row samples]} {
-            set expected [expr {[dict get $row samples] * [dict get $row points]}]
+        set statistic [dict get $row statistic]
+        if {$statistic ne "worst"} {
+            set places [expr {max(1, [llength [dict get $row corners]])}]
+            set expected [expr {($statistic eq "3sigma" ? 2 : 1) * [dict get $row points] * $places}]
+        } elseif {[dict get $row samples]} {
+            set places [expr {max(1, [llength [dict get $row corners]])}]
+            set expected [expr {[dict get $row samples] * [dict get $row points] * $places}]
         } else {
             set places [expr {[llength [dict get $row corners]] ? [llength [dict get $row corners]] : $corners}]
             set expected [expr {$places * [dict get $row points]}]
         }
         if {[llength $figures] != $expected} {
             fail "row $name has [llength $figures] figures, not $expected"
+        }
+        if {$statistic ne "worst"} {
+            set figures [statistic $name $statistic [dict get $row samples] $figures]
         }
         set places [lsort -unique [lmap figure $figures {lindex $figure 0}]]
         if {[llength $places] != [llength $figures]} {
@@ -184,6 +202,43 @@ proc hoads::rows::check {rows corners found} {
         lappend results [list $name $status [lindex $worst 1] [lindex $worst 0] [llength $figures]]
     }
     return $results
+}
+
+# The figures of a statistic row as signoff writes them: one for each point, named
+# "POINT, STATISTIC of N samples", and for 3sigma two, the mean less and the mean plus three sigma.
+# The pair of 3sigma is told apart as low and high.
+proc hoads::rows::statistic {name statistic samples figures} {
+    set named {}
+    set seen [dict create]
+    foreach figure $figures {
+        lassign $figure where value
+        if {![regexp {^(.*), (\S+) of (\d+) samples$} $where -> point written count]} {
+            fail "row $name: $where names no statistic of samples"
+        }
+        if {$written ne $statistic || $count != $samples} {
+            fail "row $name: $where is not the $statistic of $samples samples"
+        }
+        dict lappend seen $point $value
+    }
+    dict for {point values} $seen {
+        if {$statistic ne "3sigma"} {
+            if {[llength $values] != 1} {
+                fail "row $name has [llength $values] figures at $point, not 1"
+            }
+            lappend named [list "$point, $statistic of $samples samples" [lindex $values 0]]
+            continue
+        }
+        if {[llength $values] != 2} {
+            fail "row $name has [llength $values] figures at $point, not the pair of 3sigma"
+        }
+        set sorted [lsort -real $values]
+        if {[lindex $sorted 0] == [lindex $sorted 1]} {
+            fail "row $name: the 3sigma pair at $point is alike, so no mismatch was drawn"
+        }
+        lappend named [list "$point, 3sigma of $samples samples, low" [lindex $sorted 0]] \
+            [list "$point, 3sigma of $samples samples, high" [lindex $sorted 1]]
+    }
+    return $named
 }
 
 # the table of results, and whether every binding row is met

@@ -21,6 +21,12 @@ namespace eval hoads::schematic {
             fixed {model sg13_lv_pmos spiceprefix X}
             written {w l ng m}
         }
+        sg13_lv_nmos {
+            symbol sg13g2_pr/sg13_lv_nmos.sym
+            pins {D 20 -30 G -20 0 S 20 30 B 20 0}
+            fixed {model sg13_lv_nmos spiceprefix X}
+            written {w l ng m}
+        }
         rppd {
             symbol sg13g2_pr/rppd.sym
             pins {P 0 -30 M 0 30}

@@ -10,24 +10,59 @@ namespace eval hoads::size {
     # 1.6 dB; at 25 % the noise at 125 C rose by 0.2 dB through the gate termination term.
     variable cutoff_ratio 1.2
 
-    # share of the DC power row that the cells and the bias may draw at its worst point,
-    # leaving room for the corner spread of the reference current (its resistor moves 10 %)
-    variable power_share 0.9
+    # The power row's worst point leaves room for three sigma of the supply current's spread under
+    # mismatch and for what extraction added to the power there. The sign-off run of a3374f7 (its
+    # startup bench stopped at two points) gave sigma/mean 0.0189 at the fast corner, 125 C, 2.2 V (pdc_mismatch,
+    # 25.38 to 28.42 mW about the mean), and extraction took 0.58 mW off the 27.75 mW of the sizing's
+    # own run there. A lower power after extraction is not taken as room, so the offset stays 0.
+    variable spread_sigma 0.019
+    variable extraction_offset 0.0
+    # the trim of the sense reference at that point: runs, and the share above the target it allows
+    variable trim_runs 3
+    variable trim_tolerance 0.002
+    # the simulated core current against delta VBE over Rp
+    variable hand_tolerance 0.05
 
-    # the bias's own branches at 2.2 V and 125 C besides the gain cells' reference: core,
-    # start-up resistor, diode stack and divider, from the first runs of the bias
-    variable bias_allowance 0.7e-3
+    # the bias's own branches at 2.2 V and 125 C besides the gain cells' reference: core, NMOS
+    # mirror, sense reference, comparator, drive node, start-up resistor, diode stack and divider
+    variable bias_allowance 0.95e-3
 
     # bias: core current at the highest temperature, mirror devices, and resistors
     variable core_current 50e-6
-    variable pmos_w 2u
+    variable pmos_w 4u
     variable pmos_l 2u
-    variable core_units 2
+    # The comparator's mirror and M7 have twice the units of the core's, so that the drive node sits
+    # low enough above Rs7 and Mn4 at 1.8 V and 125 C. The core's PMOS stay at one unit: at two the
+    # mirror's gate node put 1.47 V across Qs at -40 C and 2.2 V (Design attempts).
+    variable drive_units 2
+    variable core_units 1
     variable core_drop_volts 0.4
     variable reference_drop_volts 0.275
     variable start_resistance 50e3
     variable stack_feed 2e3
     variable divider 2e3
+    # The core's Q1 and Q2 groups: separate devices, because the kit draws an area spread of 10 %
+    # for each npn13G2 whatever its emitter count. With one device each the core alone spread the
+    # supply current by 5.7 % over 20 samples (the Bias section of the sizing report).
+    variable core_q1 4
+    variable core_q2 16
+    variable core_q2_nx 10
+    # NMOS mirror units, and the drop of Rs4 and Rs7 at the core current, which keeps M4 and Mn4
+    # within 1.5 V at 2.2 V and -40 C and in saturation at 1.8 V and 125 C
+    variable nmos_w 4u
+    variable nmos_l 4u
+    variable nmos_units 4
+    # The drive node's sink has half the units of the comparator's tail, which doubles the loop
+    # gain: with equal units the reference and the cells still gave 1.10 % and 0.63 % of the supply
+    # current's spread after extraction.
+    variable sink_units 2
+    # Qk takes the start-up's base away; with the emitters of the Q1 group alone it sank little
+    # more than Rst fed at 2.2 V, and a sample with a small Qk let Qs add to the core current
+    variable release_nx 10
+    variable nmos_drop_volts 0.65
+    # devices on each side of the comparator, and the capacitor that holds its loop
+    variable pair 2
+    variable compensation 20e-12
 
     # least collector-emitter voltage of each HBT at the lowest supply
     variable vce_floor 0.6
@@ -400,12 +435,36 @@ proc hoads::size::drawn {termination resistor_width} {
     expr {$width == [dict get $lg1_drawn width] && $turns == [dict get $lg1_drawn turns]}
 }
 
+# the simulated core current held to delta VBE over Rp
+proc hoads::size::hand_check {temperature simulated by_hand} {
+    variable hand_tolerance
+    if {![string is double -strict $simulated] || $simulated != $simulated} {
+        fail "the core current at $temperature C is no number: $simulated"
+    }
+    if {abs($simulated / $by_hand - 1.0) > $hand_tolerance} {
+        fail "the core current at $temperature C is [format %.2f [expr {$simulated * 1e6}]] uA,\
+            and delta VBE over Rp gives [format %.2f [expr {$by_hand * 1e6}]] uA"
+    }
+}
+
 proc hoads::size::block_sizes {common termination} {
     dict merge $common $termination
 }
 
 proc hoads::size::size {root spec_path kit_path corner_names report_path command} {
     variable supply_lead
+    variable drive_units
+    variable core_q1
+    variable core_q2
+    variable core_q2_nx
+    variable nmos_w
+    variable nmos_l
+    variable nmos_units
+    variable sink_units
+    variable release_nx
+    variable nmos_drop_volts
+    variable pair
+    variable compensation
     variable core_current
     variable core_units
     variable pmos_w
@@ -416,7 +475,11 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     variable stack_feed
     variable divider
     variable cutoff_ratio
-    variable power_share
+    variable spread_sigma
+    variable extraction_offset
+    variable trim_runs
+    variable trim_tolerance
+    variable hand_tolerance
     variable bias_allowance
     variable vce_floor
     variable knee_share
@@ -441,6 +504,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set build [file join $root build size]
     set model [file join $root models spiral.lib]
     set wiring [hoads::wiring::allowance [file join $root layout wiring.tcl]]
+    set spreads [lmap name {spread_before spread} {hoads::spread::record [file join $root layout $name.tcl]}]
     file mkdir $build
     set pi [expr {acos(-1)}]
     set hot [expr {[dict get $spec temp_high] + 273.15}]
@@ -467,9 +531,13 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         fail "$limits has no maximum for the row pdc"
     }
     set pdc_max [expr {[dict get $rows pdc max] * 1e-3}]
-    set power_current [expr {$power_share * $pdc_max / [dict get $spec vdd_high]}]
-    set rd_worst [rppd_resistance $kit [file join $build rd_worst] $rl $resistor_width wcs [dict get $spec temp_high]]
-    set headroom_current [expr {([dict get $spec vdd_low] - 2.0 * $vce_floor) / $rd_worst}]
+    # The bias holds the drop across Rd at every corner, so the current follows Rd: it is highest
+    # where Rd is least (res bcs), and the headroom is the same at every corner.
+    set pdc_target [expr {$pdc_max * (1.0 - 3.0 * $spread_sigma) - $extraction_offset}]
+    set power_current [expr {$pdc_target / [dict get $spec vdd_high]}]
+    set rd_typical [rppd_resistance $kit [file join $build rd_typical] $rl $resistor_width typ [dict get $spec temp_high]]
+    set rd_least [rppd_resistance $kit [file join $build rd_least] $rl $resistor_width bcs [dict get $spec temp_high]]
+    set headroom_current [expr {([dict get $spec vdd_low] - 2.0 * $vce_floor) / $rd_typical}]
     set knee [hbt_parameter $kit ikf 1 [hbt_corner $kit typ]]
     set thermal [expr {$boltzmann * $hot / $charge}]
     set nf_target [dict get $targets nf_avg_db]
@@ -478,7 +546,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     foreach candidate [cell_candidates] {
         lassign $candidate nx devices
         set emitters [expr {$nx * $devices}]
-        set cells_current [expr {min(($power_current - $bias_allowance) / (1.0 + 0.5 / $emitters), $headroom_current)}]
+        set cells_current [expr {min(($power_current - $bias_allowance) / (1.0 + 0.5 / $emitters)
+            * $rd_least / $rd_typical, $headroom_current)}]
         set current [expr {$cells_current / 2.0}]
         set density [expr {$current / $emitters}]
         set rb [expr {[input_resistance $kit $nx wcs] / $devices}]
@@ -502,13 +571,22 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set reference_current [expr {$current / $emitters}]
     set total_current [expr {2.0 * $current + $reference_current + $bias_allowance}]
 
-    # the bias: PTAT core of Q1 and Q2 (eight emitters), its current mirrored into the reference
-    set reference_units [expr {int(round($core_units * $reference_current / $core_current))}]
+    # The bias: a core whose current rises with absolute temperature, the NMOS mirror that sinks
+    # it through the sense reference Rx, and the comparator that holds the drop across Rd at the
+    # drop across Rx by trimming the reference current of the cells. M3 is M7's share of the
+    # reference current, as M7 carries the core current where the comparator is balanced.
+    set core_ratio [expr {double($core_q2 * $core_q2_nx) / $core_q1}]
+    set sense_drop [expr {2.0 * $current * $rd_typical}]
+    set reference_units [expr {int(round($drive_units * $reference_current / ($core_current * $sink_units / $nmos_units)))}]
     set bias [dict create \
-        ptat [expr {$thermal * log(8.0) / $core_current}] \
-        pmos_w $pmos_w pmos_l $pmos_l core_units $core_units reference_units $reference_units \
+        ptat [expr {$thermal * log($core_ratio) / $core_current}] \
+        core_q1 $core_q1 core_q2 $core_q2 core_q2_nx $core_q2_nx \
+        pmos_w $pmos_w pmos_l $pmos_l core_units $core_units drive_units $drive_units reference_units $reference_units \
         core_drop [expr {$core_drop_volts / $core_current}] \
         reference_drop [expr {$reference_drop_volts / $reference_current}] \
+        nmos_w $nmos_w nmos_l $nmos_l nmos_units $nmos_units sink_units $sink_units release_nx $release_nx \
+        nmos_drop [expr {$nmos_drop_volts / $core_current}] \
+        sense [expr {$sense_drop / $core_current}] pair $pair compensation $compensation \
         start $start_resistance start_emitter $start_resistance \
         stack_feed $stack_feed divider $divider]
 
@@ -583,6 +661,33 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
             [expr {[input_resistance $kit $nx typ] / $devices}] [dict get $chip hfe] $kelvin]
     }
 
+    # step 7: the sense reference trimmed at the power row's worst point (the corner where Rd is
+    # least, the highest temperature and supply), because the mirrors' drain voltages move the
+    # drop that the bias holds by a few per cent. The cells' share of the supply current is
+    # scaled to the target's; a current within the headroom is never raised. At most three runs.
+    set fast [corner_named $corners fast]
+    set trim_point [list [list trim $fast [format %g [dict get $spec temp_high]] [format %g [dict get $spec vdd_high]]]]
+    set trims {}
+    set rest [expr {$reference_current * $rd_typical / $rd_least + $bias_allowance}]
+    for {set attempt 1} {$attempt <= $trim_runs} {incr attempt} {
+        set trial [lindex [runs $kit $model [file join $build trim_$attempt] \
+            [hoads::wiring::annotate [hoads::netlist::block $sizes] $wiring] $trim_point $flat] 0]
+        set measured [expr {[dict get $trial figures pdc_mw] * 1e-3}]
+        set sense [dict get $sizes bias sense]
+        lappend trims [list $attempt $sense $measured]
+        set cells_measured [expr {$measured / [dict get $spec vdd_high] - $rest}]
+        set cells_goal [expr {$pdc_target / [dict get $spec vdd_high] - $rest}]
+        if {$cells_measured <= $cells_goal * (1.0 + $trim_tolerance)} {
+            break
+        }
+        dict set sizes bias sense [expr {$sense * $cells_goal / $cells_measured}]
+    }
+    if {[lindex $trims end 2] > $pdc_target * (1.0 + $trim_tolerance)} {
+        fail "the sense reference trimmed in $trim_runs runs still draws [format %.3f [expr {[lindex $trims end 2] * 1e3}]] mW\
+            at the power row's worst point, above the target of [format %.3f [expr {$pdc_target * 1e3}]] mW"
+    }
+    set bias [dict get $sizes bias]
+
     # step 8: acceptance
     set netlist [hoads::netlist::block $sizes]
     set wired [hoads::wiring::annotate $netlist $wiring]
@@ -605,15 +710,32 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         [hoads::wiring::annotate [hoads::netlist::block $halved_sizes] $wiring] $point $flat] 0]
     set drop [expr {[dict get $clean figures s21_avg_db] - [dict get $halved figures s21_avg_db]}]
 
+    # the core current by hand, delta VBE over Rp, against the run's own current through Rp, whose
+    # resistance at each temperature comes from a run of the resistor alone
+    set hand {}
+    set hot_point typical_[format %g [dict get $spec temp_high]]_[format %g [dict get $spec vdd_high]]
+    foreach temperature [list 27 [dict get $spec temp_high]] folder [list [file join $build clean typical_27] \
+            [file join $build acceptance $hot_point]] {
+        set rp [rppd_resistance $kit [file join $build rp_[format %g $temperature]] [dict get $bias ptat] 2 typ $temperature]
+        set operating [hoads::measure::operating_point [file join $folder op.txt]]
+        if {![dict exists $operating xdut.xbias.tail]} {
+            fail "$folder/op.txt has no voltage across Rp"
+        }
+        set simulated [expr {[dict get $operating xdut.xbias.tail] / $rp}]
+        set by_hand [expr {$boltzmann * ($temperature + 273.15) / $charge * log($core_ratio) / $rp}]
+        lappend hand [list $temperature $rp $by_hand $simulated [file join build size [file tail [file dirname $folder]] [file tail $folder]]]
+        hand_check $temperature $simulated $by_hand
+    }
+
     hoads::write_file [file join $build distributed_lna.spice] $netlist
     hoads::write_file [file join $build sizes.tcl] "# generated by $command\nset sizes [list $sizes]\n"
     set facts [dict create spec $spec spec_path $spec_path command $command rows $rows corners $corners \
-        fc $fc gate_line $gate_line written $written power_current $power_current rd_worst $rd_worst \
+        fc $fc gate_line $gate_line written $written power_current $power_current pdc_target $pdc_target rd_typical $rd_typical rd_least $rd_least sense_drop $sense_drop trims $trims \
         headroom_current $headroom_current knee $knee tried $tried chosen $chosen total_current $total_current \
         reference_current $reference_current cell $cell hot_cell $hot_cell full_spiral $full half_spiral $half \
         ends $ends wiring $wiring wiring_base $wiring_base wiring_collector $wiring_collector sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
         noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted \
-        clean $clean halved $halved drop $drop search_points $search_points grid_size $grid_size]
+        clean $clean halved $halved drop $drop hand $hand spreads $spreads core_ratio $core_ratio search_points $search_points grid_size $grid_size]
     hoads::write_file $report_path [report $facts]
     return $facts
 }
@@ -698,7 +820,8 @@ proc hoads::size::report {facts} {
     variable lg1_drawn
     variable core_current
     variable cutoff_ratio
-    variable power_share
+    variable spread_sigma
+    variable extraction_offset
     variable bias_allowance
     variable vce_floor
     variable knee_share
@@ -732,15 +855,23 @@ proc hoads::size::report {facts} {
         [list "inductance from equation 5 as printed" "[nano [dict get $written inductance]] nH, a factor [format %.3f [expr {[dict get $gate_line inductance] / [dict get $written inductance]}]] below"]]] ""
 
     lappend out "## Current, feed and cell" ""
-    lappend out "The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The current is the smaller of the share $power_share of the DC power row at [plain [dict get $spec vdd_high]] V and [plain [dict get $spec temp_high]] C, with the reference and an allowance of [milli $bias_allowance] mA for the bias, and the current that leaves $vce_floor V for each HBT at [plain [dict get $spec vdd_low]] V across Rd at its worst corner." ""
+    lappend out "The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The bias holds the drop across Rd at the drop across its sense reference Rx, so the cells' current follows Rd over the corners and the headroom is the same at every corner. The current is the smaller of two. The first is the power target at [plain [dict get $spec vdd_high]] V and [plain [dict get $spec temp_high]] C, less the reference and an allowance of [milli $bias_allowance] mA for the bias, taken where Rd is least (res bcs) and carried to the typical Rd. The second is the current that leaves $vce_floor V for each HBT at [plain [dict get $spec vdd_low]] V across the typical Rd." ""
+    lappend out "The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean [format %.3f $spread_sigma]) and less [milli $extraction_offset] mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. A power that extraction lowers is not taken as room." ""
     lappend out [table {figure value} [list \
-        [list "current within the power row, both cells" "[milli [expr {($power_current - $bias_allowance) / (1.0 + 0.5 / [dict get $chosen emitters])}]] mA"] \
-        [list "Rd at res wcs and [plain [dict get $spec temp_high]] C (build/size/rd_worst)" "[two $rd_worst] ohm"] \
+        [list "power target at the worst point" "[two [expr {$pdc_target * 1e3}]] mW"] \
+        [list "current within the power target where Rd is least, both cells" "[milli [expr {($power_current - $bias_allowance) / (1.0 + 0.5 / [dict get $chosen emitters])}]] mA"] \
+        [list "Rd at res typ and at res bcs, [plain [dict get $spec temp_high]] C (build/size/rd_typical, build/size/rd_least)" "[two $rd_typical] ohm, [two $rd_least] ohm"] \
         [list "current within the headroom, both cells" "[milli $headroom_current] mA"] \
+        [list "drop across Rd and Rx at [plain [dict get $spec temp_high]] C, before the trim below" "[format %.3f $sense_drop] V"] \
         [list "cell current at [plain [dict get $spec temp_high]] C" "[milli [dict get $chosen current]] mA"] \
         [list "reference current at [plain [dict get $spec temp_high]] C" "[milli $reference_current] mA"] \
         [list "predicted DC power at [plain [dict get $spec vdd_high]] V and [plain [dict get $spec temp_high]] C" "[two [expr {$total_current * [plain [dict get $spec vdd_high]] * 1e3}]] mW"] \
         [list "high-injection knee (ikf) of one emitter" "[milli $knee] mA"]]] ""
+    lappend out "The sense reference Rx is then trimmed at the power row's worst point, the fast corner at [plain [dict get $spec temp_high]] C and [plain [dict get $spec vdd_high]] V, because the drain voltages of the mirrors move the drop that the bias holds by a few per cent. Each run scales the cells' share of the supply current to the target's (runs build/size/trim_N)." ""
+    lappend out [table {run Rx "DC power (mW)"} [lmap trim $trims {
+        lassign $trim attempt sense measured
+        list $attempt "[two $sense] ohm" [two [expr {$measured * 1e3}]]
+    }]] ""
     lappend out "The emitter count is the least of the candidates whose current per emitter stays below $knee_share of the knee and whose noise figure at [plain [dict get $spec temp_high]] C by equation 3 (matched termination, base and emitter resistance of the wcs model) is within [dict get $targets nf_avg_db] dB. Cells of more than 10 emitters are devices of 10 in parallel, the most that the npn13G2 device takes. Currents rise with absolute temperature from the values at [plain [dict get $spec temp_high]] C." ""
     set tried_rows {}
     foreach row $tried {
@@ -784,16 +915,36 @@ proc hoads::size::report {facts} {
         [list "reference" "npn13G2 Nx=$nx_ref, mirror ratio [expr {$nx * $devices}]"]]] ""
     dict with bias {}
     lappend out "## Bias" ""
-    lappend out "The reference current rises with absolute temperature: Q2 has eight times the emitters of Q1 and the difference of their base-emitter voltages falls across Rp. The lv PMOS mirror M1 to M3 copies it into the HBT reference of the gain cells, which sits between Rg2 and its decoupling capacitor. Rs2 and Rs3 take up the rest of the supply, so that no lv device sees more than 1.5 V between two terminals at 2.2 V. Qs pulls the mirror on from zero current until Qk, a copy of Q1 with four emitters, takes its base away. The cascode base sits halfway between the collector line and two stacked diodes, half the line voltage above a base-emitter voltage. No hv device is used." ""
+    lappend out "The core current rises with absolute temperature: the Q2 group has [format %g [expr {double($core_q2 * $core_q2_nx) / $core_q1}]] times the emitters of the Q1 group ($core_q2 devices of Nx=$core_q2_nx against $core_q1 of Nx=1), and the difference of their base-emitter voltages falls across Rp. Each group is made of separate devices, because the kit draws an area spread of 10 % for each npn13G2 whatever its emitter count. M1 and M2 hold both branches equal. M4 copies the core current into the sg13_lv_nmos mirror Mn1, whose outputs sink it through the sense reference Rx (under the cascode Qc, which keeps Mn2's drain below 1.5 V), through the tail of the comparator Qa and Qb, and from the drive node (Mn4)." ""
+    lappend out "The collector line is fed through Rd, so the supply less the line end is Rd times the cells' current. Qb takes the line end through Rf, the same resistor as Rx, and Qa takes the node below Rx. Where the cells draw more than the core current times Rx over Rd, Qa takes more of the tail than Qb, and the mirror M5 and M6 takes the difference from the drive node. M7 then carries less than the sink current, and M3 copies M7 into the HBT reference Qref of the gain cells, whose base feed sits between Rg2 and its decoupling capacitor. Cc on the drive node holds the loop. The comparator's correction is bounded by its tail, so M3 carries at most twice its share of the core current. A first loop drove M3's gate from the comparator's output. Its current at a low supply was then bounded by nothing, and the slow ramp at 125 C stopped ngspice (Design attempts)." ""
+    lappend out "Rs2, Rs3, Rs4 and Rs7 take up the rest of the supply, so that no lv device sees more than 1.5 V between two terminals at 2.2 V. Qs pulls the mirror on from zero current until Qk, with $release_nx emitters against the $core_q1 of the Q1 group, takes its base away. The cascode base sits halfway between the collector line and two stacked diodes, half the line voltage above a base-emitter voltage. No hv device is used." ""
     lappend out [table {element value} [list \
         [list "core current at [plain [dict get $spec temp_high]] C" "[milli $core_current] mA"] \
+        [list "Q1 group, Q2 group" "$core_q1 x npn13G2 Nx=1, $core_q2 x npn13G2 Nx=$core_q2_nx"] \
         [list "Rp" "[two $ptat] ohm"] \
-        [list "M1, M2 (sg13_lv_pmos)" "w $pmos_w, l $pmos_l, m $core_units"] \
+        [list "M1, M2, M4 (sg13_lv_pmos)" "w $pmos_w, l $pmos_l, m $core_units"] \
+        [list "M5, M6, M7 (sg13_lv_pmos)" "w $pmos_w, l $pmos_l, m $drive_units"] \
         [list "M3 (sg13_lv_pmos)" "w $pmos_w, l $pmos_l, m $reference_units"] \
-        [list "Rs2, Rs3" "[two $core_drop] ohm, [two $reference_drop] ohm"] \
+        [list "Mn1 to Mn3, Mn4 (sg13_lv_nmos)" "w $nmos_w, l $nmos_l, m $nmos_units, m $sink_units"] \
+        [list "Rx, Rf" "[two $sense] ohm"] \
+        [list "Qa, Qb" "$pair x npn13G2 Nx=1 each"] \
+        [list "Cc" "[pico $compensation] pF"] \
+        [list "Rs2, Rs3, Rs4 and Rs7" "[two $core_drop] ohm, [two $reference_drop] ohm, [two $nmos_drop] ohm, [two $nmos_drop] ohm"] \
         [list "Rst, Re of the start-up" "[plain $start] ohm, [plain $start_emitter] ohm"] \
         [list "R4 feeding the diode stack" "[plain $stack_feed] ohm"] \
         [list "R2, R3 of the cascode base divider" "[plain $divider] ohm"]]] ""
+    lappend out "### Spread under mismatch" ""
+    lappend out "The supply current at the typical corner, 27 C and 2.2 V, over 20 fixed-seed samples of the kit's mismatch, drawn for every device and for one group at a time, the others held at their nominal values (mm_ok=0). The runs are those of `hoads spread` on the extracted block, whose record stands in layout/spread_before.tcl and layout/spread.tcl. The kit gives each npn13G2 an area spread of 10 % whatever its emitter count. Before, a single-emitter Qref set the current of the cells' 40 emitters, and single devices made the core, so the reference, the core and the cells gave nearly all of the spread." ""
+    foreach record $spreads {
+        lappend out "[string toupper [string index [dict get $record label] 0]][string range [dict get $record label] 1 end]:" "" [dict get $record table] ""
+    }
+    lappend out "### Core current by hand" ""
+    lappend out "The core current by hand is the thermal voltage times the natural logarithm of [format %g $core_ratio] over Rp, whose resistance at each temperature comes from a run of the resistor alone (build/size/rp_T). The simulated current is the voltage across Rp in the operating point of the block at the typical corner over the same resistance. The sizing stops where the two differ by more than 5 %." ""
+    lappend out [table {"T (C)" "Rp (ohm)" "by hand (uA)" "simulated (uA)" difference run} [lmap row $hand {
+        lassign $row temperature rp by_hand simulated folder
+        list [plain $temperature] [two $rp] [format %.2f [expr {$by_hand * 1e6}]] [format %.2f [expr {$simulated * 1e6}]] \
+            "[format %+.1f [expr {($simulated / $by_hand - 1.0) * 100.0}]] %" $folder
+    }]] ""
 
     lappend out "## Gain" ""
     lappend out "Equation 7 with the cell's transconductance at 1 GHz gives [two $gain_room] dB at 27 C and [two $gain_hot] dB at [plain [dict get $spec temp_high]] C for matched, lossless lines." ""
@@ -842,7 +993,7 @@ proc hoads::size::report {facts} {
     lappend out "The same runs against the limits of the specification:" ""
     lappend out [table {row limit worst run margin} $limit_rows] ""
     lassign [hoads::measure::worst $acceptance s21_avg_db min] run value
-    lappend out "A first cell with half the emitters in its common-emitter devices, and with them half its current, gives [two $drop] dB less S21 at the typical corner, 27 C and [plain [dict get $spec vdd_nominal]] V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is [two [expr {$value - [dict get $rows s21_avg min]}]] dB ($run)." ""
+    lappend out "A first cell with half the emitters in its common-emitter devices gives [two $drop] dB less S21 at the typical corner, 27 C and [plain [dict get $spec vdd_nominal]] V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is [two [expr {$value - [dict get $rows s21_avg min]}]] dB ($run)." ""
     lappend out "## Design attempts" ""
     lappend out "Earlier sizings of this block were changed where a run missed a target or a limit. Each row gives what was tried, what the runs showed and what replaced it. The figures come from the runs of those attempts and are not made by this command." ""
     lappend out [table {attempt "seen in the runs" change} {
@@ -855,6 +1006,12 @@ proc hoads::size::report {facts} {
         {"DC blocks of 10 pF, a reactance of 0.1 of the port impedance at 3.1 GHz" "the stability bench's step response was 28 dB down after 2 ns: the 1 nH supply lead rang with the supply decoupling near 0.86 GHz, and the blocks' time constant was 1 ns" "blocks of 0.25 of the port impedance and a resistor of sqrt(L/C) in series with the supply decoupling; blocks of 0.3 and 0.35 left no gate termination that holds S11 at -11 dB"}
         {"34 pF after Rg2, from the least Rg2 of the search" "39.8 dB after 2 ns at the slow corner, 125 C, 1.8 V; 100 pF gave 34.9 dB" "the capacitor sized by the candidate's own Rg2, 20.5 pF for 25 ohm: 41.8 dB"}
         {"stability bench with both ports referenced to the bench ground, behind 0.1 nH of ground lead" "mu down to -0.54 near 11 GHz, and a step response that did not decay; with 30 pH mu fell to -0.017 at 12 GHz" "ports referenced to the block's own ground, as a probe's or the neighbouring stages' are; the block must share its ground with them"}
+        {"the mirror bias: the core current copied by PMOS into a single-emitter Qref, which set the 40 emitters of the cells" "supply current sigma/mean 10.60 % over 20 mismatch samples at the typical corner, 27 C, 2.2 V (hoads spread on the extracted block of 9280240): Qref 6.96 %, the core of one Q1 and one Q2 5.74 %, the cells 3.66 %" "a comparator that holds the drop across Rd at the drop across Rx, fed by an sg13_lv_nmos mirror of the core current"}
+        {"the comparator's output on M3's gate, with the pair degenerated and 5 pF on that gate" "at the slow ramp at 125 C and 2.2 V ngspice stopped with a time step too small at 26 us and 0.58 V of supply, where M3, fully on, drove the reference node up (runs by hand of the sized netlist, not kept). Without degeneration the loop's phase margin was 30 degrees" "the correction as a current into the diode M7, bounded by the comparator's tail"}
+        {"Cc from the drive node to vcc" "M3's drain-source voltage reached 1.56 V in the fast ramp at the slow corner, -40 C, 2.2 V (runs by hand of the sized netlist, not kept)" "Cc to vss: at most 1.17 V"}
+        {"core PMOS of two 4 um units" "the mirror's gate node put 1.471 V across Qs at the fast corner, -40 C, 2.2 V, 0.029 V inside vce_max (acceptance runs of this command)" "one unit for M1, M2 and M4, two for M5, M6 and M7"}
+        {"the servo with a sink of the drive node equal to the comparator's tail and a Q2 group of 8" "sigma/mean 3.61 % after extraction (hoads spread, tree not kept); the reference gave 1.10 %, the cells 0.63 % and the core 1.87 %" "a sink of half the tail, which doubles the loop gain, and a Q2 group of 16"}
+        {"Qk of 4 emitters against a Q1 group of 4" "sigma/mean 3.14 % after extraction; the devices of no group (start-up, diodes, Qc) gave 1.39 %, most of it from one sample, where a small Qk sank less than Rst fed at 2.2 V, and Qs added to the core current (hoads spread, tree not kept)" "Qk of 10 emitters: 2.06 %"}
         {"an allowance of 0.5 mA for the bias's own branches" "the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V" "allowance 0.7 mA"}
         {"the block as first laid out, the bias grounded through a Metal2 to Metal5 stack of 2 by 2 vias" "after extraction the DC power reached 33.12 mW at the fast corner, 125 C, 2.2 V (sign-off run of b6e33a0). An operating point of that extraction at the same corner, run by hand, put Qref's emitter 11.1 mV above the block's vss port against 6.9 mV at the cells' emitters, and the line's base feed 3.3 mV above Qref's base, so the cells ran 7.5 mV more base-emitter voltage than the reference" "a stack of 6 by 2 vias and four-cut diode vias in the bias: 30.96 mW (sign-off run of 6fe46a0), still over the limit; the same hand run on the extraction of 6020fd7 left 3.4 mV between the feed and Qref's collector"}
         {"Qref's diode joined to the reference track through a single Via1 of 0.6 by 0.6 um, which the cells' base feed shared" "the extraction of 0522aa7 put 11.25 ohm between Qref and the junction of the feed with Rs3, and 3.3 mV of the reference current fell across it at the fast corner, 125 C, 2.2 V. That extraction with the resistor set to 0.5 ohm by hand, run by hand at that point, drew 29.22 mW" "a row of Via1 2.4 um long on a Metal1 pad at the foot of the diode: 3.72 ohm and 1.1 mV, and 29.73 mW (sign-off run of e7af7df)"}

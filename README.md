@@ -28,6 +28,8 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | `make benchmark-size` | times three runs of `hoads size` on the default spec |
 | `make model` | runs `hoads model` and compiles the Verilog-A model with OpenVAF |
 | `make lef` | writes the block's LEF abstract from its GDS (layout/lef.tcl), committed as lef/distributed_lna.lef |
+| `make spread` | runs `hoads spread` on the extracted block: the supply current over 20 mismatch samples at the typical corner, 27 C and 2.2 V, with mismatch in every device and in one group at a time, recorded in layout/spread.tcl for the sizing report |
+| `make crossing` | runs the shortest bench of each row on the extracted block at the corners of benches/crossing.toml, where the specification's ranges cross, and writes doc/crossing.md; not part of CI |
 | `make wiring` | runs `hoads wiring`, which writes the wiring capacitance of the eight line nodes from the block's own extraction into layout/wiring.tcl |
 
 The views can be built one by one with `make views`, `make layout` (the same as `make gds`), `make lef`, `make netlists` and `make extract`.
@@ -46,7 +48,7 @@ Two probes are kept for the review table and are not part of CI: `make probe-cas
 | `dc_block`, `pad_base`, `pad_collector` | the `cap_cmim` of the DC blocks and of the padding of each base and collector line node, in square units, from the sizing | `a` (top plates) on TopMetal1, `b` (bottom plates) on Metal5 |
 | `gate_termination` | Lg1 (`inductor2`) beside Rg1, then Rg2 (`rppd`) and the decoupling `cap_cmim`, laid out | `line`, `ref` on TopMetal1, `vss` on Metal5 |
 | `drain_termination` | Rd (`rppd`) from `vcc`, which also feeds the collector line, and the supply decoupling behind its damping resistor, laid out | `line`, `vcc` on TopMetal1, `vss` on Metal5 |
-| `bias` | reference that rises with absolute temperature, lv PMOS mirror, start-up, HBT reference of the cells and cascode base divider, laid out | `vcc`, `ref` on Metal2, `line` on Metal1, `casc` on TopMetal1, `vss` on Metal5 |
+| `bias` | core current that rises with absolute temperature, lv PMOS and sg13_lv_nmos mirrors, a comparator that holds the drop across Rd at the drop across its sense reference, start-up, HBT reference of the cells and cascode base divider, laid out | `vcc`, `ref` on Metal2, `line` on Metal1, `casc` on TopMetal1, `vss` on Metal5 |
 | `distributed_lna` | the block: both lines, the four gain cells, the terminations, the bias, the padding and the DC blocks, laid out | `in` on TopMetal1, `out` on Metal5, `vcc` on TopMetal1, `vss` on Metal5 |
 
 The layout of each cell is a Magic Tcl file in layout/ that places KLayout PCells written to build/pcells/ and read with `gds readonly true`. The gate and drain terminations take their values from the sizing (build/size/sizes.tcl) and join Metal1 to TopMetal1 and Metal5 with the kit's via_stack PCell. Every stack at a resistor head is as wide as the head, with six rows of Via1 to Via4 and three of TopVia1, because the PCell's default single TopVia1 alone adds 2.2 ohm.
@@ -62,6 +64,7 @@ Each line node is a TopMetal1 trunk 8 um high between the leads of two spirals, 
 The padding capacitors sit in the gaps between the spirals, next to their trunks.
 Each pad keeps its outer edge, which its bottom plate strap follows, at a fixed distance from the middle of its gap, so that the strap clears the cells' stacks at any pad size.
 The drain termination is mirrored left of the first collector spiral, and the bias is mirrored left of the input DC block, with its core towards the channel.
+The block finds the ports of the bias from its ports record, and joins its ground at the `vss` port, the riser from its first bottom plate.
 The gate termination is placed upside down right of the last base spiral, so that its decoupling stands right of the output DC block.
 
 | net | layout |

@@ -29,46 +29,57 @@ The line cutoff is placed at 1.2 times the upper band edge. Each section is size
 
 ## Current, feed and cell
 
-The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The current is the smaller of the share 0.9 of the DC power row at 2.2 V and 125 C, with the reference and an allowance of 0.700 mA for the bias, and the current that leaves 0.6 V for each HBT at 1.8 V across Rd at its worst corner.
+The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The bias holds the drop across Rd at the drop across its sense reference Rx, so the cells' current follows Rd over the corners and the headroom is the same at every corner. The current is the smaller of two. The first is the power target at 2.2 V and 125 C, less the reference and an allowance of 0.950 mA for the bias, taken where Rd is least (res bcs) and carried to the typical Rd. The second is the current that leaves 0.6 V for each HBT at 1.8 V across the typical Rd.
+
+The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean 0.019) and less 0.000 mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. A power that extraction lowers is not taken as room.
 
 | figure | value |
 | --- | --- |
-| current within the power row, both cells | 11.290 mA |
-| Rd at res wcs and 125 C (build/size/rd_worst) | 54.46 ohm |
-| current within the headroom, both cells | 11.017 mA |
-| cell current at 125 C | 5.509 mA |
-| reference current at 125 C | 0.275 mA |
-| predicted DC power at 2.2 V and 125 C | 26.38 mW |
+| power target at the worst point | 28.29 mW |
+| current within the power target where Rd is least, both cells | 11.619 mA |
+| Rd at res typ and at res bcs, 125 C (build/size/rd_typical, build/size/rd_least) | 50.09 ohm, 45.71 ohm |
+| current within the headroom, both cells | 11.979 mA |
+| drop across Rd and Rx at 125 C, before the trim below | 0.531 V |
+| cell current at 125 C | 5.302 mA |
+| reference current at 125 C | 0.265 mA |
+| predicted DC power at 2.2 V and 125 C | 26.00 mW |
 | high-injection knee (ikf) of one emitter | 2.250 mA |
+
+The sense reference Rx is then trimmed at the power row's worst point, the fast corner at 125 C and 2.2 V, because the drain voltages of the mirrors move the drop that the bias holds by a few per cent. Each run scales the cells' share of the supply current to the target's (runs build/size/trim_N).
+
+| run | Rx | DC power (mW) |
+| --- | --- | --- |
+| 1 | 10622.40 ohm | 29.75 |
+| 2 | 10048.34 ohm | 28.33 |
 
 The emitter count is the least of the candidates whose current per emitter stays below 0.5 of the knee and whose noise figure at 125 C by equation 3 (matched termination, base and emitter resistance of the wcs model) is within 4.2 dB. Cells of more than 10 emitters are devices of 10 in parallel, the most that the npn13G2 device takes. Currents rise with absolute temperature from the values at 125 C.
 
 | Nx | devices | cell current (mA) | mA per emitter | rb + re (ohm) | Cin at 27 C (fF) | NF by equation 3 (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 1 | 3.858 | 3.858 | 179.15 | 14.1 | 10.67 |
-| 2 | 1 | 4.629 | 2.315 | 91.71 | 23.5 | 8.33 |
-| 3 | 1 | 4.960 | 1.653 | 61.99 | 32.6 | 7.13 |
-| 4 | 1 | 5.143 | 1.286 | 46.96 | 41.3 | 6.36 |
-| 5 | 1 | 5.260 | 1.052 | 37.86 | 49.6 | 5.82 |
-| 6 | 1 | 5.341 | 0.890 | 31.75 | 57.7 | 5.41 |
-| 7 | 1 | 5.401 | 0.772 | 27.36 | 65.5 | 5.10 |
-| 8 | 1 | 5.446 | 0.681 | 24.05 | 73.1 | 4.84 |
-| 9 | 1 | 5.482 | 0.609 | 21.47 | 80.6 | 4.63 |
-| 10 | 1 | 5.509 | 0.551 | 19.39 | 87.9 | 4.45 |
-| 10 | 2 | 5.509 | 0.275 | 9.70 | 157.4 | 3.52 |
+| 1 | 1 | 3.623 | 3.623 | 179.15 | 13.7 | 10.68 |
+| 2 | 1 | 4.348 | 2.174 | 91.71 | 23.1 | 8.34 |
+| 3 | 1 | 4.658 | 1.553 | 61.99 | 32.2 | 7.14 |
+| 4 | 1 | 4.831 | 1.208 | 46.96 | 40.8 | 6.37 |
+| 5 | 1 | 4.940 | 0.988 | 37.86 | 49.0 | 5.83 |
+| 6 | 1 | 5.016 | 0.836 | 31.75 | 57.0 | 5.43 |
+| 7 | 1 | 5.072 | 0.725 | 27.36 | 64.7 | 5.11 |
+| 8 | 1 | 5.115 | 0.639 | 24.05 | 72.3 | 4.86 |
+| 9 | 1 | 5.149 | 0.572 | 21.47 | 79.7 | 4.65 |
+| 10 | 1 | 5.176 | 0.518 | 19.39 | 87.0 | 4.47 |
+| 10 | 2 | 5.302 | 0.265 | 9.70 | 156.5 | 3.54 |
 
 The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_hot:
 
 | figure | 27 C | 125 C |
 | --- | --- | --- |
-| transconductance at 1 GHz (mS) | 120.0 | 118.3 |
-| input capacitance at 6 GHz (fF) | 157.4 | 164.5 |
+| transconductance at 1 GHz (mS) | 116.5 | 114.8 |
+| input capacitance at 6 GHz (fF) | 156.5 | 163.4 |
 | output capacitance at 6 GHz (fF) | 47.1 | 48.3 |
-| current gain | 785 | 453 |
+| current gain | 786 | 454 |
 
 ## Sizes
 
-The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (55.6, 46.7, 56.9 and 31.9 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
+The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (55.5, 46.7, 53.6 and 31.9 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
 
 | element | value |
 | --- | --- |
@@ -77,7 +88,7 @@ The padding of each line node is the section capacitance less the cell's capacit
 | half spiral | 0.626 nH, w 8.0 um, s 2.1 um, d 75.31 um, 2 turns, 2.35 ohm at 6 GHz |
 | Lg1 | 1.500 nH, w 8.0 um, s 2.1 um, d 161.89 um, 2 turns |
 | Rg1, Rg2, Rd | 50 ohm, 20 ohm, 50 ohm (rppd, 10 um wide or wider) |
-| base padding | 178.5 fF (cap_cmim 1 x 10.91 um square) |
+| base padding | 179.4 fF (cap_cmim 1 x 10.94 um square) |
 | collector padding | 303.4 fF (cap_cmim 1 x 14.22 um square) |
 | spiral ends at each node | 60.2 fF |
 | wiring of the base and collector line nodes | 104.4 fF, 89.7 fF |
@@ -89,22 +100,73 @@ The padding of each line node is the section capacitance less the cell's capacit
 
 ## Bias
 
-The reference current rises with absolute temperature: Q2 has eight times the emitters of Q1 and the difference of their base-emitter voltages falls across Rp. The lv PMOS mirror M1 to M3 copies it into the HBT reference of the gain cells, which sits between Rg2 and its decoupling capacitor. Rs2 and Rs3 take up the rest of the supply, so that no lv device sees more than 1.5 V between two terminals at 2.2 V. Qs pulls the mirror on from zero current until Qk, a copy of Q1 with four emitters, takes its base away. The cascode base sits halfway between the collector line and two stacked diodes, half the line voltage above a base-emitter voltage. No hv device is used.
+The core current rises with absolute temperature: the Q2 group has 40 times the emitters of the Q1 group (16 devices of Nx=10 against 4 of Nx=1), and the difference of their base-emitter voltages falls across Rp. Each group is made of separate devices, because the kit draws an area spread of 10 % for each npn13G2 whatever its emitter count. M1 and M2 hold both branches equal. M4 copies the core current into the sg13_lv_nmos mirror Mn1, whose outputs sink it through the sense reference Rx (under the cascode Qc, which keeps Mn2's drain below 1.5 V), through the tail of the comparator Qa and Qb, and from the drive node (Mn4).
+
+The collector line is fed through Rd, so the supply less the line end is Rd times the cells' current. Qb takes the line end through Rf, the same resistor as Rx, and Qa takes the node below Rx. Where the cells draw more than the core current times Rx over Rd, Qa takes more of the tail than Qb, and the mirror M5 and M6 takes the difference from the drive node. M7 then carries less than the sink current, and M3 copies M7 into the HBT reference Qref of the gain cells, whose base feed sits between Rg2 and its decoupling capacitor. Cc on the drive node holds the loop. The comparator's correction is bounded by its tail, so M3 carries at most twice its share of the core current. A first loop drove M3's gate from the comparator's output. Its current at a low supply was then bounded by nothing, and the slow ramp at 125 C stopped ngspice (Design attempts).
+
+Rs2, Rs3, Rs4 and Rs7 take up the rest of the supply, so that no lv device sees more than 1.5 V between two terminals at 2.2 V. Qs pulls the mirror on from zero current until Qk, with 10 emitters against the 4 of the Q1 group, takes its base away. The cascode base sits halfway between the collector line and two stacked diodes, half the line voltage above a base-emitter voltage. No hv device is used.
 
 | element | value |
 | --- | --- |
 | core current at 125 C | 0.050 mA |
-| Rp | 1426.91 ohm |
-| M1, M2 (sg13_lv_pmos) | w 2u, l 2u, m 2 |
-| M3 (sg13_lv_pmos) | w 2u, l 2u, m 11 |
-| Rs2, Rs3 | 8000.00 ohm, 998.45 ohm |
+| Q1 group, Q2 group | 4 x npn13G2 Nx=1, 16 x npn13G2 Nx=10 |
+| Rp | 2531.30 ohm |
+| M1, M2, M4 (sg13_lv_pmos) | w 4u, l 2u, m 1 |
+| M5, M6, M7 (sg13_lv_pmos) | w 4u, l 2u, m 2 |
+| M3 (sg13_lv_pmos) | w 4u, l 2u, m 21 |
+| Mn1 to Mn3, Mn4 (sg13_lv_nmos) | w 4u, l 4u, m 4, m 2 |
+| Rx, Rf | 10048.34 ohm |
+| Qa, Qb | 2 x npn13G2 Nx=1 each |
+| Cc | 20.000 pF |
+| Rs2, Rs3, Rs4 and Rs7 | 8000.00 ohm, 1037.35 ohm, 13000.00 ohm, 13000.00 ohm |
 | Rst, Re of the start-up | 50000 ohm, 50000 ohm |
 | R4 feeding the diode stack | 2000 ohm |
 | R2, R3 of the cascode base divider | 2000 ohm |
 
+### Spread under mismatch
+
+The supply current at the typical corner, 27 C and 2.2 V, over 20 fixed-seed samples of the kit's mismatch, drawn for every device and for one group at a time, the others held at their nominal values (mm_ok=0). The runs are those of `hoads spread` on the extracted block, whose record stands in layout/spread_before.tcl and layout/spread.tcl. The kit gives each npn13G2 an area spread of 10 % whatever its emitter count. Before, a single-emitter Qref set the current of the cells' 40 emitters, and single devices made the core, so the reference, the core and the cells gave nearly all of the spread.
+
+The extracted block of 9280240, before the servo bias:
+
+| devices with mismatch | devices | mean (mW) | sigma (mW) | sigma/mean | least, most (mW) |
+| --- | --- | --- | --- | --- | --- |
+| all | 61 | 20.784 | 2.203 | 10.60 % | 16.70, 24.78 |
+| core | 2 | 20.431 | 1.172 | 5.74 % | 18.24, 22.19 |
+| comparator | none in the block | | | | |
+| nmos | none in the block | | | | |
+| pmos | 15 | 20.345 | 0.088 | 0.43 % | 20.19, 20.47 |
+| reference | 1 | 21.077 | 1.467 | 6.96 % | 18.68, 23.65 |
+| cells | 8 | 19.996 | 0.731 | 3.66 % | 18.60, 21.23 |
+| resistors | 12 | 20.302 | 0.061 | 0.30 % | 20.16, 20.45 |
+| other | 23 | 20.329 | 0.014 | 0.07 % | 20.31, 20.36 |
+
+The extracted block of 9372bed:
+
+| devices with mismatch | devices | mean (mW) | sigma (mW) | sigma/mean | least, most (mW) |
+| --- | --- | --- | --- | --- | --- |
+| all | 120 | 19.478 | 0.395 | 2.03 % | 18.70, 20.05 |
+| core | 20 | 19.498 | 0.188 | 0.96 % | 19.07, 19.79 |
+| comparator | 4 | 19.552 | 0.105 | 0.53 % | 19.39, 19.78 |
+| nmos | 14 | 19.581 | 0.126 | 0.64 % | 19.34, 19.81 |
+| pmos | 30 | 19.599 | 0.084 | 0.43 % | 19.37, 19.74 |
+| reference | 1 | 19.608 | 0.051 | 0.26 % | 19.52, 19.69 |
+| cells | 8 | 19.571 | 0.028 | 0.14 % | 19.52, 19.62 |
+| resistors | 16 | 19.596 | 0.079 | 0.40 % | 19.45, 19.73 |
+| other | 27 | 19.583 | 0.008 | 0.04 % | 19.56, 19.60 |
+
+### Core current by hand
+
+The core current by hand is the thermal voltage times the natural logarithm of 40 over Rp, whose resistance at each temperature comes from a run of the resistor alone (build/size/rp_T). The simulated current is the voltage across Rp in the operating point of the block at the typical corner over the same resistance. The sizing stops where the two differ by more than 5 %.
+
+| T (C) | Rp (ohm) | by hand (uA) | simulated (uA) | difference | run |
+| --- | --- | --- | --- | --- | --- |
+| 27 | 2523.88 | 37.80 | 38.68 | +2.3 % | build/size/clean/typical_27 |
+| 125 | 2571.65 | 49.22 | 51.08 | +3.8 % | build/size/acceptance/typical_125_2.2 |
+
 ## Gain
 
-Equation 7 with the cell's transconductance at 1 GHz gives 15.56 dB at 27 C and 15.44 dB at 125 C for matched, lossless lines.
+Equation 7 with the cell's transconductance at 1 GHz gives 15.31 dB at 27 C and 15.18 dB at 125 C for matched, lossless lines.
 
 ## Noise by equation 3
 
@@ -113,12 +175,12 @@ Each term is the band average from 3.10 to 8 GHz of the terms of equation 3 with
 | term | 27 C | 125 C |
 | --- | --- | --- |
 | gate_termination | 0.406 | 0.538 |
-| drain_termination | 0.016 | 0.021 |
-| collector_shot | 0.129 | 0.171 |
-| base_shot | 0.007 | 0.017 |
+| drain_termination | 0.017 | 0.023 |
+| collector_shot | 0.134 | 0.178 |
+| base_shot | 0.007 | 0.016 |
 | base_resistance | 0.355 | 0.471 |
-| total | 1.913 | 2.219 |
-| nf_db | 2.785 | 3.417 |
+| total | 1.919 | 2.226 |
+| nf_db | 2.799 | 3.433 |
 
 ## Gate termination
 
@@ -126,7 +188,7 @@ The gate termination was searched over Rg1, Rg2 and Lg1 (12 candidates, runs und
 
 | Rg1 | Rg2 | Lg1 | NF (dB) | S11 (dB) | ripple (dB) |
 | --- | --- | --- | --- | --- | --- |
-| 50 ohm | 20 ohm | 1.500 nH | 3.66 | -11.19 | 0.45 |
+| 50 ohm | 20 ohm | 1.500 nH | 3.59 | -11.20 | 0.45 |
 
 ## Acceptance runs
 
@@ -134,26 +196,26 @@ The sized netlist with the spiral model and the kit's corner models, at every co
 
 | corner | T (C) | vcc (V) | S21 (dB) | ripple (dB) | S11 (dB) | S22 (dB) | NF (dB) | Pdc (mW) | VCE max (V) | gain cell VCE min (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | -40 | 1.8 | 16.69 | 0.43 | -11.20 | -17.57 | 1.99 | 12.13 | 0.892 | 0.697 |
-| typical | -40 | 2.2 | 16.92 | 0.45 | -11.19 | -17.59 | 1.98 | 15.84 | 1.290 | 0.907 |
-| typical | 125 | 1.8 | 15.20 | 0.37 | -11.73 | -15.88 | 3.35 | 18.77 | 0.727 | 0.613 |
-| typical | 125 | 2.2 | 15.60 | 0.35 | -11.73 | -15.91 | 3.33 | 24.72 | 0.977 | 0.789 |
-| slow | -40 | 1.8 | 15.19 | 0.63 | -11.19 | -15.31 | 2.20 | 10.80 | 0.871 | 0.698 |
-| slow | -40 | 2.2 | 15.40 | 0.61 | -11.20 | -15.33 | 2.19 | 14.07 | 1.270 | 0.918 |
-| slow | 125 | 1.8 | 13.42 | 0.62 | -11.87 | -14.29 | 3.66 | 16.02 | 0.733 | 0.618 |
-| slow | 125 | 2.2 | 13.75 | 0.59 | -11.90 | -14.32 | 3.63 | 20.93 | 0.974 | 0.831 |
-| fast | -40 | 1.8 | 18.23 | 0.86 | -11.08 | -19.86 | 1.86 | 13.60 | 0.913 | 0.697 |
-| fast | -40 | 2.2 | 18.49 | 0.87 | -11.07 | -19.81 | 1.85 | 17.84 | 1.312 | 0.898 |
-| fast | 125 | 1.8 | 16.88 | 0.75 | -11.50 | -17.59 | 3.16 | 21.59 | 0.723 | 0.609 |
-| fast | 125 | 2.2 | 17.34 | 0.77 | -11.49 | -17.62 | 3.14 | 28.72 | 0.979 | 0.756 |
-| slow_low_res | -40 | 1.8 | 16.42 | 0.59 | -11.88 | -19.74 | 2.16 | 13.17 | 0.886 | 0.689 |
-| slow_low_res | -40 | 2.2 | 16.64 | 0.58 | -11.89 | -19.78 | 2.16 | 17.19 | 1.284 | 0.910 |
-| slow_low_res | 125 | 1.8 | 14.56 | 0.57 | -12.62 | -17.55 | 3.61 | 19.13 | 0.741 | 0.615 |
-| slow_low_res | 125 | 2.2 | 15.00 | 0.55 | -12.66 | -17.59 | 3.58 | 25.45 | 0.953 | 0.818 |
-| fast_high_res | -40 | 1.8 | 16.93 | 0.46 | -10.57 | -15.84 | 1.86 | 11.17 | 0.896 | 0.704 |
-| fast_high_res | -40 | 2.2 | 17.18 | 0.48 | -10.56 | -15.86 | 1.85 | 14.61 | 1.294 | 0.906 |
-| fast_high_res | 125 | 1.8 | 15.69 | 0.35 | -10.96 | -14.48 | 3.16 | 18.04 | 0.715 | 0.612 |
-| fast_high_res | 125 | 2.2 | 16.05 | 0.38 | -10.95 | -14.50 | 3.14 | 23.58 | 0.998 | 0.772 |
+| typical | -40 | 1.8 | 16.77 | 0.44 | -11.20 | -17.71 | 1.98 | 12.50 | 0.883 | 0.694 |
+| typical | -40 | 2.2 | 16.89 | 0.45 | -11.19 | -17.74 | 1.98 | 16.05 | 1.282 | 0.908 |
+| typical | 125 | 1.8 | 15.32 | 0.39 | -11.74 | -15.99 | 3.34 | 19.45 | 0.728 | 0.606 |
+| typical | 125 | 2.2 | 15.74 | 0.37 | -11.74 | -16.03 | 3.32 | 25.67 | 0.961 | 0.784 |
+| slow | -40 | 1.8 | 15.42 | 0.65 | -11.19 | -15.41 | 2.19 | 11.40 | 0.871 | 0.689 |
+| slow | -40 | 2.2 | 15.56 | 0.63 | -11.20 | -15.44 | 2.18 | 14.67 | 1.263 | 0.915 |
+| slow | 125 | 1.8 | 13.98 | 0.66 | -11.90 | -14.37 | 3.61 | 17.73 | 0.737 | 0.587 |
+| slow | 125 | 2.2 | 14.37 | 0.63 | -11.95 | -14.41 | 3.59 | 23.33 | 0.960 | 0.809 |
+| fast | -40 | 1.8 | 18.18 | 0.87 | -11.09 | -19.97 | 1.86 | 13.76 | 0.901 | 0.698 |
+| fast | -40 | 2.2 | 18.29 | 0.88 | -11.07 | -19.92 | 1.86 | 17.66 | 1.300 | 0.902 |
+| fast | 125 | 1.8 | 16.68 | 0.76 | -11.49 | -17.74 | 3.17 | 21.37 | 0.721 | 0.618 |
+| fast | 125 | 2.2 | 17.12 | 0.78 | -11.48 | -17.76 | 3.15 | 28.33 | 0.960 | 0.764 |
+| slow_low_res | -40 | 1.8 | 16.46 | 0.61 | -11.88 | -19.93 | 2.16 | 13.49 | 0.877 | 0.687 |
+| slow_low_res | -40 | 2.2 | 16.59 | 0.60 | -11.88 | -19.97 | 2.16 | 17.35 | 1.276 | 0.911 |
+| slow_low_res | 125 | 1.8 | 14.90 | 0.59 | -12.65 | -17.68 | 3.59 | 20.54 | 0.743 | 0.596 |
+| slow_low_res | 125 | 2.2 | 15.42 | 0.58 | -12.71 | -17.73 | 3.56 | 27.65 | 0.935 | 0.804 |
+| fast_high_res | -40 | 1.8 | 17.10 | 0.47 | -10.58 | -15.96 | 1.85 | 11.64 | 0.886 | 0.699 |
+| fast_high_res | -40 | 2.2 | 17.22 | 0.48 | -10.57 | -15.98 | 1.84 | 14.94 | 1.286 | 0.905 |
+| fast_high_res | 125 | 1.8 | 15.69 | 0.36 | -10.96 | -14.58 | 3.16 | 18.38 | 0.715 | 0.611 |
+| fast_high_res | 125 | 2.2 | 16.02 | 0.38 | -10.95 | -14.60 | 3.14 | 23.90 | 0.983 | 0.773 |
 
 ## Targets
 
@@ -161,20 +223,20 @@ The sized netlist with the spiral model and the kit's corner models, at every co
 | --- | --- | --- | --- | --- | --- |
 | s11_max_db | at most -9.5 | -11.19 | typical_-40_2.2 | 1.69 | met |
 | s21_ripple_db | at most 0.6 | 0.45 | typical_-40_2.2 | 0.15 | met |
-| nf_avg_db | at most 4.2 | 3.66 | slow_125_1.8 | 0.54 | met |
+| nf_avg_db | at most 4.2 | 3.61 | slow_125_1.8 | 0.59 | met |
 
 The same runs against the limits of the specification:
 
 | row | limit | worst | run | margin |
 | --- | --- | --- | --- | --- |
-| s21_avg | at least 9 | 13.415 | slow_125_1.8 | 4.415 |
-| s21_ripple | at most 1.5 | 0.872 | fast_-40_2.2 | 0.628 |
-| s11_max | at most -8 | -10.563 | fast_high_res_-40_2.2 | 2.563 |
-| nf_avg | at most 4.5 | 3.658 | slow_125_1.8 | 0.842 |
-| pdc | at most 30 | 28.721 | fast_125_2.2 | 1.279 |
-| vce_max | at most 1.5 | 1.312 | fast_-40_2.2 | 0.188 |
+| s21_avg | at least 9 | 13.977 | slow_125_1.8 | 4.977 |
+| s21_ripple | at most 1.5 | 0.880 | fast_-40_2.2 | 0.620 |
+| s11_max | at most -8 | -10.568 | fast_high_res_-40_2.2 | 2.568 |
+| nf_avg | at most 4.5 | 3.614 | slow_125_1.8 | 0.886 |
+| pdc | at most 30 | 28.334 | fast_125_2.2 | 1.666 |
+| vce_max | at most 1.5 | 1.300 | fast_-40_2.2 | 0.200 |
 
-A first cell with half the emitters in its common-emitter devices, and with them half its current, gives 2.02 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.42 dB (slow_125_1.8).
+A first cell with half the emitters in its common-emitter devices gives 0.42 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.98 dB (slow_125_1.8).
 
 ## Design attempts
 
@@ -191,6 +253,12 @@ Earlier sizings of this block were changed where a run missed a target or a limi
 | DC blocks of 10 pF, a reactance of 0.1 of the port impedance at 3.1 GHz | the stability bench's step response was 28 dB down after 2 ns: the 1 nH supply lead rang with the supply decoupling near 0.86 GHz, and the blocks' time constant was 1 ns | blocks of 0.25 of the port impedance and a resistor of sqrt(L/C) in series with the supply decoupling; blocks of 0.3 and 0.35 left no gate termination that holds S11 at -11 dB |
 | 34 pF after Rg2, from the least Rg2 of the search | 39.8 dB after 2 ns at the slow corner, 125 C, 1.8 V; 100 pF gave 34.9 dB | the capacitor sized by the candidate's own Rg2, 20.5 pF for 25 ohm: 41.8 dB |
 | stability bench with both ports referenced to the bench ground, behind 0.1 nH of ground lead | mu down to -0.54 near 11 GHz, and a step response that did not decay; with 30 pH mu fell to -0.017 at 12 GHz | ports referenced to the block's own ground, as a probe's or the neighbouring stages' are; the block must share its ground with them |
+| the mirror bias: the core current copied by PMOS into a single-emitter Qref, which set the 40 emitters of the cells | supply current sigma/mean 10.60 % over 20 mismatch samples at the typical corner, 27 C, 2.2 V (hoads spread on the extracted block of 9280240): Qref 6.96 %, the core of one Q1 and one Q2 5.74 %, the cells 3.66 % | a comparator that holds the drop across Rd at the drop across Rx, fed by an sg13_lv_nmos mirror of the core current |
+| the comparator's output on M3's gate, with the pair degenerated and 5 pF on that gate | at the slow ramp at 125 C and 2.2 V ngspice stopped with a time step too small at 26 us and 0.58 V of supply, where M3, fully on, drove the reference node up (runs by hand of the sized netlist, not kept). Without degeneration the loop's phase margin was 30 degrees | the correction as a current into the diode M7, bounded by the comparator's tail |
+| Cc from the drive node to vcc | M3's drain-source voltage reached 1.56 V in the fast ramp at the slow corner, -40 C, 2.2 V (runs by hand of the sized netlist, not kept) | Cc to vss: at most 1.17 V |
+| core PMOS of two 4 um units | the mirror's gate node put 1.471 V across Qs at the fast corner, -40 C, 2.2 V, 0.029 V inside vce_max (acceptance runs of this command) | one unit for M1, M2 and M4, two for M5, M6 and M7 |
+| the servo with a sink of the drive node equal to the comparator's tail and a Q2 group of 8 | sigma/mean 3.61 % after extraction (hoads spread, tree not kept); the reference gave 1.10 %, the cells 0.63 % and the core 1.87 % | a sink of half the tail, which doubles the loop gain, and a Q2 group of 16 |
+| Qk of 4 emitters against a Q1 group of 4 | sigma/mean 3.14 % after extraction; the devices of no group (start-up, diodes, Qc) gave 1.39 %, most of it from one sample, where a small Qk sank less than Rst fed at 2.2 V, and Qs added to the core current (hoads spread, tree not kept) | Qk of 10 emitters: 2.06 % |
 | an allowance of 0.5 mA for the bias's own branches | the bias drew more, and the DC power reached 28.9 mW at the fast corner, 125 C, 2.2 V | allowance 0.7 mA |
 | the block as first laid out, the bias grounded through a Metal2 to Metal5 stack of 2 by 2 vias | after extraction the DC power reached 33.12 mW at the fast corner, 125 C, 2.2 V (sign-off run of b6e33a0). An operating point of that extraction at the same corner, run by hand, put Qref's emitter 11.1 mV above the block's vss port against 6.9 mV at the cells' emitters, and the line's base feed 3.3 mV above Qref's base, so the cells ran 7.5 mV more base-emitter voltage than the reference | a stack of 6 by 2 vias and four-cut diode vias in the bias: 30.96 mW (sign-off run of 6fe46a0), still over the limit; the same hand run on the extraction of 6020fd7 left 3.4 mV between the feed and Qref's collector |
 | Qref's diode joined to the reference track through a single Via1 of 0.6 by 0.6 um, which the cells' base feed shared | the extraction of 0522aa7 put 11.25 ohm between Qref and the junction of the feed with Rs3, and 3.3 mV of the reference current fell across it at the fast corner, 125 C, 2.2 V. That extraction with the resistor set to 0.5 ohm by hand, run by hand at that point, drew 29.22 mW | a row of Via1 2.4 um long on a Metal1 pad at the foot of the diode: 3.72 ohm and 1.1 mV, and 29.73 mW (sign-off run of e7af7df) |
