@@ -30,7 +30,7 @@ Review of the plan
      - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met after extraction at every corner and point, 11.90 to 13.55 GHz in the sign-off run of d7844e1. benches.test: bandedge-lowpass holds the bench to a hand figure. The fault ``bandwidth_as_written`` halves the section inductance only, as equation 5 as printed gives it, remakes everything from the sizing to the own extracted netlist and is judged by ``band_edge``. The sizing's gate termination search finds no candidate for the 35 ohm line that this leaves (S11 at best -7.72 dB against a bound of -11 dB, in the search runs of the fault's build on 441b7e9), so the fault's build stops and it stands in signoff/pending with its analysis. ngspice runs of the search's netlists of 441b7e9 to 30 GHz at the typical corner, -40 C and 2.2 V and 125 C and 1.8 V, outside the tests and outside signoff, put the edge of those lines at 16.63 to 17.18 GHz, past the row. The same runs of the clean pick gave 12.75 and 12.47 GHz against 12.84 and 12.49 GHz after extraction. The whole relation as printed, half L and half C, is the own fault ``line_as_written``, which the sizing refuses because the halved section of 250.2 fF cannot hold the cell, the spiral ends and the wiring. It is caught in the sign-off run of d7844e1.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - The fault ``emitter_halved`` halves the common-emitter Nx of the last section's cell (10 to 5) after the sizing, in what ``hoads schematic`` writes and in the block layout through a variant of the gain cell, and is judged by ``s21_avg`` on the extracted block. With the servo bias of the issue "A robust bias" the other cells take up most of the lost current. In the sign-off run of 316deb9 the least S21 fell by 0.60 dB to 12.31 dB, 3.31 dB above the row (1.84 dB to 10.65 dB with the mirror bias of 9280240), so it is not caught and stands in signoff/pending with its analysis. size.test: sizing-halved-drop still holds the sizing report's drop between 1.5 and 2.5 dB. It now reads 0.42 dB at the typical corner, 27 C and 2 V, so the case fails and is listed as a miss. The sizing-level fault ``emitter_halved_sizing`` is still caught by the sizing's refusal.
+     - The fault ``emitter_halved`` halves the common-emitter Nx of the last section's cell (10 to 5) after the sizing, in what ``hoads schematic`` writes and in the block layout through a variant of the gain cell, and is judged by ``s21_avg`` on the extracted block. With the servo bias of the issue "A robust bias" the other cells take up most of the lost current. In the clean-clone CI run of 1e43a2c the least S21 fell by 0.60 dB to 12.31 dB, 3.31 dB above the row (1.84 dB to 10.65 dB with the mirror bias of 9280240), so it is not caught and stands in signoff/pending with its analysis. size.test: sizing-halved-drop still holds the sizing report's drop between 1.5 and 2.5 dB. It now reads 0.42 dB at the typical corner, 27 C and 2 V, so the case fails and is listed as a miss. The sizing-level fault ``emitter_halved_sizing`` is still caught by the sizing's refusal.
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
      - benches.test: noise-pad runs the sign-off noise bench on a matched 6.02 dB pad and holds its noise figure within 0.05 dB of the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. size.test: deck-pad does the same for the sizing's own deck.
@@ -96,7 +96,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - doc/ci_times.md from the benchmark run of aec144f: 49.1 minutes on 2 cores for the one size with the servo bias, over the budget of 45 minutes (20.4 minutes in the benchmark run of 6c4beb6). The spec check grew from 743 s to 1818 s with the larger block and the 50 ns step of the startup bench's slow ramp. The second size is measured by the issue "A second size signed off: the 3.1 to 12 GHz spec".
    * - SB3 ``pdc_mismatch`` at the typical corner can't fail
      - 20 samples at the fast corner, 125 C and 2.2 V, and the power share from the extracted worst figure plus that spread
-     - The own row ``pdc_mismatch`` runs 20 samples at the fast corner, 125 C and 2.2 V and holds mean plus three sigma at 30 mW (``statistic = "3sigma"``). ``hoads rows`` reads the statistic for the schematic column (rows.test: rows-3sigma-*, rows-statistic-*). The sizing's power target is the row less three sigma of the spread (sigma/mean 0.019 at that point in the sign-off run of a3374f7) and less the power that extraction adds there. Extraction took 0.58 mW off in that run, and a lower power is not taken as room. The figure after extraction stands in doc/datasheet.md.
+     - The own row ``pdc_mismatch`` runs 20 samples at the fast corner, 125 C and 2.2 V and holds mean plus three sigma at 30 mW (``statistic = "3sigma"``). ``hoads rows`` reads the statistic for the schematic column (rows.test: rows-3sigma-*, rows-statistic-*). The sizing's power target is the row less three sigma of the spread (sigma/mean 0.019 at that point in the sign-off run of a3374f7, a commit of an earlier session that is not in main's history) and less the power that extraction adds there. Extraction took 0.58 mW off in that run, and a lower power is not taken as room. The clean-clone CI run of 1e43a2c gave sigma/mean 0.0188 there and extraction took 0.60 mW off. The figure after extraction stands in doc/datasheet.md.
    * - SB4 the whole-grid search picks terminations whose ring decay nothing checks
      - each candidate held to the step response and to mu with the lead, with 2 dB of margin for extraction
      - The issue "General generators, and the sizing across specs".
@@ -111,7 +111,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The issue "Stable with a ground lead, and flat to 9.4 GHz". The rows and their bench are not written yet, and their locked pending rows are left out of signoff/pending until then, as for SB3.
    * - SB8 the bias spreads 11 % under mismatch
      - a bias whose current spread is a few per cent, with the requested NMOS mirror
-     - A comparator holds the drop across Rd at the drop across a sense reference Rx. An ``sg13_lv_nmos`` mirror of the core current sinks that current through Rx and sets the comparator's tail and the drive node's sink. The core is made of separate devices, 4 of Nx=1 against 16 of Nx=10. ``hoads spread`` on the extracted block at the typical corner, 27 C and 2.2 V gave a supply current sigma/mean of 10.60 % before (9280240) and 2.03 % after (9372bed), each with the share of every device group (sizing report, Bias section). The core current agrees with delta VBE over Rp within 2.3 % at 27 C and 3.8 % at 125 C (the same section).
+     - A comparator holds the drop across Rd at the drop across a sense reference Rx. An ``sg13_lv_nmos`` mirror of the core current sinks that current through Rx and sets the comparator's tail and the drive node's sink. The core is made of separate devices, 4 of Nx=1 against 16 of Nx=10. ``hoads spread`` on the extracted block at the typical corner, 27 C and 2.2 V gave a supply current sigma/mean of 10.60 % before (9280240) and 2.03 % after (1e43a2c, the same figures as an earlier session's run of 9372bed, a commit that is not in main's history), each with the share of every device group (sizing report, Bias section). The core current agrees with delta VBE over Rp within 2.3 % at 27 C and 3.8 % at 125 C (the same section).
    * - SB9 one sign-off run writes 5.4 GB of waveforms
      - the startup bench saves only the supply current and the lv MOS terminal voltages
      - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. In ``signoff sim signoff/distributed_lna.toml startup --corner typical`` on the extracted block, run with the deck before and after the change on d092f5d, one run folder (27 C, 2.0 V) fell from 124.5 MB to 2.1 MB, and values.csv and every post log of the nine points were the same. build/ held 5.8 GB after the CI run of b00a67a, 5.4 GB of it the spec check, and 332 MB after the sign-off run of d7844e1, 192 MB of it the spec check.

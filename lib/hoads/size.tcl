@@ -11,10 +11,12 @@ namespace eval hoads::size {
     variable cutoff_ratio 1.2
 
     # The power row's worst point leaves room for three sigma of the supply current's spread under
-    # mismatch and for what extraction added to the power there. The sign-off run of a3374f7 (its
-    # startup bench stopped at two points) gave sigma/mean 0.0189 at the fast corner, 125 C, 2.2 V (pdc_mismatch,
-    # 25.38 to 28.42 mW about the mean), and extraction took 0.58 mW off the 27.75 mW of the sizing's
-    # own run there. A lower power after extraction is not taken as room, so the offset stays 0.
+    # mismatch and for what extraction added to the power there. The sign-off run of a3374f7, a commit
+    # of an earlier session that is not in main's history (its startup bench stopped at two points),
+    # gave sigma/mean 0.0189 at the fast corner, 125 C, 2.2 V (pdc_mismatch, 25.38 to 28.42 mW about
+    # the mean), and extraction took 0.58 mW off the 27.75 mW of the sizing's own run there. The CI
+    # run of 1e43a2c gave 0.0188 (25.91 to 29.01 mW), and extraction took 0.60 mW off the schematic's
+    # 28.33 mW. A lower power after extraction is not taken as room, so the offset stays 0.
     variable spread_sigma 0.019
     variable extraction_offset 0.0
     # the trim of the sense reference at that point: runs, and the share above the target it allows
@@ -856,7 +858,7 @@ proc hoads::size::report {facts} {
 
     lappend out "## Current, feed and cell" ""
     lappend out "The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The bias holds the drop across Rd at the drop across its sense reference Rx, so the cells' current follows Rd over the corners and the headroom is the same at every corner. The current is the smaller of two. The first is the power target at [plain [dict get $spec vdd_high]] V and [plain [dict get $spec temp_high]] C, less the reference and an allowance of [milli $bias_allowance] mA for the bias, taken where Rd is least (res bcs) and carried to the typical Rd. The second is the current that leaves $vce_floor V for each HBT at [plain [dict get $spec vdd_low]] V across the typical Rd." ""
-    lappend out "The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean [format %.3f $spread_sigma]) and less [milli $extraction_offset] mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. A power that extraction lowers is not taken as room." ""
+    lappend out "The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean [format %.3f $spread_sigma]) and less [milli $extraction_offset] mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7, a commit of an earlier session that is not in main's history: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. The CI run of 1e43a2c gave 25.91 to 29.01 mW (sigma/mean 0.0188), and extraction took 0.60 mW off the schematic's 28.33 mW there. A power that extraction lowers is not taken as room." ""
     lappend out [table {figure value} [list \
         [list "power target at the worst point" "[two [expr {$pdc_target * 1e3}]] mW"] \
         [list "current within the power target where Rd is least, both cells" "[milli [expr {($power_current - $bias_allowance) / (1.0 + 0.5 / [dict get $chosen emitters])}]] mA"] \

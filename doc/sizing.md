@@ -31,7 +31,7 @@ The line cutoff is placed at 1.2 times the upper band edge. Each section is size
 
 The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The bias holds the drop across Rd at the drop across its sense reference Rx, so the cells' current follows Rd over the corners and the headroom is the same at every corner. The current is the smaller of two. The first is the power target at 2.2 V and 125 C, less the reference and an allowance of 0.950 mA for the bias, taken where Rd is least (res bcs) and carried to the typical Rd. The second is the current that leaves 0.6 V for each HBT at 1.8 V across the typical Rd.
 
-The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean 0.019) and less 0.000 mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. A power that extraction lowers is not taken as room.
+The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean 0.019) and less 0.000 mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7, a commit of an earlier session that is not in main's history: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. The CI run of 1e43a2c gave 25.91 to 29.01 mW (sigma/mean 0.0188), and extraction took 0.60 mW off the schematic's 28.33 mW there. A power that extraction lowers is not taken as room.
 
 | figure | value |
 | --- | --- |
@@ -141,7 +141,7 @@ The extracted block of 9280240, before the servo bias:
 | resistors | 12 | 20.302 | 0.061 | 0.30 % | 20.16, 20.45 |
 | other | 23 | 20.329 | 0.014 | 0.07 % | 20.31, 20.36 |
 
-The extracted block of 9372bed:
+The extracted block of 1e43a2c:
 
 | devices with mismatch | devices | mean (mW) | sigma (mW) | sigma/mean | least, most (mW) |
 | --- | --- | --- | --- | --- | --- |
