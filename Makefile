@@ -82,8 +82,6 @@ build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl
 	    | $(MAGIC) > build/log/$*.extract.log 2>&1 || (tail -20 build/log/$*.extract.log; exit 1)
 	tclsh hoads extract $*
 
-# the wiring capacitance of the line nodes, which the sizing takes off the padding; it is
-# committed, and taken again by hand after a change of the block layout
 # the supply current's spread under mismatch by device group, on the extracted block, for the sizing report
 .PHONY: spread
 spread: build/extract/distributed_lna.spice
@@ -103,6 +101,8 @@ crossing: extract netlists
 	tclsh benches/crossing_table.tcl "the extracted block of $$(git rev-parse --short HEAD)" \
 	    $(foreach point,$(CROSSING),build/crossing/$(firstword $(subst :, ,$(point)))/spec/values.csv)
 
+# the wiring capacitance of the line nodes, which the sizing takes off the padding; it is
+# committed, and taken again by hand after a change of the block layout
 .PHONY: wiring
 wiring: build/extract/distributed_lna.spice
 	tclsh hoads wiring
