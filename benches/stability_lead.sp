@@ -1,0 +1,21 @@
+* stability bench of distributed_lna with a shared ground lead: S-parameters from 1 MHz to 300 GHz
+* and a current step at the input at 0.5 ns
+* Both ports and the supply take the bench ground as their reference, and the block's ground reaches
+* it through the lead, which stands for the ground pads and return of a probe or a package. The supply
+* comes through one bond wire, 1 nH, as in the stability bench.
+.param lead=50p
+Vcc supply 0 {vdd}
+Lsupply supply vcc 1n
+Llead chip 0 {lead}
+Xdut in out vcc chip distributed_lna
+Vp1 in 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
+Istep 0 in pwl(0 0 0.5n 0 0.51n 1m)
+.control
+set wr_singlescale
+sp dec 50 1meg 300g
+wrdata stability.txt s_1_1 s_2_1 s_1_2 s_2_2
+tran 1p 4n
+wrdata step.txt v(out)
+.endc
+.end
