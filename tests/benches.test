@@ -9,14 +9,19 @@ configure {*}$argv
 
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set cases [file join $root tests cases benches]
+source [file join $root lib hoads measure.tcl]
 set env(OMP_NUM_THREADS) 1
 set env(OMP_WAIT_POLICY) PASSIVE
 set env(PDK) ihp-sg13g2
 
+# the lead bench takes the figures of the stability bench
+set posts [dict create stability_lead stability]
+
 # A bench deck as signoff runs it, with a known circuit in place of the block at the typical
 # corner, then its figures from benches/figures.tcl: a dict of what the script printed.
-proc bench {name kind netlist {temperature 27}} {
-    global root kit cases rundir
+# parameters replaces the value of each named .param line of the deck, which must hold it.
+proc bench {name kind netlist {temperature 27} {parameters {}}} {
+    global root kit cases rundir posts
     set folder [file join $rundir $name]
     file delete -force $folder
     file mkdir $folder
@@ -25,6 +30,13 @@ proc bench {name kind netlist {temperature 27}} {
     set channel [open [file join $root benches $kind.sp]]
     set body [lrange [split [read $channel] \n] 1 end]
     close $channel
+    dict for {parameter value} $parameters {
+        set found [lsearch -all -regexp $body "^\\.param $parameter="]
+        if {[llength $found] != 1} {
+            error "$kind.sp has [llength $found] .param lines for $parameter, not one"
+        }
+        lset body [lindex $found 0] ".param $parameter=$value"
+    }
     set channel [open [file join $folder run.sp] w]
     puts $channel [join [list "* $kind bench on [file rootname $netlist]" \
         ".lib [file join $models cornerMOSlv.lib] mos_tt" ".lib [file join $models cornerHBT.lib] hbt_typ" \
@@ -39,7 +51,8 @@ proc bench {name kind netlist {temperature 27}} {
     if {$status} {
         error "ngspice failed in $folder: $message"
     }
-    set output [exec [info nameofexecutable] [file join $root benches figures.tcl] $kind $folder \
+    set post [expr {[dict exists $posts $kind] ? [dict get $posts $kind] : $kind}]
+    set output [exec [info nameofexecutable] [file join $root benches figures.tcl] $post $folder \
         [file join $cases $netlist] 2>@1]
     set figures [dict create]
     foreach line [split $output \n] {
@@ -52,6 +65,129 @@ proc bench {name kind netlist {temperature 27}} {
 
 proc near {value reference tolerance} {
     expr {abs($value - $reference) <= $tolerance}
+}
+
+# complex numbers as {real imaginary}
+namespace eval complex {}
+
+proc complex::sum {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc complex::difference {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc complex::product {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc complex::quotient {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+proc complex::magnitude {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc complex::conjugate {a} {
+    list [lindex $a 0] [expr {-[lindex $a 1]}]
+}
+
+# The stage of lead.spice by hand, or turned round as in lead_reversed.spice: its Z parameters to
+# vss, then the common ground impedance added to all four, then S at 50 ohm. The common impedance
+# is the lead in parallel with the supply's return, Rb and the 1 nH bond wire to the bench's source.
+proc lead_stage {frequency lead {gm 40e-3} {reversed 0}} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set lowpass [list 1.0 [expr {$omega * 10.0 * 0.1e-12}]]
+    set y11 [complex::sum [list [expr {1.0 / 300}] 0.0] \
+        [complex::quotient [list 0.0 [expr {$omega * 0.1e-12}]] $lowpass]]
+    set y21 [complex::quotient [list [expr {-$gm}] 0.0] $lowpass]
+    set y22 [list [expr {1.0 / 40}] 0.0]
+
+    set z11 [complex::quotient {1.0 0.0} $y11]
+    set z12 {0.0 0.0}
+    set z21 [complex::quotient [complex::product {-1.0 0.0} $y21] [complex::product $y11 $y22]]
+    set z22 [complex::quotient {1.0 0.0} $y22]
+    if {$reversed} {
+        lassign [list $z22 $z21 $z12 $z11] z11 z12 z21 z22
+    }
+
+    set common {0.0 0.0}
+    if {$lead > 0} {
+        set wire [list 0.0 [expr {$omega * $lead}]]
+        set supply [list 1e3 [expr {$omega * 1e-9}]]
+        set common [complex::quotient [complex::product $wire $supply] [complex::sum $wire $supply]]
+    }
+    foreach name {z11 z12 z21 z22} {
+        set $name [complex::sum [set $name] $common]
+    }
+
+    set z0 {50.0 0.0}
+    set loop [complex::product $z12 $z21]
+    set denominator [complex::difference \
+        [complex::product [complex::sum $z11 $z0] [complex::sum $z22 $z0]] $loop]
+    set s11 [complex::quotient [complex::difference \
+        [complex::product [complex::difference $z11 $z0] [complex::sum $z22 $z0]] $loop] $denominator]
+    set s22 [complex::quotient [complex::difference \
+        [complex::product [complex::sum $z11 $z0] [complex::difference $z22 $z0]] $loop] $denominator]
+    set s21 [complex::quotient [complex::product {100.0 0.0} $z21] $denominator]
+    set s12 [complex::quotient [complex::product {100.0 0.0} $z12] $denominator]
+    list $s11 $s21 $s12 $s22
+}
+
+# Edwards-Sinsky mu of each port
+proc edwards_sinsky {s11 s21 s12 s22} {
+    set loop [complex::product $s12 $s21]
+    set determinant [complex::difference [complex::product $s11 $s22] $loop]
+    set first [expr {(1.0 - [complex::magnitude $s11] ** 2) / ([complex::magnitude [complex::difference \
+        $s22 [complex::product $determinant [complex::conjugate $s11]]]] + [complex::magnitude $loop])}]
+    set second [expr {(1.0 - [complex::magnitude $s22] ** 2) / ([complex::magnitude [complex::difference \
+        $s11 [complex::product $determinant [complex::conjugate $s22]]]] + [complex::magnitude $loop])}]
+    list $first $second
+}
+
+# the frequencies of sp dec 50 1meg 300g
+proc sweep {} {
+    set frequencies {}
+    for {set index 0} {1e6 * 10.0 ** ($index / 50.0) <= 300e9 * (1.0 + 1e-9)} {incr index} {
+        lappend frequencies [expr {1e6 * 10.0 ** ($index / 50.0)}]
+    }
+    return $frequencies
+}
+
+# least mu of the stage by hand over the sweep, with its frequency, both ports' mu and S there
+proc lead_mu {lead {gm 40e-3} {reversed 0}} {
+    set least {}
+    foreach frequency [sweep] {
+        set parameters [lead_stage $frequency $lead $gm $reversed]
+        set value [tcl::mathfunc::min {*}[edwards_sinsky {*}$parameters]]
+        if {$least eq {} || $value < [lindex $least 0]} {
+            set least [list $value $frequency [edwards_sinsky {*}$parameters] $parameters]
+        }
+    }
+    return $least
+}
+
+# the row of the bench's stability.txt at one frequency, as S11 S21 S12 S22
+proc bench_sparameters {name frequency} {
+    global rundir
+    foreach row [hoads::measure::table [file join $rundir $name stability.txt] 9] {
+        if {abs([lindex $row 0] / $frequency - 1.0) < 1e-6} {
+            lassign $row - r11 i11 r21 i21 r12 i12 r22 i22
+            return [list [list $r11 $i11] [list $r21 $i21] [list $r12 $i12] [list $r22 $i22]]
+        }
+    }
+    error "stability.txt of $name has no row at $frequency Hz"
 }
 
 # a 50 ohm resistor between the ports: S11 = S22 = 1/3 (-9.542 dB), S21 = S12 = 2/3 (-3.522 dB)
@@ -79,6 +215,51 @@ test stability-pad {the stability bench reads mu of a matched pad as 4} -body {
 # the step the output is 20 log(e) x 8 = 69.5 dB down; the 10 ps edge costs under 0.2 dB
 test stability-decay {the stability bench reads the decay of a coupling capacitor within 0.5 dB} -body {
     set value [dict get [bench coupling stability coupling.spice] ring_decay_db]
+    list [near $value 69.5 0.5] [format %.1f $value]
+} -match glob -result {1 *}
+
+# The stage of lead.spice is unilateral, so its only feedback is the 50 pH lead, which brings mu
+# below 1 near 42 GHz. The bench and the hand figures solve the same linear network and agree to
+# about 1e-6. The tolerance of 1e-3 on mu and 1e-4 on each S-parameter still fails a doubled lead
+# (mu 0.372), no lead (1.400), a reversed gm (1.116) or swapped ports (S11 for S22).
+test stability-lead {the lead bench reads mu and S of a stage with a common lead as the hand figures} -body {
+    lassign [lead_mu 50e-12] hand frequency ports sparameters
+    set value [dict get [bench lead stability_lead lead.spice] mu_min]
+    set rows [hoads::measure::table [file join $rundir lead stability.txt] 9]
+    set grid [lmap row $rows reference [sweep] {expr {abs([lindex $row 0] / $reference - 1.0) < 1e-6}}]
+    set agree [lmap computed $sparameters written [bench_sparameters lead $frequency] {
+        expr {[complex::magnitude [complex::difference $computed $written]] < 1e-4}
+    }]
+    list [near $value $hand 1e-3] [format %.4f $hand] [format %.4g $frequency] \
+        [expr {[llength $rows] == [llength [sweep]] && 0 ni $grid}] $agree
+} -result {1 0.9345 4.169e+10 1 {1 1 1 1}}
+
+# with no lead the stage is unilateral, and mu is 1 / |S11| = 1.4 of the 300 ohm input
+test stability-lead-zero {the lead bench with the lead set to zero reads the hand figure of no lead} -body {
+    set hand [lindex [lead_mu 0] 0]
+    set value [dict get [bench lead_zero stability_lead lead.spice 27 {lead 0}] mu_min]
+    list [near $value $hand 1e-3] [format %.4f $hand] [expr {abs($value - [lindex [lead_mu 50e-12] 0]) > 0.1}]
+} -result {1 1.4000 1}
+
+# Turning the stage round swaps mu of the two ports, so their least is the same as before and only
+# S11 and S22 show the turn.
+test stability-lead-reversed {the lead bench reads the reversed stage as the hand figures} -body {
+    lassign [lead_mu 50e-12 40e-3 1] hand frequency ports sparameters
+    set value [dict get [bench lead_reversed stability_lead lead_reversed.spice] mu_min]
+    set written [bench_sparameters lead_reversed $frequency]
+    set agree [lmap computed $sparameters simulated $written {
+        expr {[complex::magnitude [complex::difference $computed $simulated]] < 1e-4}
+    }]
+    set forward [lindex [lead_stage $frequency 50e-12] 0]
+    list [near $value $hand 1e-3] [format %.4f $hand] [lmap port $ports {format %.4f $port}] $agree \
+        [expr {[complex::magnitude [complex::difference [lindex $written 0] $forward]] > 0.1}]
+} -result {1 0.9345 {0.9798 0.9345} {1 1 1 1} 1}
+
+# No current of the coupling capacitor returns through the lead, so the decay is the 69.5 dB of
+# stability-decay. The stage of lead.spice has time constants of a few picoseconds, so its output at
+# 2 ns is at the simulator's floor and has no hand figure.
+test stability-lead-decay {the lead bench reads the decay of a coupling capacitor within 0.5 dB} -body {
+    set value [dict get [bench coupling_lead stability_lead coupling.spice] ring_decay_db]
     list [near $value 69.5 0.5] [format %.1f $value]
 } -match glob -result {1 *}
 
