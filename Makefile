@@ -101,6 +101,21 @@ crossing: extract netlists
 	tclsh benches/crossing_table.tcl "the extracted block of $$(git rev-parse --short HEAD)" \
 	    $(foreach point,$(CROSSING),build/crossing/$(firstword $(subst :, ,$(point)))/spec/values.csv)
 
+# the lead bench at the typical corner, 27 C and 2 V against the inductance of the shared ground
+# lead, into the entry LEAD_KEY of layout/lead_sweep.tcl, which the sizing report prints
+LEADS := 0 20p 50p 100p
+LEAD_KEY ?= after
+.PHONY: lead-sweep
+lead-sweep: extract netlists
+	@mkdir -p build/log
+	for lead in $(LEADS); do \
+	    signoff sim signoff/distributed_lna.toml stability_lead --corner typical --at temp=27 --at vdd=2.0 \
+	        --at lead=$$lead --out build/lead/$$lead > build/log/lead.$$lead.log 2>&1 \
+	        || { tail -20 build/log/lead.$$lead.log; exit 1; }; \
+	done
+	tclsh hoads lead layout/lead_sweep.tcl $(LEAD_KEY) "the extracted block of $$(git rev-parse --short HEAD)" \
+	    $(LEADS:%=build/lead/%/spec/values.csv)
+
 # the wiring capacitance of the line nodes, which the sizing takes off the padding; it is
 # committed, and taken again by hand after a change of the block layout
 .PHONY: wiring
@@ -125,7 +140,7 @@ clean:
 
 # the rows before extraction on the schematic at every corner and point, by signoff sim, held to
 # their limits by hoads rows; binding once the block's layout ends signoff's ROW/schematic items
-BENCHES := dc startup sparam bandedge noise stability compression
+BENCHES := dc startup sparam bandedge noise stability stability_lead compression
 .PHONY: schematic-rows
 schematic-rows: netlists
 	@mkdir -p build/log

@@ -13,7 +13,7 @@ Rl out 0 50
 .control
 set wr_singlescale
 echo "levels = -35 -30 -25 -20 -15 -10 -5 0" > levels.txt
-tran 0.5p 26.667n
+tran 2p 26.667n
 linearize v(out)
 wrdata drive.txt v(out)
 .endc

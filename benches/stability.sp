@@ -17,7 +17,7 @@ Istep chip in pwl(0 0 0.5n 0 0.51n 1m)
 set wr_singlescale
 sp dec 50 1meg 300g
 wrdata stability.txt s_1_1 s_2_1 s_1_2 s_2_2
-tran 1p 4n
+tran 2p 4n
 let output = v(out) - v(chip)
 wrdata step.txt output
 .endc

@@ -17,7 +17,13 @@ foreach {pad line} {pad_collector d pad_base b} {
     }
 }
 
+lassign [hoads::netlist::rppd_size [dict get $sizes input_damping] [dict get $sizes damping_width]] damp_w damp_l
+
 pcells $cell [list \
+    damp_rppd rppd [list w ${damp_w}u l ${damp_l}u b 0] \
+    damp_top via_stack {b_layer Metal1 t_layer TopMetal1 vn_columns 4 vn_rows 4 vt1_columns 2 vt1_rows 2} \
+    damp_low via_stack {b_layer Metal1 t_layer Metal2 vn_columns 4 vn_rows 2} \
+    damp_far via_stack {b_layer Metal2 t_layer TopMetal1 vn_columns 4 vn_rows 4 vt1_columns 2 vt1_rows 2} \
     strip_stack via_stack [wide_stack 18] \
     sub_stack via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 4} \
     ground_stack via_stack {b_layer Metal2 t_layer Metal5 vn_columns 10 vn_rows 9} \
@@ -229,6 +235,22 @@ place b0_stack block_stack [expr {$b0_left + 7}] -31.5
 rect metal6 $b0_left [expr {-$trunk_high}] $b0_right [expr {-$trunk_low}]
 mark b0 metal6 [expr {$b0_right - 2}] [expr {-($trunk_low + $trunk_high) / 2.0}]
 
+# damping resistor across Lb1, left of its leads under the b0 trunk
+# Its upper head goes up to b0, and its lower head reaches b1 on Metal2 under both leads and the
+# substrate strip, right of LB.
+set damp_x -20.0
+set damp_y -37.5
+place XRdi damp_rppd $damp_x $damp_y
+set damp_middle [expr {$damp_x + $damp_w / 2.0}]
+rect metal1 [expr {$damp_x + 0.02}] [expr {$damp_y + $damp_l}] [expr {$damp_x + $damp_w - 0.02}] -30.0
+place damp_b0 damp_top $damp_middle -31.0
+rect metal1 [expr {$damp_x + 0.02}] -40.0 [expr {$damp_x + $damp_w - 0.02}] $damp_y
+place damp_b1_low damp_low $damp_middle -39.2
+set far_x 14.0
+rect metal2 [expr {$damp_middle - 1.0}] -40.0 [expr {$far_x + 1.0}] -38.4
+rect metal2 [expr {$far_x - 1.0}] -40.0 [expr {$far_x + 1.0}] -30.0
+place damp_b1 damp_far $far_x -31.0
+
 # bias, turned left to right below the drain termination, its core towards the channel
 set bias_x -160.0
 set bias_y -101.27
@@ -298,6 +320,8 @@ instance_record XCin {a in b b0}
 instance_record XLb1 {LA b0 LB b1 sub vss}
 instance_record XLb2 {LA b1 LB b2 sub vss}
 instance_record XLb3 {LA b2 LB b3 sub vss}
+device XRdi b1 b0 vss rppd w=${damp_w}u l=${damp_l}u b=0
+rppd_points XRdi $damp_x $damp_y $damp_w $damp_l
 if {"b" in $pads} {
     instance_record XCpb1 {a b1 b vss}
     instance_record XCpb2 {a b2 b vss}

@@ -304,7 +304,7 @@ test write-deterministic {two folders receive the same files, and no file names 
         }
     }
     list [expr {[lindex $files 0] eq [lindex $files 1]}] [llength [lindex $files 0]] $differing
-} -result {1 10 {}}
+} -result {1 12 {}}
 
 # xschem netlist against the descriptions
 test netlist-subckt {the xschem netlist holds every cell with the ports in order} -body {
@@ -320,7 +320,7 @@ test netlist-subckt {the xschem netlist holds every cell with the ports in order
         }
     }
     list [regexp {IS MISSING} $text] [lsort [dict keys $found]] $wrong
-} -result {0 {bias distributed_lna drain_termination gain_cell gate_termination} {}}
+} -result {0 {bias distributed_lna drain_termination gain_cell gate_termination pad_collector} {}}
 
 test netlist-instances {every instance has the model, nets and values of the tool's own netlist} -body {
     set found [spice_cells [contents [generated]]]

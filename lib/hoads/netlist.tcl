@@ -96,9 +96,9 @@ proc hoads::netlist::capacitor {name a b capacitance} {
     instance $name cap_cmim [list $a $b] [list w ${side}u l ${side}u m $units]
 }
 
-proc hoads::netlist::resistor {name a b resistance width} {
+proc hoads::netlist::resistor {name a b resistance width {substrate vss}} {
     lassign [rppd_size $resistance $width] width length
-    instance $name rppd [list $a $b vss] [list w ${width}u l ${length}u b 0 m 1]
+    instance $name rppd [list $a $b $substrate] [list w ${width}u l ${length}u b 0 m 1]
 }
 
 proc hoads::netlist::npn {name c b e nx} {
@@ -216,6 +216,7 @@ proc hoads::netlist::block_cell {sizes} {
     set instances [list \
         [capacitor XCin in b0 $block_in] \
         [spiral XLb1 b0 b1 $half] \
+        [resistor XRdi b1 b0 $input_damping $damping_width] \
         [spiral XLb2 b1 b2 $full] \
         [spiral XLb3 b2 b3 $half]]
     if {$pad_base >= [mim_least]} {
@@ -234,7 +235,7 @@ proc hoads::netlist::block_cell {sizes} {
         [spiral XLd2 d1 d2 $full] \
         [spiral XLd3 d2 d3 $half]
     if {$pad_collector >= [mim_least]} {
-        lappend instances [capacitor XCpd1 d1 vss $pad_collector] [capacitor XCpd2 d2 vss $pad_collector]
+        lappend instances [instance XCpd1 pad_collector {d1 vss} {} cell] [instance XCpd2 pad_collector {d2 vss} {} cell]
     }
     lappend instances \
         [capacitor XCout d3 out $block_out] \
@@ -249,11 +250,20 @@ proc hoads::netlist::spiral_cells {sizes} {
     }
 }
 
-# the block's DC block and padding capacitors as cells of their own, for their layouts; a padding
-# that the block leaves out has no cell
+# The collector padding sits on a resistor to vss, which damps the collector line's rise near
+# cutoff; the block instances it as a cell.
+proc hoads::netlist::pad_collector {sizes} {
+    dict with sizes {}
+    dict create name pad_collector ports {a b} instances [list \
+        [capacitor XC a m $pad_collector] \
+        [resistor XR m b $pad_damping $resistor_width b]]
+}
+
+# the block's DC block and base padding capacitors as cells of their own, for their layouts; a
+# padding that the block leaves out has no cell
 proc hoads::netlist::capacitor_cells {sizes} {
     set cells {}
-    foreach name {dc_block pad_base pad_collector} key {block_in pad_base pad_collector} {
+    foreach name {dc_block pad_base} key {block_in pad_base} {
         if {[dict get $sizes $key] >= [mim_least]} {
             lappend cells [dict create name $name ports {a b} instances [list [capacitor XC a b [dict get $sizes $key]]]]
         }
@@ -267,7 +277,11 @@ proc hoads::netlist::cells {sizes} {
     if {[dict exists $sizes nx_first] && [dict get $sizes nx_first] != [dict get $sizes nx]} {
         lappend cells [gain_cell gain_cell_first [dict get $sizes nx_first]]
     }
-    lappend cells [gate_termination $sizes] [drain_termination $sizes] [bias $sizes] [block_cell $sizes]
+    lappend cells [gate_termination $sizes] [drain_termination $sizes] [bias $sizes]
+    if {[dict get $sizes pad_collector] >= [mim_least]} {
+        lappend cells [pad_collector $sizes]
+    }
+    lappend cells [block_cell $sizes]
     return $cells
 }
 

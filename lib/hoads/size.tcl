@@ -87,9 +87,18 @@ namespace eval hoads::size {
     # the slow corner, 125 C and 1.8 V, and 20 pF gave 43 dB. After extraction 25.7 pF, a
     # tenth of Rg2, still gave 39.6 dB there, so the capacitor after Rg2 takes 0.12 of it. At an
     # eighth the search moved to Rg2 of 30 ohm, which rang longer.
-    variable block_reactance 0.25
+    variable block_reactance 0.35
     variable decouple_reactance 0.1
     variable termination_reactance 0.12
+
+    # Damping of the lines near cutoff, where 50 pH of ground lead shared with the ports left the
+    # block conditionally stable: above the base line's cutoff its input turned into a near
+    # lossless reflector while S21 was still high. A resistor across the first base-line spiral
+    # keeps the input lossy there, and one under each collector padding capacitor, with its
+    # corner at the upper band edge, takes the collector line's rise away. With 5 times the
+    # source and the corner at the line cutoff mu stayed at 0.93 (Design attempts).
+    variable input_damping_ratio 4.0
+    variable damping_width 2
 
     # The supply is taken to reach the chip through 1 nH of bond wire, as the stability bench
     # assumes. Its resonance with the supply decoupling is damped by a series resistor of the
@@ -489,6 +498,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     variable block_reactance
     variable decouple_reactance
     variable termination_reactance
+    variable input_damping_ratio
+    variable damping_width
     variable targets
     variable search_margin
     variable termination_grid
@@ -507,6 +518,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set model [file join $root models spiral.lib]
     set wiring [hoads::wiring::allowance [file join $root layout wiring.tcl]]
     set spreads [lmap name {spread_before spread} {hoads::spread::record [file join $root layout $name.tcl]}]
+    set lead_sweeps [hoads::lead::record [file join $root layout lead_sweep.tcl]]
     file mkdir $build
     set pi [expr {acos(-1)}]
     set hot [expr {[dict get $spec temp_high] + 273.15}]
@@ -621,6 +633,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         half [dict get $half geometry] full [dict get $full geometry] \
         block_in $block block_out $block pad_base $pad_base pad_collector $pad_collector \
         rd $rl resistor_width $resistor_width decouple $decouple \
+        input_damping [expr {$input_damping_ratio * $rs}] damping_width $damping_width \
+        pad_damping [expr {1.0 / (2.0 * $pi * [dict get $spec band_high_hz] * $pad_collector)}] \
         supply_damping [expr {sqrt($supply_lead / $decouple)}] \
         bias $bias]
 
@@ -737,7 +751,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         reference_current $reference_current cell $cell hot_cell $hot_cell full_spiral $full half_spiral $half \
         ends $ends wiring $wiring wiring_base $wiring_base wiring_collector $wiring_collector sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
         noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted \
-        clean $clean halved $halved drop $drop hand $hand spreads $spreads core_ratio $core_ratio search_points $search_points grid_size $grid_size]
+        clean $clean halved $halved drop $drop hand $hand spreads $spreads lead_sweeps $lead_sweeps core_ratio $core_ratio search_points $search_points grid_size $grid_size]
     hoads::write_file $report_path [report $facts]
     return $facts
 }
@@ -829,6 +843,8 @@ proc hoads::size::report {facts} {
     variable knee_share
     variable targets
     variable search_margin
+    variable input_damping_ratio
+    variable block_reactance
     dict with facts {}
     dict with sizes {}
     set out {}
@@ -908,6 +924,8 @@ proc hoads::size::report {facts} {
         [list "Rg1, Rg2, Rd" "[plain $rg1] ohm, [plain $rg2] ohm, [plain $rd] ohm (rppd, $resistor_width um wide or wider)"] \
         [list "base padding" [dict get $padding pad_base]] \
         [list "collector padding" [dict get $padding pad_collector]] \
+        [list "damping under each collector padding" "[two $pad_damping] ohm (rppd $resistor_width um wide)"] \
+        [list "damping across Lb1" "[plain $input_damping] ohm (rppd $damping_width um wide)"] \
         [list "spiral ends at each node" "[femto $ends] fF"] \
         [list "wiring of the base and collector line nodes" "[femto $wiring_base] fF, [femto $wiring_collector] fF"] \
         [list "DC blocks" "[pico $block_in] pF"] \
@@ -915,6 +933,14 @@ proc hoads::size::report {facts} {
         [list "decoupling after Rg2" "[pico $termination_decouple] pF"] \
         [list "supply damping in series with the decoupling" "[two $supply_damping] ohm"] \
         [list "reference" "npn13G2 Nx=$nx_ref, mirror ratio [expr {$nx * $devices}]"]]] ""
+    lappend out "### Damping and the ground lead" ""
+    lappend out "A ground lead shared by the block and both ports closes a loop through the cells, and the lines peak near their cutoff. Above the base line's cutoff the input turns into a nearly lossless reflector while S21 is still high, so a few tens of pH made the block conditionally stable. The resistor across Lb1 is [format %g $input_damping_ratio] times the source impedance, which is [format %g $input_damping_ratio] times the reactance of the half spiral at the line cutoff, so the input stays lossy there and Lb1 shorts it in the band. The resistor under each collector padding capacitor has its corner at the upper band edge, which takes the collector line's rise near cutoff away. The DC blocks have a reactance of [format %g $block_reactance] of the port impedance at the lower band edge, so that the step response decays within 2 ns against the lower peak of the damped lines." ""
+    lappend out "The stability_lead bench at the typical corner, 27 C and 2 V, against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl). Before is the block without the damping, after is the damped block." ""
+    set labels {}
+    dict for {key entry} $lead_sweeps {
+        lappend labels "$key is [dict get $entry label]"
+    }
+    lappend out "[string toupper [string index [join $labels {, }] 0]][string range [join $labels {, }] 1 end]." "" [join [hoads::lead::table $lead_sweeps] \n] ""
     dict with bias {}
     lappend out "## Bias" ""
     lappend out "The core current rises with absolute temperature: the Q2 group has [format %g [expr {double($core_q2 * $core_q2_nx) / $core_q1}]] times the emitters of the Q1 group ($core_q2 devices of Nx=$core_q2_nx against $core_q1 of Nx=1), and the difference of their base-emitter voltages falls across Rp. Each group is made of separate devices, because the kit draws an area spread of 10 % for each npn13G2 whatever its emitter count. M1 and M2 hold both branches equal. M4 copies the core current into the sg13_lv_nmos mirror Mn1, whose outputs sink it through the sense reference Rx (under the cascode Qc, which keeps Mn2's drain below 1.5 V), through the tail of the comparator Qa and Qb, and from the drive node (Mn4)." ""
@@ -1021,6 +1047,15 @@ proc hoads::size::report {facts} {
         {"the capacitor after Rg2 with a reactance of a tenth of Rg2 at the lower band edge, 25.7 pF" "after extraction the step response was 38.93 dB down after 2 ns at the slow corner, 125 C, 1.8 V (sign-off run of 6fe46a0), and 39.58 dB with the two changes above, in a hand run of the extraction of the uncommitted tree that became e487e63 with 0.1 still in place. The extraction of 0522aa7 with the padding reduced and the capacitor set to 0.8 of its area by hand gave 41.56 dB there" "a reactance of an eighth of Rg2"}
         {"a reactance of an eighth of Rg2, over every candidate of the grid" "the search took Rg2 of 15 ohm with Lg1 of 2 nH, 5 um wide in 3 turns, and the gate termination layout draws neither a resistor 13.5 um wide nor those leads" "the search leaves out the candidates that the layout does not draw"}
         {"a reactance of an eighth of Rg2, over the candidates that the layout draws" "the search took Rg1 of 60 ohm and Rg2 of 30 ohm with 13.7 pF, because the candidate of 50 and 20 ohm narrowly missed the search's ripple bound of 0.45 dB. The extraction of that tree, which was not committed, gave 38.04 dB in a hand run at the slow corner, 125 C, 1.8 V and a ripple of 1.01 dB at the slow corner, -40 C, 1.8 V" "a reactance of 0.12 of Rg2, 21.4 pF for 20 ohm, with which that candidate meets the bound by 0.004 dB: 41.06 dB (sign-off run of e7af7df)"}
+        {"the lines as drawn until 4b3fa79, judged on the stability_lead bench: ports on the bench ground, the block's ground behind 50 pH" "mu_min from -0.127 at the fast corner, -40 C, 2.2 V to 0.477 at the slow corner, 125 C, 1.8 V, least at 11 to 12 GHz in all 45 points (signoff sim of the extraction of 4b3fa79). Port 1 set the least: above the base line's cutoff S11 reached 0.96 in magnitude while S21 was still 14 dB, and 50 pH put S12 at -20 dB" "damping of the lines near cutoff, tried as in the rows below on the extraction of 4b3fa79 with elements added by hand, at the fast corner, -40 C, 2.2 V unless named (hand runs, not kept)"}
+        {"50 ohm under each collector padding capacitor alone" "mu_min 0.065 at 13.2 GHz; flat_to 11.6 GHz" "a resistor across Lb1 as well"}
+        {"250 ohm across Lb1 alone" "mu_min -0.012 at 11.5 GHz; S21 still peaked at 18.8 dB near 10.7 GHz" "both resistors"}
+        {"2 ohm in each common-emitter device's emitter" "mu_min 0.196 at the typical corner, 27 C, 2 V, with 0.83 dB less S21" "not taken"}
+        {"20 and 50 ohm in series with each cascode base" "mu_min 0.055 and -0.070 at the typical corner, 27 C, 2 V" "not taken"}
+        {"the base line cut off at 15.9 GHz (1.0 nH sections, less base padding) against the collector line's 12.72 GHz" "mu_min -0.417 at 13.2 GHz, and NF 0.26 dB higher at the slow corner, 125 C, 1.8 V" "not taken"}
+        {"300 ohm across every spiral of both lines" "mu_min at least 1, but flat_to 8.95 GHz and NF 4.37 dB at the slow corner, 125 C, 1.8 V" "damping at Lb1 and at the collector padding only"}
+        {"250 ohm across Lb1 and 50 ohm under the collector padding, DC blocks unchanged" "mu_min at least 1 at the five points tried, but the stability_lead step response was 39.51 dB down after 2 ns at the slow corner, 125 C, 1.8 V: the damped lines lowered the peak of the response and the tail of the DC blocks stayed" "DC blocks of 0.35 of the port impedance, which gave 44.94 dB there"}
+        {"this sizing with 5 times the source across Lb1 and the padding's corner at the line cutoff, 41.2 ohm" "mu_min 0.933 at 12.0 GHz at the fast corner, -40 C, 2.2 V (hand run of the extraction of the built tree, not committed)" "4 times the source, 200 ohm, and the corner at the upper band edge, 49.4 ohm: 1.087 in the same hand run of the extraction"}
     }] ""
     lappend out "## Verdict" ""
     if {$accepted} {

@@ -1,0 +1,2 @@
+# a record without the sweeps
+set something {}

@@ -1,0 +1,79 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+configure {*}$argv
+
+foreach library {files datasheet lead} {
+    source [file join $root lib hoads $library.tcl]
+}
+set cases [file join $root tests cases lead]
+
+proc case {args} {
+    global cases
+    lmap name $args {file join $cases $name}
+}
+
+test lead-sweep-rising {the sweep comes out by rising lead whatever the order of the runs} -body {
+    list [hoads::lead::sweep [case lead_100p.csv lead_20p.csv lead_0.csv]] \
+        [hoads::lead::sweep [case lead_0.csv lead_20p.csv lead_100p.csv]]
+} -result [lrepeat 2 {0.0 {1.00295 44.7597} 2e-11 {0.709267 44.6645} 1e-10 {-0.304163 44.2556}}]
+
+test lead-henry {a lead as written back, with and without a scale suffix} -body {
+    lmap text {0 0.0 20p 1e-10 2.5n} {format %g [hoads::lead::henry $text]}
+} -result {0 0 2e-11 1e-10 2.5e-09}
+
+test lead-henry-garbled {a suffix that is no scale is refused} -body {
+    hoads::lead::henry 20x
+} -returnCodes error -match glob -result {*20x is no inductance}
+
+test lead-sweep-no-ring {a lead with mu and no ring decay is refused} -body {
+    hoads::lead::sweep [case lead_0.csv no_ring.csv]
+} -returnCodes error -match glob -result {*no ring at lead 5e-11 H}
+
+test lead-sweep-no-lead {a run that did not set the lead is refused} -body {
+    hoads::lead::sweep [case no_lead.csv]
+} -returnCodes error -match glob -result {*no lead inductance at typical temp=27.0 vdd=2.0}
+
+test lead-sweep-bad-lead {a lead that is no inductance is refused} -body {
+    hoads::lead::sweep [case bad_lead.csv]
+} -returnCodes error -match glob -result {*no lead inductance at typical lead=20x*}
+
+test lead-sweep-twice {two runs at the same lead are refused} -body {
+    hoads::lead::sweep [case lead_20p.csv lead_20p_again.csv]
+} -returnCodes error -match glob -result {*a second stability_lead at lead 2e-11}
+
+test lead-sweep-other-bench {runs of another bench alone give no sweep} -body {
+    hoads::lead::sweep [case other_bench.csv]
+} -returnCodes error -match glob -result {*no figure of the stability_lead bench*}
+
+test lead-sweep-missing {a missing values file is refused} -body {
+    hoads::lead::sweep [case no_such.csv]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test lead-record-table {the table holds both entries, and a lead that one of them did not run} -body {
+    hoads::lead::table [hoads::lead::record [case record.tcl]]
+} -result {{| lead (pH) | mu, before | ring decay (dB), before | mu, after | ring decay (dB), after |} {| --- | --- | --- | --- | --- |} {| 0 | 1.003 | 44.76 | 1.200 | 45.00 |} {| 20 | 0.709 | 44.66 | not run | not run |} {| 50 | not run | not run | 1.080 | 44.00 |}}
+
+test lead-record-round-trip {the written record gives back its entries} -body {
+    set sweeps [hoads::lead::record [case record.tcl]]
+    set path [file join $root build tests lead record.tcl]
+    file mkdir [file dirname $path]
+    hoads::write_file $path [hoads::lead::file_text $sweeps test]
+    string equal [hoads::lead::record $path] $sweeps
+} -result 1
+
+test lead-record-unset {a file that sets no sweeps is refused} -body {
+    hoads::lead::record [case record_unset.tcl]
+} -returnCodes error -match glob -result {*holds no record of hoads lead}
+
+test lead-record-no-label {an entry without its label is refused} -body {
+    hoads::lead::record [case record_no_label.tcl]
+} -returnCodes error -match glob -result {*the entry before has no label or sweep}
+
+test lead-record-missing {a missing record is refused} -body {
+    hoads::lead::record [case no_such.tcl]
+} -returnCodes error -match glob -result {*cannot read*}
+
+cleanupTests

@@ -50,7 +50,7 @@ The sense reference Rx is then trimmed at the power row's worst point, the fast 
 | run | Rx | DC power (mW) |
 | --- | --- | --- |
 | 1 | 10622.40 ohm | 29.75 |
-| 2 | 10048.34 ohm | 28.33 |
+| 2 | 10048.93 ohm | 28.33 |
 
 The emitter count is the least of the candidates whose current per emitter stays below 0.5 of the knee and whose noise figure at 125 C by equation 3 (matched termination, base and emitter resistance of the wcs model) is within 4.2 dB. Cells of more than 10 emitters are devices of 10 in parallel, the most that the npn13G2 device takes. Currents rise with absolute temperature from the values at 125 C.
 
@@ -79,7 +79,7 @@ The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_ho
 
 ## Sizes
 
-The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (55.5, 46.7, 53.6 and 31.9 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
+The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (51.8, 47.0, 53.6 and 29.8 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
 
 | element | value |
 | --- | --- |
@@ -87,16 +87,33 @@ The padding of each line node is the section capacitance less the cell's capacit
 | full spiral | 1.251 nH, w 12.0 um, s 2.1 um, d 144.59 um, 2 turns, 2.86 ohm at 6 GHz |
 | half spiral | 0.626 nH, w 8.0 um, s 2.1 um, d 75.31 um, 2 turns, 2.35 ohm at 6 GHz |
 | Lg1 | 1.500 nH, w 8.0 um, s 2.1 um, d 161.89 um, 2 turns |
-| Rg1, Rg2, Rd | 50 ohm, 20 ohm, 50 ohm (rppd, 10 um wide or wider) |
-| base padding | 179.4 fF (cap_cmim 1 x 10.94 um square) |
-| collector padding | 303.4 fF (cap_cmim 1 x 14.22 um square) |
+| Rg1, Rg2, Rd | 40 ohm, 25 ohm, 50 ohm (rppd, 10 um wide or wider) |
+| base padding | 176.6 fF (cap_cmim 1 x 10.85 um square) |
+| collector padding | 304.0 fF (cap_cmim 1 x 14.24 um square) |
+| damping under each collector padding | 49.39 ohm (rppd 10 um wide) |
+| damping across Lb1 | 200 ohm (rppd 2 um wide) |
 | spiral ends at each node | 60.2 fF |
-| wiring of the base and collector line nodes | 104.4 fF, 89.7 fF |
-| DC blocks | 4.107 pF |
+| wiring of the base and collector line nodes | 107.2 fF, 89.1 fF |
+| DC blocks | 2.934 pF |
 | decoupling of the supply and the cascode base | 34.227 pF |
-| decoupling after Rg2 | 21.392 pF |
+| decoupling after Rg2 | 17.113 pF |
 | supply damping in series with the decoupling | 5.41 ohm |
 | reference | npn13G2 Nx=1, mirror ratio 20 |
+
+### Damping and the ground lead
+
+A ground lead shared by the block and both ports closes a loop through the cells, and the lines peak near their cutoff. Above the base line's cutoff the input turns into a nearly lossless reflector while S21 is still high, so a few tens of pH made the block conditionally stable. The resistor across Lb1 is 4 times the source impedance, which is 4 times the reactance of the half spiral at the line cutoff, so the input stays lossy there and Lb1 shorts it in the band. The resistor under each collector padding capacitor has its corner at the upper band edge, which takes the collector line's rise near cutoff away. The DC blocks have a reactance of 0.35 of the port impedance at the lower band edge, so that the step response decays within 2 ns against the lower peak of the damped lines.
+
+The stability_lead bench at the typical corner, 27 C and 2 V, against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl). Before is the block without the damping, after is the damped block.
+
+Before is the extracted block of 4b3fa79.
+
+| lead (pH) | mu, before | ring decay (dB), before |
+| --- | --- | --- |
+| 0 | 1.003 | 44.76 |
+| 20 | 0.709 | 44.66 |
+| 50 | 0.115 | 44.53 |
+| 100 | -0.304 | 44.26 |
 
 ## Bias
 
@@ -115,7 +132,7 @@ Rs2, Rs3, Rs4 and Rs7 take up the rest of the supply, so that no lv device sees 
 | M5, M6, M7 (sg13_lv_pmos) | w 4u, l 2u, m 2 |
 | M3 (sg13_lv_pmos) | w 4u, l 2u, m 21 |
 | Mn1 to Mn3, Mn4 (sg13_lv_nmos) | w 4u, l 4u, m 4, m 2 |
-| Rx, Rf | 10048.34 ohm |
+| Rx, Rf | 10048.93 ohm |
 | Qa, Qb | 2 x npn13G2 Nx=1 each |
 | Cc | 20.000 pF |
 | Rs2, Rs3, Rs4 and Rs7 | 8000.00 ohm, 1037.35 ohm, 13000.00 ohm, 13000.00 ohm |
@@ -188,7 +205,7 @@ The gate termination was searched over Rg1, Rg2 and Lg1 (12 candidates, runs und
 
 | Rg1 | Rg2 | Lg1 | NF (dB) | S11 (dB) | ripple (dB) |
 | --- | --- | --- | --- | --- | --- |
-| 50 ohm | 20 ohm | 1.500 nH | 3.59 | -11.20 | 0.45 |
+| 40 ohm | 25 ohm | 1.500 nH | 3.95 | -11.72 | 0.45 |
 
 ## Acceptance runs
 
@@ -196,47 +213,47 @@ The sized netlist with the spiral model and the kit's corner models, at every co
 
 | corner | T (C) | vcc (V) | S21 (dB) | ripple (dB) | S11 (dB) | S22 (dB) | NF (dB) | Pdc (mW) | VCE max (V) | gain cell VCE min (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | -40 | 1.8 | 16.77 | 0.44 | -11.20 | -17.71 | 1.98 | 12.50 | 0.883 | 0.694 |
-| typical | -40 | 2.2 | 16.89 | 0.45 | -11.19 | -17.74 | 1.98 | 16.05 | 1.282 | 0.908 |
-| typical | 125 | 1.8 | 15.32 | 0.39 | -11.74 | -15.99 | 3.34 | 19.45 | 0.728 | 0.606 |
-| typical | 125 | 2.2 | 15.74 | 0.37 | -11.74 | -16.03 | 3.32 | 25.67 | 0.961 | 0.784 |
-| slow | -40 | 1.8 | 15.42 | 0.65 | -11.19 | -15.41 | 2.19 | 11.40 | 0.871 | 0.689 |
-| slow | -40 | 2.2 | 15.56 | 0.63 | -11.20 | -15.44 | 2.18 | 14.67 | 1.263 | 0.915 |
-| slow | 125 | 1.8 | 13.98 | 0.66 | -11.90 | -14.37 | 3.61 | 17.73 | 0.737 | 0.587 |
-| slow | 125 | 2.2 | 14.37 | 0.63 | -11.95 | -14.41 | 3.59 | 23.33 | 0.960 | 0.809 |
-| fast | -40 | 1.8 | 18.18 | 0.87 | -11.09 | -19.97 | 1.86 | 13.76 | 0.901 | 0.698 |
-| fast | -40 | 2.2 | 18.29 | 0.88 | -11.07 | -19.92 | 1.86 | 17.66 | 1.300 | 0.902 |
-| fast | 125 | 1.8 | 16.68 | 0.76 | -11.49 | -17.74 | 3.17 | 21.37 | 0.721 | 0.618 |
-| fast | 125 | 2.2 | 17.12 | 0.78 | -11.48 | -17.76 | 3.15 | 28.33 | 0.960 | 0.764 |
-| slow_low_res | -40 | 1.8 | 16.46 | 0.61 | -11.88 | -19.93 | 2.16 | 13.49 | 0.877 | 0.687 |
-| slow_low_res | -40 | 2.2 | 16.59 | 0.60 | -11.88 | -19.97 | 2.16 | 17.35 | 1.276 | 0.911 |
-| slow_low_res | 125 | 1.8 | 14.90 | 0.59 | -12.65 | -17.68 | 3.59 | 20.54 | 0.743 | 0.596 |
-| slow_low_res | 125 | 2.2 | 15.42 | 0.58 | -12.71 | -17.73 | 3.56 | 27.65 | 0.935 | 0.804 |
-| fast_high_res | -40 | 1.8 | 17.10 | 0.47 | -10.58 | -15.96 | 1.85 | 11.64 | 0.886 | 0.699 |
-| fast_high_res | -40 | 2.2 | 17.22 | 0.48 | -10.57 | -15.98 | 1.84 | 14.94 | 1.286 | 0.905 |
-| fast_high_res | 125 | 1.8 | 15.69 | 0.36 | -10.96 | -14.58 | 3.16 | 18.38 | 0.715 | 0.611 |
-| fast_high_res | 125 | 2.2 | 16.02 | 0.38 | -10.95 | -14.60 | 3.14 | 23.90 | 0.983 | 0.773 |
+| typical | -40 | 1.8 | 15.12 | 0.39 | -11.72 | -18.34 | 2.26 | 12.49 | 0.883 | 0.694 |
+| typical | -40 | 2.2 | 15.24 | 0.39 | -11.72 | -18.39 | 2.26 | 16.05 | 1.282 | 0.908 |
+| typical | 125 | 1.8 | 13.69 | 0.45 | -11.88 | -16.86 | 3.73 | 19.45 | 0.728 | 0.606 |
+| typical | 125 | 2.2 | 14.10 | 0.45 | -11.91 | -16.92 | 3.70 | 25.67 | 0.961 | 0.784 |
+| slow | -40 | 1.8 | 13.73 | 0.60 | -11.63 | -17.05 | 2.45 | 11.40 | 0.871 | 0.689 |
+| slow | -40 | 2.2 | 13.87 | 0.59 | -11.64 | -17.10 | 2.44 | 14.67 | 1.263 | 0.915 |
+| slow | 125 | 1.8 | 12.29 | 0.69 | -11.94 | -16.14 | 3.97 | 17.72 | 0.737 | 0.587 |
+| slow | 125 | 2.2 | 12.69 | 0.67 | -12.00 | -16.21 | 3.94 | 23.33 | 0.960 | 0.809 |
+| fast | -40 | 1.8 | 16.62 | 0.28 | -11.69 | -20.04 | 2.13 | 13.76 | 0.901 | 0.698 |
+| fast | -40 | 2.2 | 16.72 | 0.28 | -11.69 | -20.09 | 2.13 | 17.66 | 1.300 | 0.902 |
+| fast | 125 | 1.8 | 15.13 | 0.35 | -11.76 | -17.77 | 3.55 | 21.37 | 0.721 | 0.618 |
+| fast | 125 | 2.2 | 15.56 | 0.35 | -11.77 | -17.83 | 3.53 | 28.33 | 0.960 | 0.764 |
+| slow_low_res | -40 | 1.8 | 14.71 | 0.39 | -12.39 | -20.80 | 2.48 | 13.49 | 0.877 | 0.687 |
+| slow_low_res | -40 | 2.2 | 14.83 | 0.40 | -12.40 | -20.87 | 2.47 | 17.35 | 1.276 | 0.911 |
+| slow_low_res | 125 | 1.8 | 13.16 | 0.48 | -12.75 | -18.97 | 4.02 | 20.53 | 0.744 | 0.596 |
+| slow_low_res | 125 | 2.2 | 13.68 | 0.48 | -12.82 | -19.06 | 3.99 | 27.65 | 0.935 | 0.804 |
+| fast_high_res | -40 | 1.8 | 15.55 | 0.39 | -11.10 | -16.24 | 2.09 | 11.64 | 0.886 | 0.699 |
+| fast_high_res | -40 | 2.2 | 15.67 | 0.39 | -11.10 | -16.27 | 2.09 | 14.94 | 1.286 | 0.905 |
+| fast_high_res | 125 | 1.8 | 14.16 | 0.45 | -11.16 | -15.04 | 3.50 | 18.38 | 0.715 | 0.611 |
+| fast_high_res | 125 | 2.2 | 14.48 | 0.45 | -11.17 | -15.08 | 3.49 | 23.90 | 0.983 | 0.773 |
 
 ## Targets
 
 | target | bound | worst | run | margin | verdict |
 | --- | --- | --- | --- | --- | --- |
-| s11_max_db | at most -9.5 | -11.19 | typical_-40_2.2 | 1.69 | met |
-| s21_ripple_db | at most 0.6 | 0.45 | typical_-40_2.2 | 0.15 | met |
-| nf_avg_db | at most 4.2 | 3.61 | slow_125_1.8 | 0.59 | met |
+| s11_max_db | at most -9.5 | -11.72 | typical_-40_1.8 | 2.22 | met |
+| s21_ripple_db | at most 0.6 | 0.45 | typical_125_2.2 | 0.15 | met |
+| nf_avg_db | at most 4.2 | 3.97 | slow_125_1.8 | 0.23 | met |
 
 The same runs against the limits of the specification:
 
 | row | limit | worst | run | margin |
 | --- | --- | --- | --- | --- |
-| s21_avg | at least 9 | 13.977 | slow_125_1.8 | 4.977 |
-| s21_ripple | at most 1.5 | 0.880 | fast_-40_2.2 | 0.620 |
-| s11_max | at most -8 | -10.568 | fast_high_res_-40_2.2 | 2.568 |
-| nf_avg | at most 4.5 | 3.614 | slow_125_1.8 | 0.886 |
-| pdc | at most 30 | 28.334 | fast_125_2.2 | 1.666 |
+| s21_avg | at least 9 | 12.294 | slow_125_1.8 | 3.294 |
+| s21_ripple | at most 1.5 | 0.694 | slow_125_1.8 | 0.806 |
+| s11_max | at most -8 | -11.104 | fast_high_res_-40_2.2 | 3.104 |
+| nf_avg | at most 4.5 | 4.020 | slow_low_res_125_1.8 | 0.480 |
+| pdc | at most 30 | 28.333 | fast_125_2.2 | 1.667 |
 | vce_max | at most 1.5 | 1.300 | fast_-40_2.2 | 0.200 |
 
-A first cell with half the emitters in its common-emitter devices gives 0.42 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 4.98 dB (slow_125_1.8).
+A first cell with half the emitters in its common-emitter devices gives 0.17 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 3.29 dB (slow_125_1.8).
 
 ## Design attempts
 
@@ -266,6 +283,15 @@ Earlier sizings of this block were changed where a run missed a target or a limi
 | the capacitor after Rg2 with a reactance of a tenth of Rg2 at the lower band edge, 25.7 pF | after extraction the step response was 38.93 dB down after 2 ns at the slow corner, 125 C, 1.8 V (sign-off run of 6fe46a0), and 39.58 dB with the two changes above, in a hand run of the extraction of the uncommitted tree that became e487e63 with 0.1 still in place. The extraction of 0522aa7 with the padding reduced and the capacitor set to 0.8 of its area by hand gave 41.56 dB there | a reactance of an eighth of Rg2 |
 | a reactance of an eighth of Rg2, over every candidate of the grid | the search took Rg2 of 15 ohm with Lg1 of 2 nH, 5 um wide in 3 turns, and the gate termination layout draws neither a resistor 13.5 um wide nor those leads | the search leaves out the candidates that the layout does not draw |
 | a reactance of an eighth of Rg2, over the candidates that the layout draws | the search took Rg1 of 60 ohm and Rg2 of 30 ohm with 13.7 pF, because the candidate of 50 and 20 ohm narrowly missed the search's ripple bound of 0.45 dB. The extraction of that tree, which was not committed, gave 38.04 dB in a hand run at the slow corner, 125 C, 1.8 V and a ripple of 1.01 dB at the slow corner, -40 C, 1.8 V | a reactance of 0.12 of Rg2, 21.4 pF for 20 ohm, with which that candidate meets the bound by 0.004 dB: 41.06 dB (sign-off run of e7af7df) |
+| the lines as drawn until 4b3fa79, judged on the stability_lead bench: ports on the bench ground, the block's ground behind 50 pH | mu_min from -0.127 at the fast corner, -40 C, 2.2 V to 0.477 at the slow corner, 125 C, 1.8 V, least at 11 to 12 GHz in all 45 points (signoff sim of the extraction of 4b3fa79). Port 1 set the least: above the base line's cutoff S11 reached 0.96 in magnitude while S21 was still 14 dB, and 50 pH put S12 at -20 dB | damping of the lines near cutoff, tried as in the rows below on the extraction of 4b3fa79 with elements added by hand, at the fast corner, -40 C, 2.2 V unless named (hand runs, not kept) |
+| 50 ohm under each collector padding capacitor alone | mu_min 0.065 at 13.2 GHz; flat_to 11.6 GHz | a resistor across Lb1 as well |
+| 250 ohm across Lb1 alone | mu_min -0.012 at 11.5 GHz; S21 still peaked at 18.8 dB near 10.7 GHz | both resistors |
+| 2 ohm in each common-emitter device's emitter | mu_min 0.196 at the typical corner, 27 C, 2 V, with 0.83 dB less S21 | not taken |
+| 20 and 50 ohm in series with each cascode base | mu_min 0.055 and -0.070 at the typical corner, 27 C, 2 V | not taken |
+| the base line cut off at 15.9 GHz (1.0 nH sections, less base padding) against the collector line's 12.72 GHz | mu_min -0.417 at 13.2 GHz, and NF 0.26 dB higher at the slow corner, 125 C, 1.8 V | not taken |
+| 300 ohm across every spiral of both lines | mu_min at least 1, but flat_to 8.95 GHz and NF 4.37 dB at the slow corner, 125 C, 1.8 V | damping at Lb1 and at the collector padding only |
+| 250 ohm across Lb1 and 50 ohm under the collector padding, DC blocks unchanged | mu_min at least 1 at the five points tried, but the stability_lead step response was 39.51 dB down after 2 ns at the slow corner, 125 C, 1.8 V: the damped lines lowered the peak of the response and the tail of the DC blocks stayed | DC blocks of 0.35 of the port impedance, which gave 44.94 dB there |
+| this sizing with 5 times the source across Lb1 and the padding's corner at the line cutoff, 41.2 ohm | mu_min 0.933 at 12.0 GHz at the fast corner, -40 C, 2.2 V (hand run of the extraction of the built tree, not committed) | 4 times the source, 200 ohm, and the corner at the upper band edge, 49.4 ohm: 1.087 in the same hand run of the extraction |
 
 ## Verdict
 
