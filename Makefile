@@ -108,10 +108,12 @@ LEAD_KEY ?= after
 .PHONY: lead-sweep
 lead-sweep: extract netlists
 	@mkdir -p build/log
+	# signoff sim exits 1 where a lead misses the row, so only a run without figures stops the sweep
 	for lead in $(LEADS); do \
+	    rm -rf build/lead/$$lead; \
 	    signoff sim signoff/distributed_lna.toml stability_lead --corner typical --at temp=27 --at vdd=2.0 \
-	        --at lead=$$lead --out build/lead/$$lead > build/log/lead.$$lead.log 2>&1 \
-	        || { tail -20 build/log/lead.$$lead.log; exit 1; }; \
+	        --at lead=$$lead --out build/lead/$$lead > build/log/lead.$$lead.log 2>&1; \
+	    test -s build/lead/$$lead/spec/values.csv || { tail -20 build/log/lead.$$lead.log; exit 1; }; \
 	done
 	tclsh hoads lead layout/lead_sweep.tcl $(LEAD_KEY) "the extracted block of $$(git rev-parse --short HEAD)" \
 	    $(LEADS:%=build/lead/%/spec/values.csv)

@@ -106,14 +106,14 @@ A ground lead shared by the block and both ports closes a loop through the cells
 
 The stability_lead bench at the typical corner, 27 C and 2 V, against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl). Before is the block without the damping, after is the damped block.
 
-Before is the extracted block of 4b3fa79.
+Before is the extracted block of 4b3fa79, after is the extracted block of 84ca560.
 
-| lead (pH) | mu, before | ring decay (dB), before |
-| --- | --- | --- |
-| 0 | 1.003 | 44.76 |
-| 20 | 0.709 | 44.66 |
-| 50 | 0.115 | 44.53 |
-| 100 | -0.304 | 44.26 |
+| lead (pH) | mu, before | ring decay (dB), before | mu, after | ring decay (dB), after |
+| --- | --- | --- | --- | --- |
+| 0 | 1.003 | 44.76 | 1.005 | 45.28 |
+| 20 | 0.709 | 44.66 | 1.005 | 45.16 |
+| 50 | 0.115 | 44.53 | 1.002 | 44.99 |
+| 100 | -0.304 | 44.26 | 0.530 | 44.77 |
 
 ## Bias
 
