@@ -94,7 +94,7 @@ CROSSING := slow_cold:-40:1.8 fast_hot_low:125:1.8 fast_devices_high_passives:12
 crossing: extract netlists
 	for point in $(CROSSING); do \
 	    corner=$${point%%:*}; rest=$${point#*:}; \
-	    signoff sim benches/crossing.toml dc startup sparam noise bandedge stability --corner $$corner \
+	    signoff sim benches/crossing.toml dc startup sparam noise bandedge stability stability_lead --corner $$corner \
 	        --at temp=$${rest%%:*} --at vdd=$${rest#*:} --samples 0 --out build/crossing/$$corner > build/log/crossing.$$corner.log 2>&1 \
 	        || { tail -20 build/log/crossing.$$corner.log; exit 1; }; \
 	done

@@ -102,13 +102,13 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The issue "General generators, and the sizing across specs".
    * - SB5 a stretch row can't stand under a signoff key in the pending list
      - the project row ``unmet:stretch:flat_to``
-     - signoff/pending holds ``unmet:stretch:flat_to`` with the figure of the sign-off run of d7844e1, 8.45 GHz at the slow corner, -40 C, against 9.4 GHz, and CI prints it. It stays until the row is met after extraction or three attempts are recorded, which the issue "Stable with a ground lead, and flat to 9.4 GHz" takes up.
+     - signoff/pending held ``unmet:stretch:flat_to`` with the figure of the sign-off run of d7844e1, 8.45 GHz at the slow corner, -40 C, against 9.4 GHz, and CI printed it. With the damped lines of SB7 the row is met after extraction at every point, at least 9.75 GHz (slow_low_res corner, 125 C, 1.8 V) in the clean-clone CI run of 84ca560, so the project row is gone.
    * - SB6 the stability figure is read where it holds nothing
      - ``mu_min`` leaves out the points where both ports are passive and reflect at least 0.99, and the post log names the frequency of the least value
      - measure.test: mu-just-under, mu-just-over, mu-reflector-left-out, mu-reflector-edge, mu-active-ports-kept, mu-two-kept-minima, mu-only-reflectors. figures.test: stability-just-over, stability-just-under, stability-garbled. In the sign-off run of d7844e1 the least mu is 1.005 at 288 GHz (fast corner, -40 C, 1.8 V, and 1.00504 at every point of the fast and fast_high_res corners), against 1.000004 at 1 MHz before. At that point the 82 sweep points from 1 to 42 MHz are left out. At 288 GHz S11 is 0.986, S22 0.995 and S21 about -86 dB, so the figure is again set by a nearly lossless port and says little about the band, where the rows with a ground lead of SB7 will judge stability. A port that reflects more than it receives is active and always kept, so an oscillating port can't be left out.
    * - SB7 a few tens of pH of shared ground make the block conditionally stable
      - own rows ``stability_lead`` and ``ring_decay_lead`` with 50 pH, met by damping the lines' peaking
-     - The issue "Stable with a ground lead, and flat to 9.4 GHz". The rows and their bench are not written yet, and their locked pending rows are left out of signoff/pending until then, as for SB3.
+     - The bench ``stability_lead`` puts both ports on the bench ground and joins the block's ground to it through 50 pH. On the extraction of 4b3fa79 it gave mu_min from -0.127 (fast corner, -40 C, 2.2 V) to 0.477, least at 11 to 12 GHz at all 45 points (``signoff sim`` of that extraction). Port 1 set the least value: above the base line's cutoff S11 reached 0.96 while S21 was still 14 dB. The sizing now puts 4 times the source impedance across Lb1 and a resistor under each collector padding capacitor with its corner at the upper band edge, and takes DC blocks of 0.35 of the port impedance (sizing report, Damping and the ground lead, and the attempts in Design attempts). In the clean-clone CI run of 84ca560 both rows are met at all 45 points: mu_min at least 1.0016 (fast_high_res corner, -40 C, 1.8 V), least at 288 GHz at every point, where both ports nearly reflect, and ring_decay_lead at least 41.55 dB (slow corner, 125 C, 2 V). The locked pending rows of both are left out of signoff/pending, because nothing fails under them. The lead sweep of the sizing report gives mu 0.115 at 50 pH before and 1.002 after at the typical corner, 27 C and 2 V, and 0.530 at 100 pH after. benches.test: stability-lead, stability-lead-zero and stability-lead-reversed hold the bench's mu on a one-way stage whose only feedback is the common lead to a hand calculation within 1e-3. The damping costs 1.58 dB of the least S21 (11.32 dB against 12.90 dB) and 0.46 dB of the worst NF (4.299 dB against 3.841 dB), both after extraction.
    * - SB8 the bias spreads 11 % under mismatch
      - a bias whose current spread is a few per cent, with the requested NMOS mirror
      - A comparator holds the drop across Rd at the drop across a sense reference Rx. An ``sg13_lv_nmos`` mirror of the core current sinks that current through Rx and sets the comparator's tail and the drive node's sink. The core is made of separate devices, 4 of Nx=1 against 16 of Nx=10. ``hoads spread`` on the extracted block at the typical corner, 27 C and 2.2 V gave a supply current sigma/mean of 10.60 % before (9280240) and 2.03 % after (1e43a2c, the same figures as an earlier session's run of 9372bed, a commit that is not in main's history), each with the share of every device group (sizing report, Bias section). The core current agrees with delta VBE over Rp within 2.3 % at 27 C and 3.8 % at 125 C (the same section).

@@ -30,6 +30,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | `make lef` | writes the block's LEF abstract from its GDS (layout/lef.tcl), committed as lef/distributed_lna.lef |
 | `make spread` | runs `hoads spread` on the extracted block: the supply current over 20 mismatch samples at the typical corner, 27 C and 2.2 V, with mismatch in every device and in one group at a time, recorded in layout/spread.tcl for the sizing report |
 | `make crossing` | runs the shortest bench of each row on the extracted block at the corners of benches/crossing.toml, where the specification's ranges cross, and writes doc/crossing.md; not part of CI |
+| `make lead-sweep` | runs the stability_lead bench on the extracted block at the typical corner, 27 C and 2 V with a ground lead of 0, 20, 50 and 100 pH, and records the figures under LEAD_KEY (default after) in layout/lead_sweep.tcl for the sizing report; not part of CI |
 | `make wiring` | runs `hoads wiring`, which writes the wiring capacitance of the eight line nodes from the block's own extraction into layout/wiring.tcl |
 
 The views can be built one by one with `make views`, `make layout` (the same as `make gds`), `make lef`, `make netlists` and `make extract`.
@@ -116,11 +117,13 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 | `bandedge` | S21 from 1 to 30 GHz in 50 MHz steps | `f3db_ghz`, the first frequency above 8 GHz where S21 falls 3 dB below its 3.1 to 8 GHz mean |
 | `noise` | `.noise` from 3.1 to 8 GHz in 50 MHz steps, source and load noiseless | `nf_avg_db`, the mean of 1 + inoise^2/(4k 290 K 50 ohm) in dB |
 | `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors, leaving out the points where both ports are passive and reflect at least 0.99, where mu is 1 by construction; the log names the frequency of the least value), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on) |
+| `stability_lead` | the stability bench with both ports and the supply on the bench ground, and the block's ground joined to it through 50 pH (`.param lead`) | `mu_min`, `ring_decay_db`, as for `stability` |
 | `compression` | one transient at 6 GHz from the operating point, 8 drive levels from -35 to 0 dBm of 20 periods each | `op1db_dbm`, the output power where the gain is 1 dB below that of the lowest level |
 
 The post script refuses an hv MOS device, because the configuration has no row for one, and a ramp that does not end at the supply of the operating point.
 Before its ramps the startup deck runs `tclsh benches/figures.tcl startup_save`, which lists those vectors from the cells beside the deck (cells.spice, the netlist that the post script reads) into vectors.ngs. A failed listing leaves no file, and the deck's `source` of it ends the run with an ngspice error.
-The stability bench references both ports to the block's own ground. With the ground lead in series with both ports the block oscillates, so it must share its ground with the stages around it.
+The stability bench references both ports to the block's own ground. The stability_lead bench puts both ports on the bench ground and joins the block's ground to it through 50 pH, which stands for the ground pads and return of a probe or a package. The lines are damped near their cutoff so that the block stays stable with that lead (sizing report, Damping and the ground lead).
+The stability, stability_lead and compression decks step their transients at 2 ps at most.
 doc/datasheet.md is written by `hoads datasheet` from the values of the last sign-off run (build/signoff/distributed_lna/spec/values.csv, the extracted column) and of the last `make schematic-rows` (build/signoff/distributed_lna.sim.BENCH/spec/values.csv, the schematic column).
 models/distributed_lna.s2p is the Touchstone file of the block's own extracted netlist at the typical corner, 27 C and 2.0 V, from 1 to 12 GHz in 50 MHz steps, written by `make touchstone` (`hoads touchstone`, ngspice `wrs2p`). touchstone.test fails when it differs from the one written now.
 
