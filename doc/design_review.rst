@@ -30,7 +30,7 @@ Review of the plan
      - The row ``band_edge`` holds the upper 3 dB edge within 9.54 to 15.9 GHz, 25 % either side of the sized cutoff of 12.72 GHz, and is met after extraction at every corner and point, 11.90 to 13.55 GHz in the sign-off run of d7844e1. benches.test: bandedge-lowpass holds the bench to a hand figure. The fault ``bandwidth_as_written`` halves the section inductance only, as equation 5 as printed gives it, remakes everything from the sizing to the own extracted netlist and is judged by ``band_edge``. The sizing's gate termination search finds no candidate for the 35 ohm line that this leaves (S11 at best -7.72 dB against a bound of -11 dB, in the search runs of the fault's build on 441b7e9), so the fault's build stops and it stands in signoff/pending with its analysis. ngspice runs of the search's netlists of 441b7e9 to 30 GHz at the typical corner, -40 C and 2.2 V and 125 C and 1.8 V, outside the tests and outside signoff, put the edge of those lines at 16.63 to 17.18 GHz, past the row. The same runs of the clean pick gave 12.75 and 12.47 GHz against 12.84 and 12.49 GHz after extraction. The whole relation as printed, half L and half C, is the own fault ``line_as_written``, which the sizing refuses because the halved section of 250.2 fF cannot hold the cell, the spiral ends and the wiring. It is caught in the sign-off run of d7844e1.
    * - DR5 halving the emitter length changes nothing the model sees
      - the fault halves Nx in both generators
-     - The fault ``emitter_halved`` halves the common-emitter Nx of the last section's cell (10 to 5) after the sizing, in what ``hoads schematic`` writes and in the block layout through a variant of the gain cell, and is judged by ``s21_avg`` on the extracted block. With the servo bias of the issue "A robust bias" the other cells take up most of the lost current. In the clean-clone CI run of 1e43a2c the least S21 fell by 0.60 dB to 12.31 dB, 3.31 dB above the row (1.84 dB to 10.65 dB with the mirror bias of 9280240), so it is not caught and stands in signoff/pending with its analysis. size.test: sizing-halved-drop still holds the sizing report's drop between 1.5 and 2.5 dB. It now reads 0.42 dB at the typical corner, 27 C and 2 V, so the case fails and is listed as a miss. The sizing-level fault ``emitter_halved_sizing`` is still caught by the sizing's refusal.
+     - The fault ``emitter_halved`` halves the common-emitter Nx of the last section's cell (10 to 5) after the sizing, in what ``hoads schematic`` writes and in the block layout through a variant of the gain cell, and is judged by ``s21_avg`` on the extracted block. With the servo bias of the issue "A robust bias" the other cells take up most of the lost current. In the clean-clone CI run of 1e43a2c the least S21 fell by 0.60 dB to 12.31 dB, 3.31 dB above the row (1.84 dB to 10.65 dB with the mirror bias of 9280240). With the damped lines it fell by 0.89 dB to 10.43 dB, 1.43 dB above the row, in the clean-clone CI run of be3c3c3. It is not caught and stands in signoff/pending with its analysis. size.test: sizing-halved-drop still holds the sizing report's drop between 1.5 and 2.5 dB. It now reads 0.17 dB at the typical corner, 27 C and 2 V, so the case fails and is listed as a miss. The sizing-level fault ``emitter_halved_sizing`` is still caught by the sizing's refusal.
    * - DR6 the noise bench reads low
      - noiseless source and load, NF from the input noise
      - benches.test: noise-pad runs the sign-off noise bench on a matched 6.02 dB pad and holds its noise figure within 0.05 dB of the hand figures 5.330, 6.133 and 7.092 dB at -40, 27 and 125 C. size.test: deck-pad does the same for the sizing's own deck.
@@ -117,7 +117,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. In ``signoff sim signoff/distributed_lna.toml startup --corner typical`` on the extracted block, run with the deck before and after the change on d092f5d, one run folder (27 C, 2.0 V) fell from 124.5 MB to 2.1 MB, and values.csv and every post log of the nine points were the same. build/ held 5.8 GB after the CI run of b00a67a, 5.4 GB of it the spec check, and 332 MB after the sign-off run of d7844e1, 192 MB of it the spec check.
    * - SB10 the two sizing faults are caught by a route the specification does not name
      - ``bandwidth_as_written`` halves the inductors only and is judged by ``band_edge``, ``emitter_halved`` is built into the drawn block and judged by S21, and the sizing's refusals stay as the own faults ``line_as_written`` and ``emitter_halved_sizing``
-     - Neither brief fault is caught by its row, and both stand in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB, in the search runs of the fault's build on 441b7e9), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check of 16df1e2. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1.
+     - Neither brief fault is caught by its row, and both stand in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB, in the search runs of the fault's build on 441b7e9), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check of 16df1e2. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1. With the damped lines of SB7 the search still finds no candidate for the halved inductors (S11 at best -7.95 dB, in the search runs of the fault's build on the tree of 8a11d95, read by hand). The halved first-section cells of ``emitter_halved_sizing`` now pass the search and are refused at the sizing's acceptance runs, where NF reaches 4.40 dB at the slow corner, 125 C, 1.8 V against the target of 4.2 dB (``hoads size`` with the fault's patch on the tree of 8a11d95, run by hand), so the fault's expected message is that of this refusal.
    * - SB11 the coupling of neighbouring spirals is in no netlist
      - the mutual inductance of each neighbouring pair, and the stability benches run once with it
      - The issue "Stable with a ground lead, and flat to 9.4 GHz".
