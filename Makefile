@@ -124,6 +124,13 @@ lead-sweep: extract netlists
 wiring: build/extract/distributed_lna.spice
 	tclsh hoads wiring
 
+# the spirals' mutual inductance from the block's GDS and extraction, and both stability benches
+# at every corner with and without it as K elements, recorded in layout/coupling.tcl; the record
+# is committed, and the benches take about half an hour on two cores
+.PHONY: coupling
+coupling: build/gds/distributed_lna.gds build/extract/distributed_lna.spice
+	tclsh hoads coupling
+
 # the Verilog-A model, fitted to the block's netlist at the typical corner; only the .va is committed
 .PHONY: model
 model: build/netlists/distributed_lna.spice
