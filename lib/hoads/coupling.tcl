@@ -3,7 +3,8 @@ package provide hoads::coupling 0.1
 
 # Mutual inductance between the block's spirals, from the centre lines of the turns that the
 # inductor2 PCell draws. Geometry is in micrometres and inductance in henries. Every filament lies
-# in one plane: the TopMetal1 underpass and leads are taken at the height of TopMetal2.
+# in one plane, so the TopMetal1 underpass and leads, whose middle lies 5.3 um below that of
+# TopMetal2 in the kit's layer stack, are taken at the height of TopMetal2.
 
 namespace eval hoads::coupling {
     variable mu0 [expr {4e-7 * acos(-1)}]
@@ -14,7 +15,7 @@ namespace eval hoads::coupling {
     # PCell feed lines start 1 um below its origin
     variable lead_start -1.0
 
-    # TopMetal2 and TopMetal1 thickness, SG13G2 Process Specification, section 2.16
+    # thickness in the kit's typical interconnect technology file (ITF), CONDUCTOR entries
     variable thickness {TopMetal2 3.0 TopMetal1 2.0}
 
     # Gauss-Legendre, 8 points on -1..1
