@@ -686,6 +686,9 @@ proc hoads::coupling::bench_deck {kit spiral netlist bench corner temperature su
         fail "$bench has no .end"
     }
     dict with corner {}
+
+    # The kit's diode library has no cross corners, so sf and fs take dio_tt, as signoff does.
+    set diode [expr {$process in {tt ss ff} ? $process : "tt"}]
     join [list \
         "* $title" \
         ".lib [file join $models cornerMOSlv.lib] mos_$process" \
@@ -693,7 +696,7 @@ proc hoads::coupling::bench_deck {kit spiral netlist bench corner temperature su
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".lib [file join $models cornerCAP.lib] cap_$cap" \
         ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
-        ".lib [file join $models cornerDIO.lib] dio_$process" \
+        ".lib [file join $models cornerDIO.lib] dio_$diode" \
         ".include [file join $models sg13g2_bondpad.lib]" \
         ".option seed=1" \
         ".temp $temperature" \
