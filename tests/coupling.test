@@ -194,6 +194,20 @@ test coupling-garbled-placement {a mirror flag other than 0 or 1 fails} -body {
     hoads::coupling::place {{0 0 0 turn TopMetal2}} {0 0 0 2}
 } -returnCodes error -result {coupling: mirror "2" is neither 0 nor 1}
 
+# bench decks
+
+test coupling-bench-deck {a cross corner takes the typical diode section, and the bench's own title and end are replaced} -body {
+    set deck [hoads::coupling::bench_deck /kit spiral.lib block.spice [file join $cases bench.sp] \
+        {name slow_low_res process sf hbt wcs res bcs cap wcs} -40 1.8 "a title"]
+    list [lsearch -inline -glob [split $deck \n] {*cornerDIO.lib*}] [lindex [split $deck \n] 0] \
+        [llength [lsearch -all [split $deck \n] .end]] [lsearch -inline [split $deck \n] {.param vdd=1.8}]
+} -result {{.lib /kit/libs.tech/ngspice/models/cornerDIO.lib dio_tt} {* a title} 1 {.param vdd=1.8}}
+
+test coupling-bench-no-end {a bench without .end fails} -body {
+    hoads::coupling::bench_deck /kit spiral.lib block.spice [file join $cases bench_no_end.sp] \
+        {name typical process tt hbt typ res typ cap typ} 27 2.0 "a title"
+} -returnCodes error -match glob -result {coupling: *has no .end}
+
 # netlist written out, with ngspice
 
 proc two_port {name netlist} {

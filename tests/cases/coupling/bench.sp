@@ -1,0 +1,3 @@
+* a bench of one line
+Vcc supply 0 {vdd}
+.end

@@ -1,0 +1,2 @@
+* a bench without its end
+Vcc supply 0 {vdd}
