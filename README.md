@@ -106,6 +106,8 @@ The pairs are the named neighbours (Ld1 to Lb1 across the channel for each secti
 
 For the benches, every `inductor2` of the extracted block is written out in place as the model's own L, R, C and shunt elements, which must give the block's S-parameters within 1e-4, and a K element is added for each pair. Both benches/stability.sp and benches/stability_lead.sp then run at every corner of the limits file, at -40, 27 and 125 C and at 1.8, 2.0 and 2.2 V, with the extracted block and with the coupled one. `hoads::coupling::report` returns the pairs and the worst figures as markdown lines for the sizing report.
 
+In the committed record one point does not follow the others: stability.sp with K at the slow corner, 27 C and 2.0 V reads a ring decay of 54.74 dB against 43.15 dB without K. In that run the transient does not start from the operating point, because the output stands at 0.259 V at 0 s and at -0.048 V just before the step, where every other run sits within a microvolt of zero. The figure of that point therefore measures the start-up and not the step, and it is not evidence that K improves the decay.
+
 ## Specification
 
 signoff/distributed_lna.limits.toml is a copy of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .`.
