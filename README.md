@@ -106,7 +106,7 @@ The pairs are the named neighbours (Ld1 to Lb1 across the channel for each secti
 
 For the benches, every `inductor2` of the extracted block is written out in place as the model's own L, R, C and shunt elements, which must give the block's S-parameters within 1e-4, and a K element is added for each pair. Both benches/stability.sp and benches/stability_lead.sp then run at every corner of the limits file, at -40, 27 and 125 C and at 1.8, 2.0 and 2.2 V, with the extracted block and with the coupled one. `hoads::coupling::report` returns the pairs and the worst figures as markdown lines for the sizing report.
 
-In the committed record one point does not follow the others: stability.sp with K at the slow corner, 27 C and 2.0 V reads a ring decay of 54.74 dB against 43.15 dB without K. In that run the transient does not start from the operating point, because the output stands at 0.259 V at 0 s and at -0.048 V just before the step, where every other run sits within a microvolt of zero. The figure of that point therefore measures the start-up and not the step, and it is not evidence that K improves the decay.
+In the committed record two runs of stability.sp with K do not start from the operating point: at the slow corner, 27 C and 2.0 V the output stands at 0.259 V at 0 s and at -0.048 V just before the step, and at slow_low_res, 125 C and 2.0 V at -0.062 V and -0.011 V. Every other run of both benches sits within 0.4 uV of zero before the step. The ring decay of these two points (54.74 dB against 43.15 dB without K, and 44.09 dB against 42.36 dB) therefore measures the start-up as well as the step, and it is not evidence that K improves the decay. benches/figures.tcl does not check that the output is settled before the step.
 
 ## Specification
 
