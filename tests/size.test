@@ -7,7 +7,7 @@ set rundir [file join $root build tests size]
 file mkdir $rundir
 configure {*}$argv
 
-foreach library {files spiral spec equations netlist simulate measure size wiring spread datasheet lead} {
+foreach library {files spiral spec equations netlist simulate measure size wiring spread datasheet lead coupling} {
     source [file join $root lib hoads $library.tcl]
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]

@@ -519,6 +519,13 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set wiring [hoads::wiring::allowance [file join $root layout wiring.tcl]]
     set spreads [lmap name {spread_before spread} {hoads::spread::record [file join $root layout $name.tcl]}]
     set lead_sweeps [hoads::lead::record [file join $root layout lead_sweep.tcl]]
+    set coupling_path [file join $root layout coupling.tcl]
+    set coupling_lines [hoads::coupling::report $coupling_path]
+    set coupling_record [hoads::coupling::record $coupling_path]
+    set coupling_worst {}
+    if {[dict exists $coupling_record stability]} {
+        set coupling_worst [hoads::coupling::worst [dict get $coupling_record stability]]
+    }
     file mkdir $build
     set pi [expr {acos(-1)}]
     set hot [expr {[dict get $spec temp_high] + 273.15}]
@@ -751,7 +758,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         reference_current $reference_current cell $cell hot_cell $hot_cell full_spiral $full half_spiral $half \
         ends $ends wiring $wiring wiring_base $wiring_base wiring_collector $wiring_collector sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
         noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted \
-        clean $clean halved $halved drop $drop hand $hand spreads $spreads lead_sweeps $lead_sweeps core_ratio $core_ratio search_points $search_points grid_size $grid_size]
+        clean $clean halved $halved drop $drop hand $hand spreads $spreads lead_sweeps $lead_sweeps coupling_lines $coupling_lines coupling_worst $coupling_worst core_ratio $core_ratio search_points $search_points grid_size $grid_size]
     hoads::write_file $report_path [report $facts]
     return $facts
 }
@@ -941,6 +948,18 @@ proc hoads::size::report {facts} {
         lappend labels "$key is [dict get $entry label]"
     }
     lappend out "[string toupper [string index [join $labels {, }] 0]][string range [join $labels {, }] 1 end]." "" [join [hoads::lead::table $lead_sweeps] \n] ""
+    lappend out {*}$coupling_lines ""
+    set margins {}
+    foreach bench {stability stability_lead} {
+        if {![dict exists $coupling_worst [list $bench with]]} {
+            continue
+        }
+        set worst [dict get $coupling_worst [list $bench with]]
+        lappend margins "$bench [format %.4f [expr {[dict get $worst mu] - 1.0}]] above its mu row and [format %.2f [expr {[dict get $worst ring] - 40.0}]] dB above its ring decay row"
+    }
+    if {[llength $margins]} {
+        lappend out "With the couplings as K elements the least figures stand [join $margins {, and }]." ""
+    }
     dict with bias {}
     lappend out "## Bias" ""
     lappend out "The core current rises with absolute temperature: the Q2 group has [format %g [expr {double($core_q2 * $core_q2_nx) / $core_q1}]] times the emitters of the Q1 group ($core_q2 devices of Nx=$core_q2_nx against $core_q1 of Nx=1), and the difference of their base-emitter voltages falls across Rp. Each group is made of separate devices, because the kit draws an area spread of 10 % for each npn13G2 whatever its emitter count. M1 and M2 hold both branches equal. M4 copies the core current into the sg13_lv_nmos mirror Mn1, whose outputs sink it through the sense reference Rx (under the cascode Qc, which keeps Mn2's drain below 1.5 V), through the tail of the comparator Qa and Qb, and from the drive node (Mn4)." ""
