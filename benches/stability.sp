@@ -6,6 +6,9 @@
 * ground lead in series with both ports made the block oscillate near 3 GHz at 100 pH and 12 GHz
 * at 30 pH, so the block must share its ground with the stages around it. The cascode base and
 * its decoupling lie inside the block and get their lead from the layout's extraction, not here.
+* With the default reltol the operating point left the output at -66 mV at the slow_low_res corner,
+* 125 C, 2 V, and the step began on a settling output.
+.option reltol=1e-4
 Vcc supply 0 {vdd}
 Lsupply supply vcc 1n
 Lground chip 0 0.1n

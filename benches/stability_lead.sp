@@ -4,6 +4,9 @@
 * it through the lead, which stands for the ground pads and return of a probe or a package. The supply
 * comes through one bond wire, 1 nH, as in the stability bench.
 .param lead=50p
+* With the default reltol the operating point left the output at -66 mV at the slow_low_res corner,
+* 125 C, 2 V, and the step began on a settling output.
+.option reltol=1e-4
 Vcc supply 0 {vdd}
 Lsupply supply vcc 1n
 Llead chip 0 {lead}

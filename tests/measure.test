@@ -348,6 +348,31 @@ test ring-decay-short {a transient that ends before the later time is an error} 
     failure {hoads::measure::ring_decay [decay 0.25e-9 2e-9] 0.5e-9 2.5e-9}
 } -match glob -result {{HOADS MEASURE} *ends at*before*}
 
+# the same decay with a start-up of e^(-t / 0.1 ns) that has moved by a share of the peak before the step
+proc unsettled {share} {
+    set rows {}
+    foreach row [decay 0.25e-9 4e-9] {
+        lassign $row time value
+        if {$time < 0.5e-9} {
+            set value [expr {$share * (exp(-$time / 0.1e-9) - exp(-0.5e-9 / 0.1e-9)) / (1.0 - exp(-0.5e-9 / 0.1e-9))}]
+        }
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+test ring-decay-settled-inside {a start-up that moved by 0.9 % of the peak before the step is read} -body {
+    expr {abs([hoads::measure::ring_decay [unsettled 0.009] 0.5e-9 2.5e-9] - 69.49) < 0.05}
+} -result 1
+
+test ring-decay-settled-past {a start-up that moved by 1.1 % of the peak before the step is an error} -body {
+    failure {hoads::measure::ring_decay [unsettled 0.011] 0.5e-9 2.5e-9}
+} -match glob -result {{HOADS MEASURE} *does not start from its operating point*}
+
+test ring-decay-settled-falling {a start-up falling by 1.1 % of the peak is an error as well} -body {
+    failure {hoads::measure::ring_decay [unsettled -0.011] 0.5e-9 2.5e-9}
+} -match glob -result {{HOADS MEASURE} *does not start from its operating point*}
+
 test ring-decay-still {an output that never moves is an error} -body {
     failure {hoads::measure::ring_decay {{0 0.0} {1e-9 0.0} {3e-9 0.0}} 0.5e-9 2.5e-9}
 } -match glob -result {{HOADS MEASURE} *does not move*}

@@ -298,13 +298,26 @@ proc hoads::measure::mu_min {rows} {
 
 # how far a disturbance has decayed: its largest deviation from the final value after the start,
 # over the largest deviation from a given time on, in dB
+# An output that still moves before the start by more than settled_share of that peak did not
+# start from its operating point, and its decay would measure the start-up as well.
+namespace eval hoads::measure {
+    variable settled_share 0.01
+}
+
 proc hoads::measure::ring_decay {rows start later} {
+    variable settled_share
     set final [lindex $rows end 1]
     set peak 0.0
     set late 0.0
+    set before {}
     foreach row $rows {
         lassign $row time value
         if {$time < $start} {
+            if {$before eq {}} {
+                set before [list $value $value]
+            }
+            lassign $before low high
+            set before [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
             continue
         }
         set deviation [expr {abs($value - $final)}]
@@ -318,6 +331,13 @@ proc hoads::measure::ring_decay {rows start later} {
     }
     if {$peak <= 0} {
         fail "the output does not move after [format %g $start] s"
+    }
+    if {$before ne {}} {
+        set moved [expr {[lindex $before 1] - [lindex $before 0]}]
+        if {$moved > $settled_share * $peak} {
+            fail "the output moves by [format %.3g $moved] before [format %g $start] s against a peak of\
+                [format %.3g $peak], so it does not start from its operating point"
+        }
     }
     if {$late <= 0} {
         return 300.0
