@@ -954,8 +954,8 @@ proc hoads::size::report {facts} {
         if {![dict exists $coupling_worst [list $bench with]]} {
             continue
         }
-        set worst [dict get $coupling_worst [list $bench with]]
-        lappend margins "$bench [format %.4f [expr {[dict get $worst mu] - 1.0}]] above its mu row and [format %.2f [expr {[dict get $worst ring] - 40.0}]] dB above its ring decay row"
+        set coupled [dict get $coupling_worst [list $bench with]]
+        lappend margins "$bench [format %.4f [expr {[dict get $coupled mu] - 1.0}]] above its mu row and [format %.2f [expr {[dict get $coupled ring] - 40.0}]] dB above its ring decay row"
     }
     if {[llength $margins]} {
         lappend out "With the couplings as K elements the least figures stand [join $margins {, and }]." ""

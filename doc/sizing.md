@@ -106,14 +106,40 @@ A ground lead shared by the block and both ports closes a loop through the cells
 
 The stability_lead bench at the typical corner, 27 C and 2 V, against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl). Before is the block without the damping, after is the damped block.
 
-Before is the extracted block of 4b3fa79, after is the extracted block of 84ca560.
+Before is the extracted block of 4b3fa79, after is the extracted block of c235051.
 
 | lead (pH) | mu, before | ring decay (dB), before | mu, after | ring decay (dB), after |
 | --- | --- | --- | --- | --- |
-| 0 | 1.003 | 44.76 | 1.005 | 45.28 |
+| 0 | 1.003 | 44.75 | 1.005 | 45.28 |
 | 20 | 0.709 | 44.66 | 1.005 | 45.16 |
-| 50 | 0.115 | 44.53 | 1.002 | 44.99 |
-| 100 | -0.304 | 44.26 | 0.530 | 44.77 |
+| 50 | 0.115 | 44.52 | 1.002 | 44.99 |
+| 100 | -0.304 | 44.25 | 0.530 | 44.76 |
+
+## Mutual inductance of the spirals
+
+The spirals' mutual inductance is a Neumann sum over the centre lines of their drawn turns, with the current from LA to LB in both, so a negative M opposes the dot convention of the K element. The model's own L gives k. The figures come from the block built in /work/main/build from 99b4bd7 (hoads coupling).
+
+| pair | M (pH) | k |
+| --- | --- | --- |
+| Ld1, Lb1 | 0.590 | 0.00094 |
+| Ld2, Lb2 | 4.530 | 0.00362 |
+| Ld3, Lb3 | 0.590 | 0.00094 |
+| Ld1, Ld2 | -6.829 | -0.00772 |
+| Ld2, Ld3 | -6.829 | -0.00772 |
+| Lb1, Lb2 | -6.829 | -0.00772 |
+| Lb2, Lb3 | -6.829 | -0.00772 |
+| Lb3, Lg1 | -7.545 | -0.00779 |
+
+Of the pairs left out, Lb2 and Lg1 couple most, with k -0.00201.
+
+| bench | K | least mu_min | at | least ring_decay_db | at |
+| --- | --- | --- | --- | --- | --- |
+| stability | without | 1.00467 | fast, -40, 2.0 | 41.893 | slow, 125, 2.0 |
+| stability_lead | without | 1.00160 | fast_high_res, -40, 1.8 | 41.543 | slow, 125, 2.0 |
+| stability | with | 1.00467 | fast, -40, 2.0 | 41.843 | slow, 125, 2.0 |
+| stability_lead | with | 1.00160 | fast_high_res, -40, 1.8 | 41.500 | slow, 125, 2.0 |
+
+With the couplings as K elements the least figures stand stability 0.0047 above its mu row and 1.84 dB above its ring decay row, and stability_lead 0.0016 above its mu row and 1.50 dB above its ring decay row.
 
 ## Bias
 
@@ -291,7 +317,7 @@ Earlier sizings of this block were changed where a run missed a target or a limi
 | the base line cut off at 15.9 GHz (1.0 nH sections, less base padding) against the collector line's 12.72 GHz | mu_min -0.417 at 13.2 GHz, and NF 0.26 dB higher at the slow corner, 125 C, 1.8 V | not taken |
 | 300 ohm across every spiral of both lines | mu_min at least 1, but flat_to 8.95 GHz and NF 4.37 dB at the slow corner, 125 C, 1.8 V | damping at Lb1 and at the collector padding only |
 | 250 ohm across Lb1 and 50 ohm under the collector padding, DC blocks unchanged | mu_min at least 1 at the five points tried, but the stability_lead step response was 39.51 dB down after 2 ns at the slow corner, 125 C, 1.8 V: the damped lines lowered the peak of the response and the tail of the DC blocks stayed | DC blocks of 0.35 of the port impedance, which gave 44.94 dB there |
-| this sizing with 5 times the source across Lb1 and the padding's corner at the line cutoff, 41.2 ohm | mu_min 0.933 at 12.0 GHz at the fast corner, -40 C, 2.2 V (hand run of the extraction of the built tree, not committed) | 4 times the source, 200 ohm, and the corner at the upper band edge, 49.4 ohm: 1.087 in the same hand run of the extraction |
+| this sizing with 5 times the source across Lb1 and the padding's corner at the line cutoff, 41.2 ohm | mu_min 0.933 at 12.0 GHz at the fast corner, -40 C, 2.2 V (hand run of the extraction of the built tree, not committed) | 4 times the source, 200 ohm, and the corner at the upper band edge, 49.4 ohm: the least mu from 8 to 16 GHz rose to 1.087 at that point in a hand run of the extraction of 84ca560, and mu_min is at least 1.0016 at all 45 points, least at 288 GHz (clean-clone CI run of 84ca560) |
 
 ## Verdict
 
