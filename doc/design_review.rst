@@ -120,7 +120,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - Neither brief fault is caught by its row, and both stand in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB, in the search runs of the fault's build on 441b7e9), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check of 16df1e2. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1. With the damped lines of SB7 the search still finds no candidate for the halved inductors (S11 at best -7.95 dB, in the search runs of the fault's build on the tree of 8a11d95, read by hand). The halved first-section cells of ``emitter_halved_sizing`` now pass the search and are refused at the sizing's acceptance runs, where NF reaches 4.40 dB at the slow corner, 125 C, 1.8 V against the target of 4.2 dB (``hoads size`` with the fault's patch on the tree of 8a11d95, run by hand), so the fault's expected message is that of this refusal.
    * - SB11 the coupling of neighbouring spirals is in no netlist
      - the mutual inductance of each neighbouring pair, and the stability benches run once with it
-     - The issue "Stable with a ground lead, and flat to 9.4 GHz".
+     - ``hoads coupling`` (``make coupling``) draws the centre lines of the spirals by the PCell's own vertex rule at the placements read from the block's GDS, checks 2247 probe points against the drawn metal, and sums the Neumann integral over straight segments. Neighbours along each line couple by -6.83 pH (k -0.0077), Lb3 and Lg1 by -7.55 pH, and the spirals across the channel by 0.59 to 4.53 pH (k at most 0.0036). At the far pairs Ld1 to Ld3 and Ld1 to Lb3 a dipole figure with its second-order term agrees with the sum over the same closed paths within 0.3 %, with the same sign. coupling.test holds the sum to hand cases. With the pairs as K elements in the extraction of 99b4bd7, both stability benches at all 45 points give the least mu_min unchanged (1.00467 and 1.00160) and the least ring decay 0.05 dB lower (41.843 and 41.500 dB, slow corner, 125 C, 2 V), so no row fails and the layout stays (record of that run in layout/coupling.tcl, printed in the sizing report). The first run of the record, on the block of 4b3fa79, showed that stability.sp at two points did not start from its operating point. signoff's own run at slow_low_res, 125 C, 2 V on the damped block did not either, and read 44.02 dB against 43.32 dB from the same deck with reltol 1e-4, run by hand. The stability decks now take reltol 1e-4, and measure.test: ring-decay-settled-inside, ring-decay-settled-past and ring-decay-settled-falling hold the refusal of an output that moves by more than 1 % of its peak before the step.
 
 Spiral capacitance
 ------------------

@@ -106,7 +106,7 @@ The pairs are the named neighbours (Ld1 to Lb1 across the channel for each secti
 
 For the benches, every `inductor2` of the extracted block is written out in place as the model's own L, R, C and shunt elements, which must give the block's S-parameters within 1e-4, and a K element is added for each pair. Both benches/stability.sp and benches/stability_lead.sp then run at every corner of the limits file, at -40, 27 and 125 C and at 1.8, 2.0 and 2.2 V, with the extracted block and with the coupled one. `hoads::coupling::report` returns the pairs and the worst figures as markdown lines for the sizing report.
 
-In the committed record two runs of stability.sp with K do not start from the operating point: at the slow corner, 27 C and 2.0 V the output stands at 0.259 V at 0 s and at -0.048 V just before the step, and at slow_low_res, 125 C and 2.0 V at -0.062 V and -0.011 V. Every other run of both benches sits within 0.4 uV of zero before the step. The ring decay of these two points (54.74 dB against 43.15 dB without K, and 44.09 dB against 42.36 dB) therefore measures the start-up as well as the step, and it is not evidence that K improves the decay. benches/figures.tcl does not check that the output is settled before the step.
+A run whose output moves before the step by more than 1 % of its peak did not start from its operating point, and benches/figures.tcl refuses its ring decay. Two runs of the first record, on the block of 4b3fa79, did not (the slow corner, 27 C, 2.0 V and slow_low_res, 125 C, 2.0 V, both with K), and signoff's own run of stability.sp at slow_low_res, 125 C, 2.0 V on the damped block did not either. The operating point left the output at -66 mV there. Both stability decks now take reltol 1e-4, with which every run of the record of 99b4bd7 and of `signoff sim` of both benches on that block starts from its operating point.
 
 ## Specification
 
@@ -134,7 +134,7 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 | `sparam` | S-parameters from 1 to 12 GHz in 50 MHz steps | `s21_avg_db`, `s21_ripple_db` (3.1 to 8 GHz), `s11_max_db` (3.5 to 8 GHz), `s22_max_db`, `s12_max_db` (3.1 to 8 GHz), `flat_to_ghz` |
 | `bandedge` | S21 from 1 to 30 GHz in 50 MHz steps | `f3db_ghz`, the first frequency above 8 GHz where S21 falls 3 dB below its 3.1 to 8 GHz mean |
 | `noise` | `.noise` from 3.1 to 8 GHz in 50 MHz steps, source and load noiseless | `nf_avg_db`, the mean of 1 + inoise^2/(4k 290 K 50 ohm) in dB |
-| `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors, leaving out the points where both ports are passive and reflect at least 0.99, where mu is 1 by construction; the log names the frequency of the least value), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on) |
+| `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors, leaving out the points where both ports are passive and reflect at least 0.99, where mu is 1 by construction; the log names the frequency of the least value), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on; an output that moves by more than 1 % of that peak before the step is refused) |
 | `stability_lead` | the stability bench with both ports and the supply on the bench ground, and the block's ground joined to it through 50 pH (`.param lead`) | `mu_min`, `ring_decay_db`, as for `stability` |
 | `compression` | one transient at 6 GHz from the operating point, 8 drive levels from -35 to 0 dBm of 20 periods each | `op1db_dbm`, the output power where the gain is 1 dB below that of the lowest level |
 
