@@ -93,7 +93,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The issue "A second size signed off: the 3.1 to 12 GHz spec". The locked limits of the second size are copied into signoff/distributed_lna_wide_band.limits.toml, and ``signoff lock`` passes with them. Every item of the second size stands in signoff/pending under ``distributed_lna_wide_band:*``.
    * - SB2 a second size in CI can pass the 45 minutes with 2 workers
      - every step measures CI with 2 workers in its own commit, and the benches write only what their figures read
-     - doc/ci_times.md from the benchmark run of 14deb1a: 43.0 minutes on 2 cores for the one size with the servo bias, within the budget of 45 minutes by 2 minutes (20.4 minutes in the benchmark run of 6c4beb6). An earlier session's benchmark of aec144f, a commit of this issue that is not in main's history and whose tree was not compared with this one, gave 49.1 minutes. The spec check grew from 743 s to 1614 s (1818 s in the run of aec144f) with the larger block and the 50 ns step of the startup bench's slow ramp, and a second size does not fit beside it without cutting the time. The second size is measured by the issue "A second size signed off: the 3.1 to 12 GHz spec".
+     - doc/ci_times.md from the benchmark run of b30d4f5: 38.5 minutes on 2 cores for the one size with the damped lines and the stability_lead bench, 6.5 minutes inside the budget of 45 minutes. The benchmark run of 14deb1a gave 43.0 minutes before (20.4 minutes in the benchmark run of 6c4beb6). The stability, stability_lead and compression decks now step at 2 ps. ``signoff sim`` of the compression bench on the extraction of 4b3fa79 at the typical corner gave op1db 4.127 dBm at 0.5 ps, 4.074 dBm at 1 ps and 4.043 dBm at 2 ps, in 222 s, 126 s and 77 s. On the damped block at the slow corner, 125 C, 1.8 V the ring decay read 41.904 and 41.570 dB at 1 ps against 41.912 and 41.580 dB at 2 ps (stability and stability_lead, the 1 ps run by hand with ``signoff sim``, the 2 ps one from the clean-clone CI run of 84ca560). With 45 more runs of stability_lead the spec check took 1395 s against 1614 s, and the schematic rows 219 s against 287 s. An earlier session's benchmark of aec144f, a commit of this issue that is not in main's history and whose tree was not compared with this one, gave 49.1 minutes. The spec check grew from 743 s to 1614 s (1818 s in the run of aec144f) with the larger block and the 50 ns step of the startup bench's slow ramp, and a second size does not fit beside it without cutting the time. The second size is measured by the issue "A second size signed off: the 3.1 to 12 GHz spec".
    * - SB3 ``pdc_mismatch`` at the typical corner can't fail
      - 20 samples at the fast corner, 125 C and 2.2 V, and the power share from the extracted worst figure plus that spread
      - The own row ``pdc_mismatch`` runs 20 samples at the fast corner, 125 C and 2.2 V and holds mean plus three sigma at 30 mW (``statistic = "3sigma"``). ``hoads rows`` reads the statistic for the schematic column (rows.test: rows-3sigma-*, rows-statistic-*). The sizing's power target is the row less three sigma of the spread (sigma/mean 0.019 at that point in the sign-off run of a3374f7, a commit of an earlier session that is not in main's history) and less the power that extraction adds there. Extraction took 0.58 mW off in that run, and a lower power is not taken as room. The clean-clone CI run of 1e43a2c gave sigma/mean 0.0188 there and extraction took 0.60 mW off. The figure after extraction stands in doc/datasheet.md.

@@ -24,7 +24,7 @@ The block's layout covers 1016184 um^2 (the lvs figure distributed_lna.area_um2 
 | startup | at least 0.9 | 1  | slow temp=-40 vdd=2.0 | 45 | 1  at fast temp=-40 vdd=2.0 (45 runs) |
 | mos_vmax | at most 1.5 | 1.422 V | fast temp=-40 vdd=2.2 | 45 | 1.419 V at fast temp=-40 vdd=2.2 (45 runs) |
 | stability | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.005  at fast temp=-40 vdd=2.0 (45 runs) |
-| ring_decay | at least 40.0 | 42.28 dB | slow temp=125 vdd=2.0 | 45 | 41.9 dB at slow temp=125 vdd=2.0 (45 runs) |
+| ring_decay | at least 40.0 | 42.26 dB | slow temp=125 vdd=2.0 | 45 | 41.89 dB at slow temp=125 vdd=2.0 (45 runs) |
 | stability_lead | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.002  at fast_high_res temp=-40 vdd=1.8 (45 runs) |
-| ring_decay_lead | at least 40.0 | 41.88 dB | slow temp=125 vdd=2.0 | 45 | 41.55 dB at slow temp=125 vdd=2.0 (45 runs) |
+| ring_decay_lead | at least 40.0 | 41.88 dB | slow temp=125 vdd=2.0 | 45 | 41.54 dB at slow temp=125 vdd=2.0 (45 runs) |
 | pdc_mismatch | at most 30.0 | 29.94 mW | fast temp=125 vdd=2.2, 3sigma of 20 samples | 2 | 28.66 mW at fast temp=125 vdd=2.2, 3sigma of 20 samples (2 runs) |
