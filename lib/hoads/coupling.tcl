@@ -422,12 +422,7 @@ proc hoads::coupling::netlist_spirals {path} {
 
 # placements written by layout/coupling.py: path -> {placement {x y rotation mirror} w s d turns}
 proc hoads::coupling::placements {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set found [dict create]
     foreach line [split [string trim $text] \n] {
         if {[llength $line] != 9} {
