@@ -396,6 +396,26 @@ test unwritten-parameter {a parameter that the kit symbol does not write is an e
         [hoads::netlist::instance XC1 cap_cmim {a b} {w 10u l 10u m 1 value 150f}]]]}
 } -match glob -result {{HOADS SCHEMATIC} *sets value, which the symbol sg13g2_pr/cap_cmim.sym does not write*}
 
+# Two capacitors draw labels l1 to l4, one for each pin. A device's name in the schematic drops
+# the X that the kit symbol writes ahead of it.
+proc labelled {name} {
+    hoads::schematic::schematic [dict create name odd ports {a b} instances [list \
+        [hoads::netlist::instance XC1 cap_cmim {a b} {w 10u l 10u m 1}] \
+        [hoads::netlist::instance $name cap_cmim {b a} {w 10u l 10u m 1}]]]
+}
+
+test label-first-taken {an instance named as the first label is an error} -body {
+    failure {labelled Xl1}
+} -match glob -result {{HOADS SCHEMATIC} *instance name l1 of cell odd is taken by a label*}
+
+test label-last-taken {an instance named as the last label is an error} -body {
+    failure {labelled Xl4}
+} -match glob -result {{HOADS SCHEMATIC} *instance name l4 of cell odd is taken by a label*}
+
+test label-past-last {an instance named one past the last label is accepted} -body {
+    regexp -all {lab_pin.sym} [labelled Xl5]
+} -result 4
+
 test skip-missing {a skipped cell without its symbol in the folder is an error} -body {
     set folder [file join $rundir skip_missing]
     file delete -force $folder
