@@ -7,6 +7,6 @@ Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 set wr_singlescale
 sp lin 581 1g 30g
 let s21 = db(mag(s_2_1) + 1e-15)
-wrdata band.txt s21
+wrdata band.txt s21 s_2_1
 .endc
 .end

@@ -178,8 +178,9 @@ proc figures::sparam {folder netlist} {
 }
 
 proc figures::bandedge {folder netlist} {
-    set rows [hoads::measure::table [file join $folder band.txt] 2]
+    set rows [hoads::measure::table [file join $folder band.txt] 4]
     puts [format "f3db_ghz = %.6g" [expr {[hoads::measure::upper_edge $rows 1 3.1e9 8e9 3.0] / 1e9}]]
+    puts [format "line_delay_ps = %.6g" [expr {[hoads::measure::group_delay $rows 2 3 3.1e9 8e9] * 1e12}]]
 }
 
 proc figures::noise {folder netlist} {
@@ -187,11 +188,19 @@ proc figures::noise {folder netlist} {
     puts [format "nf_avg_db = %.6g" [hoads::measure::nf_average $rows 3.1e9 8e9]]
 }
 
-# least mu over the sweep, and the decay 2 ns after the step at 0.5 ns
+# Least mu over the sweep, least mu from 3.1 to 40 GHz at every point, and the decay 2 ns after
+# the step at 0.5 ns. mu_band starts at the rows' lower band edge, because below it the DC blocks
+# turn both ports into near lossless reflectors, where mu reads 1 within 1e-5 either side.
 proc figures::stability {folder netlist} {
-    lassign [hoads::measure::mu_min [hoads::measure::table [file join $folder stability.txt] 9]] mu frequency
+    set rows [hoads::measure::table [file join $folder stability.txt] 9]
+    lassign [hoads::measure::mu_min $rows] mu frequency
     puts stderr "least mu at [format %.4g $frequency] Hz"
     puts [format "mu_min = %.6g" $mu]
+    puts [format "mu_min_ghz = %.6g" [expr {$frequency / 1e9}]]
+    lassign [hoads::measure::mu_band $rows 3.1e9 40e9] mu frequency
+    puts [format "mu_band = %.6g" $mu]
+    puts [format "mu_band_ghz = %.6g" [expr {$frequency / 1e9}]]
+
     set rows [hoads::measure::table [file join $folder step.txt] 2]
     puts [format "ring_decay_db = %.6g" [hoads::measure::ring_decay $rows 0.5e-9 2.5e-9]]
 }

@@ -94,4 +94,64 @@ test values-missing {a missing file is an error} -body {
     failure {hoads::datasheet::values [file join $cases no_such.csv]}
 } -match glob -result {{HOADS DATASHEET} *cannot read*}
 
+# A case of the stability table is copied into build/tests with its post.txt files as the post.log
+# that signoff leaves in each run folder, because log files are kept out of git.
+proc sign_off_folder {name} {
+    global root cases
+    set folder [file join $root build tests datasheet $name]
+    file delete -force $folder
+    file copy [file join $cases $name] $folder
+    foreach path [glob -nocomplain -directory $folder */*/post.txt] {
+        file rename $path [file join [file dirname $path] post.log]
+    }
+    file join $folder values.csv
+}
+
+set stability_limits {
+    {stability {figure stability.mu_min min 1.0} min}
+    {stability_lead {figure stability_lead.mu_min min 1.0} min}
+}
+
+# The least mu_band and the least mu_min fall at different places of each row, and in the other
+# order of the file for stability_lead.
+test sheet-stability {each stability row shows its least mu_band and the frequency of its least mu_min} -body {
+    set values [hoads::datasheet::values [sign_off_folder stability]]
+    lrange [split [hoads::datasheet::sheet $values $stability_limits test] \n] end-2 end-1
+} -result {{| stability | 0.999993 at 0.003467 GHz, typical temp=27 vdd=2.0 | 263 GHz | not extracted |  |} {| stability_lead | 1.2 at 14.45 GHz, typical temp=27 vdd=2.0 | 11.5 GHz | not extracted |  |}}
+
+test sheet-stability-reversed {the stability table does not follow the order of the runs} -body {
+    set values [lreverse [hoads::datasheet::values [sign_off_folder stability]]]
+    lrange [split [hoads::datasheet::sheet $values $stability_limits test] \n] end-2 end-1
+} -result {{| stability | 0.999993 at 0.003467 GHz, typical temp=27 vdd=2.0 | 263 GHz | not extracted |  |} {| stability_lead | 1.2 at 14.45 GHz, typical temp=27 vdd=2.0 | 11.5 GHz | not extracted |  |}}
+
+test sheet-stability-extracted {the extracted runs fill the extracted column} -body {
+    set values [concat [hoads::datasheet::values [sign_off_folder stability]] \
+        [hoads::datasheet::values [sign_off_folder stability_extracted]]]
+    lindex [split [hoads::datasheet::sheet $values $stability_limits test] \n] end-2
+} -result {| stability | 0.999993 at 0.003467 GHz, typical temp=27 vdd=2.0 | 263 GHz | 0.99999 at 0.003467 GHz, fast temp=-40 vdd=2.2 | 263 GHz |}
+
+test sheet-stability-no-log {a run without its post.log is an error} -body {
+    set values [hoads::datasheet::values [sign_off_folder stability_no_log]]
+    failure {hoads::datasheet::sheet $values $stability_limits test}
+} -match glob -result {{HOADS DATASHEET} *cannot read */stability/typical_temp_27_vdd_2.0/post.log*}
+
+test sheet-stability-no-band {a post.log without mu_band is an error} -body {
+    set values [hoads::datasheet::values [sign_off_folder stability_no_band]]
+    failure {hoads::datasheet::sheet $values $stability_limits test}
+} -match glob -result {{HOADS DATASHEET} *post.log prints no mu_band*}
+
+test sheet-stability-other-run {a post.log whose mu_min differs from the row's value in its last digit is an error} -body {
+    set values [hoads::datasheet::values [sign_off_folder stability_other_run]]
+    failure {hoads::datasheet::sheet $values $stability_limits test}
+} -match glob -result {{HOADS DATASHEET} *prints mu_min = 1.00473, not the row's 1.00472*}
+
+test sheet-stability-garbled {a post.log with nan for mu_band is an error} -body {
+    set values [hoads::datasheet::values [sign_off_folder stability_garbled]]
+    failure {hoads::datasheet::sheet $values $stability_limits test}
+} -match glob -result {{HOADS DATASHEET} *mu_band = nan is not a number*}
+
+test sheet-stability-no-file {a stability value that names no values.csv is an error} -body {
+    failure {hoads::datasheet::sheet {{stability {typical temp=27} 1.00472 {} schematic}} $stability_limits test}
+} -match glob -result {{HOADS DATASHEET} *no values.csv is named for stability at typical temp=27*}
+
 cleanupTests

@@ -100,7 +100,8 @@ test startup-hv {an hv device is refused while no row covers it} -body {
     figures startup hv hv/cells.spice
 } -match glob -result {1 {} {figures: xdut.xinner.xm1 is an hv device*}}
 
-# the least mu past a point at 1 MHz where both ports reflect (mu 0.985 there), and a decay of
+# the least mu past a point at 1 MHz where both ports reflect (mu 0.985 there), with matched pads at
+# 2 and 10 GHz for mu_band, and a decay of
 # e^(-t / 0.25 ns) from the step, about 69 dB after 2 ns on its 10 ps grid
 test stability-just-over {mu of 1.001 at 1 GHz is the figure, and the log names its frequency} -body {
     set output [exec [info nameofexecutable] $script stability [run_folder stability_over] \
@@ -116,6 +117,20 @@ test stability-just-under {mu of 0.999 at 1 GHz is the figure} -body {
 test stability-garbled {a garbled S-parameter table is an error} -body {
     figures stability stability_garbled
 } -match glob -result {1 {} {figures: measure: *"0.4995x" is not a number}}
+
+# Past the reflecting point at 1 MHz (mu 0.9852) come a lossless through at 1 GHz (both power
+# sums 0.985, mu = 1 / 0.985), matched pads at 2 and 10 GHz (mu 4), the same through at 20 GHz
+# and, at 50 GHz, an amplifier with S11 = 0.9, S21 = 10, S12 = 0.1 and S22 = 0.2 (D = -0.82,
+# mu = 0.19 / 1.938). mu_min leaves out both throughs and the reflector and takes the amplifier.
+# mu_band counts from 3.1 GHz and below 40 GHz, so it takes the through at 20 GHz.
+test stability-band {mu_min and mu_band with their frequencies in GHz} -body {
+    lrange [lindex [figures stability stability_through] 1] 0 7
+} -result [list mu_min [format %.6g [expr {0.19 / 1.938}]] mu_min_ghz 50 \
+    mu_band [format %.6g [expr {1.0 / 0.985}]] mu_band_ghz 20]
+
+test stability-band-none {a sweep with no point below 40 GHz is an error} -body {
+    figures stability stability_high
+} -match glob -result {1 * {figures: measure: no frequency from 3.1 to 40.0 GHz*}}
 
 # The list that the startup deck saves. A stale list is left in the run folder first, because
 # a failed listing must leave none for the deck to source.

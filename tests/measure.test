@@ -325,6 +325,114 @@ test mu-only-reflectors {a sweep where both ports always reflect is an error} -b
     failure {hoads::measure::mu_min [list $reflecting {2e6 0.999 0 0 0 0 0 0.999 0}]}
 } -match glob -result {{HOADS MEASURE} *lossless reflector*}
 
+# A matched through, S11 = S22 = 0 and S21 = S12 = t, has D = -t^2 and mu = 1 / t^2, and the
+# power sum of either column of S is t^2. Through rows take their sum, and the expected mu is
+# 1 / sum from that closed form.
+proc through {frequency sum} {
+    set t [expr {sqrt($sum)}]
+    list $frequency 0 0 $t 0 $t 0 0 0
+}
+
+proc inverse {sum} {
+    format %.4f [expr {1.0 / $sum}]
+}
+
+set pad {2e9 0 0 0.5 0 0.5 0 0 0}
+
+test mu-through-lossless-left-out {a through with both power sums at 0.985 is left out} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min [list [through 1e9 0.985] $pad]]
+} -result {4.0000 2e9}
+
+test mu-through-lossy-kept {a through with both power sums at 0.97 is kept} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min [list [through 1e9 0.97] $pad]]
+} -result "[inverse 0.97] 1e9"
+
+test mu-through-lower-bound {a sum of 0.981 is left out and a sum of 0.979 is kept} -body {
+    list [lindex [hoads::measure::mu_min [list [through 1e9 0.981] $pad]] 1] \
+        [format "%.4f %s" {*}[hoads::measure::mu_min [list [through 1e9 0.979] $pad]]]
+} -result [list 2e9 "[inverse 0.979] 1e9"]
+
+test mu-through-upper-bound {a sum of 0.999 is left out and a sum of 1.001 is kept} -body {
+    list [lindex [hoads::measure::mu_min [list [through 1e9 0.999] $pad]] 1] \
+        [format "%.4f %s" {*}[hoads::measure::mu_min [list [through 1e9 1.001] $pad]]]
+} -result [list 2e9 "[inverse 1.001] 1e9"]
+
+test mu-through-active {an active through with both sums at 1.01 is kept, and reads below 1} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_min [list [through 1e9 1.01] $pad]]
+} -result "[inverse 1.01] 1e9"
+
+# S21^2 = 1.01 and S12^2 = 0.985 give mu = 1 / |S12 S21| = 1 / sqrt(1.01 x 0.985)
+test mu-through-one-column-active {a sum above 1 in one column keeps the point whatever the other} -body {
+    set row [list 1e9 0 0 [expr {sqrt(1.01)}] 0 [expr {sqrt(0.985)}] 0 0 0]
+    format "%.4f %s" {*}[hoads::measure::mu_min [list $row $pad]]
+} -result "[format %.4f [expr {1.0 / sqrt(1.01 * 0.985)}]] 1e9"
+
+# S21^2 = 0.985 and S12^2 = 0.5, and the reverse, give mu = 1 / sqrt(0.985 x 0.5)
+test mu-through-one-column-lossy {a lossy column keeps the point, whichever column it is} -body {
+    set forward [list 1e9 0 0 [expr {sqrt(0.985)}] 0 [expr {sqrt(0.5)}] 0 0 0]
+    set backward [list 1e9 0 0 [expr {sqrt(0.5)}] 0 [expr {sqrt(0.985)}] 0 0 0]
+    list [format "%.4f %s" {*}[hoads::measure::mu_min [list $forward $pad]]] \
+        [format "%.4f %s" {*}[hoads::measure::mu_min [list $backward $pad]]]
+} -result [lrepeat 2 "[format %.4f [expr {1.0 / sqrt(0.985 * 0.5)}]] 1e9"]
+
+test mu-through-two-minima {of two kept throughs the lesser mu wins in either order, past a lossless one} -body {
+    set lossless [through 1e9 0.985]
+    set lesser [through 3e9 0.97]
+    set greater [through 4e9 0.96]
+    list [format "%.4f %s" {*}[hoads::measure::mu_min [list $lossless $greater $lesser]]] \
+        [format "%.4f %s" {*}[hoads::measure::mu_min [list $lossless $lesser $greater]]]
+} -result [list "[inverse 0.97] 3e9" "[inverse 0.97] 3e9"]
+
+test mu-only-throughs {a sweep of lossless points alone is an error} -body {
+    failure {hoads::measure::mu_min [list [through 1e9 0.985] [through 2e9 0.99]]}
+} -match glob -result {{HOADS MEASURE} *lossless through*}
+
+# mu_band: every point from the lower bound on, none at or above the upper one
+test mu-band-takes-left-out {mu_band takes the reflecting point that mu_min leaves out} -body {
+    list [format "%.4f %s" {*}[hoads::measure::mu_band [list $reflecting [through 1e9 0.985] $pad] 0 40e9]] \
+        [format "%.4f %s" {*}[hoads::measure::mu_min [list $reflecting [through 1e9 0.985] $pad]]]
+} -result {{0.9852 1e6} {4.0000 2e9}}
+
+test mu-band-takes-through {mu_band takes a lossless through} -body {
+    format "%.4f %s" {*}[hoads::measure::mu_band [list [through 1e9 0.985] $pad] 0 40e9]
+} -result "[inverse 0.985] 1e9"
+
+test mu-band-edge {a point at 40 GHz is not counted and one at 39.99 GHz is} -body {
+    set amplifier {0.9 0 10 0 0.1 0 0.2 0}
+    list [format "%.4f %s" {*}[hoads::measure::mu_band [list $pad [list 40e9 {*}$amplifier]] 0 40e9]] \
+        [format "%.4f %s" {*}[hoads::measure::mu_band [list $pad [list 39.99e9 {*}$amplifier]] 0 40e9]]
+} -result {{4.0000 2e9} {0.0980 39.99e9}}
+
+test mu-band-two-minima {of two minima the lesser wins in either order} -body {
+    set lesser {3e9 0.9 0 10 0 0.1 0 0.2 0}
+    set greater $matched_under
+    list [format "%.4f %s" {*}[hoads::measure::mu_band [list $greater $lesser] 0 40e9]] \
+        [format "%.4f %s" {*}[hoads::measure::mu_band [list $lesser $greater] 0 40e9]]
+} -result {{0.0980 3e9} {0.0980 3e9}}
+
+test mu-band-none-below {a table with no point below 40 GHz is an error} -body {
+    failure {hoads::measure::mu_band [list [list 40e9 {*}[lrange $pad 1 end]] [list 1e11 {*}[lrange $pad 1 end]]] 0 40e9}
+} -match glob -result {{HOADS MEASURE} *no frequency from 0.0 to 40.0 GHz*}
+
+test mu-band-low-edge {a point at the lower bound is counted and one just below it is not} -body {
+    set amplifier {0.9 0 10 0 0.1 0 0.2 0}
+    set band_pad [list 1e10 {*}[lrange $pad 1 end]]
+    list [format "%.4f %s" {*}[hoads::measure::mu_band [list [list 3.09e9 {*}$amplifier] $band_pad] 3.1e9 40e9]] \
+        [format "%.4f %s" {*}[hoads::measure::mu_band [list [list 3.1e9 {*}$amplifier] $band_pad] 3.1e9 40e9]]
+} -result {{4.0000 1e10} {0.0980 3.1e9}}
+
+test mu-band-garbled-table {a garbled S-parameter table is an error} -body {
+    failure {hoads::measure::mu_band [hoads::measure::table [case garbled_stability.txt] 9] 0 40e9}
+} -match glob -result {{HOADS MEASURE} *:2: "0.5x" is not a number*}
+
+test mu-band-short-row {a row of eight values is an error} -body {
+    failure {hoads::measure::mu_band [list {1e9 0 0 0.5 0 0.5 0 0}] 0 40e9}
+} -match glob -result {{HOADS MEASURE} *holds 8 values, not 9*}
+
+test mu-band-garbled-row {a row with a word for its frequency is an error, even at the band's edge} -body {
+    failure {hoads::measure::mu_band [list $pad {high 0 0 0.5 0 0.5 0 0 0}] 0 40e9}
+} -match glob -result {{HOADS MEASURE} *"high" in an S-parameter row is not a number*}
+
 # decay of e^(-t / 0.25 ns) from 0.5 ns, read 2 ns later: 20 log(e) x 8 = 69.49 dB
 proc decay {tau end} {
     set rows {}

@@ -45,7 +45,8 @@ proc hoads::datasheet::fields {line} {
     return $fields
 }
 
-# rows of values.csv: {row where value unit netlist}
+# rows of values.csv: {row where value unit netlist path}, with the file's own path, beside which
+# signoff leaves the runs
 proc hoads::datasheet::values {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
@@ -64,7 +65,7 @@ proc hoads::datasheet::values {path} {
         if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
             fail "$path:$number: line not understood: $line"
         }
-        lappend values $fields
+        lappend values [linsert $fields end $path]
     }
     if {![llength $values]} {
         fail "$path holds no value"
@@ -96,6 +97,79 @@ proc hoads::datasheet::worst {values row netlist sense} {
     }
     lassign $found value where unit
     list $value $where $count $unit
+}
+
+# "name = value" lines that a bench's post script printed
+proc hoads::datasheet::printed {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set printed [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            continue
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail "$path: $name = $value is not a number"
+        }
+        dict set printed $name $value
+    }
+    return $printed
+}
+
+# {where netlist printed} of each run of a stability row
+# The benches print mu_band and the frequencies of both minima without a row, and values.csv holds
+# rows alone, so these come from the post.log of each run, in the folder that signoff names after
+# the run's place with blanks and equals signs as underscores. signoff copies the printed mu_min
+# into values.csv, so a run whose mu_min differs from the row's value in any digit is not its run.
+proc hoads::datasheet::stability_runs {values row bench} {
+    set runs {}
+    foreach entry $values {
+        lassign $entry name where value unit netlist path
+        if {$name ne $row} {
+            continue
+        }
+        if {$path eq ""} {
+            fail "no values.csv is named for $row at $where"
+        }
+        set log [file join [file dirname $path] $bench [string map {" " _ = _} $where] post.log]
+        set printed [printed $log]
+        foreach key {mu_min mu_min_ghz mu_band mu_band_ghz} {
+            if {![dict exists $printed $key]} {
+                fail "$log prints no $key"
+            }
+        }
+        if {[dict get $printed mu_min] != $value} {
+            fail "$log prints mu_min = [dict get $printed mu_min], not the row's $value"
+        }
+        lappend runs [list $where $netlist $printed]
+    }
+    return $runs
+}
+
+# one column of the stability table: the least mu_band with its frequency and place, and the
+# frequency of the least mu_min at the row's worst place
+proc hoads::datasheet::stability_cells {values runs row netlist} {
+    set bands {}
+    set printed_at [dict create]
+    foreach run $runs {
+        lassign $run where kind printed
+        if {$kind ne $netlist} {
+            continue
+        }
+        lappend bands [list $row $where [dict get $printed mu_band] {} $netlist]
+        dict set printed_at $where $printed
+    }
+    if {![llength $bands]} {
+        return [list [expr {$netlist eq "schematic" ? "not simulated" : "not extracted"}] {}]
+    }
+    lassign [worst $bands $row $netlist min] band where
+    set least [lindex [worst $values $row $netlist min] 1]
+    list [format "%.6g at %.4g GHz, %s" $band [dict get $printed_at $where mu_band_ghz] $where] \
+        [format "%.4g GHz" [dict get $printed_at $least mu_min_ghz]]
 }
 
 # the block's area from a sign-off report, or nothing while the block has no layout
@@ -190,6 +264,23 @@ proc hoads::datasheet::sheet {values limits command {area {}}} {
                 [join [lsort -unique [lmap cell $built {lindex $cell 1}]] {; }] ([lindex $built 0 2] runs)"
         }
         lappend lines "| $name | [join $bound {, }] | $figures | $where | [lindex $cells 0 2] | $column |"
+    }
+
+    # stability rows
+    set notes {}
+    foreach limit $limits {
+        lassign $limit name row
+        if {![regexp {^(\w+)\.mu_min$} [dict get $row figure] -> bench]} {
+            continue
+        }
+        set runs [stability_runs $values $name $bench]
+        set cells [concat [stability_cells $values $runs $name schematic] [stability_cells $values $runs $name layout]]
+        lappend notes "| $name | [join $cells { | }] |"
+    }
+    if {[llength $notes]} {
+        lappend lines "" "The stability benches also print mu_band, the least mu from 3.1 to 40 GHz with no point left out (HOADS manual, section Benches), which no row bounds. Its least value over the runs is given with its frequency and run, beside the frequency of the least mu_min at the run that the table above names for the row. Both come from the post.log of each run." "" \
+            "| row | schematic mu_band | schematic mu_min at | extracted mu_band | extracted mu_min at |" \
+            "| --- | --- | --- | --- | --- |" {*}$notes
     }
     return "[join $lines \n]\n"
 }

@@ -11,6 +11,11 @@ namespace eval hoads::measure {
     # construction and holds nothing (below the DC blocks' corner, for example). A port above 1
     # is active and always counts.
     variable reflector 0.99
+
+    # Both columns of S with a power sum from this bound to 1, both ends included, make a passive
+    # lossless point (the block as a through far above its band), where mu is 1 by construction
+    # as well. A sum above 1 is active and always counts.
+    variable lossless 0.98
 }
 
 proc hoads::measure::fail {message} {
@@ -264,34 +269,117 @@ proc hoads::measure::upper_edge {rows column low high drop} {
     fail "the column does not fall $drop dB below its band mean above [expr {$high / 1e9}] GHz"
 }
 
-# least Edwards-Sinsky factor of either port over a table of f and complex S11 S21 S12 S22,
-# with its frequency, leaving out the points where both ports reflect losslessly
-proc hoads::measure::mu_min {rows} {
+# mean group delay over a band from the phase of a complex column pair, in s
+# A step of more than pi/2 between neighbouring points is refused, because the grid is then too
+# coarse to tell which way the phase turned.
+proc hoads::measure::group_delay {rows re_column im_column low high} {
+    set frequencies [band $rows 0 $low $high]
+    set reals [band $rows $re_column $low $high]
+    set imaginaries [band $rows $im_column $low $high]
+    set pi [expr {acos(-1)}]
+    set turned 0.0
+    set previous {}
+    foreach frequency $frequencies re $reals im $imaginaries {
+        if {![string is double -strict $re] || ![string is double -strict $im]} {
+            fail "the row at [format %.6g $frequency] Hz has no number in column $re_column or $im_column"
+        }
+        if {$re == 0 && $im == 0} {
+            fail "the column pair is zero at [format %.6g $frequency] Hz and has no phase"
+        }
+        set phase [expr {atan2($im, $re)}]
+        if {$previous ne {}} {
+            set step [expr {$phase - $previous}]
+            set step [expr {$step - 2 * $pi * round($step / (2 * $pi))}]
+            if {abs($step) > $pi / 2} {
+                fail "the phase steps by [format %.1f [expr {$step * 180 / $pi}]] degrees at\
+                    [format %.6g $frequency] Hz, more than 90 degrees, so it can't be unwrapped"
+            }
+            set turned [expr {$turned + $step}]
+        }
+        set previous $phase
+    }
+    expr {-$turned / (2 * $pi * ([lindex $frequencies end] - [lindex $frequencies 0]))}
+}
+
+# one row of f and complex S11 S21 S12 S22
+proc hoads::measure::sparameter_row {row} {
+    if {[llength $row] != 9} {
+        fail "an S-parameter row holds [llength $row] values, not 9: $row"
+    }
+    foreach value $row {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail "\"$value\" in an S-parameter row is not a number: $row"
+        }
+    }
+    return $row
+}
+
+# the lesser Edwards-Sinsky factor of the two ports at one row
+proc hoads::measure::mu {row} {
+    lassign [sparameter_row $row] frequency r11 i11 r21 i21 r12 i12 r22 i22
+
+    # determinant S11 S22 - S12 S21
+    set dr [expr {$r11 * $r22 - $i11 * $i22 - ($r12 * $r21 - $i12 * $i21)}]
+    set di [expr {$r11 * $i22 + $i11 * $r22 - ($r12 * $i21 + $i12 * $r21)}]
+    set loop [expr {hypot($r12 * $r21 - $i12 * $i21, $r12 * $i21 + $i12 * $r21)}]
+
+    # S22 - D conj(S11) and S11 - D conj(S22)
+    set a [expr {hypot($r22 - ($dr * $r11 + $di * $i11), $i22 - ($di * $r11 - $dr * $i11))}]
+    set b [expr {hypot($r11 - ($dr * $r22 + $di * $i22), $i11 - ($di * $r22 - $dr * $i22))}]
+    set first [expr {(1.0 - $r11 * $r11 - $i11 * $i11) / ($a + $loop)}]
+    set second [expr {(1.0 - $r22 * $r22 - $i22 * $i22) / ($b + $loop)}]
+    expr {min($first, $second)}
+}
+
+# whether mu is 1 by construction at a row: both ports lossless reflectors, or both columns of
+# S passive and lossless
+proc hoads::measure::mu_trivial {row} {
     variable reflector
+    variable lossless
+    lassign [sparameter_row $row] frequency r11 i11 r21 i21 r12 i12 r22 i22
+    set input [expr {hypot($r11, $i11)}]
+    set output [expr {hypot($r22, $i22)}]
+    if {$input >= $reflector && $input <= 1.0 && $output >= $reflector && $output <= 1.0} {
+        return 1
+    }
+    set forward [expr {$r11 * $r11 + $i11 * $i11 + $r21 * $r21 + $i21 * $i21}]
+    set backward [expr {$r12 * $r12 + $i12 * $i12 + $r22 * $r22 + $i22 * $i22}]
+    expr {$forward >= $lossless && $forward <= 1.0 && $backward >= $lossless && $backward <= 1.0}
+}
+
+# least mu over a table, with its frequency, leaving out the points where it is 1 by construction
+proc hoads::measure::mu_min {rows} {
     set least {}
     foreach row $rows {
-        lassign $row frequency r11 i11 r21 i21 r12 i12 r22 i22
-        set input [expr {hypot($r11, $i11)}]
-        set output [expr {hypot($r22, $i22)}]
-        if {$input >= $reflector && $input <= 1.0 && $output >= $reflector && $output <= 1.0} {
+        if {[mu_trivial $row]} {
             continue
         }
-        # determinant S11 S22 - S12 S21
-        set dr [expr {$r11 * $r22 - $i11 * $i22 - ($r12 * $r21 - $i12 * $i21)}]
-        set di [expr {$r11 * $i22 + $i11 * $r22 - ($r12 * $i21 + $i12 * $r21)}]
-        set loop [expr {hypot($r12 * $r21 - $i12 * $i21, $r12 * $i21 + $i12 * $r21)}]
-        # S22 - D conj(S11) and S11 - D conj(S22)
-        set a [expr {hypot($r22 - ($dr * $r11 + $di * $i11), $i22 - ($di * $r11 - $dr * $i11))}]
-        set b [expr {hypot($r11 - ($dr * $r22 + $di * $i22), $i11 - ($di * $r22 - $dr * $i22))}]
-        set first [expr {(1.0 - $r11 * $r11 - $i11 * $i11) / ($a + $loop)}]
-        set second [expr {(1.0 - $r22 * $r22 - $i22 * $i22) / ($b + $loop)}]
-        set value [expr {min($first, $second)}]
+        set value [mu $row]
         if {$least eq {} || $value < [lindex $least 0]} {
-            set least [list $value $frequency]
+            set least [list $value [lindex $row 0]]
         }
     }
     if {$least eq {}} {
-        fail "no frequency to judge stability at where either port is not a lossless reflector"
+        fail "no frequency to judge stability at where the block is neither a lossless reflector nor a lossless through"
+    }
+    return $least
+}
+
+# least mu from low up to high, with its frequency, counting every point
+proc hoads::measure::mu_band {rows low high} {
+    set least {}
+    foreach row $rows {
+        set frequency [lindex [sparameter_row $row] 0]
+        if {$frequency < $low * (1 - 1e-9) || $frequency >= $high} {
+            continue
+        }
+        set value [mu $row]
+        if {$least eq {} || $value < [lindex $least 0]} {
+            set least [list $value [lindex $row 0]]
+        }
+    }
+    if {$least eq {}} {
+        fail "no frequency from [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz to judge stability at"
     }
     return $least
 }

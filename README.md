@@ -132,10 +132,10 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 | `dc` | operating point | `pdc_mw` (from the supply current), `vce_max_v` (the largest collector-emitter voltage of every npn13G2 in the netlist) |
 | `startup` | operating point, then `vcc` ramps from 0 V with every capacitor discharged (`uic`), in 1 us and in 100 us, saving only the supply and the terminals of the lv MOS devices | `startup_icc_ratio` (the lower of the two end currents over the operating point's), `mos_vmax_lv_v` (the largest voltage between two terminals of any lv MOS device, at the operating point and at every time point of both ramps) |
 | `sparam` | S-parameters from 1 to 12 GHz in 50 MHz steps | `s21_avg_db`, `s21_ripple_db` (3.1 to 8 GHz), `s11_max_db` (3.5 to 8 GHz), `s22_max_db`, `s12_max_db` (3.1 to 8 GHz), `flat_to_ghz` |
-| `bandedge` | S21 from 1 to 30 GHz in 50 MHz steps | `f3db_ghz`, the first frequency above 8 GHz where S21 falls 3 dB below its 3.1 to 8 GHz mean |
+| `bandedge` | S21 from 1 to 30 GHz in 50 MHz steps, in dB and as real and imaginary parts | `f3db_ghz`, the first frequency above 8 GHz where S21 falls 3 dB below its 3.1 to 8 GHz mean, and `line_delay_ps`, the mean group delay of S21 from 3.1 to 8 GHz (the fall of its unwrapped phase over that band divided by 2 pi times 4.9 GHz). A phase step of more than 90 degrees between neighbouring points, or a point where S21 is zero, is refused |
 | `noise` | `.noise` from 3.1 to 8 GHz in 50 MHz steps, source and load noiseless | `nf_avg_db`, the mean of 1 + inoise^2/(4k 290 K 50 ohm) in dB |
-| `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors, leaving out the points where both ports are passive and reflect at least 0.99, where mu is 1 by construction; the log names the frequency of the least value), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on; an output that moves by more than 1 % of that peak before the step is refused) |
-| `stability_lead` | the stability bench with both ports and the supply on the bench ground, and the block's ground joined to it through 50 pH (`.param lead`) | `mu_min`, `ring_decay_db`, as for `stability` |
+| `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors, leaving out the points where mu is 1 by construction, which are those where both ports are passive and reflect at least 0.99, and the passive lossless points, where \|S11\|^2 + \|S21\|^2 and \|S12\|^2 + \|S22\|^2 both lie from 0.98 to 1, both bounds included, as at a lossless through. A point with either sum above 1 is always kept), `mu_min_ghz` (its frequency), `mu_band` (the least factor from 3.1 to 40 GHz, with no point left out; below 3.1 GHz the DC blocks turn both ports into near lossless reflectors, where mu reads 1 within 1e-5 either side), `mu_band_ghz` (its frequency), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on; an output that moves by more than 1 % of that peak before the step is refused) |
+| `stability_lead` | the stability bench with both ports and the supply on the bench ground, and the block's ground joined to it through 50 pH (`.param lead`) | `mu_min`, `mu_min_ghz`, `mu_band`, `mu_band_ghz`, `ring_decay_db`, as for `stability` |
 | `compression` | one transient at 6 GHz from the operating point, 8 drive levels from -35 to 0 dBm of 20 periods each | `op1db_dbm`, the output power where the gain is 1 dB below that of the lowest level |
 
 The post script refuses an hv MOS device, because the configuration has no row for one, and a ramp that does not end at the supply of the operating point.
