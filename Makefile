@@ -35,6 +35,17 @@ views: build/sizes.tcl
 build/sizes.tcl: hoads lib/hoads/*.tcl layout/sizes.tcl
 	tclsh hoads views
 
+# Everything again from the spec file, for the faults that change the sizing or a generator.
+# SIZE_OPTIONS=--keep-refused goes on with a design that the sizing refuses, which only a fault's
+# build asks for; a refusal without it writes no sizes, so the build stops.
+SIZE_OPTIONS ?=
+.PHONY: rebuild
+rebuild:
+	rm -rf build/size build/sizes.tcl build/views build/pcells build/record build/gds build/lef build/netlists build/extract
+	tclsh hoads size --report build/size/sizing.md $(SIZE_OPTIONS) || test -s build/size/sizes.tcl
+	$(MAKE) update-views
+	$(MAKE) netlists extract
+
 # the block's schematics and symbols, from the sizing
 views: build/views/distributed_lna.sch
 build/views/distributed_lna.sch: build/size/sizes.tcl hoads lib/hoads/*.tcl xschem/gain_cell.sym
@@ -86,6 +97,13 @@ build/extract/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.tcl
 .PHONY: spread
 spread: build/extract/distributed_lna.spice
 	tclsh hoads spread build/extract/distributed_lna.spice layout/spread.tcl "the extracted block of $$(git rev-parse --short HEAD)"
+
+# pdc_mismatch and pdc at its point on the extracted block and the schematic, from the last sign-off
+# run and schematic rows in build/, recorded in layout/power_spread.tcl for the sizing report; not part of CI
+.PHONY: power-spread
+power-spread:
+	tclsh hoads power-spread "the sign-off run of commit $$(git rev-parse --short HEAD)" \
+	    build/signoff/distributed_lna/spec/values.csv build/signoff/distributed_lna.sim.dc/spec/values.csv
 
 # the shortest bench of each row at the corners where the ranges cross, outside CI
 CROSSING := slow_cold:-40:1.8 fast_hot_low:125:1.8 fast_devices_high_passives:125:1.8 \

@@ -93,10 +93,10 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The issue "A second size signed off: the 3.1 to 12 GHz spec". The locked limits of the second size are copied into signoff/distributed_lna_wide_band.limits.toml, and ``signoff lock`` passes with them. Every item of the second size stands in signoff/pending under ``distributed_lna_wide_band:*``.
    * - SB2 a second size in CI can pass the 45 minutes with 2 workers
      - every step measures CI with 2 workers in its own commit, and the benches write only what their figures read
-     - doc/ci_times.md from the benchmark run of b30d4f5: 38.5 minutes on 2 cores for the one size with the damped lines and the stability_lead bench, 6.5 minutes inside the budget of 45 minutes. The benchmark run of 14deb1a gave 43.0 minutes before (20.4 minutes in the benchmark run of 6c4beb6). The stability, stability_lead and compression decks now step at 2 ps. ``signoff sim`` of the compression bench on the extraction of 4b3fa79 at the typical corner gave op1db 4.127 dBm at 0.5 ps, 4.074 dBm at 1 ps and 4.043 dBm at 2 ps, in 222 s, 126 s and 77 s. On the damped block at the slow corner, 125 C, 1.8 V the ring decay read 41.904 and 41.570 dB at 1 ps against 41.912 and 41.580 dB at 2 ps (stability and stability_lead, the 1 ps run by hand with ``signoff sim``, the 2 ps one from the clean-clone CI run of 84ca560). With 45 more runs of stability_lead the spec check took 1395 s against 1614 s, and the schematic rows 219 s against 287 s. An earlier session's benchmark of aec144f, a commit of this issue that is not in main's history and whose tree was not compared with this one, gave 49.1 minutes. The spec check grew from 743 s to 1614 s (1818 s in the run of aec144f) with the larger block and the 50 ns step of the startup bench's slow ramp, and a second size does not fit beside it without cutting the time. The second size is measured by the issue "A second size signed off: the 3.1 to 12 GHz spec".
+     - doc/ci_times.md from the benchmark run of b30d4f5: 38.5 minutes on 2 cores for the one size with the damped lines and the stability_lead bench, 6.5 minutes inside the budget of 45 minutes. The benchmark run of 14deb1a gave 43.0 minutes before (20.4 minutes in the benchmark run of 6c4beb6). The stability, stability_lead and compression decks now step at 2 ps. ``signoff sim`` of the compression bench on the extraction of 4b3fa79 at the typical corner gave op1db 4.127 dBm at 0.5 ps, 4.074 dBm at 1 ps and 4.043 dBm at 2 ps, in 222 s, 126 s and 77 s. On the damped block at the slow corner, 125 C, 1.8 V the ring decay read 41.904 and 41.570 dB at 1 ps against 41.912 and 41.580 dB at 2 ps (stability and stability_lead, the 1 ps run by hand with ``signoff sim``, the 2 ps one from the clean-clone CI run of 84ca560). With 45 more runs of stability_lead the spec check took 1395 s against 1614 s, and the schematic rows 219 s against 287 s. The spec check grew from 743 s to 1614 s with the larger block and the 50 ns step of the startup bench's slow ramp, and a second size does not fit beside it without cutting the time. The second size is measured by the issue "A second size signed off: the 3.1 to 12 GHz spec".
    * - SB3 ``pdc_mismatch`` at the typical corner can't fail
      - 20 samples at the fast corner, 125 C and 2.2 V, and the power share from the extracted worst figure plus that spread
-     - The own row ``pdc_mismatch`` runs 20 samples at the fast corner, 125 C and 2.2 V and holds mean plus three sigma at 30 mW (``statistic = "3sigma"``). ``hoads rows`` reads the statistic for the schematic column (rows.test: rows-3sigma-*, rows-statistic-*). The sizing's power target is the row less three sigma of the spread (sigma/mean 0.019 at that point in the sign-off run of a3374f7, a commit of an earlier session that is not in main's history) and less the power that extraction adds there. Extraction took 0.58 mW off in that run, and a lower power is not taken as room. The clean-clone CI run of 1e43a2c gave sigma/mean 0.0188 there and extraction took 0.60 mW off. The figure after extraction stands in doc/datasheet.md.
+     - The own row ``pdc_mismatch`` runs 20 samples at the fast corner, 125 C and 2.2 V and holds mean plus three sigma at 30 mW (``statistic = "3sigma"``). ``hoads rows`` reads the statistic for the schematic column (rows.test: rows-3sigma-*, rows-statistic-*). The sizing's power target is the row less three sigma of the spread (sigma/mean 0.019) and less the power that extraction adds there, and a lower power after extraction is not taken as room. The clean-clone CI run of 1e43a2c gave sigma/mean 0.0188 there and extraction took 0.60 mW off. The sizing report prints the spread and the offset of the record layout/power_spread.tcl, which ``make power-spread`` writes from a sign-off run and its schematic rows. The figure after extraction stands in doc/datasheet.md.
    * - SB4 the whole-grid search picks terminations whose ring decay nothing checks
      - each candidate held to the step response and to mu with the lead, with 2 dB of margin for extraction
      - The issue "General generators, and the sizing across specs".
@@ -111,7 +111,7 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - The bench ``stability_lead`` puts both ports on the bench ground and joins the block's ground to it through 50 pH. On the extraction of 4b3fa79 it gave mu_min from -0.127 (fast corner, -40 C, 2.2 V) to 0.477, least at 11 to 12 GHz at all 45 points (``signoff sim`` of that extraction). Port 1 set the least value: above the base line's cutoff S11 reached 0.96 while S21 was still 14 dB. The sizing now puts 4 times the source impedance across Lb1 and a resistor under each collector padding capacitor with its corner at the upper band edge, and takes DC blocks of 0.35 of the port impedance (sizing report, Damping and the ground lead, and the attempts in Design attempts). In the clean-clone CI run of 84ca560 both rows are met at all 45 points: mu_min at least 1.0016 (fast_high_res corner, -40 C, 1.8 V), least at 288 GHz at every point, where both ports nearly reflect, and ring_decay_lead at least 41.55 dB (slow corner, 125 C, 2 V). The locked pending rows of both are left out of signoff/pending, because nothing fails under them. The lead sweep of the sizing report gives mu 0.115 at 50 pH before and 1.002 after at the typical corner, 27 C and 2 V, and 0.530 at 100 pH after. benches.test: stability-lead, stability-lead-zero and stability-lead-reversed hold the bench's mu on a one-way stage whose only feedback is the common lead to a hand calculation within 1e-3. The damping costs 1.58 dB of the least S21 (11.32 dB against 12.90 dB) and 0.46 dB of the worst NF (4.299 dB against 3.841 dB), both after extraction.
    * - SB8 the bias spreads 11 % under mismatch
      - a bias whose current spread is a few per cent, with the requested NMOS mirror
-     - A comparator holds the drop across Rd at the drop across a sense reference Rx. An ``sg13_lv_nmos`` mirror of the core current sinks that current through Rx and sets the comparator's tail and the drive node's sink. The core is made of separate devices, 4 of Nx=1 against 16 of Nx=10. ``hoads spread`` on the extracted block at the typical corner, 27 C and 2.2 V gave a supply current sigma/mean of 10.60 % before (9280240) and 2.03 % after (1e43a2c, the same figures as an earlier session's run of 9372bed, a commit that is not in main's history), each with the share of every device group (sizing report, Bias section). The core current agrees with delta VBE over Rp within 2.3 % at 27 C and 3.8 % at 125 C (the same section).
+     - A comparator holds the drop across Rd at the drop across a sense reference Rx. An ``sg13_lv_nmos`` mirror of the core current sinks that current through Rx and sets the comparator's tail and the drive node's sink. The core is made of separate devices, 4 of Nx=1 against 16 of Nx=10. ``hoads spread`` on the extracted block at the typical corner, 27 C and 2.2 V gave a supply current sigma/mean of 10.60 % before (9280240) and 2.03 % after (1e43a2c), each with the share of every device group (sizing report, Bias section). The core current agrees with delta VBE over Rp within 2.3 % at 27 C and 3.8 % at 125 C (the same section).
    * - SB9 one sign-off run writes 5.4 GB of waveforms
      - the startup bench saves only the supply current and the lv MOS terminal voltages
      - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. In ``signoff sim signoff/distributed_lna.toml startup --corner typical`` on the extracted block, run with the deck before and after the change on d092f5d, one run folder (27 C, 2.0 V) fell from 124.5 MB to 2.1 MB, and values.csv and every post log of the nine points were the same. build/ held 5.8 GB after the CI run of b00a67a, 5.4 GB of it the spec check, and 332 MB after the sign-off run of d7844e1, 192 MB of it the spec check.

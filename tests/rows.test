@@ -72,6 +72,20 @@ test rows-no-figure {a binding row without any figure is an error} -body {
     checked no_power.csv
 } -returnCodes error -result {rows: row power has no figure}
 
+# the block's area is a figure of the layout, which signoff run judges after extraction
+test rows-layout {a row on a figure of the layout is reported as such and gates nothing} -body {
+    lassign [hoads::rows::report [checked layout_met.csv layout.toml]] table met
+    list $met [checked layout_met.csv layout.toml]
+} -result {1 {{power met 25 slow 2} {area layout {} {} 0}}}
+
+test rows-layout-printed {a figure of the layout printed by a schematic run is an error} -body {
+    checked layout_printed.csv layout.toml
+} -returnCodes error -result {rows: row area is a figure of the layout, and a schematic run printed it}
+
+test rows-layout-bench-missing {a bench row beside a layout row still needs its figure} -body {
+    checked no_power.csv layout.toml
+} -returnCodes error -result {rows: row power has no figure}
+
 test rows-nan {a figure that is no finite number is an error} -body {
     checked nan.csv
 } -returnCodes error -match glob -result {*value of power is no finite number: nan}

@@ -7,7 +7,7 @@ set rundir [file join $root build tests size]
 file mkdir $rundir
 configure {*}$argv
 
-foreach library {files spiral spec equations netlist simulate measure size wiring spread datasheet lead coupling} {
+foreach library {files spiral spec equations netlist simulate measure size wiring spread datasheet lead coupling rows power} {
     source [file join $root lib hoads $library.tcl]
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
@@ -124,8 +124,9 @@ test deck-pad {the sizing deck reads a matched pad as the hand figures at three 
     list [format %.4f [dict get $figures s21_avg_db]] [expr {[dict get $figures s21_ripple_db] < 1e-4}] \
         [expr {[dict get $figures s11_max_db] < -40}] \
         [lmap result $results {format %.3f [dict get $result figures nf_avg_db]}] \
-        [format %.3f [dict get $figures pdc_mw]] [format %.4f [dict get $figures vce_max_v]]
-} -result {-6.0206 1 1 {5.330 6.133 7.092} 13.333 0.6667}
+        [format %.3f [dict get $figures pdc_mw]] [format %.4f [dict get $figures vce_max_v]] \
+        [expr {abs([dict get $figures line_delay_ps]) < 0.01}]
+} -result {-6.0206 1 1 {5.330 6.133 7.092} 13.333 0.6667 1}
 
 test deck-missing-output {a run whose noise output is gone is an error} -body {
     set folder [file join $rundir pad pad_27]
@@ -197,9 +198,38 @@ test termination-just-past {a quieter candidate 0.01 dB past the S11 or ripple b
         [dict get [hoads::size::pick_termination [list [candidate 1 3.2 -12.0 0.46] [candidate 2 3.6 -12.0 0.45]]] index]
 } -result {2 2}
 
-test termination-none {no candidate within the bounds is an error} -body {
+test termination-none {no candidate within the bounds is a refusal} -body {
     failure {hoads::size::pick_termination [list [candidate 1 3.2 -10.0]]}
-} -match glob -result {{HOADS SIZE} *no gate termination*}
+} -match glob -result {{HOADS SIZE REFUSED} *no gate termination*}
+
+# a sizing that keeps refused designs records the refusal and goes on with the nearest candidate
+proc kept {script} {
+    set hoads::size::keep_refused 1
+    set hoads::size::refusals {}
+    set result [uplevel 1 $script]
+    set hoads::size::keep_refused 0
+    list $result [llength $hoads::size::refusals]
+}
+
+test termination-nearest-first {with no candidate within the bounds the nearest is kept when it comes first} -body {
+    kept {dict get [hoads::size::pick_termination [list [candidate 1 3.6 -10.5] [candidate 2 3.2 -10.0]]] index}
+} -result {1 1}
+
+test termination-nearest-last {with no candidate within the bounds the nearest is kept when it comes last} -body {
+    kept {dict get [hoads::size::pick_termination [list [candidate 1 3.2 -10.0] [candidate 2 3.6 -10.5]]] index}
+} -result {2 1}
+
+test termination-nearest-sum {the excess of S11 and of ripple add up} -body {
+    kept {dict get [hoads::size::pick_termination [list [candidate 1 3.2 -10.6 0.6] [candidate 2 3.6 -10.5 0.45]]] index}
+} -result {2 1}
+
+test termination-nearest-quietest {of two candidates equally far past the bounds the quieter is kept} -body {
+    kept {dict get [hoads::size::pick_termination [list [candidate 1 3.6 -10.5] [candidate 2 3.2 -10.5]]] index}
+} -result {2 1}
+
+test termination-kept-within {a candidate within the bounds records no refusal} -body {
+    kept {dict get [hoads::size::pick_termination [list [candidate 1 3.6 -10.5] [candidate 2 3.8]]] index}
+} -result {2 0}
 
 # the command: bad input is refused with file and line, and an earlier report stays
 proc refused {args} {
@@ -247,6 +277,18 @@ test command-kit {a kit path that does not exist} -body {
 } -match glob -result {1 {*nokit does not exist*} {an earlier report
 }}
 
+# a band to 40 GHz leaves sections smaller than any cell that keeps the noise, so the sizing refuses
+# it at the cell step, and a kept design then stops at the padding
+test command-refused {a refused sizing writes nothing and says why} -body {
+    refused [file join $cases size band_40.spec]
+} -match glob -result {1 {hoads: the sizing is not accepted, and nothing is written: no cell of up to 3 devices*} {an earlier report
+}}
+
+test command-refused-kept {a kept design that cannot be drawn writes nothing and names the refused step} -body {
+    refused [file join $cases size band_40.spec] --keep-refused
+} -match glob -result {1 {hoads: size: the cell, spirals and wiring exceed the section capacitance*after the refused steps: no cell of up to 3 devices*} {an earlier report
+}}
+
 # the sizing of the default spec, run once for the cases below
 set sizing_report [file join $rundir sizing.md]
 set sizing [hoads::size::size $root [file join $root specs uwb.spec] $kit {} $sizing_report "hoads size specs/uwb.spec"]
@@ -256,8 +298,20 @@ test sizing-report {the sizing of the default spec writes the committed doc/sizi
 } -result 1
 
 test sizing-accepted {twenty acceptance runs meet the step 8 targets} -body {
-    list [llength [dict get $sizing acceptance]] [dict get $sizing accepted]
-} -result {20 1}
+    list [llength [dict get $sizing acceptance]] [dict get $sizing accepted] [dict get $sizing refusals]
+} -result {20 1 {}}
+
+# the own row line_delay carries the bounds of the sized delay as written numbers
+test sizing-line-delay-row {the line_delay row holds 0.85 and 1.15 of the sized delay, to the written tenth of a ps} -body {
+    lassign [hoads::rows::specs [list [file join $root signoff distributed_lna.limits.toml] \
+        [file join $root signoff distributed_lna.toml]]] rows
+    set row [lindex [lmap row $rows {if {[dict get $row name] ne "line_delay"} continue; set row}] 0]
+    set delay [dict get $sizing line_delay]
+    list [format %.1f [dict get $row min]] [format %.1f [dict get $row max]] \
+        [format %.1f [expr {$delay * (1.0 - $hoads::size::delay_tolerance)}]] \
+        [format %.1f [expr {$delay * (1.0 + $hoads::size::delay_tolerance)}]] \
+        [expr {[dict get $sizing line_delay_hand] > 50 && [dict get $sizing line_delay_hand] < $delay}]
+} -result {52.9 71.5 52.9 71.5 1}
 
 # design review DR2: the current comes from the power row at 2.2 V and 125 C with the bias
 test sizing-power-row {the cells and the bias stay within the power target at the row's worst point} -body {

@@ -3,7 +3,10 @@ package provide hoads::rows 0.1
 
 # the rows of the specification held on the schematic's figures from signoff sim --schematic
 
-namespace eval hoads::rows {}
+namespace eval hoads::rows {
+    # figures that signoff takes from the layout of a cell, which no schematic run prints
+    variable layout_figures {area_um2 width_um height_um wiring_fF}
+}
 
 proc hoads::rows::fail {message} {
     return -level 2 -code error -errorcode {HOADS ROWS} "rows: $message"
@@ -56,6 +59,7 @@ proc hoads::rows::points {text where} {
 
 # every [[spec]] of the files with the keys that the check reads, and the number of [[corner]]s
 proc hoads::rows::specs {paths} {
+    variable layout_figures
     set rows {}
     set corners 0
     foreach path $paths {
@@ -65,7 +69,7 @@ proc hoads::rows::specs {paths} {
             return -code error -errorcode $::errorCode $tables
         }
         foreach {header keys} [hoads::spec::tables $path spec] {
-            set row [dict create stretch 0 samples 0 points 1 corners {} statistic worst]
+            set row [dict create stretch 0 samples 0 points 1 corners {} statistic worst layout 0]
             dict for {key entry} $keys {
                 lassign $entry line text
                 set text [string trim [regsub {\s+#[^"\]\}]*$} $text {}]]
@@ -73,6 +77,10 @@ proc hoads::rows::specs {paths} {
                 switch -- $key {
                     name {
                         dict set row name [hoads::spec::toml_string $path $line $key $text]
+                    }
+                    figure {
+                        set figure [hoads::spec::toml_string $path $line $key $text]
+                        dict set row layout [expr {[lindex [split $figure .] end] in $layout_figures}]
                     }
                     min - max {
                         dict set row $key [hoads::spec::toml_number $path $line $key $text]
@@ -147,6 +155,13 @@ proc hoads::rows::check {rows corners found} {
     set results {}
     foreach row $rows {
         set name [dict get $row name]
+        if {[dict get $row layout]} {
+            if {[dict exists $found $name]} {
+                fail "row $name is a figure of the layout, and a schematic run printed it"
+            }
+            lappend results [list $name layout {} {} 0]
+            continue
+        }
         if {![dict exists $found $name]} {
             fail "row $name has no figure"
         }

@@ -67,6 +67,7 @@ proc hoads::simulate::deck {kit netlist model corner temperature supply} {
         "let s12 = db(mag(s_1_2) + 1e-15)" \
         "let s22 = db(mag(s_2_2) + 1e-15)" \
         "wrdata sp.txt s11 s21 s12 s22" \
+        "wrdata s21.txt s_2_1" \
         "noise v(outs) Vs lin 99 3.1g 8g" \
         "setplot noise1" \
         "wrdata noise.txt inoise_spectrum" \

@@ -11,12 +11,8 @@ namespace eval hoads::size {
     variable cutoff_ratio 1.2
 
     # The power row's worst point leaves room for three sigma of the supply current's spread under
-    # mismatch and for what extraction added to the power there. The sign-off run of a3374f7, a commit
-    # of an earlier session that is not in main's history (its startup bench stopped at two points),
-    # gave sigma/mean 0.0189 at the fast corner, 125 C, 2.2 V (pdc_mismatch, 25.38 to 28.42 mW about
-    # the mean), and extraction took 0.58 mW off the 27.75 mW of the sizing's own run there. The CI
-    # run of 1e43a2c gave 0.0188 (25.91 to 29.01 mW), and extraction took 0.60 mW off the schematic's
-    # 28.33 mW. A lower power after extraction is not taken as room, so the offset stays 0.
+    # mismatch and for the power that extraction adds there, as a sign-off run gives them in
+    # layout/power_spread.tcl. A power that extraction lowers is not taken as room.
     variable spread_sigma 0.019
     variable extraction_offset 0.0
     # the trim of the sense reference at that point: runs, and the share above the target it allows
@@ -105,6 +101,9 @@ namespace eval hoads::size {
     # characteristic impedance sqrt(L/C).
     variable supply_lead 1e-9
 
+    # the own row line_delay holds the bench's group delay within this share of the sized block's
+    variable delay_tolerance 0.15
+
     # step 8 targets, tighter than the limits so that extraction has room
     variable targets {s11_max_db -9.5 s21_ripple_db 0.6 nf_avg_db 4.2}
 
@@ -139,6 +138,23 @@ namespace eval hoads::size {
 
 proc hoads::size::fail {message} {
     return -level 2 -code error -errorcode {HOADS SIZE} "size: $message"
+}
+
+# A refusal stops the sizing, unless the sizing keeps refused designs, where it is recorded and the
+# caller goes on with its nearest choice.
+namespace eval hoads::size {
+    variable keep_refused 0
+    variable refusals {}
+}
+
+proc hoads::size::refuse {message} {
+    variable keep_refused
+    variable refusals
+    if {!$keep_refused} {
+        return -level 2 -code error -errorcode {HOADS SIZE REFUSED} "size: $message"
+    }
+    lappend refusals $message
+    return
 }
 
 
@@ -270,6 +286,7 @@ proc hoads::size::characterize {kit folder nx devices current temperature} {
 # figures of one sizing run from its op.txt, sp.txt and noise.txt
 proc hoads::size::run_figures {folder devices} {
     set sp [hoads::measure::table [file join $folder sp.txt] 5]
+    set s21 [hoads::measure::table [file join $folder s21.txt] 3]
     set noise [hoads::measure::table [file join $folder noise.txt] 2]
     set pdc [dict get [hoads::measure::values [file join $folder pdc.txt] pdc] pdc]
     set op [hoads::measure::operating_point [file join $folder op.txt]]
@@ -282,6 +299,7 @@ proc hoads::size::run_figures {folder devices} {
         s12_max_db [hoads::measure::maximum $sp 3 3.1e9 8e9] \
         s22_max_db [hoads::measure::maximum $sp 4 3.1e9 8e9] \
         nf_avg_db [hoads::measure::nf_average $noise 3.1e9 8e9] \
+        line_delay_ps [expr {[hoads::measure::group_delay $s21 1 2 3.1e9 8e9] * 1e12}] \
         pdc_mw $pdc vce_max_v $largest vce_min_v $least
 }
 
@@ -372,6 +390,17 @@ proc hoads::size::worst_checks {checks} {
     return $worst
 }
 
+# the targets whose least margin is negative, as words
+proc hoads::size::missed_targets {worst} {
+    set missed {}
+    dict for {name check} $worst {
+        if {[lindex $check 4] < 0} {
+            lappend missed "$name by [format %.2f [expr {-[lindex $check 4]}]] dB at [lindex $check 1]"
+        }
+    }
+    return $missed
+}
+
 # spiral of an inductance: of the widths that reach it, the one with the least series resistance
 proc hoads::size::spiral {inductance} {
     variable spiral_widths
@@ -453,7 +482,7 @@ proc hoads::size::hand_check {temperature simulated by_hand} {
         fail "the core current at $temperature C is no number: $simulated"
     }
     if {abs($simulated / $by_hand - 1.0) > $hand_tolerance} {
-        fail "the core current at $temperature C is [format %.2f [expr {$simulated * 1e6}]] uA,\
+        refuse "the core current at $temperature C is [format %.2f [expr {$simulated * 1e6}]] uA,\
             and delta VBE over Rp gives [format %.2f [expr {$by_hand * 1e6}]] uA"
     }
 }
@@ -462,7 +491,9 @@ proc hoads::size::block_sizes {common termination} {
     dict merge $common $termination
 }
 
-proc hoads::size::size {root spec_path kit_path corner_names report_path command} {
+proc hoads::size::size {root spec_path kit_path corner_names report_path command {keep 0}} {
+    variable keep_refused
+    variable refusals
     variable supply_lead
     variable drive_units
     variable core_q1
@@ -508,6 +539,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     variable charge
 
     # inputs
+    set keep_refused $keep
+    set refusals {}
     set spec [hoads::spec::read $spec_path]
     hoads::spec::require_sections $spec 2
     set kit [hoads::spec::kit $kit_path]
@@ -519,6 +552,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set wiring [hoads::wiring::allowance [file join $root layout wiring.tcl]]
     set spreads [lmap name {spread_before spread} {hoads::spread::record [file join $root layout $name.tcl]}]
     set lead_sweeps [hoads::lead::record [file join $root layout lead_sweep.tcl]]
+    set power_spread [hoads::power::record [file join $root layout power_spread.tcl]]
     set coupling_path [file join $root layout coupling.tcl]
     set coupling_lines [hoads::coupling::report $coupling_path]
     set coupling_record [hoads::coupling::record $coupling_path]
@@ -585,8 +619,9 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         }
     }
     if {$chosen eq {}} {
-        fail "no cell of up to [lindex [cell_candidates] end 1] devices keeps the predicted noise\
+        refuse "no cell of up to [lindex [cell_candidates] end 1] devices keeps the predicted noise\
             figure at [dict get $spec temp_high] C within $nf_target dB"
+        set chosen [lindex $tried end]
     }
     dict with chosen {}
     set reference_current [expr {$current / $emitters}]
@@ -706,7 +741,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         dict set sizes bias sense [expr {$sense * $cells_goal / $cells_measured}]
     }
     if {[lindex $trims end 2] > $pdc_target * (1.0 + $trim_tolerance)} {
-        fail "the sense reference trimmed in $trim_runs runs still draws [format %.3f [expr {[lindex $trims end 2] * 1e3}]] mW\
+        refuse "the sense reference trimmed in $trim_runs runs still draws [format %.3f [expr {[lindex $trims end 2] * 1e3}]] mW\
             at the power row's worst point, above the target of [format %.3f [expr {$pdc_target * 1e3}]] mW"
     }
     set bias [dict get $sizes bias]
@@ -717,11 +752,9 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set acceptance [runs $kit $model [file join $build acceptance] $wired [acceptance_points $spec $corners] $flat]
     set checks [target_checks $acceptance $spec]
     set worst [worst_checks $checks]
-    set accepted 1
-    dict for {name check} $worst {
-        if {[lindex $check 4] < 0} {
-            set accepted 0
-        }
+    set missed [missed_targets $worst]
+    if {[llength $missed]} {
+        refuse "the acceptance runs miss [join $missed {, }]"
     }
 
     # the emitter-halved cell beside the worst S21 margin
@@ -732,6 +765,11 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set halved [lindex [runs $kit $model [file join $build halved] \
         [hoads::wiring::annotate [hoads::netlist::block $halved_sizes] $wiring] $point $flat] 0]
     set drop [expr {[dict get $clean figures s21_avg_db] - [dict get $halved figures s21_avg_db]}]
+
+    # the delay of the sized line: the block's at the typical corner, and the two sections by hand
+    set line_delay [dict get $clean figures line_delay_ps]
+    set line_delay_hand [expr {2.0 * ([hoads::eq::section_phase 8e9 $fc] - [hoads::eq::section_phase 3.1e9 $fc])
+        / (2.0 * $pi * (8e9 - 3.1e9)) * 1e12}]
 
     # the core current by hand, delta VBE over Rp, against the run's own current through Rp, whose
     # resistance at each temperature comes from a run of the resistor alone
@@ -750,15 +788,21 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         hand_check $temperature $simulated $by_hand
     }
 
+    # a refused design reaches here only when the sizing keeps it
+    set accepted [expr {![llength $refusals]}]
+    set header "# generated by $command"
+    if {!$accepted} {
+        append header "\n# refused: [join $refusals {; }]"
+    }
     hoads::write_file [file join $build distributed_lna.spice] $netlist
-    hoads::write_file [file join $build sizes.tcl] "# generated by $command\nset sizes [list $sizes]\n"
+    hoads::write_file [file join $build sizes.tcl] "$header\nset sizes [list $sizes]\n"
     set facts [dict create spec $spec spec_path $spec_path command $command rows $rows corners $corners \
         fc $fc gate_line $gate_line written $written power_current $power_current pdc_target $pdc_target rd_typical $rd_typical rd_least $rd_least sense_drop $sense_drop trims $trims \
         headroom_current $headroom_current knee $knee tried $tried chosen $chosen total_current $total_current \
         reference_current $reference_current cell $cell hot_cell $hot_cell full_spiral $full half_spiral $half \
         ends $ends wiring $wiring wiring_base $wiring_base wiring_collector $wiring_collector sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
-        noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted \
-        clean $clean halved $halved drop $drop hand $hand spreads $spreads lead_sweeps $lead_sweeps coupling_lines $coupling_lines coupling_worst $coupling_worst core_ratio $core_ratio search_points $search_points grid_size $grid_size]
+        noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted refusals $refusals \
+        clean $clean halved $halved drop $drop line_delay $line_delay line_delay_hand $line_delay_hand hand $hand spreads $spreads lead_sweeps $lead_sweeps power_spread $power_spread coupling_lines $coupling_lines coupling_worst $coupling_worst core_ratio $core_ratio search_points $search_points grid_size $grid_size]
     hoads::write_file $report_path [report $facts]
     return $facts
 }
@@ -812,8 +856,27 @@ proc hoads::size::pick_termination {searched} {
         }
     }
     if {$best eq {}} {
-        fail "no gate termination of the search holds S11 at [format %.2f $s11_bound] dB and ripple at [format %.2f $ripple_bound] dB\
+        refuse "no gate termination of the search holds S11 at [format %.2f $s11_bound] dB and ripple at [format %.2f $ripple_bound] dB\
             on the typical corner"
+        set best [nearest_termination $searched $s11_bound $ripple_bound]
+    }
+    return $best
+}
+
+# the candidate nearest the bounds, by the sum of its excess over them; the quietest of equals
+proc hoads::size::nearest_termination {searched s11_bound ripple_bound} {
+    set best {}
+    foreach candidate $searched {
+        set figures [dict get $candidate figures]
+        set s11 [tcl::mathfunc::max [dict get $figures cold s11_max_db] [dict get $figures hot s11_max_db]]
+        set ripple [tcl::mathfunc::max [dict get $figures cold s21_ripple_db] [dict get $figures hot s21_ripple_db]]
+        set excess [expr {max(0.0, $s11 - $s11_bound) + max(0.0, $ripple - $ripple_bound)}]
+        set noise [dict get $figures noise nf_avg_db]
+        if {$best eq {} || $excess < [dict get $best excess] - 1e-9
+                || ($excess < [dict get $best excess] + 1e-9 && $noise < [dict get $best noise] - 1e-9)} {
+            set best [dict create index [dict get $candidate index] termination [dict get $candidate termination] \
+                noise $noise s11 $s11 ripple $ripple excess $excess]
+        }
     }
     return $best
 }
@@ -840,6 +903,7 @@ proc hoads::size::geometry_text {geometry} {
 }
 
 proc hoads::size::report {facts} {
+    variable delay_tolerance
     variable lg1_drawn
     variable core_current
     variable cutoff_ratio
@@ -857,7 +921,11 @@ proc hoads::size::report {facts} {
     set out {}
     set by "`$command`"
 
-    lappend out "# Sizing of distributed_lna" ""
+    if {$accepted} {
+        lappend out "# Sizing of distributed_lna" ""
+    } else {
+        lappend out "# Refused sizing of distributed_lna: [join $refusals {; }]" ""
+    }
     lappend out "Generated by $by from the spec file, the kit's models and the limits file, with lib/hoads/size.tcl. Do not edit: run the command again." ""
     lappend out "Every figure below was made by $by. Figures of a simulation come from its ngspice run under build/size/, named beside each table." ""
 
@@ -878,10 +946,35 @@ proc hoads::size::report {facts} {
         [list "section inductance" "[nano [dict get $gate_line inductance]] nH"] \
         [list "section capacitance" "[femto [dict get $gate_line capacitance]] fF"] \
         [list "inductance from equation 5 as printed" "[nano [dict get $written inductance]] nH, a factor [format %.3f [expr {[dict get $gate_line inductance] / [dict get $written inductance]}]] below"]]] ""
+    lappend out "The delay of the sized line is the mean group delay of S21 from 3.1 to 8 GHz, taken from its phase as the bandedge bench takes it. By hand the two sections give 2 (phi(8 GHz) - phi(3.1 GHz)) / (2 pi 4.9 GHz), with phi = 2 asin(f/fc) for each section. The sized block adds the cells, the DC blocks and the damping. The own row line_delay holds the bench's figure within [plain [expr {$delay_tolerance * 100}]] % of the block's delay at the typical corner, so that halved spirals, whose delay falls by the square root of 2, miss it while the band edge, which the damping sets, hardly moves." ""
+    set delays [lmap run $acceptance {dict get $run figures line_delay_ps}]
+    lappend out [table {figure value} [list \
+        [list "two sections by hand" "[format %.2f $line_delay_hand] ps"] \
+        [list "sized block at the typical corner, 27 C, [plain [dict get $spec vdd_nominal]] V (build/size/clean/typical_27)" "[format %.2f $line_delay] ps"] \
+        [list "row line_delay, within [plain [expr {$delay_tolerance * 100}]] %" "[format %.1f [expr {$line_delay * (1.0 - $delay_tolerance)}]] to [format %.1f [expr {$line_delay * (1.0 + $delay_tolerance)}]] ps"] \
+        [list "acceptance runs (build/size/acceptance)" "[format %.2f [tcl::mathfunc::min {*}$delays]] to [format %.2f [tcl::mathfunc::max {*}$delays]] ps"]]] ""
 
     lappend out "## Current, feed and cell" ""
     lappend out "The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The bias holds the drop across Rd at the drop across its sense reference Rx, so the cells' current follows Rd over the corners and the headroom is the same at every corner. The current is the smaller of two. The first is the power target at [plain [dict get $spec vdd_high]] V and [plain [dict get $spec temp_high]] C, less the reference and an allowance of [milli $bias_allowance] mA for the bias, taken where Rd is least (res bcs) and carried to the typical Rd. The second is the current that leaves $vce_floor V for each HBT at [plain [dict get $spec vdd_low]] V across the typical Rd." ""
-    lappend out "The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean [format %.3f $spread_sigma]) and less [milli $extraction_offset] mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7, a commit of an earlier session that is not in main's history: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. The CI run of 1e43a2c gave 25.91 to 29.01 mW (sigma/mean 0.0188), and extraction took 0.60 mW off the schematic's 28.33 mW there. A power that extraction lowers is not taken as room." ""
+    # power spread and extraction
+    set spread_figures [lmap {block name} {extracted "extracted block" schematic schematic} {
+        format "%.2f to %.2f mW on the %s (sigma/mean %.4f)" [dict get $power_spread $block low] \
+            [dict get $power_spread $block high] $name [dict get $power_spread $block ratio]
+    }]
+    set added [dict get $power_spread added]
+    set schematic_pdc [two [dict get $power_spread schematic pdc]]
+    if {$added < 0} {
+        set extraction "extraction took [two [expr {-$added}]] mW off the schematic's $schematic_pdc mW there"
+    } else {
+        set extraction "extraction added [two $added] mW to the schematic's $schematic_pdc mW there"
+    }
+    set shortfalls [hoads::power::shortfalls $power_spread $spread_sigma $extraction_offset]
+    if {[llength $shortfalls]} {
+        set cover "The target leaves too little room for that run: [join $shortfalls {, and }]."
+    } else {
+        set cover "The sizing's sigma/mean covers the extracted block's, and its offset covers what extraction added."
+    }
+    lappend out "The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean [format %.3f $spread_sigma]) and less [milli $extraction_offset] mW that extraction added at the row's worst point. In [dict get $power_spread label] (layout/power_spread.tcl), pdc_mismatch at [dict get $power_spread point], mean less and plus three sigma of [dict get $power_spread samples] samples, was [join $spread_figures { and }], and $extraction. A power that extraction lowers is not taken as room. $cover" ""
     lappend out [table {figure value} [list \
         [list "power target at the worst point" "[two [expr {$pdc_target * 1e3}]] mW"] \
         [list "current within the power target where Rd is least, both cells" "[milli [expr {($power_current - $bias_allowance) / (1.0 + 0.5 / [dict get $chosen emitters])}]] mA"] \
@@ -1080,13 +1173,10 @@ proc hoads::size::report {facts} {
     if {$accepted} {
         lappend out "The sizing is accepted: every step 8 target is met."
     } else {
-        set missed {}
-        dict for {name check} $worst {
-            if {[lindex $check 4] < 0} {
-                lappend missed "$name by [two [expr {-[lindex $check 4]}]] dB at [lindex $check 1]"
-            }
+        lappend out "The sizing refuses this design. It was written because the command asked to keep a refused design, and each refused step took its nearest choice:" ""
+        foreach refusal $refusals {
+            lappend out "- $refusal"
         }
-        lappend out "The sizing is not accepted. Missed: [join $missed {; }]."
     }
     return "[join $out \n]\n"
 }

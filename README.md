@@ -25,10 +25,12 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | `make` | builds every view from source and runs the sign-off |
 | `make test` | runs the tests, ending with a line `N passed, N failed` |
 | `make size` | runs `hoads size` on the default spec and writes doc/sizing.md |
+| `make rebuild` | removes every built view and makes them again from the spec file, from the sizing to the own extracted netlists, as the faults that change the sizing or a generator do (`SIZE_OPTIONS=--keep-refused` keeps a refused design) |
 | `make benchmark-size` | times three runs of `hoads size` on the default spec |
 | `make model` | runs `hoads model` and compiles the Verilog-A model with OpenVAF |
 | `make lef` | writes the block's LEF abstract from its GDS (layout/lef.tcl), committed as lef/distributed_lna.lef |
 | `make spread` | runs `hoads spread` on the extracted block: the supply current over 20 mismatch samples at the typical corner, 27 C and 2.2 V, with mismatch in every device and in one group at a time, recorded in layout/spread.tcl for the sizing report |
+| `make power-spread` | runs `hoads power-spread` on the values.csv of the last `signoff run` and of `make schematic-rows` in build/: pdc_mismatch (mean less and plus three sigma, with the mean, sigma and sigma/mean) and pdc at its point on the extracted block and on the schematic, and the power that extraction added there, recorded in layout/power_spread.tcl for the sizing report; not part of CI |
 | `make crossing` | runs the shortest bench of each row on the extracted block at the corners of benches/crossing.toml, where the specification's ranges cross, and writes doc/crossing.md; not part of CI |
 | `make lead-sweep` | runs the stability_lead bench on the extracted block at the typical corner, 27 C and 2 V with a ground lead of 0, 20, 50 and 100 pH, and records the figures under LEAD_KEY (default after) in layout/lead_sweep.tcl for the sizing report; not part of CI |
 | `make wiring` | runs `hoads wiring`, which writes the wiring capacitance of the eight line nodes from the block's own extraction into layout/wiring.tcl |
@@ -115,11 +117,13 @@ signoff/pending lists every row, cell, view and fault not met or not built yet, 
 
 ## Sizing
 
-`hoads size [SPEC] [--kit PATH] [--corners NAMES] [--report PATH]` sizes the block from a spec file (default specs/uwb.spec) by the method of the reference design, Section V, with HBT cells.
+`hoads size [SPEC] [--kit PATH] [--corners NAMES] [--report PATH] [--keep-refused]` sizes the block from a spec file (default specs/uwb.spec) by the method of the reference design, Section V, with HBT cells.
 It places the line cutoff above the upper band edge, takes the cell current from the DC power row at its worst point and the headroom of the collector feed, picks the emitter count by equation 3 at the highest temperature, fills each section with `cap_cmim` padding less the wiring capacitance of layout/wiring.tcl, searches the gate termination by simulation and solves every spiral.
 The sized netlist (build/size/distributed_lna.spice) is then simulated at every corner at both temperature and supply extremes, 20 runs, and the sizing is accepted only when those runs meet the design targets of S11 at most -9.5 dB and ripple at most 0.6 dB on the typical corner and NF at most 4.2 dB on the slow corner at the highest temperature and lowest supply.
 The search and these runs carry the wiring of the four inner line nodes as capacitors to vss, which build/size/distributed_lna.spice leaves out, and the search takes only the terminations that the layout of the gate termination draws.
-The report, doc/sizing.md by default, gives the sizes, the equations' predictions, every run and the margins. The command exits 1 when the sizing is not accepted, after writing the report, and a second run writes the same file.
+The report, doc/sizing.md by default, gives the sizes, the equations' predictions, every run and the margins, and a second run writes the same file.
+The sizing refuses a design when no cell keeps the predicted noise, no gate termination of the search holds S11 and ripple with their margins, the trim of the sense reference misses the power target, the core current strays from its hand figure, or an acceptance run misses a step 8 target. A refusal exits 1 and writes nothing: no sizes, no netlist and no report.
+With `--keep-refused` a refused step takes its nearest choice instead (the last cell candidate, the termination nearest the bounds, the last trim) and the sizing goes on, so that a fault can build and judge the refused design. It then writes the sizes, the netlist and the report, whose first line and Verdict name every refusal, and still exits 1 with the refusals on its last line. A step that leaves nothing to build, such as padding below zero, stops the sizing either way. Only a fault's build (`make rebuild SIZE_OPTIONS=--keep-refused`) uses the option; `make`, `make test` and .ci/run never do.
 The sized netlist holds the bias of the block with every device of the kit, and the report describes it. The same cell descriptions (lib/hoads/netlist.tcl) give the sized netlist and, through `hoads schematic`, the xschem views.
 Runs go to build/size/, as many at once as `nproc` gives, each in its own folder with one ngspice thread.
 

@@ -27,11 +27,20 @@ The line cutoff is placed at 1.2 times the upper band edge. Each section is size
 | section capacitance | 500.5 fF |
 | inductance from equation 5 as printed | 0.626 nH, a factor 2.000 below |
 
+The delay of the sized line is the mean group delay of S21 from 3.1 to 8 GHz, taken from its phase as the bandedge bench takes it. By hand the two sections give 2 (phi(8 GHz) - phi(3.1 GHz)) / (2 pi 4.9 GHz), with phi = 2 asin(f/fc) for each section. The sized block adds the cells, the DC blocks and the damping. The own row line_delay holds the bench's figure within 15 % of the block's delay at the typical corner, so that halved spirals, whose delay falls by the square root of 2, miss it while the band edge, which the damping sets, hardly moves.
+
+| figure | value |
+| --- | --- |
+| two sections by hand | 56.38 ps |
+| sized block at the typical corner, 27 C, 2 V (build/size/clean/typical_27) | 62.19 ps |
+| row line_delay, within 15 % | 52.9 to 71.5 ps |
+| acceptance runs (build/size/acceptance) | 60.11 to 65.15 ps |
+
 ## Current, feed and cell
 
 The collector line is fed through its termination resistor Rd. A feed spiral was not taken, because its reactance beside Rd reflects the backward half of every collector current at the low band edge, which the ripple target does not allow. The bias holds the drop across Rd at the drop across its sense reference Rx, so the cells' current follows Rd over the corners and the headroom is the same at every corner. The current is the smaller of two. The first is the power target at 2.2 V and 125 C, less the reference and an allowance of 0.950 mA for the bias, taken where Rd is least (res bcs) and carried to the typical Rd. The second is the current that leaves 0.6 V for each HBT at 1.8 V across the typical Rd.
 
-The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean 0.019) and less 0.000 mW that extraction added at the row's worst point. Both are read off the sign-off run of a3374f7, a commit of an earlier session that is not in main's history: pdc_mismatch gave 25.38 to 28.42 mW as mean less and plus three sigma at the fast corner, 125 C and 2.2 V, and extraction took 0.58 mW off the sizing's own figure there. The CI run of 1e43a2c gave 25.91 to 29.01 mW (sigma/mean 0.0188), and extraction took 0.60 mW off the schematic's 28.33 mW there. A power that extraction lowers is not taken as room.
+The power target is the DC power row less three times the supply current's spread under mismatch (sigma/mean 0.019) and less 0.000 mW that extraction added at the row's worst point. In the clean-clone CI run of c381ad2 (layout/power_spread.tcl), pdc_mismatch at fast temp=125 vdd=2.2, mean less and plus three sigma of 20 samples, was 26.30 to 28.66 mW on the extracted block (sigma/mean 0.0143) and 26.85 to 29.94 mW on the schematic (sigma/mean 0.0182), and extraction took 0.60 mW off the schematic's 28.33 mW there. A power that extraction lowers is not taken as room. The sizing's sigma/mean covers the extracted block's, and its offset covers what extraction added.
 
 | figure | value |
 | --- | --- |
