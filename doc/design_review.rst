@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings of the reviews of the plan, of the first cells and of the signed-off block are listed below with the test or run that shows each fix.
+The findings of the reviews of the plan, of the first cells, of the signed-off block and of the damped block are listed below with the test or run that shows each fix.
 Where the part that will show a fix is not built yet, the row names that part, and the matching row of signoff/pending stays open until it is built.
 Test names are tcltest cases run by ``make test`` (file and case).
 A sign-off run named here is ``signoff run signoff/distributed_lna.toml`` as run by .ci/run on a clean clone of the commit that added the row.
@@ -117,10 +117,57 @@ Rows whose fix belongs to a later issue name that issue by its title, and the lo
      - figures.test: startup-save-lv, startup-save-none, startup-save-missing, startup-save-garbled. In ``signoff sim signoff/distributed_lna.toml startup --corner typical`` on the extracted block, run with the deck before and after the change on d092f5d, one run folder (27 C, 2.0 V) fell from 124.5 MB to 2.1 MB, and values.csv and every post log of the nine points were the same. build/ held 5.8 GB after the CI run of b00a67a, 5.4 GB of it the spec check, and 332 MB after the sign-off run of d7844e1, 192 MB of it the spec check.
    * - SB10 the two sizing faults are caught by a route the specification does not name
      - ``bandwidth_as_written`` halves the inductors only and is judged by ``band_edge``, ``emitter_halved`` is built into the drawn block and judged by S21, and the sizing's refusals stay as the own faults ``line_as_written`` and ``emitter_halved_sizing``
-     - Neither brief fault is caught by its row, and both stand in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB, in the search runs of the fault's build on 441b7e9), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check of 16df1e2. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1. With the damped lines of SB7 the search still finds no candidate for the halved inductors (S11 at best -7.95 dB, in the search runs of the fault's build on the tree of 8a11d95, read by hand). The halved first-section cells of ``emitter_halved_sizing`` now pass the search and are refused at the sizing's acceptance runs, where NF reaches 4.40 dB at the slow corner, 125 C, 1.8 V against the target of 4.2 dB (``hoads size`` with the fault's patch on the tree of 8a11d95, run by hand), so the fault's expected message is that of this refusal.
+     - Since the review of the damped block, ``bandwidth_as_written`` is built from the refused sizing and caught by ``band_edge`` and by ``line_delay`` (MR1 below). Before that, neither brief fault was caught by its row, and both stood in signoff/pending with their analysis. The sizing refuses the halved inductors at its gate termination search (S11 at best -7.72 dB over the 12 drawn candidates, against -11 dB, in the search runs of the fault's build on 441b7e9), so no block is built for ``band_edge`` to judge. Halving the common-emitter Nx of the last section's cell drops the least S21 by 1.84 dB to 10.65 dB, 1.65 dB above the row, in signoff's fault check of 16df1e2. ``line_as_written`` and ``emitter_halved_sizing`` are caught in the sign-off run of d7844e1. With the damped lines of SB7 the search still finds no candidate for the halved inductors (S11 at best -7.95 dB, in the search runs of the fault's build on the tree of 8a11d95, read by hand). The halved first-section cells of ``emitter_halved_sizing`` now pass the search and are refused at the sizing's acceptance runs, where NF reaches 4.40 dB at the slow corner, 125 C, 1.8 V against the target of 4.2 dB (``hoads size`` with the fault's patch on the tree of 8a11d95, run by hand), so the fault's expected message is that of this refusal.
    * - SB11 the coupling of neighbouring spirals is in no netlist
      - the mutual inductance of each neighbouring pair, and the stability benches run once with it
      - ``hoads coupling`` (``make coupling``) draws the centre lines of the spirals by the PCell's own vertex rule at the placements read from the block's GDS, checks 2247 probe points against the drawn metal, and sums the Neumann integral over straight segments. Neighbours along each line couple by -6.83 pH (k -0.0077), Lb3 and Lg1 by -7.55 pH, and the spirals across the channel by 0.59 to 4.53 pH (k at most 0.0036). At the far pairs Ld1 to Ld3 and Ld1 to Lb3 a dipole figure with its second-order term agrees with the sum over the same closed paths within 0.3 %, with the same sign. coupling.test holds the sum to hand cases. With the pairs as K elements in the extraction of 99b4bd7, both stability benches at all 45 points give the least mu_min unchanged (1.00467 and 1.00160) and the least ring decay 0.05 dB lower (41.843 and 41.500 dB, slow corner, 125 C, 2 V), so no row fails and the layout stays (record of that run in layout/coupling.tcl, printed in the sizing report). The first run of the record, on the block of 4b3fa79, showed that stability.sp at two points did not start from its operating point. signoff's own run at slow_low_res, 125 C, 2 V on the damped block did not either, and read 44.02 dB against 43.32 dB from the same deck with reltol 1e-4, run by hand. The stability decks now take reltol 1e-4, and measure.test: ring-decay-settled-inside, ring-decay-settled-past and ring-decay-settled-falling hold the refusal of an output that moves by more than 1 % of its peak before the step.
+
+Review of the damped block and of the margin steps
+--------------------------------------------------
+
+The damped block of c381ad2 was read and simulated as for a tape-out review (TR1 to TR5), and the plan that follows it was read by a reviewer with no part in it (MR1 to MR5).
+The repairs below came with the issue "Repairs from the review of the damped block".
+The clean-clone CI run of 5548877 named here ran .ci/run on six cores. Its sign-off verdict was SIGNOFF OPEN, with the area row and emitter_halved on signoff/pending, and its datasheet check failed only because doc/datasheet.md had not been written from its figures, which the commit that added this section did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - finding
+     - fix
+     - shown by
+   * - TR1 the block is stable only to about 57 pH of shared ground
+     - the least mu from 3.1 to 40 GHz is printed beside each stability row, and the largest tolerated lead is recorded
+     - The stability benches print ``mu_band``, the least mu from 3.1 to 40 GHz with every point kept, and its frequency, and doc/datasheet.md shows it beside both stability rows (measure.test: mu-band-*, figures.test: stability-band, stability-band-none, datasheet.test: sheet-stability-*). In the clean-clone CI run of 5548877 the least ``mu_band`` after extraction is 1.0297 (stability) and 1.0354 (stability_lead), both at 39.81 GHz at the slow corner, -40 C, 1.8 V, so mu is still falling at the top of that band. Below 3.1 GHz the DC blocks make both ports near lossless reflectors, where mu read 0.999993 at 3.47 MHz in three runs of the stability_lead bench, so the band starts at the rows' lower edge. The largest tolerated lead comes with the issue "Noise margin with the ground lead held".
+   * - TR2 the damping took most of the noise margin
+     - NF at most 4.0 dB after extraction as a design target
+     - The issue "Noise margin with the ground lead held".
+   * - TR3 above 8 GHz the noise is far worse than the rows show
+     - stretch row ``nf_upper``
+     - The issue "Noise margin with the ground lead held". ``unmet:stretch:nf_upper`` stands in signoff/pending until then.
+   * - TR4 an lv PMOS of the bias follows the supply
+     - no lv device above 1.32 V
+     - The issue "Bias headroom and a compact floorplan".
+   * - TR5 one long bias strip sets a third of the area
+     - a folded bias and an own row ``area`` of 0.8 mm2
+     - The own row ``area`` holds the figure distributed_lna.area_um2 at 800000 um^2. It fails at 1016184 um^2 in the clean-clone CI run of 5548877 and stands in signoff/pending under ``distributed_lna:spec:area*``. ``hoads rows`` reports it as a figure of the layout and does not look for it on the schematic (rows.test: rows-layout, rows-layout-printed, rows-layout-bench-missing), and the datasheet takes it from the sign-off report (datasheet.test: sheet-area-row, sheet-area-row-none). The folded bias comes with the issue "Bias headroom and a compact floorplan".
+   * - MR1 the halved inductors barely reach ``band_edge``
+     - ``hoads size --keep-refused`` builds the refused design for the fault, and an own row ``line_delay`` holds the mean group delay of S21 within 15 % of the sized block's
+     - A refused sizing writes nothing and exits 1, and with ``--keep-refused`` it writes the design with the refusals on the report's first line and its last line (size.test: command-refused, command-refused-kept, termination-none, termination-nearest-*, termination-kept-within). The fault's build runs ``make rebuild SIZE_OPTIONS=--keep-refused``. The sizing writes the delay of the sized block, 62.19 ps at the typical corner, 27 C, 2 V, against 56.38 ps for the two sections by hand, and the row holds 52.9 to 71.5 ps (size.test: sizing-line-delay-row, deck-pad). delay.test holds the bench's delay to an ideal two-section ladder by hand within 2 %, reads a wrapping phase, and judges curves 0.5 % inside and past each bound. In the clean-clone CI run of 5548877 both entries of the fault are caught: the halved inductors put the 3 dB edge at 14.39 to 16.11 GHz (9 of 45 points past 15.9 GHz, the worst at fast_high_res, -40 C, 2.2 V) and the delay at 43.74 to 46.11 ps (all 45 points under 52.9 ps, the worst at the slow corner, -40 C, 2.2 V). The clean block gives 10.64 to 11.92 GHz and 60.74 to 65.79 ps after extraction, and 53.08 to 58.27 ps on the schematic, which has no wiring, so the schematic's least delay at fast_high_res, -40 C, 2.2 V is 0.18 ps inside the row.
+   * - MR2 a 100 pH row and a 4.0 dB noise target can't both be met by damping
+     - the 100 pH case is printed and not binding, and other fixes than damping are tried
+     - The issue "Noise margin with the ground lead held".
+   * - MR3 the stability figure is decided at a lossless through
+     - ``mu_min`` also leaves out passive lossless points, and ``mu_band`` is printed
+     - ``mu_min`` leaves out the points where both power sums of the columns of S lie from 0.98 to 1 and keeps every point where either is above 1 (measure.test: mu-through-*, figures.test: stability-band). In the clean-clone CI run of 5548877 the least ``mu_min`` after extraction is 1.005 at 57.5 MHz (stability, fast corner, -40 C, 2.0 V), at the edge of the DC blocks' reflecting region, and 1.002 at 275.4 GHz (stability_lead, fast corner, -40 C, 1.8 V), where the power sums have only just fallen under 0.98, so with the lead the row is still read near a lossless through.
+   * - MR4 the margin steps use up the time that the second size needs
+     - no 100 pH row in CI, and each step costs its benches
+     - The second entry of ``bandwidth_as_written`` rebuilds the whole block once more. doc/ci_times.md gives the time of each part on 2 cores.
+   * - MR5 a lower inner rail can't take Mn4 under 1.32 V
+     - an hv cascode device or a series drop, at 1.32 V
+     - The issue "Bias headroom and a compact floorplan".
+
+emitter_halved was built with three more choices, each from c381ad2 by the fault's own build and judged at all 45 points of the extracted block: both units of the first section, one unit of the last section, and both devices of that unit (tests/faults/emitter_halved_choices). None takes ``s21_avg`` past 9 dB. signoff/pending gives the least S21 of each, its point and margin, and the collector currents of the four cells from an operating point.
 
 Spiral capacitance
 ------------------

@@ -58,6 +58,17 @@ test sheet-area {the block's area is printed once the report holds it} -body {
     regexp {covers 412346 um\^2} $text
 } -result 1
 
+# values.csv holds no figure of the layout, so the area row takes the report's
+test sheet-area-row {the area row shows the report's area in the extracted column} -body {
+    set limits [list [list area {figure distributed_lna.area_um2 max 800000.0} max]]
+    lindex [split [hoads::datasheet::sheet $values $limits test [hoads::datasheet::area [file join $cases report_area.json]]] \n] end-1
+} -result {| area | at most 800000.0 | a figure of the layout | | | 412346 um^2, the lvs figure of the sign-off run |}
+
+test sheet-area-row-none {the area row of a block without a layout waits for it} -body {
+    set limits [list [list area {figure distributed_lna.area_um2 max 800000.0} max]]
+    lindex [split [hoads::datasheet::sheet $values $limits test] \n] end-1
+} -result {| area | at most 800000.0 | a figure of the layout | | | not extracted |}
+
 test area-none {a report without the block's area gives none} -body {
     hoads::datasheet::area [file join $cases report_no_area.json]
 } -result {}

@@ -21,10 +21,19 @@ The block's layout covers 1016184 um^2 (the lvs figure distributed_lna.area_um2 
 | flat_to | stretch, at least 9.4 | 10.1 GHz | slow_low_res temp=125 vdd=1.8 | 45 | 9.75 GHz at slow_low_res temp=125 vdd=1.8 (45 runs) |
 | op1db | stretch, at least 0.0 | 1.726 dBm | fast_high_res | 5 | 1.289 dBm at slow (5 runs) |
 | band_edge | at least 9.54, at most 15.9 | 11.39 to 13.15 GHz | fast temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 | 45 | 10.64 to 11.92 GHz at fast temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 (45 runs) |
+| line_delay | at least 52.9, at most 71.5 | 53.08 to 58.27 ps | fast_high_res temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 | 45 | 60.74 to 65.79 ps at fast_high_res temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 (45 runs) |
 | startup | at least 0.9 | 1  | slow temp=-40 vdd=2.0 | 45 | 1  at fast temp=-40 vdd=2.0 (45 runs) |
 | mos_vmax | at most 1.5 | 1.422 V | fast temp=-40 vdd=2.2 | 45 | 1.419 V at fast temp=-40 vdd=2.2 (45 runs) |
 | stability | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.005  at fast temp=-40 vdd=2.0 (45 runs) |
 | ring_decay | at least 40.0 | 42.26 dB | slow temp=125 vdd=2.0 | 45 | 41.89 dB at slow temp=125 vdd=2.0 (45 runs) |
-| stability_lead | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.002  at fast_high_res temp=-40 vdd=1.8 (45 runs) |
+| stability_lead | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.002  at fast temp=-40 vdd=1.8 (45 runs) |
 | ring_decay_lead | at least 40.0 | 41.88 dB | slow temp=125 vdd=2.0 | 45 | 41.54 dB at slow temp=125 vdd=2.0 (45 runs) |
 | pdc_mismatch | at most 30.0 | 29.94 mW | fast temp=125 vdd=2.2, 3sigma of 20 samples | 2 | 28.66 mW at fast temp=125 vdd=2.2, 3sigma of 20 samples (2 runs) |
+| area | at most 800000.0 | a figure of the layout | | | 1016184 um^2, the lvs figure of the sign-off run |
+
+The stability benches also print mu_band, the least mu from 3.1 to 40 GHz with no point left out (HOADS manual, section Benches), which no row bounds. Its least value over the runs is given with its frequency and run, beside the frequency of the least mu_min at the run that the table above names for the row. Both come from the post.log of each run.
+
+| row | schematic mu_band | schematic mu_min at | extracted mu_band | extracted mu_min at |
+| --- | --- | --- | --- | --- |
+| stability | 1.07564 at 39.81 GHz, slow_low_res temp=-40 vdd=1.8 | 0.05495 GHz | 1.02973 at 39.81 GHz, slow temp=-40 vdd=1.8 | 0.05754 GHz |
+| stability_lead | 1.06985 at 39.81 GHz, slow_low_res temp=-40 vdd=1.8 | 0.05495 GHz | 1.03539 at 39.81 GHz, slow temp=-40 vdd=1.8 | 275.4 GHz |
