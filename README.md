@@ -113,7 +113,7 @@ A run whose output moves before the step by more than 1 % of its peak did not st
 ## Specification
 
 signoff/distributed_lna.limits.toml is a copy of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .`.
-signoff/pending lists every row, cell, view and fault not met or not built yet, and the own test cases that fail (`miss:FILE:CASE`).
+signoff/pending lists every row, cell, view and fault not met or not built yet, and the own test cases that fail (`miss:FILE:CASE`). Rows keyed NAME:CHECK are signoff's, and the others are the project's own: `unmet:stretch:ROW` for a stretch row not yet met, `miss:FILE:CASE`, and `schematic-rows` for the rows before extraction, which signoff no longer runs once the block has a layout.
 
 ## Sizing
 
@@ -149,7 +149,7 @@ The stability, stability_lead and compression decks step their transients at 2 p
 doc/datasheet.md is written by `hoads datasheet` from the values of the last sign-off run (build/signoff/distributed_lna/spec/values.csv, the extracted column) and of the last `make schematic-rows` (build/signoff/distributed_lna.sim.BENCH/spec/values.csv, the schematic column).
 models/distributed_lna.s2p is the Touchstone file of the block's own extracted netlist at the typical corner, 27 C and 2.0 V, from 1 to 12 GHz in 50 MHz steps, written by `make touchstone` (`hoads touchstone`, ngspice `wrs2p`). touchstone.test fails when it differs from the one written now.
 
-`make schematic-rows` runs every bench on the schematic with `signoff sim --schematic` at every corner and point and under mismatch, and `hoads rows` holds each figure of the resulting values.csv files to its row's limit. It exits 1 when a binding row is missed, when a row lacks a figure at any corner, point or sample, or when a file can't be read. Stretch rows are printed and gate nothing. signoff's own ROW/schematic items hold the schematic to the rows only until the block has a layout, so .ci/run runs this target after the sign-off run.
+`make schematic-rows` runs every bench on the schematic with `signoff sim --schematic` at every corner and point and under mismatch, and `hoads rows` holds each figure of the resulting values.csv files to its row's limit. It exits 1 when a binding row is missed, when a row lacks a figure at any corner, point or sample, or when a file can't be read. Stretch rows are printed and gate nothing, and a row on a figure of the layout (such as the block's area) is reported as such and left to the sign-off run. signoff's own ROW/schematic items hold the schematic to the rows only until the block has a layout, so .ci/run runs this target after the sign-off run, and signoff/pending says so in its 'tool:' row under the project's key `schematic-rows`.
 
 ## Model
 
