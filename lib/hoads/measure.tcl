@@ -347,11 +347,11 @@ proc hoads::measure::mu_trivial {row} {
     expr {$forward >= $lossless && $forward <= 1.0 && $backward >= $lossless && $backward <= 1.0}
 }
 
-# least mu over a table, with its frequency, leaving out the points where it is 1 by construction
-proc hoads::measure::mu_min {rows} {
+# least mu over the rows that a command counts, with its frequency, or nothing
+proc hoads::measure::least_mu {rows counted} {
     set least {}
     foreach row $rows {
-        if {[mu_trivial $row]} {
+        if {![{*}$counted $row]} {
             continue
         }
         set value [mu $row]
@@ -359,6 +359,12 @@ proc hoads::measure::mu_min {rows} {
             set least [list $value [lindex $row 0]]
         }
     }
+    return $least
+}
+
+# least mu over a table, with its frequency, leaving out the points where it is 1 by construction
+proc hoads::measure::mu_min {rows} {
+    set least [least_mu $rows {apply {{row} {expr {![hoads::measure::mu_trivial $row]}}}}]
     if {$least eq {}} {
         fail "no frequency to judge stability at where the block is neither a lossless reflector nor a lossless through"
     }
@@ -367,17 +373,10 @@ proc hoads::measure::mu_min {rows} {
 
 # least mu from low up to high, with its frequency, counting every point
 proc hoads::measure::mu_band {rows low high} {
-    set least {}
-    foreach row $rows {
-        set frequency [lindex [sparameter_row $row] 0]
-        if {$frequency < $low * (1 - 1e-9) || $frequency >= $high} {
-            continue
-        }
-        set value [mu $row]
-        if {$least eq {} || $value < [lindex $least 0]} {
-            set least [list $value [lindex $row 0]]
-        }
-    }
+    set least [least_mu $rows [list apply {{low high row} {
+        set frequency [lindex [hoads::measure::sparameter_row $row] 0]
+        expr {$frequency >= $low * (1 - 1e-9) && $frequency < $high}
+    }} $low $high]]
     if {$least eq {}} {
         fail "no frequency from [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz to judge stability at"
     }
