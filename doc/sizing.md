@@ -126,7 +126,7 @@ Before is the extracted block of 4b3fa79, after is the extracted block of c23505
 
 ## Mutual inductance of the spirals
 
-The spirals' mutual inductance is a Neumann sum over the centre lines of their drawn turns, with the current from LA to LB in both, so a negative M opposes the dot convention of the K element. The model's own L gives k. The figures come from the block built in /work/main/build from 99b4bd7 (hoads coupling).
+The spirals' mutual inductance is a Neumann sum over the centre lines of their drawn turns, with the current from LA to LB in both, so a negative M opposes the dot convention of the K element. The model's own L gives k. The figures come from the block built in build from 5548877 (hoads coupling).
 
 | pair | M (pH) | k |
 | --- | --- | --- |
@@ -144,11 +144,11 @@ Of the pairs left out, Lb2 and Lg1 couple most, with k -0.00201.
 | bench | K | least mu_min | at | least ring_decay_db | at |
 | --- | --- | --- | --- | --- | --- |
 | stability | without | 1.00467 | fast, -40, 2.0 | 41.893 | slow, 125, 2.0 |
-| stability_lead | without | 1.00160 | fast_high_res, -40, 1.8 | 41.543 | slow, 125, 2.0 |
+| stability_lead | without | 1.00178 | fast, -40, 1.8 | 41.543 | slow, 125, 2.0 |
 | stability | with | 1.00467 | fast, -40, 2.0 | 41.843 | slow, 125, 2.0 |
-| stability_lead | with | 1.00160 | fast_high_res, -40, 1.8 | 41.500 | slow, 125, 2.0 |
+| stability_lead | with | 1.00178 | fast, -40, 1.8 | 41.500 | slow, 125, 2.0 |
 
-With the couplings as K elements the least figures stand stability 0.0047 above its mu row and 1.84 dB above its ring decay row, and stability_lead 0.0016 above its mu row and 1.50 dB above its ring decay row.
+With the couplings as K elements the least figures stand stability 0.0047 above its mu row and 1.84 dB above its ring decay row, and stability_lead 0.0018 above its mu row and 1.50 dB above its ring decay row.
 
 ## Bias
 
