@@ -27,7 +27,8 @@ size:
 	tclsh hoads size
 
 # the sized netlist and sizes for the views and tests; the committed report is left alone
-build/size/sizes.tcl build/size/distributed_lna.spice &: hoads lib/hoads/*.tcl specs/uwb.spec signoff/distributed_lna.limits.toml models/spiral.lib layout/wiring.tcl
+build/size/sizes.tcl build/size/distributed_lna.spice &: hoads lib/hoads/*.tcl specs/uwb.spec signoff/distributed_lna.limits.toml models/spiral.lib \
+    layout/wiring.tcl layout/spread_before.tcl layout/spread.tcl layout/lead_sweep.tcl layout/coupling.tcl layout/power_spread.tcl
 	tclsh hoads size --report build/size/sizing.md
 
 # generated views land in build/views and are compared with the committed ones by signoff

@@ -21,9 +21,26 @@ set failed 0
 set listed 0
 set seen {}
 
+# the files named on the command line, or every file
+set paths [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
+if {[llength $argv]} {
+    set named {}
+    foreach name $argv {
+        set path [file join $root tests $name]
+        if {$path ni $paths} {
+            puts "ERROR $name: no such test file"
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+        lappend named $path
+    }
+    set paths $named
+}
+set files [lmap path $paths {file tail $path}]
+
 # Every file runs in its own tclsh, so a file that exits or breaks its
 # interpreter cannot take the others down. tcltest reports each case by name.
-foreach path [lsort [glob -nocomplain -directory [file join $root tests] *.test]] {
+foreach path $paths {
     set file [file tail $path]
     set status [catch {exec [info nameofexecutable] $path -verbose ps 2>@1} output]
     set results {}
@@ -68,7 +85,7 @@ foreach path [lsort [glob -nocomplain -directory [file join $root tests] *.test]
 }
 
 dict for {key reason} $misses {
-    if {$key ni $seen} {
+    if {(![llength $argv] || [lindex [split $key :] 0] in $files) && $key ni $seen} {
         puts "STALE MISS $key: no such case ran"
         incr failed
     }
