@@ -162,7 +162,7 @@ The clean-clone CI run of 5548877 named here ran .ci/run on six cores. Its sign-
      - ``mu_min`` leaves out the points where both power sums of the columns of S lie from 0.98 to 1 and keeps every point where either is above 1 (measure.test: mu-through-*, figures.test: stability-band). In the clean-clone CI run of 5548877 the least ``mu_min`` after extraction is 1.005 at 57.5 MHz (stability, fast corner, -40 C, 2.0 V), at the edge of the DC blocks' reflecting region, and 1.002 at 275.4 GHz (stability_lead, fast corner, -40 C, 1.8 V), where the power sums have only just fallen under 0.98, so with the lead the row is still read near a lossless through.
    * - MR4 the margin steps use up the time that the second size needs
      - no 100 pH row in CI, and each step costs its benches
-     - The second entry of ``bandwidth_as_written`` rebuilds the whole block once more. doc/ci_times.md gives the time of each part on 2 cores.
+     - The second entry of ``bandwidth_as_written`` rebuilds the whole block once more. doc/ci_times.md gives the time of each part on 2 cores from the benchmark run of 7e01eb0: 35.9 minutes in all, against 38.5 minutes in the benchmark run of b30d4f5. The two entries of the fault took 184 and 187 s, side by side with the other faults, and the two faults of the own extraction, which now run extract.test alone through the test runner instead of the whole suite, took 3 s each against 139 and 134 s, so the faults took 427 s against 527 s. That benchmark ran in a fresh clone of 7e01eb0 on two cores while a clean-clone CI run of 7e01eb0 used six others of the machine for its first 896 s, that is the build, the tests, the schematic rows and about the first 9 minutes of the sign-off run; those parts may read long. That CI run of .ci/run, on six cores beside the benchmark, ended with exit status 0 after 896 s (661 s of sign-off, 81 s of the schematic rows), 616 tests passed and two listed misses, with SIGNOFF OPEN for the area row and emitter_halved, which signoff/pending holds. Neither run had the 100 pH lead, which no row of CI holds.
    * - MR5 a lower inner rail can't take Mn4 under 1.32 V
      - an hv cascode device or a series drop, at 1.32 V
      - The issue "Bias headroom and a compact floorplan".
