@@ -27,7 +27,7 @@ size:
 	tclsh hoads size
 
 # the sized netlist and sizes for the views and tests; the committed report is left alone
-build/size/sizes.tcl build/size/distributed_lna.spice &: hoads lib/hoads/*.tcl specs/uwb.spec signoff/distributed_lna.limits.toml models/spiral.lib \
+build/size/sizes.tcl build/size/distributed_lna.spice build/size/band.spice &: hoads lib/hoads/*.tcl specs/uwb.spec signoff/distributed_lna.limits.toml models/spiral.lib \
     layout/wiring.tcl layout/spread_before.tcl layout/spread.tcl layout/lead_sweep.tcl layout/coupling.tcl layout/power_spread.tcl
 	tclsh hoads size --report build/size/sizing.md
 
@@ -110,7 +110,7 @@ power-spread:
 CROSSING := slow_cold:-40:1.8 fast_hot_low:125:1.8 fast_devices_high_passives:125:1.8 \
     slow_devices_low_passives:-40:2.2 fast_mos_slow_hbt:125:1.8 slow_mos_fast_hbt:-40:2.2
 .PHONY: crossing
-crossing: extract netlists
+crossing: extract netlists build/size/band.spice
 	for point in $(CROSSING); do \
 	    corner=$${point%%:*}; rest=$${point#*:}; \
 	    signoff sim benches/crossing.toml dc startup sparam noise bandedge stability stability_lead --corner $$corner \
@@ -120,22 +120,19 @@ crossing: extract netlists
 	tclsh benches/crossing_table.tcl "the extracted block of $$(git rev-parse --short HEAD)" \
 	    $(foreach point,$(CROSSING),build/crossing/$(firstword $(subst :, ,$(point)))/spec/values.csv)
 
-# the lead bench at the typical corner, 27 C and 2 V against the inductance of the shared ground
-# lead, into the entry LEAD_KEY of layout/lead_sweep.tcl, which the sizing report prints
-LEADS := 0 20p 50p 100p
-LEAD_KEY ?= after
+# the lead bench on the extracted block against the inductance of the shared ground lead, at the
+# fast corner, -40 C, 2.2 V and at the typical corner, 27 C, 2 V: the leads of LEADS, then the
+# largest lead that keeps mu at 1 or above to LEAD_RESOLUTION in at most LEAD_STEPS more runs at
+# each point, into layout/lead_sweep.tcl, which the sizing report and the datasheet print; not part of CI
+LEADS := 0 25p 50p 75p 100p 150p
+LEAD_POINTS := fast:-40:2.2 typical:27:2.0
+LEAD_RESOLUTION := 5p
+LEAD_STEPS := 4
 .PHONY: lead-sweep
-lead-sweep: extract netlists
+lead-sweep: extract netlists build/size/band.spice
 	@mkdir -p build/log
-	# signoff sim exits 1 where a lead misses the row, so only a run without figures stops the sweep
-	for lead in $(LEADS); do \
-	    rm -rf build/lead/$$lead; \
-	    signoff sim signoff/distributed_lna.toml stability_lead --corner typical --at temp=27 --at vdd=2.0 \
-	        --at lead=$$lead --out build/lead/$$lead > build/log/lead.$$lead.log 2>&1; \
-	    test -s build/lead/$$lead/spec/values.csv || { tail -20 build/log/lead.$$lead.log; exit 1; }; \
-	done
-	tclsh hoads lead layout/lead_sweep.tcl $(LEAD_KEY) "the extracted block of $$(git rev-parse --short HEAD)" \
-	    $(LEADS:%=build/lead/%/spec/values.csv)
+	tclsh hoads lead-sweep layout/lead_sweep.tcl "the extracted block of $$(git rev-parse --short HEAD)" \
+	    $(LEAD_RESOLUTION) $(LEAD_STEPS) "$(LEADS)" "$(LEAD_POINTS)"
 
 # the wiring capacitance of the line nodes, which the sizing takes off the padding; it is
 # committed, and taken again by hand after a change of the block layout
@@ -170,7 +167,7 @@ clean:
 # their limits by hoads rows; binding once the block's layout ends signoff's ROW/schematic items
 BENCHES := dc startup sparam bandedge noise stability stability_lead compression
 .PHONY: schematic-rows
-schematic-rows: netlists
+schematic-rows: netlists build/size/band.spice
 	@mkdir -p build/log
 	for bench in $(BENCHES); do \
 	    signoff sim signoff/distributed_lna.toml $$bench --schematic > build/log/sim.$$bench.log 2>&1 \

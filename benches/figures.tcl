@@ -183,9 +183,16 @@ proc figures::bandedge {folder netlist} {
     puts [format "line_delay_ps = %.6g" [expr {[hoads::measure::group_delay $rows 2 3 3.1e9 8e9] * 1e12}]]
 }
 
+# nf_upper is the mean from 8 GHz to the sweep's last frequency, the spec's upper band edge
 proc figures::noise {folder netlist} {
     set rows [hoads::measure::table [file join $folder noise.txt] 2]
+    set edge [lindex $rows end 0]
+    if {$edge <= 8e9} {
+        error "the noise sweep ends at [format %g $edge] Hz, not above 8 GHz"
+    }
     puts [format "nf_avg_db = %.6g" [hoads::measure::nf_average $rows 3.1e9 8e9]]
+    puts [format "nf_upper_db = %.6g" [hoads::measure::nf_average $rows 8e9 $edge]]
+    puts [format "nf_upper_ghz = %.6g" [expr {$edge / 1e9}]]
 }
 
 # Least mu over the sweep, least mu from 3.1 to 40 GHz at every point, and the decay 2 ns after

@@ -16,11 +16,14 @@ Xdut in out vcc chip distributed_lna
 Vp1 in chip dc 0 ac 1 portnum 1 z0 50
 Vp2 out chip dc 0 ac 0 portnum 2 z0 50
 Istep chip in pwl(0 0 0.5n 0 0.51n 1m)
+* The transient steps at 5 ps at most. In hand runs of the stability_lead bench on the extraction of
+* be660d1 at the slow corner, 125 C, 2 V, one ngspice thread each, a print step of 2 ps gave a ring
+* decay of 41.543 dB in 11.7 s, and 5 ps gave 41.606 dB in 7.9 s.
 .control
 set wr_singlescale
 sp dec 50 1meg 300g
 wrdata stability.txt s_1_1 s_2_1 s_1_2 s_2_2
-tran 2p 4n
+tran 5p 4n
 let output = v(out) - v(chip)
 wrdata step.txt output
 .endc

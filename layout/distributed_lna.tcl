@@ -18,10 +18,15 @@ foreach {pad line} {pad_collector d pad_base b} {
 }
 
 lassign [hoads::netlist::rppd_size [dict get $sizes input_damping] [dict get $sizes damping_width]] damp_w damp_l
+lassign [hoads::netlist::mim [dict get $sizes input_damping_cap]] cdi_side cdi_units
+if {$cdi_units != 1} {
+    error "the capacitor across Lb1 needs $cdi_units cap_cmim units, and the block draws one"
+}
 
 pcells $cell [list \
     damp_rppd rppd [list w ${damp_w}u l ${damp_l}u b 0] \
-    damp_top via_stack {b_layer Metal1 t_layer TopMetal1 vn_columns 4 vn_rows 4 vt1_columns 2 vt1_rows 2} \
+    damp_mim cmim [list w ${cdi_side}u l ${cdi_side}u] \
+    damp_mid via_stack {b_layer Metal1 t_layer Metal5 vn_columns 4 vn_rows 3} \
     damp_low via_stack {b_layer Metal1 t_layer Metal2 vn_columns 4 vn_rows 2} \
     damp_far via_stack {b_layer Metal2 t_layer TopMetal1 vn_columns 4 vn_rows 4 vt1_columns 2 vt1_rows 2} \
     strip_stack via_stack [wide_stack 18] \
@@ -235,15 +240,25 @@ place b0_stack block_stack [expr {$b0_left + 7}] -31.5
 rect metal6 $b0_left [expr {-$trunk_high}] $b0_right [expr {-$trunk_low}]
 mark b0 metal6 [expr {$b0_right - 2}] [expr {-($trunk_low + $trunk_high) / 2.0}]
 
-# damping resistor across Lb1, left of its leads under the b0 trunk
-# Its upper head goes up to b0, and its lower head reaches b1 on Metal2 under both leads and the
-# substrate strip, right of LB.
+# damping across Lb1: the resistor left of its leads under the b0 trunk, and its capacitor further
+# left, above the spiral's outline, its top plate up to the b0 trunk on TopMetal1
+# The resistor's upper head goes up to a stack under the trunk and on Metal5 to the capacitor's
+# bottom plate, and its lower head reaches b1 on Metal2 under both leads and the substrate strip,
+# right of LB.
 set damp_x -20.0
 set damp_y -37.5
 place XRdi damp_rppd $damp_x $damp_y
 set damp_middle [expr {$damp_x + $damp_w / 2.0}]
 rect metal1 [expr {$damp_x + 0.02}] [expr {$damp_y + $damp_l}] [expr {$damp_x + $damp_w - 0.02}] -30.0
-place damp_b0 damp_top $damp_middle -31.0
+place damp_bdamp damp_mid $damp_middle -31.0
+set cdi_x -80.0
+set cdi_y [expr {-37.0 - $cdi_side}]
+place XCdi damp_mim $cdi_x $cdi_y
+rect metal6 [expr {$cdi_x + 2}] [expr {$cdi_y + $cdi_side - 2}] [expr {$cdi_x + $cdi_side - 2}] -33.0
+set cdi_right [expr {$cdi_x + $cdi_side}]
+rect metal5 [expr {$cdi_right - 1.5}] [expr {$cdi_y + 1.0}] [expr {$cdi_right + 2.0}] -29.5
+rect metal5 [expr {$cdi_right - 1.5}] -32.5 [expr {$damp_middle + 1.5}] -29.5
+mark bdamp metal5 [expr {$cdi_right + 10.0}] -31.0
 rect metal1 [expr {$damp_x + 0.02}] -40.0 [expr {$damp_x + $damp_w - 0.02}] $damp_y
 place damp_b1_low damp_low $damp_middle -39.2
 set far_x 14.0
@@ -320,8 +335,10 @@ instance_record XCin {a in b b0}
 instance_record XLb1 {LA b0 LB b1 sub vss}
 instance_record XLb2 {LA b1 LB b2 sub vss}
 instance_record XLb3 {LA b2 LB b3 sub vss}
-device XRdi b1 b0 vss rppd w=${damp_w}u l=${damp_l}u b=0
+device XRdi b1 bdamp vss rppd w=${damp_w}u l=${damp_l}u b=0
 rppd_points XRdi $damp_x $damp_y $damp_w $damp_l
+device XCdi b0 bdamp cap_cmim w=${cdi_side}u l=${cdi_side}u
+cmim_points XCdi $cdi_x $cdi_y $cdi_side $cdi_side
 if {"b" in $pads} {
     instance_record XCpb1 {a b1 b vss}
     instance_record XCpb2 {a b2 b vss}

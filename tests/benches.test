@@ -10,6 +10,8 @@ configure {*}$argv
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set cases [file join $root tests cases benches]
 source [file join $root lib hoads measure.tcl]
+source [file join $root lib hoads files.tcl]
+source [file join $root lib hoads simulate.tcl]
 set env(OMP_NUM_THREADS) 1
 set env(OMP_WAIT_POLICY) PASSIVE
 set env(PDK) ihp-sg13g2
@@ -20,7 +22,7 @@ set posts [dict create stability_lead stability]
 # A bench deck as signoff runs it, with a known circuit in place of the block at the typical
 # corner, then its figures from benches/figures.tcl: a dict of what the script printed.
 # parameters replaces the value of each named .param line of the deck, which must hold it.
-proc bench {name kind netlist {temperature 27} {parameters {}}} {
+proc bench {name kind netlist {temperature 27} {parameters {}} {band band.spice}} {
     global root kit cases rundir posts
     set folder [file join $rundir $name]
     file delete -force $folder
@@ -42,6 +44,7 @@ proc bench {name kind netlist {temperature 27} {parameters {}}} {
         ".lib [file join $models cornerMOSlv.lib] mos_tt" ".lib [file join $models cornerHBT.lib] hbt_typ" \
         ".lib [file join $models cornerRES.lib] res_typ" ".lib [file join $models cornerCAP.lib] cap_typ" \
         ".param vdd=2.0" ".temp $temperature" ".include [file join $root models spiral.lib]" \
+        ".include [file join $cases $band]" \
         ".include [file join $cases $netlist]" {*}$body] \n]
     close $channel
     set here [pwd]
@@ -205,6 +208,21 @@ test noise-pad {the noise bench reads a matched pad within 0.05 dB of the hand f
     }
 } -result {1 1 1}
 
+# nf_upper of the same pad: the mean from 8 GHz to the sweep's end, which is the band edge of the
+# included band file, 10.6 GHz as uwb.spec gives it, or 12 GHz
+test noise-pad-upper {the noise bench reads the pad's NF from 8 GHz to the band edge, wherever the edge lies} -body {
+    set uwb [bench pad_upper noise pad.spice 125]
+    set wide [bench pad_upper_12 noise pad.spice 125 {} band_12.spice]
+    list [near [dict get $uwb nf_upper_db] 7.092 0.05] [dict get $uwb nf_upper_ghz] \
+        [near [dict get $wide nf_upper_db] 7.092 0.05] [dict get $wide nf_upper_ghz]
+} -result {1 10.6 1 12}
+
+# a band edge below 8 GHz leaves nf_upper nothing to average, and the figures fail
+test noise-upper-low-edge {a noise sweep that ends at 8 GHz or below fails} -body {
+    catch {bench pad_upper_low noise pad.spice 27 {} band_low.spice} message
+    string match {*the noise sweep ends at 7e+09 Hz, not above 8 GHz*} $message
+} -result 1
+
 # the matched pad has mu = 1 / |S12 S21| = 4 at every frequency, leads included, because the
 # ports take the block's ground
 test stability-pad {the stability bench reads mu of a matched pad as 4} -body {
@@ -304,5 +322,33 @@ test compression-limiter {the compression bench reads a tanh limiter within 1 dB
     set value [dict get [bench limiter compression limiter.spice] op1db_dbm]
     list [near $value $hand 1.0] [format %.2f $hand]
 } -match glob -result {1 *}
+
+# The sizing's damping search runs its own deck of the stability_lead bench's circuit. On the stage
+# of lead.spice it reads the hand figure that the bench reads, at 50 pH, and at 100 pH the lead
+# that the deck was given, not the bench's written 50 pH.
+proc sizing_lead {name lead} {
+    global root kit cases rundir
+    set folder [file join $rundir $name]
+    file delete -force $folder
+    file mkdir $folder
+    set corner {name typical process tt hbt typ res typ cap typ}
+    hoads::write_file [file join $folder deck.sp] [hoads::simulate::lead_deck $kit [file join $cases lead.spice] \
+        [file join $root models spiral.lib] $corner 27 2.0 $lead]
+    set errors [hoads::simulate::run $kit [list $folder]]
+    if {[dict get $errors $folder] ne ""} {
+        error [dict get $errors $folder]
+    }
+    lindex [hoads::measure::mu_min [hoads::measure::table [file join $folder stability.txt] 9]] 0
+}
+
+test sizing-lead-deck {the sizing's lead deck reads the hand mu of the lead stage at 50 and 100 pH} -body {
+    list [near [sizing_lead sizing_lead_50 50e-12] [lindex [lead_mu 50e-12] 0] 1e-3] \
+        [near [sizing_lead sizing_lead_100 100e-12] [lindex [lead_mu 100e-12] 0] 1e-3] \
+        [expr {abs([lindex [lead_mu 100e-12] 0] - [lindex [lead_mu 50e-12] 0]) > 0.1}]
+} -result {1 1 1}
+
+test sizing-lead-deck-garbled {a lead that is no inductance is refused} -body {
+    list [catch {hoads::simulate::lead_deck /kit net model {name t process tt hbt typ res typ cap typ} 27 2.0 50p} message] $message
+} -result {1 {simulate: lead 50p is not an inductance}}
 
 cleanupTests

@@ -165,4 +165,25 @@ test sheet-stability-no-file {a stability value that names no values.csv is an e
     failure {hoads::datasheet::sheet {{stability {typical temp=27} 1.00472 {} schematic}} $stability_limits test}
 } -match glob -result {{HOADS DATASHEET} *no values.csv is named for stability at typical temp=27*}
 
+# the lead record of make lead-sweep: both points, their largest lead and mu at 100 pH
+set leads {
+    {fast, -40 C, 2.2 V} {label {the extracted block of 0000000} statement {85 pH (mu below 1 at 88 pH)}
+        sweep {0.0 {1.001 45} 1e-10 {0.7288 44} 1.5e-10 {0.4 43}}}
+    {typical, 27 C, 2.0 V} {label {the extracted block of 0000000} statement {at least 150 pH, the largest lead run}
+        sweep {0.0 {1.002 46} 1e-10 {1.0011 45} 1.5e-10 {1.001 44}}}
+}
+
+test datasheet-leads {the largest lead and mu at 100 pH of each point follow the stability table} -body {
+    lrange [split [hoads::datasheet::sheet $values $limits test {} $leads] \n] end-4 end-1
+} -result {{| point | largest lead with mu_min at 1 or above | mu_min at 100 pH, not binding |} {| --- | --- | --- |} {| fast, -40 C, 2.2 V | 85 pH (mu below 1 at 88 pH) | 0.7288 |} {| typical, 27 C, 2.0 V | at least 150 pH, the largest lead run | 1.001 |}}
+
+test datasheet-leads-no-100 {an entry without a run at 100 pH is refused} -body {
+    dict set leads {fast, -40 C, 2.2 V} sweep {0.0 {1.001 45} 1.5e-10 {0.4 43}}
+    failure {hoads::datasheet::sheet $values $limits test {} $leads}
+} -match glob -result {*entry fast, -40 C, 2.2 V has no run at 100 pH?}
+
+test datasheet-leads-no-statement {an entry of the old record, without its largest lead, is refused} -body {
+    failure {hoads::datasheet::sheet $values $limits test {} {after {label x sweep {1e-10 {0.5 44}}}}}
+} -match glob -result {*entry after has no statement?}
+
 cleanupTests

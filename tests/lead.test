@@ -76,4 +76,47 @@ test lead-record-missing {a missing record is refused} -body {
     hoads::lead::record [case no_such.tcl]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# the largest lead: a sweep as hoads::lead::sweep gives it, {lead {mu ring} ...} rising
+test lead-bracket-first-failing {the bracket stops at the least failing lead, whatever passes above it} -body {
+    list [hoads::lead::bracket {0.0 {1.01 45} 5e-11 {1.0 44} 7.5e-11 {0.9999 44} 1e-10 {1.02 43}}] \
+        [hoads::lead::bracket {0.0 {1.01 45} 5e-11 {0.9999 44} 7.5e-11 {1.0 44} 1e-10 {1.02 43}}]
+} -result {{5e-11 7.5e-11} {0.0 5e-11}}
+
+test lead-bracket-none {no failing lead, and a failing first lead} -body {
+    list [hoads::lead::bracket {0.0 {1.0 45} 1e-10 {1.1 44}}] [hoads::lead::bracket {0.0 {0.99 45} 1e-10 {1.1 44}}]
+} -result {{1e-10 {}} {{} 0.0}}
+
+test lead-bracket-empty {an empty or garbled sweep is refused} -body {
+    list [catch {hoads::lead::bracket {}} a] [catch {hoads::lead::bracket {0.0}} b] $a
+} -result {1 1 {lead: the sweep holds no lead}}
+
+test lead-next-halves {the next lead halves the bracket on a whole pH until it is within 5 pH} -body {
+    set sweep {0.0 {1.01 45} 5e-11 {1.0 44} 7.5e-11 {0.98 44}}
+    set leads {}
+    while {[set lead [hoads::lead::next $sweep 5e-12]] ne {}} {
+        lappend leads [format %g [expr {$lead * 1e12}]]
+        # mu falls below 1 at 66 pH
+        dict set sweep $lead [list [expr {$lead < 66e-12 ? 1.001 : 0.999}] 44]
+        set sweep [concat {*}[lsort -real -index 0 [lmap {l p} $sweep {list $l $p}]]]
+    }
+    list $leads [hoads::lead::largest $sweep 5e-12]
+} -result {{63 69 66} {6.3e-11 {63 pH (mu below 1 at 66 pH)}}}
+
+test lead-next-within {a bracket of 5 pH takes no further run, one just past it does} -body {
+    list [hoads::lead::next {5e-11 {1.0 44} 5.5e-11 {0.9 44}} 5e-12] \
+        [format %g [expr {[hoads::lead::next {5e-11 {1.0 44} 5.6e-11 {0.9 44}} 5e-12] * 1e12}]]
+} -result {{} 53}
+
+test lead-largest-undecided {a bracket wider than the resolution is refused} -body {
+    hoads::lead::largest {0.0 {1.01 45} 5e-11 {1.0 44} 7.5e-11 {0.98 44}} 5e-12
+} -returnCodes error -match glob -result {*between 50 and 75 pH, wider than 5 pH}
+
+test lead-largest-ends {no failing lead, and a failing first lead} -body {
+    list [hoads::lead::largest {0.0 {1.0 45} 1.5e-10 {1.1 44}} 5e-12] [hoads::lead::largest {0.0 {0.99 45} 1e-10 {1.1 44}} 5e-12]
+} -result {{1.5e-10 {at least 150 pH, the largest lead run}} {{} {none: mu is below 1 at 0 pH, the least lead run}}}
+
+test lead-text {leads as signoff sim takes them} -body {
+    lmap lead {0 2.5e-11 6.3e-11 1.5e-10} {hoads::lead::text $lead}
+} -result {0 25p 63p 150p}
+
 cleanupTests

@@ -87,11 +87,11 @@ test padding-allowance-missing-file {a missing allowance is refused} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 # the sizing's own netlist
-test padding-annotate {the inner nodes get a capacitor each before the end of the block} -body {
+test padding-annotate {every line node gets a capacitor before the end of the block} -body {
     set wiring [hoads::wiring::allowance [file join $cases allowance.tcl]]
     set text [hoads::wiring::annotate ".subckt distributed_lna in out vcc vss\nXCin in b0 cap_cmim w=52.33u l=52.33u m=1\n.ends distributed_lna\n" $wiring]
     lrange [split $text \n] 2 end
-} -result {{Cwiring_b1 b1 vss 1.6e-14} {Cwiring_b2 b2 vss 1.3e-14} {Cwiring_d1 d1 vss 7e-15} {Cwiring_d2 d2 vss 9e-15} {.ends distributed_lna} {}}
+} -result {{Cwiring_b0 b0 vss 3e-15} {Cwiring_b1 b1 vss 1.6e-14} {Cwiring_b2 b2 vss 1.3e-14} {Cwiring_b3 b3 vss 4e-15} {Cwiring_d0 d0 vss 6e-15} {Cwiring_d1 d1 vss 7e-15} {Cwiring_d2 d2 vss 9e-15} {Cwiring_d3 d3 vss 9e-15} {.ends distributed_lna} {}}
 
 test padding-annotate-no-end {a netlist without the end of the block is refused} -body {
     set wiring [hoads::wiring::allowance [file join $cases allowance.tcl]]

@@ -231,6 +231,48 @@ test termination-kept-within {a candidate within the bounds records no refusal} 
     kept {dict get [hoads::size::pick_termination [list [candidate 1 3.6 -10.5] [candidate 2 3.8]]] index}
 } -result {2 0}
 
+# damping across Lb1: the capacitors of the resonances, and the quietest that keeps mu at 1
+# by hand: 1 / ((2 pi 1.6 x 12.72 GHz)^2 x 0.6258 nH) = 97.72 fF, and 206.74 fF at 1.1
+test damping-candidates {each capacitor resonates with the half spiral at its multiple of the cutoff, smallest first} -body {
+    set henry 0.6258e-9
+    set forward [hoads::size::damping_candidates {1.6 1.1} 12.72e9 $henry]
+    set backward [hoads::size::damping_candidates {1.1 1.6} 12.72e9 $henry]
+    set pi [expr {acos(-1)}]
+    list [expr {$forward eq $backward}] [lmap pair $forward {format "%g %.1f" [lindex $pair 0] [expr {[lindex $pair 1] * 1e15}]}] \
+        [lmap pair $forward {format %.4f [expr {1.0 / (2.0 * $pi * sqrt($henry * [lindex $pair 1])) / 12.72e9}]}]
+} -result {1 {{1.6 97.7} {1.1 206.7}} {1.6000 1.1000}}
+
+test damping-candidates-least {a capacitor below the smallest cap_cmim is left out} -body {
+    llength [hoads::size::damping_candidates {1.1 40} 12.72e9 0.6258e-9]
+} -result 1
+
+proc damped {index mu nf} {
+    dict create index $index ratio 1.$index capacitance 1e-13 mu $mu mu_hz 11.5e9 nf $nf s21 12.0
+}
+
+test damping-quietest {the quietest candidate with mu at 1 is taken, in either order} -body {
+    list [dict get [hoads::size::pick_damping [list [damped 1 1.001 3.9] [damped 2 1.2 4.1]] 60e-12] index] \
+        [dict get [hoads::size::pick_damping [list [damped 2 1.2 4.1] [damped 1 1.001 3.9]] 60e-12] index]
+} -result {1 1}
+
+test damping-just-below {a quieter candidate whose least mu is just below 1 is passed over, one at 1 is taken} -body {
+    list [dict get [hoads::size::pick_damping [list [damped 1 0.9999 3.9] [damped 2 1.2 4.1]] 60e-12] index] \
+        [dict get [hoads::size::pick_damping [list [damped 1 1.0 3.9] [damped 2 1.2 4.1]] 60e-12] index]
+} -result {2 1}
+
+test damping-none {no candidate with mu at 1 is a refusal} -body {
+    failure {hoads::size::pick_damping [list [damped 1 0.9 3.9] [damped 2 0.95 4.1]] 60e-12}
+} -match glob -result {{HOADS SIZE REFUSED} *keeps mu at 1 with 60 pH*}
+
+test damping-nearest {a kept refusal takes the largest mu, in either order} -body {
+    list [kept {dict get [hoads::size::pick_damping [list [damped 1 0.9 3.9] [damped 2 0.95 4.1]] 60e-12] index}] \
+        [kept {dict get [hoads::size::pick_damping [list [damped 2 0.95 4.1] [damped 1 0.9 3.9]] 60e-12] index}]
+} -result {{2 1} {2 1}}
+
+test damping-empty {a search without candidates is an error} -body {
+    failure {hoads::size::pick_damping {} 60e-12}
+} -match glob -result {{HOADS SIZE} *no candidate*}
+
 # the command: bad input is refused with file and line, and an earlier report stays
 proc refused {args} {
     global root rundir
@@ -311,7 +353,7 @@ test sizing-line-delay-row {the line_delay row holds 0.85 and 1.15 of the sized 
         [format %.1f [expr {$delay * (1.0 - $hoads::size::delay_tolerance)}]] \
         [format %.1f [expr {$delay * (1.0 + $hoads::size::delay_tolerance)}]] \
         [expr {[dict get $sizing line_delay_hand] > 50 && [dict get $sizing line_delay_hand] < $delay}]
-} -result {52.9 71.5 52.9 71.5 1}
+} -result {55.1 74.5 55.1 74.5 1}
 
 # design review DR2: the current comes from the power row at 2.2 V and 125 C with the bias
 test sizing-power-row {the cells and the bias stay within the power target at the row's worst point} -body {

@@ -216,7 +216,7 @@ proc hoads::datasheet::limits {paths} {
     return $limits
 }
 
-proc hoads::datasheet::sheet {values limits command {area {}}} {
+proc hoads::datasheet::sheet {values limits command {area {}} {leads {}}} {
     variable area_figure
     set extracted [expr {[lsearch -exact -index 4 $values layout] >= 0}]
     set lines [list "# distributed_lna datasheet" "" \
@@ -292,5 +292,39 @@ proc hoads::datasheet::sheet {values limits command {area {}}} {
             "| row | schematic mu_band | schematic mu_min at | extracted mu_band | extracted mu_min at |" \
             "| --- | --- | --- | --- | --- |" {*}$notes
     }
+    if {[llength $leads]} {
+        lappend lines "" {*}[lead_lines $leads]
+    }
     return "[join $lines \n]\n"
+}
+
+# The largest shared ground lead of the record of make lead-sweep at each of its points, and mu at
+# 100 pH, which no row bounds. An entry without the largest lead or without a run at 100 pH is
+# refused, because the datasheet prints both.
+proc hoads::datasheet::lead_lines {leads} {
+    set labels {}
+    set rows {}
+    dict for {key entry} $leads {
+        foreach name {label statement sweep} {
+            if {![dict exists $entry $name]} {
+                fail "the lead record's entry $key has no $name"
+            }
+        }
+        if {[dict get $entry label] ni $labels} {
+            lappend labels [dict get $entry label]
+        }
+        set at {}
+        foreach {lead pair} [dict get $entry sweep] {
+            if {abs($lead - 100e-12) < 1e-15} {
+                set at [lindex $pair 0]
+            }
+        }
+        if {$at eq {}} {
+            fail "the lead record's entry $key has no run at 100 pH"
+        }
+        lappend rows "| $key | [dict get $entry statement] | [format %.4g $at] |"
+    }
+    list "The stability_lead row holds mu at 1 or above with 50 pH of ground lead shared with both ports. The largest lead that keeps mu_min at 1 or above on the extracted block, found to the record's resolution, and mu_min at 100 pH, which is printed and binds nothing, come from `make lead-sweep` on [join $labels {, }] (layout/lead_sweep.tcl)." "" \
+        "| point | largest lead with mu_min at 1 or above | mu_min at 100 pH, not binding |" \
+        "| --- | --- | --- |" {*}$rows
 }

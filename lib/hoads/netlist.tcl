@@ -216,7 +216,8 @@ proc hoads::netlist::block_cell {sizes} {
     set instances [list \
         [capacitor XCin in b0 $block_in] \
         [spiral XLb1 b0 b1 $half] \
-        [resistor XRdi b1 b0 $input_damping $damping_width] \
+        [resistor XRdi b1 bdamp $input_damping $damping_width] \
+        [capacitor XCdi b0 bdamp $input_damping_cap] \
         [spiral XLb2 b1 b2 $full] \
         [spiral XLb3 b2 b3 $half]]
     if {$pad_base >= [mim_least]} {

@@ -75,6 +75,39 @@ proc hoads::simulate::deck {kit netlist model corner temperature supply} {
         ".end" ""] \n]
 }
 
+# deck of one run of the stability_lead bench's circuit: both ports and the supply on the bench
+# ground, the block's ground joined to it through the lead, the supply through 1 nH; S-parameters
+# over the bench's sweep
+proc hoads::simulate::lead_deck {kit netlist model corner temperature supply lead} {
+    set models [file join $kit libs.tech ngspice models]
+    if {![string is double -strict $lead] || $lead < 0} {
+        fail "lead $lead is not an inductance"
+    }
+    dict with corner {}
+    return [join [list \
+        "* distributed_lna sizing run with a shared ground lead of [format %g $lead] H, corner $name, $temperature C, $supply V" \
+        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
+        ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
+        ".lib [file join $models cornerRES.lib] res_$res" \
+        ".lib [file join $models cornerCAP.lib] cap_$cap" \
+        ".include $model" \
+        ".include $netlist" \
+        ".temp $temperature" \
+        ".option reltol=1e-4" \
+        "Vcc supply 0 $supply" \
+        "Lsupply supply vcc 1n" \
+        "Llead chip 0 [format %g $lead]" \
+        "Xdut in out vcc chip distributed_lna" \
+        "Vp1 in 0 dc 0 ac 1 portnum 1 z0 50" \
+        "Vp2 out 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" \
+        "set wr_singlescale" \
+        "sp dec 50 1meg 300g" \
+        "wrdata stability.txt s_1_1 s_2_1 s_1_2 s_2_2" \
+        ".endc" \
+        ".end" ""] \n]
+}
+
 proc hoads::simulate::done {channel folder} {
     variable running
     variable finished

@@ -89,12 +89,26 @@ namespace eval hoads::size {
 
     # Damping of the lines near cutoff, where 50 pH of ground lead shared with the ports left the
     # block conditionally stable: above the base line's cutoff its input turned into a near
-    # lossless reflector while S21 was still high. A resistor across the first base-line spiral
-    # keeps the input lossy there, and one under each collector padding capacitor, with its
-    # corner at the upper band edge, takes the collector line's rise away. With 5 times the
-    # source and the corner at the line cutoff mu stayed at 0.93 (Design attempts).
-    variable input_damping_ratio 4.0
+    # lossless reflector while S21 was still high. A resistor in series with a capacitor across
+    # the first base-line spiral keeps the input lossy there, and one under each collector padding
+    # capacitor, with its corner at the upper band edge, takes the collector line's rise away.
+    # The resistor across Lb1 is the source impedance. Its capacitor resonates with the half
+    # spiral at one of these multiples of the line cutoff: in the band Lb1 shorts the branch and
+    # the capacitor keeps its noise current small, and near the resonance the branch and Lb1 are
+    # a lossy high impedance in the line. A plain resistor of 4 times the source cost 0.21 dB of
+    # noise and held only about 57 pH (Design attempts).
+    variable input_damping_ratio 1.0
     variable damping_width 2
+    variable damping_resonances {1.6 1.55 1.5 1.45 1.4 1.35 1.3 1.25 1.2 1.15 1.1}
+    # The block must keep mu at 1 or above with this much ground lead shared with both ports at
+    # the fast corner, the lowest temperature and the highest supply, after extraction. The search
+    # holds its own netlist to that lead times this share. Its line nodes carry the wiring as
+    # capacitors without the wiring's resistance, and with the branch added by hand to the
+    # extraction of be660d1 the extracted block held 1.3 to 1.5 times the lead of this netlist:
+    # about 88, 97 and 99 pH against 58, 67 and 76 pH for 128, 148 and 174 fF (hand runs, not
+    # kept). make lead-sweep finds the lead that the extracted block holds.
+    variable tolerated_lead 75e-12
+    variable lead_margin 0.8
 
     # The supply is taken to reach the chip through 1 nH of bond wire, as the stability bench
     # assumes. Its resonance with the supply decoupling is damped by a series resistor of the
@@ -531,6 +545,9 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     variable termination_reactance
     variable input_damping_ratio
     variable damping_width
+    variable damping_resonances
+    variable tolerated_lead
+    variable lead_margin
     variable targets
     variable search_margin
     variable termination_grid
@@ -671,11 +688,20 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set block [expr {1.0 / (2.0 * $pi * $low * $block_reactance * $rs)}]
     set least_rg2 [tcl::mathfunc::min {*}[dict get $termination_grid rg2]]
     set decouple [expr {1.0 / (2.0 * $pi * $low * $decouple_reactance * $least_rg2)}]
+
+    # the capacitors across Lb1 that the damping search tries, each resonating with the half spiral
+    # at a multiple of the line cutoff; one below the smallest cap_cmim is left out
+    set damping_candidates [damping_candidates $damping_resonances $fc [dict get $half henry]]
+    if {![llength $damping_candidates]} {
+        fail "every capacitor across Lb1 of the resonances [join $damping_resonances {, }] times the line cutoff\
+            is below the smallest cap_cmim"
+    }
     set common [dict create sections 2 nx $nx devices $devices nx_ref 1 \
         half [dict get $half geometry] full [dict get $full geometry] \
         block_in $block block_out $block pad_base $pad_base pad_collector $pad_collector \
         rd $rl resistor_width $resistor_width decouple $decouple \
         input_damping [expr {$input_damping_ratio * $rs}] damping_width $damping_width \
+        input_damping_cap [lindex $damping_candidates 0 1] \
         pad_damping [expr {1.0 / (2.0 * $pi * [dict get $spec band_high_hz] * $pad_collector)}] \
         supply_damping [expr {sqrt($supply_lead / $decouple)}] \
         bias $bias]
@@ -709,6 +735,17 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     set searched [search $kit $model [file join $build search] $common $wiring $candidates $search_points $flat]
     set best [pick_termination $searched]
     set termination [dict get $best termination]
+
+    # step 5b: the capacitor across Lb1 for the least noise at the hottest point that keeps mu at 1
+    # with the lead, with margin, at the fast corner, the lowest temperature and the highest supply.
+    # The termination search above ran with the smallest capacitor.
+    set fast [corner_named $corners fast]
+    set lead_point [list lead $fast [format %g [dict get $spec temp_low]] [format %g [dict get $spec vdd_high]]]
+    set searched_lead [expr {$lead_margin * $tolerated_lead}]
+    set damped [damping_search $kit $model [file join $build damping] $common $termination $wiring $damping_candidates \
+        $lead_point [lindex $search_points 0] $flat $searched_lead]
+    set damping [pick_damping $damped $searched_lead]
+    dict set common input_damping_cap [dict get $damping capacitance]
     set sizes [block_sizes $common $termination]
 
     # step 6: equation 3 term by term at room and hot temperature, and the model with the termination
@@ -723,7 +760,6 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
     # least, the highest temperature and supply), because the mirrors' drain voltages move the
     # drop that the bias holds by a few per cent. The cells' share of the supply current is
     # scaled to the target's; a current within the headroom is never raised. At most three runs.
-    set fast [corner_named $corners fast]
     set trim_point [list [list trim $fast [format %g [dict get $spec temp_high]] [format %g [dict get $spec vdd_high]]]]
     set trims {}
     set rest [expr {$reference_current * $rd_typical / $rd_least + $bias_allowance}]
@@ -766,8 +802,12 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         [hoads::wiring::annotate [hoads::netlist::block $halved_sizes] $wiring] $point $flat] 0]
     set drop [expr {[dict get $clean figures s21_avg_db] - [dict get $halved figures s21_avg_db]}]
 
-    # the delay of the sized line: the block's at the typical corner, and the two sections by hand
-    set line_delay [dict get $clean figures line_delay_ps]
+    # the delay of the sized line: the block's at the typical corner with the wiring that the padding
+    # takes off, so the lines as sized, and the two sections by hand. The end nodes' wiring adds
+    # delay that the schematic lacks and the extraction has.
+    set lines_only [lindex [runs $kit $model [file join $build delay] \
+        [hoads::wiring::annotate $netlist $wiring [hoads::wiring::inner_nodes]] $point $flat] 0]
+    set line_delay [dict get $lines_only figures line_delay_ps]
     set line_delay_hand [expr {2.0 * ([hoads::eq::section_phase 8e9 $fc] - [hoads::eq::section_phase 3.1e9 $fc])
         / (2.0 * $pi * (8e9 - 3.1e9)) * 1e12}]
 
@@ -795,6 +835,7 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         append header "\n# refused: [join $refusals {; }]"
     }
     hoads::write_file [file join $build distributed_lna.spice] $netlist
+    hoads::write_file [file join $build band.spice] [band_text $spec $command]
     hoads::write_file [file join $build sizes.tcl] "$header\nset sizes [list $sizes]\n"
     set facts [dict create spec $spec spec_path $spec_path command $command rows $rows corners $corners \
         fc $fc gate_line $gate_line written $written power_current $power_current pdc_target $pdc_target rd_typical $rd_typical rd_least $rd_least sense_drop $sense_drop trims $trims \
@@ -802,7 +843,8 @@ proc hoads::size::size {root spec_path kit_path corner_names report_path command
         reference_current $reference_current cell $cell hot_cell $hot_cell full_spiral $full half_spiral $half \
         ends $ends wiring $wiring wiring_base $wiring_base wiring_collector $wiring_collector sizes $sizes gain_room $gain_room gain_hot $gain_hot searched $searched best $best \
         noise_terms $noise_terms acceptance $acceptance checks $checks worst $worst accepted $accepted refusals $refusals \
-        clean $clean halved $halved drop $drop line_delay $line_delay line_delay_hand $line_delay_hand hand $hand spreads $spreads lead_sweeps $lead_sweeps power_spread $power_spread coupling_lines $coupling_lines coupling_worst $coupling_worst core_ratio $core_ratio search_points $search_points grid_size $grid_size]
+        clean $clean halved $halved drop $drop line_delay $line_delay line_delay_hand $line_delay_hand hand $hand spreads $spreads lead_sweeps $lead_sweeps power_spread $power_spread coupling_lines $coupling_lines coupling_worst $coupling_worst core_ratio $core_ratio search_points $search_points grid_size $grid_size \
+        damped $damped damping $damping lead_point $lead_point searched_lead $searched_lead]
     hoads::write_file $report_path [report $facts]
     return $facts
 }
@@ -881,6 +923,86 @@ proc hoads::size::nearest_termination {searched s11_bound ripple_bound} {
     return $best
 }
 
+# {ratio capacitance} of each resonance of the half spiral at a multiple of the line cutoff, the
+# smallest capacitance first; one below the smallest cap_cmim is left out
+proc hoads::size::damping_candidates {ratios cutoff henry} {
+    set pi [expr {acos(-1)}]
+    set candidates {}
+    foreach ratio $ratios {
+        set capacitance [expr {1.0 / (pow(2.0 * $pi * $ratio * $cutoff, 2) * $henry)}]
+        if {$capacitance >= [hoads::netlist::mim_least]} {
+            lappend candidates [list $ratio $capacitance]
+        }
+    }
+    lsort -real -index 1 $candidates
+}
+
+# every capacitor across Lb1 on the stability_lead circuit at the lead point and on the sizing
+# deck at the noise point
+proc hoads::size::damping_search {kit model folder common termination wiring candidates lead_point noise_point devices lead} {
+    file delete -force $folder
+    file mkdir $folder
+    set folders {}
+    set index 0
+    foreach candidate $candidates {
+        lassign $candidate ratio capacitance
+        incr index
+        set trial $common
+        dict set trial input_damping_cap $capacitance
+        set path [file join $folder candidate_$index.spice]
+        hoads::write_file $path [hoads::wiring::annotate [hoads::netlist::block [block_sizes $trial $termination]] $wiring]
+        lassign $lead_point name corner temperature supply
+        lappend folders [deck_folder [file join $folder ${index}_$name] \
+            [hoads::simulate::lead_deck $kit $path $model $corner $temperature $supply $lead]]
+        lassign $noise_point name corner temperature supply
+        lappend folders [deck_folder [file join $folder ${index}_$name] \
+            [hoads::simulate::deck $kit $path $model $corner $temperature $supply]]
+    }
+    simulate $kit $folders
+    set searched {}
+    set index 0
+    foreach candidate $candidates {
+        lassign $candidate ratio capacitance
+        incr index
+        lassign [hoads::measure::mu_min [hoads::measure::table [file join $folder ${index}_[lindex $lead_point 0] stability.txt] 9]] mu frequency
+        set figures [run_figures [file join $folder ${index}_[lindex $noise_point 0]] $devices]
+        lappend searched [dict create index $index ratio $ratio capacitance $capacitance mu $mu mu_hz $frequency \
+            nf [dict get $figures nf_avg_db] s21 [dict get $figures s21_avg_db]]
+    }
+    return $searched
+}
+
+# The quietest candidate whose least mu with the lead is at least 1; the first of equals. Without
+# one the sizing refuses and takes the candidate of the largest mu.
+proc hoads::size::pick_damping {searched lead} {
+    if {![llength $searched]} {
+        fail "the damping search has no candidate"
+    }
+    set best {}
+    foreach candidate $searched {
+        if {[dict get $candidate mu] < 1.0} {
+            continue
+        }
+        if {$best eq {} || [dict get $candidate nf] < [dict get $best nf] - 1e-9} {
+            set best $candidate
+        }
+    }
+    if {$best eq {}} {
+        refuse "no capacitor across Lb1 of the search keeps mu at 1 with [format %g [expr {$lead * 1e12}]] pH of shared ground lead"
+        foreach candidate $searched {
+            if {$best eq {} || [dict get $candidate mu] > [dict get $best mu] + 1e-12} {
+                set best $candidate
+            }
+        }
+    }
+    return $best
+}
+
+# the spec's band edges as parameters for the benches, which the sign-off configuration includes
+proc hoads::size::band_text {spec command} {
+    return "* generated by $command: the band edges of the spec for the benches\n.param band_low=[format %.6g [dict get $spec band_low_hz]] band_high=[format %.6g [dict get $spec band_high_hz]]\n"
+}
+
 proc hoads::size::table {header rows} {
     set lines [list "| [join $header { | }] |" "|[string repeat { --- |} [llength $header]]"]
     foreach row $rows {
@@ -916,6 +1038,8 @@ proc hoads::size::report {facts} {
     variable search_margin
     variable input_damping_ratio
     variable block_reactance
+    variable tolerated_lead
+    variable lead_margin
     dict with facts {}
     dict with sizes {}
     set out {}
@@ -950,7 +1074,7 @@ proc hoads::size::report {facts} {
     set delays [lmap run $acceptance {dict get $run figures line_delay_ps}]
     lappend out [table {figure value} [list \
         [list "two sections by hand" "[format %.2f $line_delay_hand] ps"] \
-        [list "sized block at the typical corner, 27 C, [plain [dict get $spec vdd_nominal]] V (build/size/clean/typical_27)" "[format %.2f $line_delay] ps"] \
+        [list "sized lines at the typical corner, 27 C, [plain [dict get $spec vdd_nominal]] V, with the wiring that the padding takes off (build/size/delay/typical_27)" "[format %.2f $line_delay] ps"] \
         [list "row line_delay, within [plain [expr {$delay_tolerance * 100}]] %" "[format %.1f [expr {$line_delay * (1.0 - $delay_tolerance)}]] to [format %.1f [expr {$line_delay * (1.0 + $delay_tolerance)}]] ps"] \
         [list "acceptance runs (build/size/acceptance)" "[format %.2f [tcl::mathfunc::min {*}$delays]] to [format %.2f [tcl::mathfunc::max {*}$delays]] ps"]]] ""
 
@@ -1005,7 +1129,7 @@ proc hoads::size::report {facts} {
         [list "current gain" [format %.0f [dict get $cell hfe]] [format %.0f [dict get $hot_cell hfe]]]]] ""
 
     lappend out "## Sizes" ""
-    lappend out "The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes ([femto [dict get $wiring b0]], [femto [dict get $wiring b3]], [femto [dict get $wiring d0]] and [femto [dict get $wiring d3]] fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction." ""
+    lappend out "The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of every line node as capacitors to vss, the end nodes too ([femto [dict get $wiring b0]], [femto [dict get $wiring b3]], [femto [dict get $wiring d0]] and [femto [dict get $wiring d3]] fF at b0, b3, d0 and d3), though no padding takes the end nodes' wiring off." ""
     set padding [dict create]
     foreach name {pad_base pad_collector} {
         set value [set $name]
@@ -1025,7 +1149,7 @@ proc hoads::size::report {facts} {
         [list "base padding" [dict get $padding pad_base]] \
         [list "collector padding" [dict get $padding pad_collector]] \
         [list "damping under each collector padding" "[two $pad_damping] ohm (rppd $resistor_width um wide)"] \
-        [list "damping across Lb1" "[plain $input_damping] ohm (rppd $damping_width um wide)"] \
+        [list "damping across Lb1" "[plain $input_damping] ohm (rppd [lindex [hoads::netlist::rppd_size $input_damping $damping_width] 0] um wide) in series with [femto $input_damping_cap] fF (cap_cmim [join [hoads::netlist::mim $input_damping_cap] { um, }] unit), resonating with the half spiral at [format %g [dict get $damping ratio]] times the line cutoff"] \
         [list "spiral ends at each node" "[femto $ends] fF"] \
         [list "wiring of the base and collector line nodes" "[femto $wiring_base] fF, [femto $wiring_collector] fF"] \
         [list "DC blocks" "[pico $block_in] pF"] \
@@ -1034,13 +1158,32 @@ proc hoads::size::report {facts} {
         [list "supply damping in series with the decoupling" "[two $supply_damping] ohm"] \
         [list "reference" "npn13G2 Nx=$nx_ref, mirror ratio [expr {$nx * $devices}]"]]] ""
     lappend out "### Damping and the ground lead" ""
-    lappend out "A ground lead shared by the block and both ports closes a loop through the cells, and the lines peak near their cutoff. Above the base line's cutoff the input turns into a nearly lossless reflector while S21 is still high, so a few tens of pH made the block conditionally stable. The resistor across Lb1 is [format %g $input_damping_ratio] times the source impedance, which is [format %g $input_damping_ratio] times the reactance of the half spiral at the line cutoff, so the input stays lossy there and Lb1 shorts it in the band. The resistor under each collector padding capacitor has its corner at the upper band edge, which takes the collector line's rise near cutoff away. The DC blocks have a reactance of [format %g $block_reactance] of the port impedance at the lower band edge, so that the step response decays within 2 ns against the lower peak of the damped lines." ""
-    lappend out "The stability_lead bench at the typical corner, 27 C and 2 V, against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl). Before is the block without the damping, after is the damped block." ""
+    lappend out "A ground lead shared by the block and both ports closes a loop through the cells, and the lines peak near their cutoff. Above the base line's cutoff the input turns into a nearly lossless reflector while S21 is still high, so a few tens of pH made the block conditionally stable. Across Lb1 a resistor of [format %g $input_damping_ratio] times the source impedance stands in series with a capacitor that resonates with the half spiral above the line cutoff. In the band Lb1 shorts the branch and the capacitor keeps its noise current small; near the resonance Lb1 and the branch are a lossy high impedance in the line, so the input stays lossy where the base line stops. The resistor under each collector padding capacitor has its corner at the upper band edge, which takes the collector line's rise near cutoff away. The DC blocks have a reactance of [format %g $block_reactance] of the port impedance at the lower band edge, so that the step response decays within 2 ns against the lower peak of the damped lines." ""
+    lassign $lead_point - lead_corner lead_temperature lead_supply
+    lassign [lindex $search_points 0] - noise_corner noise_temperature noise_supply
+    lappend out "The capacitor across Lb1 is searched over resonances from [format %g [lindex [lsort -real [lmap candidate $damped {dict get $candidate ratio}]] 0]] to [format %g [lindex [lsort -real [lmap candidate $damped {dict get $candidate ratio}]] end]] times the line cutoff (runs under build/size/damping), with the gate termination of the search below. Each candidate runs the stability_lead bench's circuit, both ports and the supply on the bench ground and the block's ground behind the lead, at the [dict get $lead_corner name] corner, $lead_temperature C, $lead_supply V with [format %g [expr {$searched_lead * 1e12}]] pH, which is [format %g $lead_margin] of the [format %g [expr {$tolerated_lead * 1e12}]] pH that the extracted block must hold. The share is below 1 because this netlist carries the wiring as capacitors without their resistance, and the extracted block held 1.3 to 1.5 times its lead with the same branch (hand runs on the extraction of be660d1, not kept); `make lead-sweep` finds the lead that the extracted block holds. The capacitor taken is the one with the least NF at the [dict get $noise_corner name] corner, $noise_temperature C, $noise_supply V among those whose least mu is at least 1." ""
+    set rows_damping {}
+    foreach candidate $damped {
+        set chosen_mark [expr {[dict get $candidate index] == [dict get $damping index] ? "taken" : ""}]
+        lappend rows_damping [list [format %g [dict get $candidate ratio]] "[giga [expr {[dict get $candidate ratio] * $fc}]] GHz" \
+            "[femto [dict get $candidate capacitance]] fF" [format "%.4f at %.4g GHz" [dict get $candidate mu] [expr {[dict get $candidate mu_hz] / 1e9}]] \
+            [two [dict get $candidate nf]] [two [dict get $candidate s21]] $chosen_mark]
+    }
+    lappend out [table {"resonance over cutoff" resonance capacitor "least mu with the lead" "NF (dB)" "S21 (dB)" ""} $rows_damping] ""
+    lappend out "The stability_lead bench on the extracted block against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl): the leads of the sweep, then the largest lead that keeps mu_min at 1 or above, found by halving its bracket." ""
     set labels {}
     dict for {key entry} $lead_sweeps {
-        lappend labels "$key is [dict get $entry label]"
+        if {[dict get $entry label] ni $labels} {
+            lappend labels [dict get $entry label]
+        }
     }
-    lappend out "[string toupper [string index [join $labels {, }] 0]][string range [join $labels {, }] 1 end]." "" [join [hoads::lead::table $lead_sweeps] \n] ""
+    lappend out "The record is of [join $labels {, }]." "" [join [hoads::lead::table $lead_sweeps] \n] ""
+    dict for {key entry} $lead_sweeps {
+        if {[dict exists $entry statement]} {
+            lappend out "- $key: largest lead [dict get $entry statement], in [dict get $entry steps] runs after the sweep"
+        }
+    }
+    lappend out ""
     lappend out {*}$coupling_lines ""
     set margins {}
     foreach bench {stability stability_lead} {
@@ -1168,6 +1311,10 @@ proc hoads::size::report {facts} {
         {"300 ohm across every spiral of both lines" "mu_min at least 1, but flat_to 8.95 GHz and NF 4.37 dB at the slow corner, 125 C, 1.8 V" "damping at Lb1 and at the collector padding only"}
         {"250 ohm across Lb1 and 50 ohm under the collector padding, DC blocks unchanged" "mu_min at least 1 at the five points tried, but the stability_lead step response was 39.51 dB down after 2 ns at the slow corner, 125 C, 1.8 V: the damped lines lowered the peak of the response and the tail of the DC blocks stayed" "DC blocks of 0.35 of the port impedance, which gave 44.94 dB there"}
         {"this sizing with 5 times the source across Lb1 and the padding's corner at the line cutoff, 41.2 ohm" "mu_min 0.933 at 12.0 GHz at the fast corner, -40 C, 2.2 V (hand run of the extraction of the built tree, not committed)" "4 times the source, 200 ohm, and the corner at the upper band edge, 49.4 ohm: the least mu from 8 to 16 GHz rose to 1.087 at that point in a hand run of the extraction of 84ca560, and mu_min is at least 1.0016 at all 45 points, least at 288 GHz (clean-clone CI run of 84ca560)"}
+        {"200 ohm, 4 times the source, across Lb1 and the padding's corner at the upper band edge, from 84ca560 to be660d1" "the extracted block held about 57 pH of shared ground lead at the fast corner, -40 C, 2.2 V, and its worst NF after extraction was 4.30 dB at slow_low_res, 125 C, 1.8 V, of which the resistor across Lb1 gave 0.21 dB (design review, TR1 and TR2)" "a resistor of the source impedance in series with a capacitor across Lb1, from the damping search"}
+        {"resistive damping alone, held to 75 pH: 100 ohm across Lb1 and 70 ohm under each collector padding capacitor" "mu 1.002 at 75 pH at the fast corner, -40 C, 2.2 V, but NF 4.49 dB at slow_low_res, 125 C, 1.8 V (hand runs on the extraction of be660d1 with the elements set by hand, not kept)" "the series resistor and capacitor across Lb1"}
+        {"the damping search held to 75 pH, and to 105 pH, on the sizing's own netlist" "capacitors of 174 fF and more, and the acceptance runs missed the ripple target by 0.04 dB at the typical corner, 125 C, 2.2 V, while with the branch added by hand to the extraction of be660d1 the extracted block held 1.3 to 1.5 times the lead of that netlist (hand runs, not kept)" "the search held to 0.8 of 75 pH, and make lead-sweep on the extracted block"}
+        {"the sizing's runs with the wiring of the inner line nodes alone" "with the series resistor and capacitor across Lb1 the acceptance runs missed the ripple target by 0.04 to 0.14 dB at the typical corner, 125 C, 2.2 V" "the wiring of every line node, the end nodes too"}
     }] ""
     lappend out "## Verdict" ""
     if {$accepted} {

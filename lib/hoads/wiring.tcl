@@ -95,6 +95,12 @@ proc hoads::wiring::allowance {path} {
     return $wiring
 }
 
+# the inner nodes of both lines, whose wiring the padding takes off
+proc hoads::wiring::inner_nodes {} {
+    variable inner
+    concat {*}[dict values $inner]
+}
+
 # mean of the inner nodes of one line, base or collector
 proc hoads::wiring::inner {wiring line} {
     variable inner
@@ -105,12 +111,18 @@ proc hoads::wiring::inner {wiring line} {
     expr {$total / [llength [dict get $inner $line]]}
 }
 
-# the sizing's own netlist with the wiring of the inner line nodes as capacitors to vss. The end
-# nodes are left to the extraction, because no padding there can take their wiring off.
-proc hoads::wiring::annotate {netlist wiring} {
-    variable inner
+# the sizing's own netlist with the wiring of every line node, or of the nodes named, as a
+# capacitor to vss. The padding takes the wiring of the inner nodes off; no padding takes that of
+# the end nodes off, but without it the sizing's runs of the block of be660d1 read the input
+# match, the ripple and the stability with the ground lead apart from its extraction (hand runs,
+# not kept).
+proc hoads::wiring::annotate {netlist wiring {only {}}} {
+    variable nodes
     set lines {}
-    foreach node [concat {*}[dict values $inner]] {
+    foreach node [expr {[llength $only] ? $only : $nodes}] {
+        if {$node ni $nodes} {
+            fail "$node is no line node"
+        }
         lappend lines "Cwiring_$node $node vss [format %.4g [dict get $wiring $node]]"
     }
     set marker "\n.ends distributed_lna"

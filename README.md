@@ -32,7 +32,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | `make spread` | runs `hoads spread` on the extracted block: the supply current over 20 mismatch samples at the typical corner, 27 C and 2.2 V, with mismatch in every device and in one group at a time, recorded in layout/spread.tcl for the sizing report |
 | `make power-spread` | runs `hoads power-spread` on the values.csv of the last `signoff run` and of `make schematic-rows` in build/: pdc_mismatch (mean less and plus three sigma, with the mean, sigma and sigma/mean) and pdc at its point on the extracted block and on the schematic, and the power that extraction added there, recorded in layout/power_spread.tcl for the sizing report; not part of CI |
 | `make crossing` | runs the shortest bench of each row on the extracted block at the corners of benches/crossing.toml, where the specification's ranges cross, and writes doc/crossing.md; not part of CI |
-| `make lead-sweep` | runs the stability_lead bench on the extracted block at the typical corner, 27 C and 2 V with a ground lead of 0, 20, 50 and 100 pH, and records the figures under LEAD_KEY (default after) in layout/lead_sweep.tcl for the sizing report; not part of CI |
+| `make lead-sweep` | runs `hoads lead-sweep`: the stability_lead bench on the extracted block at the fast corner, -40 C, 2.2 V and at the typical corner, 27 C, 2 V with a ground lead of 0, 25, 50, 75, 100 and 150 pH, then halves the bracket of the largest lead that keeps mu_min at 1 or above to 5 pH in at most 4 more runs at each point (an undecided bracket fails), and records the figures in layout/lead_sweep.tcl for the sizing report and the datasheet; not part of CI |
 | `make wiring` | runs `hoads wiring`, which writes the wiring capacitance of the eight line nodes from the block's own extraction into layout/wiring.tcl |
 | `make coupling` | runs `hoads coupling`, which writes the mutual inductance of neighbouring spirals and the stability benches with and without it into layout/coupling.tcl (`--no-benches` leaves the benches out, `--build DIR` reads another build) |
 
@@ -137,7 +137,7 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 | `startup` | operating point, then `vcc` ramps from 0 V with every capacitor discharged (`uic`), in 1 us and in 100 us, saving only the supply and the terminals of the lv MOS devices | `startup_icc_ratio` (the lower of the two end currents over the operating point's), `mos_vmax_lv_v` (the largest voltage between two terminals of any lv MOS device, at the operating point and at every time point of both ramps) |
 | `sparam` | S-parameters from 1 to 12 GHz in 50 MHz steps | `s21_avg_db`, `s21_ripple_db` (3.1 to 8 GHz), `s11_max_db` (3.5 to 8 GHz), `s22_max_db`, `s12_max_db` (3.1 to 8 GHz), `flat_to_ghz` |
 | `bandedge` | S21 from 1 to 30 GHz in 50 MHz steps, in dB and as real and imaginary parts | `f3db_ghz`, the first frequency above 8 GHz where S21 falls 3 dB below its 3.1 to 8 GHz mean, and `line_delay_ps`, the mean group delay of S21 from 3.1 to 8 GHz (the fall of its unwrapped phase over that band divided by 2 pi times 4.9 GHz). A phase step of more than 90 degrees between neighbouring points, or a point where S21 is zero, is refused |
-| `noise` | `.noise` from 3.1 to 8 GHz in 50 MHz steps, source and load noiseless | `nf_avg_db`, the mean of 1 + inoise^2/(4k 290 K 50 ohm) in dB |
+| `noise` | `.noise` from 3.1 GHz to the spec's upper band edge in steps of about 50 MHz, source and load noiseless; the edge is `band_high` of build/size/band.spice, which `hoads size` writes from the spec file and the sign-off configuration includes | `nf_avg_db`, the mean of 1 + inoise^2/(4k 290 K 50 ohm) in dB from 3.1 to 8 GHz, `nf_upper_db`, the same mean from 8 GHz to the sweep's end, and `nf_upper_ghz`, that end. A sweep that ends at 8 GHz or below is refused |
 | `stability` | S-parameters from 1 MHz to 300 GHz and a 1 mA current step at the input, with 1 nH of supply lead and 0.1 nH of ground lead | `mu_min` (the least of the two Edwards-Sinsky factors, leaving out the points where mu is 1 by construction, which are those where both ports are passive and reflect at least 0.99, and the passive lossless points, where \|S11\|^2 + \|S21\|^2 and \|S12\|^2 + \|S22\|^2 both lie from 0.98 to 1, both bounds included, as at a lossless through. A point with either sum above 1 is always kept), `mu_min_ghz` (its frequency), `mu_band` (the least factor from 3.1 to 40 GHz, with no point left out; below 3.1 GHz the DC blocks turn both ports into near lossless reflectors, where mu reads 1 within 1e-5 either side), `mu_band_ghz` (its frequency), `ring_decay_db` (peak deviation over the largest deviation from 2 ns after the step on; an output that moves by more than 1 % of that peak before the step is refused) |
 | `stability_lead` | the stability bench with both ports and the supply on the bench ground, and the block's ground joined to it through 50 pH (`.param lead`) | `mu_min`, `mu_min_ghz`, `mu_band`, `mu_band_ghz`, `ring_decay_db`, as for `stability` |
 | `compression` | one transient at 6 GHz from the operating point, 8 drive levels from -35 to 0 dBm of 20 periods each | `op1db_dbm`, the output power where the gain is 1 dB below that of the lowest level |
@@ -145,7 +145,7 @@ The benches are ngspice decks in benches/ that instantiate the block as `Xdut` a
 The post script refuses an hv MOS device, because the configuration has no row for one, and a ramp that does not end at the supply of the operating point.
 Before its ramps the startup deck runs `tclsh benches/figures.tcl startup_save`, which lists those vectors from the cells beside the deck (cells.spice, the netlist that the post script reads) into vectors.ngs. A failed listing leaves no file, and the deck's `source` of it ends the run with an ngspice error.
 The stability bench references both ports to the block's own ground. The stability_lead bench puts both ports on the bench ground and joins the block's ground to it through 50 pH, which stands for the ground pads and return of a probe or a package. The lines are damped near their cutoff so that the block stays stable with that lead (sizing report, Damping and the ground lead).
-The stability, stability_lead and compression decks step their transients at 2 ps at most.
+The stability and stability_lead decks step their transients at 5 ps at most, and the compression deck at 2 ps at most. At one point of the extraction of be660d1 a print step of 2 ps moved ring_decay by 0.063 dB against 5 ps (the comment in both decks names the runs).
 doc/datasheet.md is written by `hoads datasheet` from the values of the last sign-off run (build/signoff/distributed_lna/spec/values.csv, the extracted column) and of the last `make schematic-rows` (build/signoff/distributed_lna.sim.BENCH/spec/values.csv, the schematic column).
 models/distributed_lna.s2p is the Touchstone file of the block's own extracted netlist at the typical corner, 27 C and 2.0 V, from 1 to 12 GHz in 50 MHz steps, written by `make touchstone` (`hoads touchstone`, ngspice `wrs2p`). touchstone.test fails when it differs from the one written now.
 

@@ -32,9 +32,9 @@ The delay of the sized line is the mean group delay of S21 from 3.1 to 8 GHz, ta
 | figure | value |
 | --- | --- |
 | two sections by hand | 56.38 ps |
-| sized block at the typical corner, 27 C, 2 V (build/size/clean/typical_27) | 62.19 ps |
-| row line_delay, within 15 % | 52.9 to 71.5 ps |
-| acceptance runs (build/size/acceptance) | 60.11 to 65.15 ps |
+| sized lines at the typical corner, 27 C, 2 V, with the wiring that the padding takes off (build/size/delay/typical_27) | 64.82 ps |
+| row line_delay, within 15 % | 55.1 to 74.5 ps |
+| acceptance runs (build/size/acceptance) | 64.31 to 70.13 ps |
 
 ## Current, feed and cell
 
@@ -88,7 +88,7 @@ The cell at 27 C and 125 C, from the runs build/size/cell and build/size/cell_ho
 
 ## Sizes
 
-The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of the inner nodes as capacitors to vss. The wiring of the end nodes (51.8, 47.0, 53.6 and 29.8 fF at b0, b3, d0 and d3) is not in these runs and is judged only after extraction.
+The padding of each line node is the section capacitance less the cell's capacitance, the oxide capacitance of the two spiral ends and the wiring of the layout. The wiring is the mean capacitance of the two inner nodes of each line in the own extraction of the block, read from layout/wiring.tcl, which `hoads wiring` writes and padding.test holds equal to the extraction of the same commit. The sizing's own runs carry the wiring of every line node as capacitors to vss, the end nodes too (61.7, 47.0, 53.6 and 29.8 fF at b0, b3, d0 and d3), though no padding takes the end nodes' wiring off.
 
 | element | value |
 | --- | --- |
@@ -97,12 +97,12 @@ The padding of each line node is the section capacitance less the cell's capacit
 | half spiral | 0.626 nH, w 8.0 um, s 2.1 um, d 75.31 um, 2 turns, 2.35 ohm at 6 GHz |
 | Lg1 | 1.500 nH, w 8.0 um, s 2.1 um, d 161.89 um, 2 turns |
 | Rg1, Rg2, Rd | 40 ohm, 25 ohm, 50 ohm (rppd, 10 um wide or wider) |
-| base padding | 176.6 fF (cap_cmim 1 x 10.85 um square) |
+| base padding | 176.4 fF (cap_cmim 1 x 10.84 um square) |
 | collector padding | 304.0 fF (cap_cmim 1 x 14.24 um square) |
 | damping under each collector padding | 49.39 ohm (rppd 10 um wide) |
-| damping across Lb1 | 200 ohm (rppd 2 um wide) |
+| damping across Lb1 | 50 ohm (rppd 4 um wide) in series with 137.3 fF (cap_cmim 9.57 um, 1 unit), resonating with the half spiral at 1.35 times the line cutoff |
 | spiral ends at each node | 60.2 fF |
-| wiring of the base and collector line nodes | 107.2 fF, 89.1 fF |
+| wiring of the base and collector line nodes | 107.3 fF, 89.1 fF |
 | DC blocks | 2.934 pF |
 | decoupling of the supply and the cascode base | 34.227 pF |
 | decoupling after Rg2 | 17.113 pF |
@@ -111,11 +111,27 @@ The padding of each line node is the section capacitance less the cell's capacit
 
 ### Damping and the ground lead
 
-A ground lead shared by the block and both ports closes a loop through the cells, and the lines peak near their cutoff. Above the base line's cutoff the input turns into a nearly lossless reflector while S21 is still high, so a few tens of pH made the block conditionally stable. The resistor across Lb1 is 4 times the source impedance, which is 4 times the reactance of the half spiral at the line cutoff, so the input stays lossy there and Lb1 shorts it in the band. The resistor under each collector padding capacitor has its corner at the upper band edge, which takes the collector line's rise near cutoff away. The DC blocks have a reactance of 0.35 of the port impedance at the lower band edge, so that the step response decays within 2 ns against the lower peak of the damped lines.
+A ground lead shared by the block and both ports closes a loop through the cells, and the lines peak near their cutoff. Above the base line's cutoff the input turns into a nearly lossless reflector while S21 is still high, so a few tens of pH made the block conditionally stable. Across Lb1 a resistor of 1 times the source impedance stands in series with a capacitor that resonates with the half spiral above the line cutoff. In the band Lb1 shorts the branch and the capacitor keeps its noise current small; near the resonance Lb1 and the branch are a lossy high impedance in the line, so the input stays lossy where the base line stops. The resistor under each collector padding capacitor has its corner at the upper band edge, which takes the collector line's rise near cutoff away. The DC blocks have a reactance of 0.35 of the port impedance at the lower band edge, so that the step response decays within 2 ns against the lower peak of the damped lines.
 
-The stability_lead bench at the typical corner, 27 C and 2 V, against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl). Before is the block without the damping, after is the damped block.
+The capacitor across Lb1 is searched over resonances from 1.1 to 1.6 times the line cutoff (runs under build/size/damping), with the gate termination of the search below. Each candidate runs the stability_lead bench's circuit, both ports and the supply on the bench ground and the block's ground behind the lead, at the fast corner, -40 C, 2.2 V with 60 pH, which is 0.8 of the 75 pH that the extracted block must hold. The share is below 1 because this netlist carries the wiring as capacitors without their resistance, and the extracted block held 1.3 to 1.5 times its lead with the same branch (hand runs on the extraction of be660d1, not kept); `make lead-sweep` finds the lead that the extracted block holds. The capacitor taken is the one with the least NF at the slow corner, 125 C, 1.8 V among those whose least mu is at least 1.
 
-Before is the extracted block of 4b3fa79, after is the extracted block of c235051.
+| resonance over cutoff | resonance | capacitor | least mu with the lead | NF (dB) | S21 (dB) |  |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1.6 | 20.35 GHz | 97.7 fF | 0.5897 at 11.48 GHz | 3.92 | 12.43 |  |
+| 1.55 | 19.72 GHz | 104.1 fF | 0.6644 at 11.48 GHz | 3.93 | 12.42 |  |
+| 1.5 | 19.08 GHz | 111.2 fF | 0.7520 at 11.48 GHz | 3.95 | 12.41 |  |
+| 1.45 | 18.44 GHz | 119.0 fF | 0.8538 at 11.48 GHz | 3.96 | 12.39 |  |
+| 1.4 | 17.81 GHz | 127.6 fF | 0.9665 at 11.48 GHz | 3.98 | 12.37 |  |
+| 1.35 | 17.17 GHz | 137.3 fF | 1.0007 at 288.4 GHz | 4.01 | 12.35 | taken |
+| 1.3 | 16.54 GHz | 148.0 fF | 1.0007 at 288.4 GHz | 4.03 | 12.33 |  |
+| 1.25 | 15.90 GHz | 160.1 fF | 1.0007 at 288.4 GHz | 4.06 | 12.30 |  |
+| 1.2 | 15.26 GHz | 173.7 fF | 1.0007 at 288.4 GHz | 4.09 | 12.27 |  |
+| 1.15 | 14.63 GHz | 189.1 fF | 1.0007 at 288.4 GHz | 4.13 | 12.23 |  |
+| 1.1 | 13.99 GHz | 206.7 fF | 1.0007 at 288.4 GHz | 4.18 | 12.19 |  |
+
+The stability_lead bench on the extracted block against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl): the leads of the sweep, then the largest lead that keeps mu_min at 1 or above, found by halving its bracket.
+
+The record is of the extracted block of 4b3fa79, the extracted block of c235051.
 
 | lead (pH) | mu, before | ring decay (dB), before | mu, after | ring decay (dB), after |
 | --- | --- | --- | --- | --- |
@@ -123,6 +139,7 @@ Before is the extracted block of 4b3fa79, after is the extracted block of c23505
 | 20 | 0.709 | 44.66 | 1.005 | 45.16 |
 | 50 | 0.115 | 44.52 | 1.002 | 44.99 |
 | 100 | -0.304 | 44.25 | 0.530 | 44.76 |
+
 
 ## Mutual inductance of the spirals
 
@@ -240,7 +257,7 @@ The gate termination was searched over Rg1, Rg2 and Lg1 (12 candidates, runs und
 
 | Rg1 | Rg2 | Lg1 | NF (dB) | S11 (dB) | ripple (dB) |
 | --- | --- | --- | --- | --- | --- |
-| 40 ohm | 25 ohm | 1.500 nH | 3.95 | -11.72 | 0.45 |
+| 40 ohm | 25 ohm | 1.500 nH | 3.92 | -11.37 | 0.34 |
 
 ## Acceptance runs
 
@@ -248,47 +265,47 @@ The sized netlist with the spiral model and the kit's corner models, at every co
 
 | corner | T (C) | vcc (V) | S21 (dB) | ripple (dB) | S11 (dB) | S22 (dB) | NF (dB) | Pdc (mW) | VCE max (V) | gain cell VCE min (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | -40 | 1.8 | 15.12 | 0.39 | -11.72 | -18.34 | 2.26 | 12.49 | 0.883 | 0.694 |
-| typical | -40 | 2.2 | 15.24 | 0.39 | -11.72 | -18.39 | 2.26 | 16.05 | 1.282 | 0.908 |
-| typical | 125 | 1.8 | 13.69 | 0.45 | -11.88 | -16.86 | 3.73 | 19.45 | 0.728 | 0.606 |
-| typical | 125 | 2.2 | 14.10 | 0.45 | -11.91 | -16.92 | 3.70 | 25.67 | 0.961 | 0.784 |
-| slow | -40 | 1.8 | 13.73 | 0.60 | -11.63 | -17.05 | 2.45 | 11.40 | 0.871 | 0.689 |
-| slow | -40 | 2.2 | 13.87 | 0.59 | -11.64 | -17.10 | 2.44 | 14.67 | 1.263 | 0.915 |
-| slow | 125 | 1.8 | 12.29 | 0.69 | -11.94 | -16.14 | 3.97 | 17.72 | 0.737 | 0.587 |
-| slow | 125 | 2.2 | 12.69 | 0.67 | -12.00 | -16.21 | 3.94 | 23.33 | 0.960 | 0.809 |
-| fast | -40 | 1.8 | 16.62 | 0.28 | -11.69 | -20.04 | 2.13 | 13.76 | 0.901 | 0.698 |
-| fast | -40 | 2.2 | 16.72 | 0.28 | -11.69 | -20.09 | 2.13 | 17.66 | 1.300 | 0.902 |
-| fast | 125 | 1.8 | 15.13 | 0.35 | -11.76 | -17.77 | 3.55 | 21.37 | 0.721 | 0.618 |
-| fast | 125 | 2.2 | 15.56 | 0.35 | -11.77 | -17.83 | 3.53 | 28.33 | 0.960 | 0.764 |
-| slow_low_res | -40 | 1.8 | 14.71 | 0.39 | -12.39 | -20.80 | 2.48 | 13.49 | 0.877 | 0.687 |
-| slow_low_res | -40 | 2.2 | 14.83 | 0.40 | -12.40 | -20.87 | 2.47 | 17.35 | 1.276 | 0.911 |
-| slow_low_res | 125 | 1.8 | 13.16 | 0.48 | -12.75 | -18.97 | 4.02 | 20.53 | 0.744 | 0.596 |
-| slow_low_res | 125 | 2.2 | 13.68 | 0.48 | -12.82 | -19.06 | 3.99 | 27.65 | 0.935 | 0.804 |
-| fast_high_res | -40 | 1.8 | 15.55 | 0.39 | -11.10 | -16.24 | 2.09 | 11.64 | 0.886 | 0.699 |
-| fast_high_res | -40 | 2.2 | 15.67 | 0.39 | -11.10 | -16.27 | 2.09 | 14.94 | 1.286 | 0.905 |
-| fast_high_res | 125 | 1.8 | 14.16 | 0.45 | -11.16 | -15.04 | 3.50 | 18.38 | 0.715 | 0.611 |
-| fast_high_res | 125 | 2.2 | 14.48 | 0.45 | -11.17 | -15.08 | 3.49 | 23.90 | 0.983 | 0.773 |
+| typical | -40 | 1.8 | 14.90 | 0.34 | -11.41 | -17.48 | 2.23 | 12.49 | 0.883 | 0.694 |
+| typical | -40 | 2.2 | 15.02 | 0.34 | -11.42 | -17.53 | 2.23 | 16.05 | 1.282 | 0.908 |
+| typical | 125 | 1.8 | 13.45 | 0.45 | -11.51 | -16.22 | 3.74 | 19.45 | 0.728 | 0.606 |
+| typical | 125 | 2.2 | 13.85 | 0.45 | -11.54 | -16.28 | 3.71 | 25.67 | 0.961 | 0.784 |
+| slow | -40 | 1.8 | 13.49 | 0.56 | -11.31 | -16.27 | 2.46 | 11.40 | 0.871 | 0.689 |
+| slow | -40 | 2.2 | 13.62 | 0.55 | -11.33 | -16.31 | 2.45 | 14.67 | 1.263 | 0.915 |
+| slow | 125 | 1.8 | 12.02 | 0.69 | -11.55 | -15.52 | 4.03 | 17.72 | 0.737 | 0.587 |
+| slow | 125 | 2.2 | 12.42 | 0.67 | -11.61 | -15.58 | 4.00 | 23.33 | 0.960 | 0.809 |
+| fast | -40 | 1.8 | 16.41 | 0.17 | -11.43 | -19.06 | 2.06 | 13.76 | 0.901 | 0.698 |
+| fast | -40 | 2.2 | 16.52 | 0.17 | -11.43 | -19.10 | 2.06 | 17.66 | 1.300 | 0.902 |
+| fast | 125 | 1.8 | 14.90 | 0.28 | -11.41 | -17.09 | 3.51 | 21.37 | 0.721 | 0.618 |
+| fast | 125 | 2.2 | 15.34 | 0.28 | -11.43 | -17.14 | 3.49 | 28.33 | 0.960 | 0.764 |
+| slow_low_res | -40 | 1.8 | 14.53 | 0.39 | -12.08 | -19.67 | 2.45 | 13.49 | 0.877 | 0.687 |
+| slow_low_res | -40 | 2.2 | 14.65 | 0.40 | -12.10 | -19.74 | 2.45 | 17.35 | 1.276 | 0.911 |
+| slow_low_res | 125 | 1.8 | 12.95 | 0.53 | -12.35 | -18.16 | 4.04 | 20.53 | 0.744 | 0.596 |
+| slow_low_res | 125 | 2.2 | 13.47 | 0.53 | -12.42 | -18.24 | 4.01 | 27.65 | 0.935 | 0.804 |
+| fast_high_res | -40 | 1.8 | 15.29 | 0.30 | -10.81 | -15.56 | 2.05 | 11.64 | 0.886 | 0.699 |
+| fast_high_res | -40 | 2.2 | 15.40 | 0.30 | -10.81 | -15.59 | 2.05 | 14.94 | 1.286 | 0.905 |
+| fast_high_res | 125 | 1.8 | 13.88 | 0.39 | -10.80 | -14.52 | 3.50 | 18.38 | 0.715 | 0.611 |
+| fast_high_res | 125 | 2.2 | 14.19 | 0.40 | -10.81 | -14.56 | 3.48 | 23.90 | 0.983 | 0.773 |
 
 ## Targets
 
 | target | bound | worst | run | margin | verdict |
 | --- | --- | --- | --- | --- | --- |
-| s11_max_db | at most -9.5 | -11.72 | typical_-40_1.8 | 2.22 | met |
+| s11_max_db | at most -9.5 | -11.41 | typical_-40_1.8 | 1.91 | met |
 | s21_ripple_db | at most 0.6 | 0.45 | typical_125_2.2 | 0.15 | met |
-| nf_avg_db | at most 4.2 | 3.97 | slow_125_1.8 | 0.23 | met |
+| nf_avg_db | at most 4.2 | 4.03 | slow_125_1.8 | 0.17 | met |
 
 The same runs against the limits of the specification:
 
 | row | limit | worst | run | margin |
 | --- | --- | --- | --- | --- |
-| s21_avg | at least 9 | 12.294 | slow_125_1.8 | 3.294 |
-| s21_ripple | at most 1.5 | 0.694 | slow_125_1.8 | 0.806 |
-| s11_max | at most -8 | -11.104 | fast_high_res_-40_2.2 | 3.104 |
-| nf_avg | at most 4.5 | 4.020 | slow_low_res_125_1.8 | 0.480 |
+| s21_avg | at least 9 | 12.024 | slow_125_1.8 | 3.024 |
+| s21_ripple | at most 1.5 | 0.688 | slow_125_1.8 | 0.812 |
+| s11_max | at most -8 | -10.798 | fast_high_res_125_1.8 | 2.798 |
+| nf_avg | at most 4.5 | 4.040 | slow_low_res_125_1.8 | 0.460 |
 | pdc | at most 30 | 28.333 | fast_125_2.2 | 1.667 |
 | vce_max | at most 1.5 | 1.300 | fast_-40_2.2 | 0.200 |
 
-A first cell with half the emitters in its common-emitter devices gives 0.17 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 3.29 dB (slow_125_1.8).
+A first cell with half the emitters in its common-emitter devices gives 0.20 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 3.02 dB (slow_125_1.8).
 
 ## Design attempts
 
@@ -327,6 +344,10 @@ Earlier sizings of this block were changed where a run missed a target or a limi
 | 300 ohm across every spiral of both lines | mu_min at least 1, but flat_to 8.95 GHz and NF 4.37 dB at the slow corner, 125 C, 1.8 V | damping at Lb1 and at the collector padding only |
 | 250 ohm across Lb1 and 50 ohm under the collector padding, DC blocks unchanged | mu_min at least 1 at the five points tried, but the stability_lead step response was 39.51 dB down after 2 ns at the slow corner, 125 C, 1.8 V: the damped lines lowered the peak of the response and the tail of the DC blocks stayed | DC blocks of 0.35 of the port impedance, which gave 44.94 dB there |
 | this sizing with 5 times the source across Lb1 and the padding's corner at the line cutoff, 41.2 ohm | mu_min 0.933 at 12.0 GHz at the fast corner, -40 C, 2.2 V (hand run of the extraction of the built tree, not committed) | 4 times the source, 200 ohm, and the corner at the upper band edge, 49.4 ohm: the least mu from 8 to 16 GHz rose to 1.087 at that point in a hand run of the extraction of 84ca560, and mu_min is at least 1.0016 at all 45 points, least at 288 GHz (clean-clone CI run of 84ca560) |
+| 200 ohm, 4 times the source, across Lb1 and the padding's corner at the upper band edge, from 84ca560 to be660d1 | the extracted block held about 57 pH of shared ground lead at the fast corner, -40 C, 2.2 V, and its worst NF after extraction was 4.30 dB at slow_low_res, 125 C, 1.8 V, of which the resistor across Lb1 gave 0.21 dB (design review, TR1 and TR2) | a resistor of the source impedance in series with a capacitor across Lb1, from the damping search |
+| resistive damping alone, held to 75 pH: 100 ohm across Lb1 and 70 ohm under each collector padding capacitor | mu 1.002 at 75 pH at the fast corner, -40 C, 2.2 V, but NF 4.49 dB at slow_low_res, 125 C, 1.8 V (hand runs on the extraction of be660d1 with the elements set by hand, not kept) | the series resistor and capacitor across Lb1 |
+| the damping search held to 75 pH, and to 105 pH, on the sizing's own netlist | capacitors of 174 fF and more, and the acceptance runs missed the ripple target by 0.04 dB at the typical corner, 125 C, 2.2 V, while with the branch added by hand to the extraction of be660d1 the extracted block held 1.3 to 1.5 times the lead of that netlist (hand runs, not kept) | the search held to 0.8 of 75 pH, and make lead-sweep on the extracted block |
+| the sizing's runs with the wiring of the inner line nodes alone | with the series resistor and capacitor across Lb1 the acceptance runs missed the ripple target by 0.04 to 0.14 dB at the typical corner, 125 C, 2.2 V | the wiring of every line node, the end nodes too |
 
 ## Verdict
 
