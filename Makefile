@@ -120,6 +120,13 @@ crossing: extract netlists build/size/band.spice
 	tclsh benches/crossing_table.tcl "the extracted block of $$(git rev-parse --short HEAD)" \
 	    $(foreach point,$(CROSSING),build/crossing/$(firstword $(subst :, ,$(point)))/spec/values.csv)
 
+# the NF of the extracted block by device group at the point of the worst nf_avg of the last
+# sign-off run, into doc/noise_split.md; not part of CI
+.PHONY: noise-split
+noise-split: extract
+	tclsh hoads noise-split build/signoff/distributed_lna/spec/values.csv doc/noise_split.md \
+	    "the extracted block of $$(git rev-parse --short HEAD), against the sign-off run of the same commit"
+
 # the lead bench on the extracted block against the inductance of the shared ground lead, at the
 # fast corner, -40 C, 2.2 V and at the typical corner, 27 C, 2 V: the leads of LEADS, then the
 # largest lead that keeps mu at 1 or above to LEAD_RESOLUTION in at most LEAD_STEPS more runs at

@@ -7,8 +7,10 @@
 * at 30 pH, so the block must share its ground with the stages around it. The cascode base and
 * its decoupling lie inside the block and get their lead from the layout's extraction, not here.
 * With the default reltol the operating point left the output at -66 mV at the slow_low_res corner,
-* 125 C, 2 V, and the step began on a settling output.
-.option reltol=1e-4
+* 125 C, 2 V, and the step began on a settling output. With reltol 1e-4 the output of the block of
+* 1ed43b4 still moved by 9 mV before the step there (clean-clone CI run of 1ed43b4); with 1e-6 it
+* moved by less than 1 uV, and that run took 7.8 s against 6.9 s (hand runs, one thread each).
+.option reltol=1e-6
 Vcc supply 0 {vdd}
 Lsupply supply vcc 1n
 Lground chip 0 0.1n

@@ -5,8 +5,10 @@
 * comes through one bond wire, 1 nH, as in the stability bench.
 .param lead=50p
 * With the default reltol the operating point left the output at -66 mV at the slow_low_res corner,
-* 125 C, 2 V, and the step began on a settling output.
-.option reltol=1e-4
+* 125 C, 2 V, and the step began on a settling output. With reltol 1e-4 the stability bench's output of the block of
+* 1ed43b4 still moved by 9 mV before the step there (clean-clone CI run of 1ed43b4); with 1e-6 it
+* moved by less than 1 uV, and that run took 7.8 s against 6.9 s (hand runs, one thread each).
+.option reltol=1e-6
 Vcc supply 0 {vdd}
 Lsupply supply vcc 1n
 Llead chip 0 {lead}

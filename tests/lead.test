@@ -54,7 +54,7 @@ test lead-sweep-missing {a missing values file is refused} -body {
 
 test lead-record-table {the table holds both entries, and a lead that one of them did not run} -body {
     hoads::lead::table [hoads::lead::record [case record.tcl]]
-} -result {{| lead (pH) | mu, before | ring decay (dB), before | mu, after | ring decay (dB), after |} {| --- | --- | --- | --- | --- |} {| 0 | 1.003 | 44.76 | 1.200 | 45.00 |} {| 20 | 0.709 | 44.66 | not run | not run |} {| 50 | not run | not run | 1.080 | 44.00 |}}
+} -result {{| lead (pH) | mu, before | ring decay (dB), before | mu, after | ring decay (dB), after |} {| --- | --- | --- | --- | --- |} {| 0 | 1.00300 | 44.76 | 1.20000 | 45.00 |} {| 20 | 0.70900 | 44.66 | not run | not run |} {| 50 | not run | not run | 1.08000 | 44.00 |}}
 
 test lead-record-round-trip {the written record gives back its entries} -body {
     set sweeps [hoads::lead::record [case record.tcl]]

@@ -151,7 +151,7 @@ proc hoads::lead::table {sweeps} {
         dict for {key entry} $sweeps {
             if {[dict exists [dict get $entry sweep] $lead]} {
                 lassign [dict get $entry sweep $lead] mu ring
-                append line " [format %.3f $mu] | [format %.2f $ring] |"
+                append line " [format %.5f $mu] | [format %.2f $ring] |"
             } else {
                 append line " not run | not run |"
             }
@@ -180,16 +180,18 @@ proc hoads::lead::run_jobs {jobs} {
             lassign [lindex $queue 0] log command
             set queue [lrange $queue 1 end]
             file mkdir [file dirname $log]
-            set channel [open |[concat $command [list >& $log]] r]
+            set output [open $log w]
+            set channel [open |[concat $command [list 2>@1]] r]
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list apply {{channel} {
-                read $channel
+            fileevent $channel readable [list apply {{channel output} {
+                puts -nonewline $output [read $channel]
                 if {[eof $channel]} {
                     fconfigure $channel -blocking 1
                     catch {close $channel}
+                    close $output
                     incr hoads::lead::running -1
                 }
-            }} $channel]
+            }} $channel $output]
             incr running
         }
         vwait hoads::lead::running

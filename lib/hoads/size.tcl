@@ -1040,6 +1040,8 @@ proc hoads::size::report {facts} {
     variable block_reactance
     variable tolerated_lead
     variable lead_margin
+    variable spiral_widths
+    variable spiral_outer_max
     dict with facts {}
     dict with sizes {}
     set out {}
@@ -1277,6 +1279,24 @@ proc hoads::size::report {facts} {
     lappend out [table {row limit worst run margin} $limit_rows] ""
     lassign [hoads::measure::worst $acceptance s21_avg_db min] run value
     lappend out "A first cell with half the emitters in its common-emitter devices gives [two $drop] dB less S21 at the typical corner, 27 C and [plain [dict get $spec vdd_nominal]] V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is [two [expr {$value - [dict get $rows s21_avg min]}]] dB ($run)." ""
+    lappend out "### Noise with the ground lead held" ""
+    lappend out "The target of the issue \"Noise margin with the ground lead held\" is NF at most 4.0 dB at the worst corner after extraction, with stability_lead and ring_decay_lead met at every point and at least [format %g [expr {$tolerated_lead * 1e12}]] pH of shared ground lead held at the fast corner, -40 C, 2.2 V. It is not reached. In the clean-clone CI run of 1ed43b4 the worst NF after extraction is 4.30 dB at slow_low_res, 125 C, 1.8 V, against 4.30 dB with the 200 ohm resistor across Lb1 (clean-clone CI run of be660d1), and the lead record above holds the lead at the fast corner. The same extraction with every damping element taken out by hand gives 3.90 dB there and mu -0.34 at 75 pH, so the damping may cost at most 0.1 dB, and every damping tried that holds 75 pH costs at least 0.39 dB. Three attempts, the figures at slow_low_res, 125 C, 1.8 V and mu at the fast corner, -40 C, 2.2 V from hand runs on the extraction of 1ed43b4 with the elements set by hand (not kept) unless named:" ""
+    set wider {}
+    set half_width [lindex $half 0]
+    foreach width [lsort -real $spiral_widths] {
+        if {$width <= $half_width} {
+            continue
+        }
+        set least [hoads::spiral::pcell_minimum $width [lindex $half 1] 2]
+        set one [expr {$spiral_outer_max - [hoads::spiral::outer_of $width [lindex $half 1] 0.0 1]}]
+        lappend wider "[plain $width] um: two turns at the PCell's least inner diameter of [two $least] um give [nano [hoads::spiral::wheeler_of $width [lindex $half 1] $least 2]] nH, one turn within the [plain $spiral_outer_max] um outer limit at most [nano [hoads::spiral::wheeler_of $width [lindex $half 1] $one 1]] nH"
+    }
+    lappend out [table {attempt "figures" verdict} [list \
+        [list "1. a wider Lb1" "the half spiral is [nano [dict get $half_spiral henry]] nH in two turns [plain $half_width] um wide at the PCell's least inner diameter, [two [hoads::spiral::pcell_minimum $half_width [lindex $half 1] 2]] um. Wider tracks, by the spiral synthesis of this command: [join $wider {; }]" "no wider Lb1 can be drawn for the half section"] \
+        [list "2. a resistor in series with a capacitor across Lb1 in place of 200 ohm (this sizing)" "NF 4.30 dB after extraction (clean-clone CI run of 1ed43b4), 85 pH held at the fast corner, -40 C, 2.2 V (lead record)" "taken: the lead held rose from about 57 pH at the same NF"] \
+        [list "3. the collector damping moved above the band edge: the resistors under the collector padding at 40, 30 and 20 ohm, corners at 13.1, 17.5 and 26.2 GHz, with the branch across Lb1 of attempt 2" "NF 4.29, 4.26 and 4.23 dB; mu at 75 pH 1.0009, 0.921 and 0.658" "not taken: 40 ohm gains 0.013 dB and still holds 75 pH, 30 ohm no longer holds it"] \
+    ]] ""
+    lappend out "The best reached is attempt 2, this block: 4.30 dB. The emitter and base feed of the first section were not tried. Above 8 GHz the damping costs most: the stretch row nf_upper, the mean NF from 8 GHz to the upper band edge, reads 6.02 dB at slow_low_res, 125 C, 1.8 V after extraction (clean-clone CI run of 1ed43b4), and 4.25 dB without any damping in the hand run above, so it is not met with the lead held either." ""
     lappend out "## Design attempts" ""
     lappend out "Earlier sizings of this block were changed where a run missed a target or a limit. Each row gives what was tried, what the runs showed and what replaced it. The figures come from the runs of those attempts and are not made by this command." ""
     lappend out [table {attempt "seen in the runs" change} {

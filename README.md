@@ -33,6 +33,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | `make power-spread` | runs `hoads power-spread` on the values.csv of the last `signoff run` and of `make schematic-rows` in build/: pdc_mismatch (mean less and plus three sigma, with the mean, sigma and sigma/mean) and pdc at its point on the extracted block and on the schematic, and the power that extraction added there, recorded in layout/power_spread.tcl for the sizing report; not part of CI |
 | `make crossing` | runs the shortest bench of each row on the extracted block at the corners of benches/crossing.toml, where the specification's ranges cross, and writes doc/crossing.md; not part of CI |
 | `make lead-sweep` | runs `hoads lead-sweep`: the stability_lead bench on the extracted block at the fast corner, -40 C, 2.2 V and at the typical corner, 27 C, 2 V with a ground lead of 0, 25, 50, 75, 100 and 150 pH, then halves the bracket of the largest lead that keeps mu_min at 1 or above to 5 pH in at most 4 more runs at each point (an undecided bracket fails), and records the figures in layout/lead_sweep.tcl for the sizing report and the datasheet; not part of CI |
+| `make noise-split` | runs `hoads noise-split` on the extracted block at the point of the worst nf_avg of the last sign-off run: the noise bench's circuit from 3.1 to 8 GHz with ngspice's summary of each device's noise, each device group's share of F - 1 averaged over the band, into doc/noise_split.md; it fails where the shares do not add up to the output noise within 0.1 % or where its mean NF is more than 0.01 dB from the noise bench's at that point; not part of CI |
 | `make wiring` | runs `hoads wiring`, which writes the wiring capacitance of the eight line nodes from the block's own extraction into layout/wiring.tcl |
 | `make coupling` | runs `hoads coupling`, which writes the mutual inductance of neighbouring spirals and the stability benches with and without it into layout/coupling.tcl (`--no-benches` leaves the benches out, `--build DIR` reads another build) |
 

@@ -131,15 +131,26 @@ The capacitor across Lb1 is searched over resonances from 1.1 to 1.6 times the l
 
 The stability_lead bench on the extracted block against the lead from the block's ground to the bench ground, from `make lead-sweep` (layout/lead_sweep.tcl): the leads of the sweep, then the largest lead that keeps mu_min at 1 or above, found by halving its bracket.
 
-The record is of the extracted block of 4b3fa79, the extracted block of c235051.
+The record is of the extracted block of 1ed43b4.
 
-| lead (pH) | mu, before | ring decay (dB), before | mu, after | ring decay (dB), after |
+| lead (pH) | mu, fast, -40 C, 2.2 V | ring decay (dB), fast, -40 C, 2.2 V | mu, typical, 27 C, 2.0 V | ring decay (dB), typical, 27 C, 2.0 V |
 | --- | --- | --- | --- | --- |
-| 0 | 1.003 | 44.75 | 1.005 | 45.28 |
-| 20 | 0.709 | 44.66 | 1.005 | 45.16 |
-| 50 | 0.115 | 44.52 | 1.002 | 44.99 |
-| 100 | -0.304 | 44.25 | 0.530 | 44.76 |
+| 0 | 1.00467 | 46.53 | 1.00538 | 45.31 |
+| 25 | 1.00397 | 46.28 | 1.00400 | 45.12 |
+| 50 | 1.00169 | 46.03 | 1.00170 | 45.01 |
+| 75 | 1.00088 | 45.81 | 1.00089 | 44.83 |
+| 82 | 1.00076 | 45.76 | not run | not run |
+| 85 | 1.00071 | 45.74 | not run | not run |
+| 88 | 0.95378 | 45.71 | not run | not run |
+| 100 | 0.73090 | 45.61 | 1.00054 | 44.71 |
+| 113 | not run | not run | 1.00044 | 44.66 |
+| 119 | not run | not run | 1.00041 | 44.63 |
+| 122 | not run | not run | 0.99997 | 44.62 |
+| 125 | not run | not run | 0.95245 | 44.65 |
+| 150 | 0.18880 | 45.33 | 0.63597 | 44.51 |
 
+- fast, -40 C, 2.2 V: largest lead 85 pH (mu below 1 at 88 pH), in 3 runs after the sweep
+- typical, 27 C, 2.0 V: largest lead 119 pH (mu below 1 at 122 pH), in 4 runs after the sweep
 
 ## Mutual inductance of the spirals
 
@@ -306,6 +317,18 @@ The same runs against the limits of the specification:
 | vce_max | at most 1.5 | 1.300 | fast_-40_2.2 | 0.200 |
 
 A first cell with half the emitters in its common-emitter devices gives 0.20 dB less S21 at the typical corner, 27 C and 2 V (runs build/size/clean and build/size/halved). The worst S21 margin of the acceptance runs is 3.02 dB (slow_125_1.8).
+
+### Noise with the ground lead held
+
+The target of the issue "Noise margin with the ground lead held" is NF at most 4.0 dB at the worst corner after extraction, with stability_lead and ring_decay_lead met at every point and at least 75 pH of shared ground lead held at the fast corner, -40 C, 2.2 V. It is not reached. In the clean-clone CI run of 1ed43b4 the worst NF after extraction is 4.30 dB at slow_low_res, 125 C, 1.8 V, against 4.30 dB with the 200 ohm resistor across Lb1 (clean-clone CI run of be660d1), and the lead record above holds the lead at the fast corner. The same extraction with every damping element taken out by hand gives 3.90 dB there and mu -0.34 at 75 pH, so the damping may cost at most 0.1 dB, and every damping tried that holds 75 pH costs at least 0.39 dB. Three attempts, the figures at slow_low_res, 125 C, 1.8 V and mu at the fast corner, -40 C, 2.2 V from hand runs on the extraction of 1ed43b4 with the elements set by hand (not kept) unless named:
+
+| attempt | figures | verdict |
+| --- | --- | --- |
+| 1. a wider Lb1 | the half spiral is 0.626 nH in two turns 8 um wide at the PCell's least inner diameter, 75.31 um. Wider tracks, by the spiral synthesis of this command: 10 um: two turns at the PCell's least inner diameter of 91.80 um give 0.763 nH, one turn within the 200 um outer limit at most 0.453 nH; 12 um: two turns at the PCell's least inner diameter of 108.28 um give 0.900 nH, one turn within the 200 um outer limit at most 0.433 nH; 15 um: two turns at the PCell's least inner diameter of 133.00 um give 1.105 nH, one turn within the 200 um outer limit at most 0.406 nH | no wider Lb1 can be drawn for the half section |
+| 2. a resistor in series with a capacitor across Lb1 in place of 200 ohm (this sizing) | NF 4.30 dB after extraction (clean-clone CI run of 1ed43b4), 85 pH held at the fast corner, -40 C, 2.2 V (lead record) | taken: the lead held rose from about 57 pH at the same NF |
+| 3. the collector damping moved above the band edge: the resistors under the collector padding at 40, 30 and 20 ohm, corners at 13.1, 17.5 and 26.2 GHz, with the branch across Lb1 of attempt 2 | NF 4.29, 4.26 and 4.23 dB; mu at 75 pH 1.0009, 0.921 and 0.658 | not taken: 40 ohm gains 0.013 dB and still holds 75 pH, 30 ohm no longer holds it |
+
+The best reached is attempt 2, this block: 4.30 dB. The emitter and base feed of the first section were not tried. Above 8 GHz the damping costs most: the stretch row nf_upper, the mean NF from 8 GHz to the upper band edge, reads 6.02 dB at slow_low_res, 125 C, 1.8 V after extraction (clean-clone CI run of 1ed43b4), and 4.25 dB without any damping in the hand run above, so it is not met with the lead held either.
 
 ## Design attempts
 
