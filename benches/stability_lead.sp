@@ -5,10 +5,13 @@
 * comes through one bond wire, 1 nH, as in the stability bench.
 .param lead=50p
 * With the default reltol the operating point left the output at -66 mV at the slow_low_res corner,
-* 125 C, 2 V, and the step began on a settling output. With reltol 1e-4 the stability bench's output of the block of
-* 1ed43b4 still moved by 9 mV before the step there (clean-clone CI run of 1ed43b4); with 1e-6 it
-* moved by less than 1 uV, and that run took 7.8 s against 6.9 s (hand runs, one thread each).
-.option reltol=1e-6
+* 125 C, 2 V, and the step began on a settling output. With reltol 1e-4 the operating point of
+* the block of 1ed43b4 left the output of the stability bench at -10 mV at that point (clean-clone
+* CI run of 1ed43b4), and reltol 1e-6 moved the fault to fast_high_res, 125 C, 2 V and to a time
+* step too small on the schematic (clean-clone CI run of 266ffa6). A shunt of 1e12 ohm from every
+* node to ground, 1 pA a volt, put the output within 1 nV of zero at all three points and at
+* slow_low_res, 125 C, 2 V of 266ffa6 (hand runs, not kept).
+.option reltol=1e-4 rshunt=1e12
 Vcc supply 0 {vdd}
 Lsupply supply vcc 1n
 Llead chip 0 {lead}
