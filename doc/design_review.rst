@@ -128,6 +128,7 @@ Review of the damped block and of the margin steps
 The damped block of c381ad2 was read and simulated as for a tape-out review (TR1 to TR5), and the plan that follows it was read by a reviewer with no part in it (MR1 to MR5).
 The repairs below came with the issue "Repairs from the review of the damped block".
 The clean-clone CI run of 5548877 named here ran .ci/run on six cores. Its sign-off verdict was SIGNOFF OPEN, with the area row and emitter_halved on signoff/pending, and its datasheet check failed only because doc/datasheet.md had not been written from its figures, which the commit that added this section did.
+The clean-clone CI run of 355a431 named in the rows TR1 to TR3 and MR2 also ran on six cores, beside the benchmark of the same commit on the other two. Its sign-off verdict was SIGNOFF OPEN, with the area row, emitter_halved and the band_edge entry of bandwidth_as_written on signoff/pending, 649 tests passed with two listed misses, and its datasheet check failed only because doc/datasheet.md had not yet been written from its figures, which the next commit did.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +139,13 @@ The clean-clone CI run of 5548877 named here ran .ci/run on six cores. Its sign-
      - shown by
    * - TR1 the block is stable only to about 57 pH of shared ground
      - the least mu from 3.1 to 40 GHz is printed beside each stability row, and the largest tolerated lead is recorded
-     - The stability benches print ``mu_band``, the least mu from 3.1 to 40 GHz with every point kept, and its frequency, and doc/datasheet.md shows it beside both stability rows (measure.test: mu-band-*, figures.test: stability-band, stability-band-none, datasheet.test: sheet-stability-*). In the clean-clone CI run of 5548877 the least ``mu_band`` after extraction is 1.0297 (stability) and 1.0354 (stability_lead), both at 39.81 GHz at the slow corner, -40 C, 1.8 V, so mu is still falling at the top of that band. Below 3.1 GHz the DC blocks make both ports near lossless reflectors, where mu read 0.999993 at 3.47 MHz in three runs of the stability_lead bench, so the band starts at the rows' lower edge. The largest tolerated lead comes with the issue "Noise margin with the ground lead held".
+     - The stability benches print ``mu_band``, the least mu from 3.1 to 40 GHz with every point kept, and its frequency, and doc/datasheet.md shows it beside both stability rows (measure.test: mu-band-*, figures.test: stability-band, stability-band-none, datasheet.test: sheet-stability-*). In the clean-clone CI run of 5548877 the least ``mu_band`` after extraction is 1.0297 (stability) and 1.0354 (stability_lead), both at 39.81 GHz at the slow corner, -40 C, 1.8 V, so mu is still falling at the top of that band. Below 3.1 GHz the DC blocks make both ports near lossless reflectors, where mu read 0.999993 at 3.47 MHz in three runs of the stability_lead bench, so the band starts at the rows' lower edge. With the issue "Noise margin with the ground lead held" the damping across Lb1 became a resistor of the source impedance in series with a capacitor that the sizing searches against the lead (size.test: damping-*, benches.test: sizing-lead-deck), and ``make lead-sweep`` records the largest lead that keeps mu_min at 1 or above to 5 pH (lead.test: lead-bracket-*, lead-next-*, lead-largest-*). On the extracted block of 1ed43b4, which 355a431 builds unchanged, it is 85 pH at the fast corner, -40 C, 2.2 V (mu 0.954 at 88 pH) and 119 pH at the typical corner, 27 C, 2 V; doc/datasheet.md prints both beside the stability rows with mu at 100 pH, 0.731 and 1.001, which binds nothing (datasheet.test: datasheet-leads*). In the clean-clone CI run of 355a431 stability_lead and ring_decay_lead are met at all 45 points after extraction, the least 1.0017 and 41.56 dB.
    * - TR2 the damping took most of the noise margin
      - NF at most 4.0 dB after extraction as a design target
-     - The issue "Noise margin with the ground lead held".
+     - Not reached. In the clean-clone CI run of 355a431 the worst NF after extraction is 4.30 dB at slow_low_res, 125 C, 1.8 V, as with the 200 ohm resistor (clean-clone CI run of be660d1), while the lead held rose from about 57 to 85 pH. The same extraction without any damping, by hand, gives 3.90 dB and mu -0.34 at 75 pH. The sizing report, section Noise with the ground lead held, records three attempts: a wider Lb1, which the PCell's least diameter rules out; the series resistor and capacitor, taken; and the collector damping moved above the band edge, 0.013 dB gained at 40 ohm before 75 pH is lost. doc/noise_split.md splits the worst point by device group from the .noise summary of each device (``make noise-split``, noise.test: noise-divider*, noise-sum-*): the common-emitter HBTs give 49 % of F - 1, the base line spirals 14 %, Rg2 and Rg1 20 %, the wiring 7 % and the resistor across Lb1 2.3 %.
    * - TR3 above 8 GHz the noise is far worse than the rows show
      - stretch row ``nf_upper``
-     - The issue "Noise margin with the ground lead held". ``unmet:stretch:nf_upper`` stands in signoff/pending until then.
+     - The noise bench sweeps to the spec's upper band edge, which ``hoads size`` writes to build/size/band.spice, and prints ``nf_upper_db`` from 8 GHz to that edge (benches.test: noise-pad-upper, noise-upper-low-edge). In the clean-clone CI run of 355a431 it reads 6.02 dB after extraction and 4.79 dB on the schematic at slow_low_res, 125 C, 1.8 V, against 4.5 dB, so ``unmet:stretch:nf_upper`` stands in signoff/pending with its figure.
    * - TR4 an lv PMOS of the bias follows the supply
      - no lv device above 1.32 V
      - The issue "Bias headroom and a compact floorplan".
@@ -156,13 +157,13 @@ The clean-clone CI run of 5548877 named here ran .ci/run on six cores. Its sign-
      - A refused sizing writes nothing and exits 1, and with ``--keep-refused`` it writes the design with the refusals on the report's first line and its last line (size.test: command-refused, command-refused-kept, termination-none, termination-nearest-*, termination-kept-within). The fault's build runs ``make rebuild SIZE_OPTIONS=--keep-refused``. The sizing writes the delay of the sized block, 62.19 ps at the typical corner, 27 C, 2 V, against 56.38 ps for the two sections by hand, and the row holds 52.9 to 71.5 ps (size.test: sizing-line-delay-row, deck-pad). delay.test holds the bench's delay to an ideal two-section ladder by hand within 2 %, reads a wrapping phase, and judges curves 0.5 % inside and past each bound. In the clean-clone CI run of 5548877 both entries of the fault are caught: the halved inductors put the 3 dB edge at 14.39 to 16.11 GHz (9 of 45 points past 15.9 GHz, the worst at fast_high_res, -40 C, 2.2 V) and the delay at 43.74 to 46.11 ps (all 45 points under 52.9 ps, the worst at the slow corner, -40 C, 2.2 V). The clean block gives 10.64 to 11.92 GHz and 60.74 to 65.79 ps after extraction, and 53.08 to 58.27 ps on the schematic, which has no wiring, so the schematic's least delay at fast_high_res, -40 C, 2.2 V is 0.18 ps inside the row.
    * - MR2 a 100 pH row and a 4.0 dB noise target can't both be met by damping
      - the 100 pH case is printed and not binding, and other fixes than damping are tried
-     - The issue "Noise margin with the ground lead held".
+     - doc/datasheet.md prints mu at 100 pH from the lead record of 1ed43b4 and binds nothing; no row of CI holds it. The series resistor and capacitor across Lb1 hold 85 pH at the same worst NF as the 200 ohm resistor did at about 57 pH (clean-clone CI run of 355a431), so the damping's trade improved, but the three attempts of the sizing report show that damping alone still can't bring NF to 4.0 dB with 75 pH held. Separate ground returns for the input and output halves were not tried: the benches, their leads and their port references stay as they are.
    * - MR3 the stability figure is decided at a lossless through
      - ``mu_min`` also leaves out passive lossless points, and ``mu_band`` is printed
      - ``mu_min`` leaves out the points where both power sums of the columns of S lie from 0.98 to 1 and keeps every point where either is above 1 (measure.test: mu-through-*, figures.test: stability-band). In the clean-clone CI run of 5548877 the least ``mu_min`` after extraction is 1.005 at 57.5 MHz (stability, fast corner, -40 C, 2.0 V), at the edge of the DC blocks' reflecting region, and 1.002 at 275.4 GHz (stability_lead, fast corner, -40 C, 1.8 V), where the power sums have only just fallen under 0.98, so with the lead the row is still read near a lossless through.
    * - MR4 the margin steps use up the time that the second size needs
      - no 100 pH row in CI, and each step costs its benches
-     - The second entry of ``bandwidth_as_written`` rebuilds the whole block once more. doc/ci_times.md gives the time of each part on 2 cores from the benchmark run of 7e01eb0: 35.9 minutes in all, against 38.5 minutes in the benchmark run of b30d4f5. The two entries of the fault took 184 and 187 s, side by side with the other faults, and the two faults of the own extraction, which now run extract.test alone through the test runner instead of the whole suite, took 3 s each against 139 and 134 s, so the faults took 427 s against 527 s. That benchmark ran in a fresh clone of 7e01eb0 on two cores while a clean-clone CI run of 7e01eb0 used six others of the machine for its first 896 s, that is the build, the tests, the schematic rows and about the first 9 minutes of the sign-off run; those parts may read long. That CI run of .ci/run, on six cores beside the benchmark, ended with exit status 0 after 896 s (661 s of sign-off, 81 s of the schematic rows), 616 tests passed and two listed misses, with SIGNOFF OPEN for the area row and emitter_halved, which signoff/pending holds. Neither run had the 100 pH lead, which no row of CI holds.
+     - The second entry of ``bandwidth_as_written`` rebuilds the whole block once more. doc/ci_times.md gives the time of each part on 2 cores from the benchmark run of 7e01eb0: 35.9 minutes in all, against 38.5 minutes in the benchmark run of b30d4f5. The two entries of the fault took 184 and 187 s, side by side with the other faults, and the two faults of the own extraction, which now run extract.test alone through the test runner instead of the whole suite, took 3 s each against 139 and 134 s, so the faults took 427 s against 527 s. That benchmark ran in a fresh clone of 7e01eb0 on two cores while a clean-clone CI run of 7e01eb0 used six others of the machine for its first 896 s, that is the build, the tests, the schematic rows and about the first 9 minutes of the sign-off run; those parts may read long. That CI run of .ci/run, on six cores beside the benchmark, ended with exit status 0 after 896 s (661 s of sign-off, 81 s of the schematic rows), 616 tests passed and two listed misses, with SIGNOFF OPEN for the area row and emitter_halved, which signoff/pending holds. Neither run had the 100 pH lead, which no row of CI holds. With the issue "Noise margin with the ground lead held" the benchmark run of 355a431, on two cores while its clean-clone CI run used six others for its first 766 s, took 75 + 93 + 164 + 1458 s = 29.8 minutes against 35.9: the stability decks step their transients at 5 ps instead of 2 ps (ring_decay moved by 0.063 dB at the slow corner, 125 C, 2 V in hand runs on the extraction of be660d1) and carry a shunt of 1e12 ohm from every node, while the noise bench's sweep to 10.6 GHz, the damping search of the sizing and the lead deck's tests came in.
    * - MR5 a lower inner rail can't take Mn4 under 1.32 V
      - an hv cascode device or a series drop, at 1.32 V
      - The issue "Bias headroom and a compact floorplan".

@@ -191,17 +191,10 @@ proc hoads::noise::split_figure {raw low high {source 50.0}} {
 # the deck: the noise bench's circuit at one corner and point, a summary at every frequency, and
 # the noise vectors written as an ASCII raw file
 proc hoads::noise::deck {kit netlist model corner temperature supply low high points} {
-    set models [file join $kit libs.tech ngspice models]
     dict with corner {}
     join [list \
         "* distributed_lna noise by device, corner $name, $temperature C, $supply V" \
-        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
-        ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
-        ".lib [file join $models cornerRES.lib] res_$res" \
-        ".lib [file join $models cornerCAP.lib] cap_$cap" \
-        ".include $model" \
-        ".include $netlist" \
-        ".temp $temperature" \
+        {*}[hoads::simulate::header $kit $netlist $model $corner $temperature] \
         "Vcc vcc 0 $supply" \
         "Vs source 0 dc 0 ac 1" \
         "Rs source in 50 noisy=0" \

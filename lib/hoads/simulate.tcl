@@ -32,20 +32,28 @@ proc hoads::simulate::libraries {kit corner} {
         ".lib [file join $models cornerCAP.lib] cap_$cap"
 }
 
-# deck of one run: operating point, S-parameters and noise of the block at one corner and point
-# Each S-parameter in dB has a floor at -300 dB, so that a perfect match reads as a number.
-proc hoads::simulate::deck {kit netlist model corner temperature supply} {
+# the lines that every deck of the sizing starts with: the kit's corner libraries, the spiral
+# model, the netlist and the temperature
+proc hoads::simulate::header {kit netlist model corner temperature} {
     set models [file join $kit libs.tech ngspice models]
     dict with corner {}
-    return [join [list \
-        "* distributed_lna sizing run, corner $name, $temperature C, $supply V" \
+    list \
         ".lib [file join $models cornerMOSlv.lib] mos_$process" \
         ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".lib [file join $models cornerCAP.lib] cap_$cap" \
         ".include $model" \
         ".include $netlist" \
-        ".temp $temperature" \
+        ".temp $temperature"
+}
+
+# deck of one run: operating point, S-parameters and noise of the block at one corner and point
+# Each S-parameter in dB has a floor at -300 dB, so that a perfect match reads as a number.
+proc hoads::simulate::deck {kit netlist model corner temperature supply} {
+    dict with corner {}
+    return [join [list \
+        "* distributed_lna sizing run, corner $name, $temperature C, $supply V" \
+        {*}[header $kit $netlist $model $corner $temperature] \
         "Vcc vcc 0 $supply" \
         "Xdut in out vcc 0 distributed_lna" \
         "Vp1 in 0 dc 0 ac 1 portnum 1 z0 50" \
@@ -79,20 +87,13 @@ proc hoads::simulate::deck {kit netlist model corner temperature supply} {
 # ground, the block's ground joined to it through the lead, the supply through 1 nH; S-parameters
 # over the bench's sweep
 proc hoads::simulate::lead_deck {kit netlist model corner temperature supply lead} {
-    set models [file join $kit libs.tech ngspice models]
     if {![string is double -strict $lead] || $lead < 0} {
         fail "lead $lead is not an inductance"
     }
     dict with corner {}
     return [join [list \
         "* distributed_lna sizing run with a shared ground lead of [format %g $lead] H, corner $name, $temperature C, $supply V" \
-        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
-        ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
-        ".lib [file join $models cornerRES.lib] res_$res" \
-        ".lib [file join $models cornerCAP.lib] cap_$cap" \
-        ".include $model" \
-        ".include $netlist" \
-        ".temp $temperature" \
+        {*}[header $kit $netlist $model $corner $temperature] \
         ".option reltol=1e-4" \
         "Vcc supply 0 $supply" \
         "Lsupply supply vcc 1n" \

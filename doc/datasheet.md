@@ -8,27 +8,28 @@ The block's layout covers 1016184 um^2 (the lvs figure distributed_lna.area_um2 
 
 | row | limit | schematic | where | runs | extracted |
 | --- | --- | --- | --- | --- | --- |
-| s21_avg | at least 9.0 | 12.94 dB | slow temp=125 vdd=1.8 | 45 | 11.32 dB at slow temp=125 vdd=1.8 (45 runs) |
-| s21_ripple | at most 1.5 | 0.7672 dB | slow temp=125 vdd=1.8 | 45 | 0.7044 dB at slow temp=125 vdd=1.8 (45 runs) |
-| s11_max | at most -8.0 | -10.59 dB | fast_high_res temp=-40 vdd=2.2 | 45 | -10.42 dB at fast_high_res temp=125 vdd=1.8 (45 runs) |
-| nf_avg | at most 4.5 | 4.099 dB | slow_low_res temp=125 vdd=1.8 | 45 | 4.299 dB at slow_low_res temp=125 vdd=1.8 (45 runs) |
+| s21_avg | at least 9.0 | 12.96 dB | slow temp=125 vdd=1.8 | 45 | 11.29 dB at slow temp=125 vdd=1.8 (45 runs) |
+| s21_ripple | at most 1.5 | 0.9748 dB | slow temp=125 vdd=1.8 | 45 | 0.7583 dB at slow temp=125 vdd=1.8 (45 runs) |
+| s11_max | at most -8.0 | -10.84 dB | fast_high_res temp=-40 vdd=2.2 | 45 | -10.64 dB at fast_high_res temp=125 vdd=1.8 (45 runs) |
+| nf_avg | at most 4.5 | 4.091 dB | slow_low_res temp=125 vdd=1.8 | 45 | 4.302 dB at slow_low_res temp=125 vdd=1.8 (45 runs) |
 | pdc | at most 30.0 | 28.33 mW | fast temp=125 vdd=2.2 | 45 | 27.73 mW at fast temp=125 vdd=2.2 (45 runs) |
 | vce_max | at most 1.5 | 1.3 V | fast temp=-40 vdd=2.2 | 45 | 1.298 V at fast temp=-40 vdd=2.2 (45 runs) |
-| s21_avg_mismatch | at least 9.0 | 15.05 dB | typical sample 11 | 20 | 13.25 dB at typical sample 3 (20 runs) |
-| vce_max_mismatch | at most 1.5 | 1.16 V | typical vdd=2.2 sample 11 | 20 | 1.162 V at typical vdd=2.2 sample 17 (20 runs) |
-| s22_max | stretch, at most -8.0 | -14.6 dB | fast_high_res temp=-40 vdd=2.2 | 45 | -14.35 dB at fast_high_res temp=125 vdd=1.8 (45 runs) |
-| s12_max | stretch, at most -20.0 | -65.44 dB | slow_low_res temp=125 vdd=1.8 | 45 | -48.96 dB at slow_low_res temp=125 vdd=1.8 (45 runs) |
-| flat_to | stretch, at least 9.4 | 10.1 GHz | slow_low_res temp=125 vdd=1.8 | 45 | 9.75 GHz at slow_low_res temp=125 vdd=1.8 (45 runs) |
-| op1db | stretch, at least 0.0 | 1.726 dBm | fast_high_res | 5 | 1.289 dBm at slow (5 runs) |
-| band_edge | at least 9.54, at most 15.9 | 11.39 to 13.15 GHz | fast temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 | 45 | 10.64 to 11.92 GHz at fast temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 (45 runs) |
-| line_delay | at least 52.9, at most 71.5 | 53.08 to 58.27 ps | fast_high_res temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 | 45 | 60.74 to 65.79 ps at fast_high_res temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 (45 runs) |
-| startup | at least 0.9 | 1  | slow temp=-40 vdd=2.0 | 45 | 1  at fast temp=-40 vdd=2.0 (45 runs) |
+| s21_avg_mismatch | at least 9.0 | 15.07 dB | typical sample 11 | 20 | 13.25 dB at typical sample 18 (20 runs) |
+| vce_max_mismatch | at most 1.5 | 1.163 V | typical vdd=2.2 sample 11 | 20 | 1.16 V at typical vdd=2.2 sample 3 (20 runs) |
+| s22_max | stretch, at most -8.0 | -14.6 dB | fast_high_res temp=-40 vdd=2.2 | 45 | -14.34 dB at fast_high_res temp=125 vdd=1.8 (45 runs) |
+| s12_max | stretch, at most -20.0 | -65.51 dB | slow_low_res temp=125 vdd=1.8 | 45 | -49.18 dB at slow_low_res temp=125 vdd=1.8 (45 runs) |
+| flat_to | stretch, at least 9.4 | 9.15 GHz | slow temp=125 vdd=1.8 | 45 | 9.45 GHz at slow_low_res temp=125 vdd=1.8 (45 runs) |
+| op1db | stretch, at least 0.0 | 1.741 dBm | fast_high_res | 5 | 1.262 dBm at slow (5 runs) |
+| band_edge | at least 9.54, at most 15.9 | 10.8 to 12.44 GHz | fast temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 | 45 | 10.24 to 11.46 GHz at fast temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 (45 runs) |
+| line_delay | at least 55.1, at most 74.5 | 55.31 to 61.06 ps | fast_high_res temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 | 45 | 63.1 to 68.41 ps at fast_high_res temp=-40 vdd=2.2; slow_low_res temp=125 vdd=1.8 (45 runs) |
+| startup | at least 0.9 | 1  | fast temp=-40 vdd=1.8 | 45 | 1  at slow temp=125 vdd=1.8 (45 runs) |
 | mos_vmax | at most 1.5 | 1.422 V | fast temp=-40 vdd=2.2 | 45 | 1.419 V at fast temp=-40 vdd=2.2 (45 runs) |
 | stability | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.005  at fast temp=-40 vdd=2.0 (45 runs) |
-| ring_decay | at least 40.0 | 42.26 dB | slow temp=125 vdd=2.0 | 45 | 41.89 dB at slow temp=125 vdd=2.0 (45 runs) |
-| stability_lead | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.002  at fast temp=-40 vdd=1.8 (45 runs) |
-| ring_decay_lead | at least 40.0 | 41.88 dB | slow temp=125 vdd=2.0 | 45 | 41.54 dB at slow temp=125 vdd=2.0 (45 runs) |
-| pdc_mismatch | at most 30.0 | 29.94 mW | fast temp=125 vdd=2.2, 3sigma of 20 samples | 2 | 28.66 mW at fast temp=125 vdd=2.2, 3sigma of 20 samples (2 runs) |
+| ring_decay | at least 40.0 | 42.28 dB | slow temp=125 vdd=2.0 | 45 | 41.9 dB at slow temp=125 vdd=2.0 (45 runs) |
+| stability_lead | at least 1.0 | 1.004  | fast temp=-40 vdd=2.2 | 45 | 1.002  at fast_high_res temp=-40 vdd=1.8 (45 runs) |
+| ring_decay_lead | at least 40.0 | 41.86 dB | slow temp=125 vdd=2.0 | 45 | 41.56 dB at slow temp=125 vdd=2.0 (45 runs) |
+| pdc_mismatch | at most 30.0 | 29.22 mW | fast temp=125 vdd=2.2, 3sigma of 20 samples | 2 | 28.77 mW at fast temp=125 vdd=2.2, 3sigma of 20 samples (2 runs) |
+| nf_upper | stretch, at most 4.5 | 4.792 dB | slow_low_res temp=125 vdd=1.8 | 45 | 6.025 dB at slow_low_res temp=125 vdd=1.8 (45 runs) |
 | area | at most 800000.0 | a figure of the layout | | | 1016184 um^2, the lvs figure of the sign-off run |
 
 The stability benches also print mu_band, the least mu from 3.1 to 40 GHz with no point left out (HOADS manual, section Benches), which no row bounds. Its least value over the runs is given with its frequency and run, beside the frequency of the least mu_min at the run that the table above names for the row. Both come from the post.log of each run.
@@ -36,4 +37,11 @@ The stability benches also print mu_band, the least mu from 3.1 to 40 GHz with n
 | row | schematic mu_band | schematic mu_min at | extracted mu_band | extracted mu_min at |
 | --- | --- | --- | --- | --- |
 | stability | 1.07564 at 39.81 GHz, slow_low_res temp=-40 vdd=1.8 | 0.05495 GHz | 1.02973 at 39.81 GHz, slow temp=-40 vdd=1.8 | 0.05754 GHz |
-| stability_lead | 1.06985 at 39.81 GHz, slow_low_res temp=-40 vdd=1.8 | 0.05495 GHz | 1.03539 at 39.81 GHz, slow temp=-40 vdd=1.8 | 275.4 GHz |
+| stability_lead | 1.06978 at 39.81 GHz, slow_low_res temp=-40 vdd=1.8 | 0.05495 GHz | 1.03538 at 39.81 GHz, slow temp=-40 vdd=1.8 | 288.4 GHz |
+
+The stability_lead row holds mu at 1 or above with 50 pH of ground lead shared with both ports. The largest lead that keeps mu_min at 1 or above on the extracted block, found to the record's resolution, and mu_min at 100 pH, which is printed and binds nothing, come from `make lead-sweep` on the extracted block of 1ed43b4 (layout/lead_sweep.tcl).
+
+| point | largest lead with mu_min at 1 or above | mu_min at 100 pH, not binding |
+| --- | --- | --- |
+| fast, -40 C, 2.2 V | 85 pH (mu below 1 at 88 pH) | 0.7309 |
+| typical, 27 C, 2.0 V | 119 pH (mu below 1 at 122 pH) | 1.001 |
