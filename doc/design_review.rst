@@ -61,7 +61,7 @@ Review of the first cells
      - the oxide capacitance of ``spiral_shunt`` and ``hoads::spiral::shunt`` is the solid octagonal annulus under the turns with the perimeter coefficient on its two rims
      - spiral_model.test: model-shunt-spiral-full holds ``spiral_full`` at 42.94 fF against 42.94 fF by hand, within 2 %, and model-shunt-capacitance holds the two-turn hand geometry at 24.25 fF. extract.test: extract-built-sparameters and extract-built-noise compare the built extraction with the schematic form. ``make probe-nofill`` shows the cause of Magic's figure. The block's own netlist carries the same shunt for every spiral, and its pex passes in the local sign-off run of e7af7df.
    * - RV2 the bias rule drops the devices that the request names
-     - ``sg13_lv_nmos`` and ``sg13_lv_pmos`` mirrors, each within 1.5 V between any two terminals at 2.2 V and during the supply ramp, hv devices only where that can't hold, named in the sizing report
+     - ``sg13_lv_nmos`` and ``sg13_lv_pmos`` mirrors, each within 1.5 V between any two terminals at 2.2 V and during a supply ramp of 1 us or longer, hv devices only where that can't hold, named in the sizing report
      - The bias uses lv PMOS mirrors and no hv device, which doc/sizing.md states. The own row ``mos_vmax`` (1.5 V) is met on the schematic in the sign-off run of the commit that added the bias, as given under the second review's case 1. No mirror needed an NMOS device, so none is used.
    * - RV3 three code changes pass every test
      - a hand figure for the track length, cases for one and zero emitters, net names resolved within a count of steps
